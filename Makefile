@@ -1,0 +1,55 @@
+# Perwake: build, simulate and sign off.
+#   make         builds, then the whole macro's wake-up at typical, printing its figures
+#   make check   builds everything from source, runs the tests, signs off each configuration, prints pending
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all build check test signoff pending clean
+
+all: build
+	signoff sim signoff/perwake.toml wake --corner tt
+
+# --- sequencer build (rtl/, scripts/): begin ---
+# The sequencer for d_cosim (Icarus), its kit-cell synthesis and the SPICE netlist of those cells.
+# The kit's model of sg13g2_lgcp_1 is read where it lies: awk passes that one module to iverilog
+# through a pipe, since the kit's whole Verilog file makes the parser print notices about other cells.
+# PERWAKE_COSIM gives the flops their reset values at t = 0 in the d_cosim build only (see the RTL).
+STDCELL   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_V := $(STDCELL)/verilog/sg13g2_stdcell.v
+UDP_V     := $(STDCELL)/verilog/sg13g2_udp.v
+SEQ_OUT   := build/seq/perwake_seq.vvp build/seq/perwake_seq_syn.v build/seq/perwake_seq_cells.sp
+
+.PHONY: seq
+seq: $(SEQ_OUT)
+
+build/seq/perwake_seq.vvp: rtl/perwake_seq.sv $(STDCELL_V) $(UDP_V)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -DPERWAKE_COSIM -s perwake_seq -o $@ rtl/perwake_seq.sv \
+	  <(awk '/^`timescale/ {ts = $$0} /^module sg13g2_lgcp_1 / {p = 1; print ts} p {print} p && /^endmodule/ {exit}' $(STDCELL_V)) \
+	  -l $(UDP_V)
+
+build/seq/perwake_seq_syn.v: rtl/perwake_seq.sv scripts/synth_seq.tcl $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	@mkdir -p $(@D)
+	yosys -q -l build/seq/synth_seq.log -c scripts/synth_seq.tcl
+
+build/seq/perwake_seq_cells.sp: build/seq/perwake_seq_syn.v scripts/seq_cells.py $(STDCELL)/spice/sg13g2_stdcell.spice $(STDCELL_V)
+	$(PYTHON) scripts/seq_cells.py $< $@
+# --- sequencer build: end ---
+
+build: seq
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: build test signoff pending
+
+clean:
+	rm -rf build

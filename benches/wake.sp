@@ -1,0 +1,44 @@
+* Perwake wake bench: the whole macro with its sequencer wakes from power-down and amplifies a tone
+*
+* perwake (perwake_rf and the sequencer in d_cosim). 50 MHz clock and EN at VDDL level with 100 ps
+* edges; EN rises 2 ns after a clock edge. A -10 dBm tone from a 50 ohm source throughout, 50 ohm load.
+* python3 -m perwake.post wake reads wake.raw: settled gain, wake time from the envelope, READY and
+* each bias line's settling time, all from the EN edge.
+.include $ROOT/benches/wake_plan.inc
+.include $ROOT/ip/perwake_rf.sp
+.include $ROOT/ip/perwake.sp
+
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vddl}
+* Bench reference: 50 uA mirrored by hv PMOS on the bench's own supply, so that the macro opening
+* IREF in power-down collapses it as a real source would.
+Vbench vbench 0 {vdd}
+Iref0 nref 0 50u
+Xmr1 nref nref vbench vbench sg13_hv_pmos w=20u l=2u
+Xmr2 iref nref vbench vbench sg13_hv_pmos w=20u l=2u
+* Clock 50 MHz and EN, VDDL level, 100 ps edges.
+Vclk clk 0 pulse(0 {vddl} 0 100p 100p 9.9n 20n)
+Ven en 0 pwl(0 0 {wake_ten} 0 {wake_ten + 100p} {vddl})
+* Tone: EMF sqrt(8 rs P) for P available.
+Vs vs 0 sin(0 {sqrt(8*wake_rs*1e-3*pow(10, wake_lvl/10))} {wake_f0})
+Rs vs rfin {wake_rs}
+Rload rfout 0 50
+
+Xdut rfin rfout vdd vddl 0 iref clk en ready perwake
+
+.csparam wake_tstop = {wake_tstop}
+.csparam wake_tstep = {wake_tstep}
+.control
+save v(en) v(rfout) v(vs) v(ready) v(xdut.xrf.vbd) v(xdut.xrf.vbp) v(xdut.xrf.vcas) v(vddl)
+tran $&wake_tstep $&wake_tstop 0 $&wake_tstep
+let ven = v(en)
+let vout = v(rfout)
+let vs = v(vs)
+let vready = v(ready)
+let vbd = v(xdut.xrf.vbd)
+let vbp = v(xdut.xrf.vbp)
+let vcas = v(xdut.xrf.vcas)
+let vddl = v(vddl)
+write wake.raw ven vout vs vready vbd vbp vcas vddl
+.endc
+.end

@@ -1,0 +1,55 @@
+* perwake_ps: differential cascode power stage of sg13_hv NMOS, into the output transformer.
+*
+* Ports: GP GN DP DN RFOUT VBP VCAS CLAMP VDD VSS
+*   GP GN   gates, AC-coupled from the driver (its DC blocks), biased from VBP through rppd
+*   DP DN   cascode drains, to the transformer primary (centre tap at VDD, outside the drawn core)
+*   RFOUT   transformer secondary: the secondary tuning cap sits here
+*   VBP     gate bias (from the fast-charge block's filter); VCAS cascode gate bias
+*   CLAMP   VDD-level, high while OUT_EN is low: gates clamped to VSS, bias resistors opened from VBP
+*
+* Size for the output after the transformer (Perwake architecture, Key equations, Power stage):
+* about 440 ohm at the drains (|v_out / v_diff| = 0.28: 8.9 dBm at RFOUT for 1.56 V peak per side);
+* about 6.2 mA a side at rest (S21 at the carrier, not the output power, sets the current).
+* Second review, case 1: while CLAMP is high the gate-bias resistors are disconnected from VBP (Msw),
+* so the clamps do not drain VBP during CHARGE and BIAS; when OUT_EN releases the clamp, the gates
+* charge through 2.5 kohm (tau = 2.5k x 2.1 pF = 5 ns) while VBP's fast-charge copy is still on.
+.subckt perwake_ps GP GN DP DN RFOUT VBP VCAS CLAMP VDD VSS
+
+* Common-source pair: 240u/0.45u each, 6.2 mA at VBP 1.03 V from its replica (26 uA/um, gm about
+* 33 mS); ng 24 (10 um fingers, as the replica's density assumes).
+XM1 SP GP VSS VSS sg13_hv_nmos w=240u l=0.45u ng=24
+XM2 SN GN VSS VSS sg13_hv_nmos w=240u l=0.45u ng=24
+* Cascodes: same size; at VCAS 2.3 V the CS drains sit about 1.3 V, leaving the cascode 0.4 V
+* at the bottom of a 1.56 V swing and each device under 3.6 V at the top.
+XM3 DP VCAS SP VSS sg13_hv_nmos w=240u l=0.45u ng=24
+XM4 DN VCAS SN VSS sg13_hv_nmos w=240u l=0.45u ng=24
+
+* Gate bias: 2.5 kohm rppd (2u x 19u) from the switched bias node VBS to each gate; at 2.44 GHz it
+* loads each driver node with 0.4 mS, a small part of its 6 mS.
+XRbp VBS GP VSS rppd w=2u l=19u
+XRbn VBS GN VSS rppd w=2u l=19u
+* Series switch VBP - VBS, on while CLAMP is low (gate from a local inverter, VDD-level).
+* 10u/0.45u: about 200 ohm at Vgs 2.3 V, small against the 2.5 kohm it feeds.
+XMsw VBS CLAMPB VBP VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XMip CLAMPB CLAMP VDD VDD sg13_hv_pmos w=4u l=0.45u
+XMin CLAMPB CLAMP VSS VSS sg13_hv_nmos w=2u l=0.45u
+* Clamps: 20u/0.45u hold each gate at VSS while CLAMP (about 30 ohm; they also absorb the driver's
+* turn-on step through the DC blocks, design review R4).
+XMcp GP CLAMP VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+XMcn GN CLAMP VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
+
+* VCAS decoupling: 5 pF (58 um square), about 13 ohm at 2.44 GHz, sinks the cascodes' gate current.
+XCcas VCAS VSS cap_cmim w=58u l=58u
+* Primary tuning cap DP-DN, 156 fF (with the cascodes' drain capacitance it resonates the primary).
+XC1 DP DN cap_cmim w=10.2u l=10.2u
+* Secondary tuning cap at RFOUT, 1.48 pF.
+XC2 RFOUT VSS cap_cmim w=31.4u l=31.4u
+
+* Estimated bottom-plate parasitics (about 5% of C) and wire loads (20 fF per 100 um).
+XC1p DN VSS cparasitic c=10f
+XwSP SP VSS cparasitic c=10f
+XwSN SN VSS cparasitic c=10f
+XwDP DP VSS cparasitic c=20f
+XwDN DN VSS cparasitic c=20f
+XwVB VBS VSS cparasitic c=10f
+.ends perwake_ps

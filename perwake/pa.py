@@ -1,0 +1,223 @@
+"""The pa bench: compression, imbalance, PAE, AM-PM and stress from a stepped-amplitude transient.
+
+Plan (benches/pa_plan.inc): pa_f0, pa_rs, pa_t0 (start of step 1), pa_tstep (length of a step),
+pa_tramp (raised-cosine transition at the start of each step), pa_twin (analysis window at the end
+of each step), pa_n, pa_lvl1 .. pa_lvl<n> (available source power, dBm, rising).
+
+Step k (1 .. n) spans [t0 + (k - 1) tstep, t0 + k tstep]. Its window ends at the step's end and
+holds the largest whole number of carrier periods N that fits in twin (tone.whole_period_window);
+twin must leave the transition out (twin <= tstep - tramp) and hold at least 2 periods.
+
+Per level, from tone phasors (tone.tone_phasor, Hann, whole periods):
+    pavs  = 10 log10(|Vs|^2 / (8 rs) / 1 mW)          available input power, measured EMF
+    pout  = 10 log10(|Vout|^2 / (2 * 50) / 1 mW)       into the 50 ohm load
+    gain  = pout - pavs                                transducer gain
+    pin   = Re(Vin conj((Vs - Vin) / rs)) / 2          delivered into RFIN
+    pdc   = time mean of pdc over the window
+    pae   = 100 (Pout - Pin) / Pdc
+    imbalance of Vgp, Vgn (rf.imbalance), phase of Vout / Vs (unwrapped across levels)
+The measured pavs must agree with the planned level within LEVEL_TOL_DB (else the deck and the
+plan disagree, or the window is not where the step is settled).
+
+Figures (rf.compression_point brackets the 1 dB point between levels lo, lo + 1 with weight frac;
+a per-level quantity at compression is q[lo] + frac (q[lo+1] - q[lo])):
+    op1db_dbm         output power at compression
+    imb_amp_db        |signed amplitude imbalance at compression|
+    imb_phase_deg     |signed phase error from 180 deg at compression|
+    pae_pct           PAE at compression
+    am_pm_deg         phase of Vout / Vs at compression minus that of the lowest level (signed)
+    vstress_max_v     greatest |st_*| sample over the windows of levels lo and lo + 1
+    pmos_vdg_margin_v least vtp - (va - vb) sample over those windows
+"""
+
+from __future__ import annotations
+
+import csv
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError
+from .plan import PlanError, require, require_int
+from .rf import (available_power_w, compression_point, dbm, delivered_power_w, imbalance,
+                 interp_at, load_power_w, pae_pct)
+from .tone import clean_grid, tone_phasor, whole_period_window, window_mean, window_samples
+
+__all__ = ["LEVEL_TOL_DB", "R_LOAD", "PaPlan", "pa_plan", "LevelTable", "analyse_levels",
+           "pa_figures", "write_levels_csv", "pa_figures_from_plot", "PA_VECTORS"]
+
+#: Largest allowed difference between a level's measured available power and its planned value.
+LEVEL_TOL_DB = 0.25
+#: The load at RFOUT.
+R_LOAD = 50.0
+#: Vectors the pa raw file must hold besides time and the st_* stress vectors.
+PA_VECTORS = ("vs", "vin", "vout", "vgp", "vgn", "va", "vb", "pdc", "vtp")
+
+
+@dataclass(frozen=True)
+class PaPlan:
+    """The pa plan's values, checked (pa_plan)."""
+
+    f0: float
+    rs: float
+    t0: float
+    tstep: float
+    tramp: float
+    twin: float
+    levels_dbm: tuple[float, ...]
+
+    def windows(self) -> list[tuple[float, float, int]]:
+        """(t_start, t_stop, N) of each level's analysis window, N whole periods ending at the
+        step's end."""
+        out = []
+        for k in range(1, len(self.levels_dbm) + 1):
+            t_end = self.t0 + k * self.tstep
+            t_start, n = whole_period_window(t_end, self.twin, self.f0)
+            out.append((t_start, t_end, n))
+        return out
+
+
+def pa_plan(plan: dict[str, float]) -> PaPlan:
+    """PaPlan from the plan's pa_* values; PlanError if one is missing or they do not fit
+    together (levels not rising, window overlapping the transition, fewer than 2 periods)."""
+    f0, rs, t0, tstep, tramp, twin = require(plan, "pa_f0", "pa_rs", "pa_t0", "pa_tstep",
+                                             "pa_tramp", "pa_twin")
+    n = require_int(plan, "pa_n")
+    if n < 2:
+        raise PlanError(f"pa_n is {n}: at least 2 levels are needed")
+    levels = tuple(require(plan, *[f"pa_lvl{k}" for k in range(1, n + 1)]))
+    if np.any(np.diff(levels) <= 0):
+        raise PlanError(f"pa levels do not rise: {levels}")
+    if f0 <= 0 or rs <= 0 or tstep <= 0 or tramp < 0 or twin <= 0 or t0 < 0:
+        raise PlanError("pa_f0, pa_rs, pa_tstep, pa_twin must be positive, pa_t0 and pa_tramp "
+                        "not negative")
+    if twin > tstep - tramp:
+        raise PlanError(f"pa_twin ({twin:.4g} s) overlaps the transition: it must be at most "
+                        f"pa_tstep - pa_tramp ({tstep - tramp:.4g} s)")
+    if twin * f0 < 2:
+        raise PlanError(f"pa_twin ({twin:.4g} s) holds fewer than 2 periods at {f0:.4g} Hz")
+    return PaPlan(f0=f0, rs=rs, t0=t0, tstep=tstep, tramp=tramp, twin=twin, levels_dbm=levels)
+
+
+@dataclass
+class LevelTable:
+    """Per-level results, one array entry per level (see the module docstring)."""
+
+    level_dbm: np.ndarray
+    t_start: np.ndarray
+    t_stop: np.ndarray
+    n_periods: np.ndarray
+    pavs_dbm: np.ndarray
+    pout_dbm: np.ndarray
+    gain_db: np.ndarray
+    pin_del_dbm: np.ndarray
+    pout_w: np.ndarray
+    pin_del_w: np.ndarray
+    pdc_w: np.ndarray
+    pae_pct: np.ndarray
+    imb_amp_db: np.ndarray
+    imb_phase_deg: np.ndarray
+    phase_out_deg: np.ndarray
+    vs: np.ndarray
+    vin: np.ndarray
+    vout: np.ndarray
+    vgp: np.ndarray
+    vgn: np.ndarray
+
+
+def analyse_levels(t, v: dict[str, np.ndarray], pp: PaPlan) -> LevelTable:
+    """Tone fits and powers per level from time t and vectors v['vs'], 'vin', 'vout', 'vgp',
+    'vgn', 'pdc' (module docstring). MeasurementError on a level that disagrees with the plan."""
+    rows = []
+    for k, (ts, te, n) in enumerate(pp.windows()):
+        what = f"pa level {k + 1} window [{ts * 1e9:.3f}, {te * 1e9:.3f}] ns"
+        ph = {name: tone_phasor(t, v[name], pp.f0, ts, n, what=f"{what}, {name}")
+              for name in ("vs", "vin", "vout", "vgp", "vgn")}
+        pavs_w = available_power_w(ph["vs"], pp.rs)
+        if pavs_w <= 0:
+            raise MeasurementError(f"{what}: no tone on vs")
+        pavs = dbm(pavs_w)
+        if abs(pavs - pp.levels_dbm[k]) > LEVEL_TOL_DB:
+            raise MeasurementError(
+                f"{what}: measured available power {pavs:.3f} dBm differs from the plan's "
+                f"pa_lvl{k + 1} ({pp.levels_dbm[k]:.3f} dBm) by more than {LEVEL_TOL_DB} dB "
+                f"(deck and plan disagree, or the step has not settled)")
+        pout_w = load_power_w(ph["vout"], R_LOAD)
+        if pout_w <= 0:
+            raise MeasurementError(f"{what}: no tone at vout")
+        pin_w = float(delivered_power_w(ph["vs"], ph["vin"], pp.rs))
+        pdc_w = window_mean(t, v["pdc"], ts, te, what=f"{what}, pdc")
+        amp, phase = imbalance(ph["vgp"], ph["vgn"])
+        rows.append(dict(level_dbm=pp.levels_dbm[k], t_start=ts, t_stop=te, n_periods=n,
+                         pavs_dbm=pavs, pout_dbm=dbm(pout_w), gain_db=dbm(pout_w) - pavs,
+                         pin_del_dbm=dbm(pin_w) if pin_w > 0 else -np.inf,
+                         pout_w=pout_w, pin_del_w=pin_w, pdc_w=pdc_w,
+                         pae_pct=pae_pct(pout_w, pin_w, pdc_w), imb_amp_db=float(amp),
+                         imb_phase_deg=float(phase),
+                         phase_out_deg=float(np.degrees(np.angle(ph["vout"] / ph["vs"]))),
+                         **ph))
+    cols = {f.name: np.array([r[f.name] for r in rows]) for f in fields(LevelTable)}
+    cols["phase_out_deg"] = np.degrees(np.unwrap(np.radians(cols["phase_out_deg"])))
+    return LevelTable(**cols)
+
+
+def pa_figures(table: LevelTable, t, va, vb, vtp, stress: dict[str, np.ndarray]) -> dict[str, float]:
+    """The pa figures from the level table and the sample vectors over the bracketing windows
+    (module docstring). MeasurementError if compression is not bracketed or no st_* vector."""
+    cp = compression_point(table.pavs_dbm, table.gain_db)
+    if not stress:
+        raise MeasurementError("no st_* stress vectors in the raw file: vstress_max_v has no input")
+    amp = interp_at(table.imb_amp_db, cp)
+    phase = interp_at(table.imb_phase_deg, cp)
+    windows = [(table.t_start[i], table.t_stop[i]) for i in (cp.lo, cp.lo + 1)]
+    vmax = max(float(np.max(np.abs(window_samples(t, x, a, b)[1])))
+               for x in stress.values() for a, b in windows)
+    margin = min(float(np.min(window_samples(t, np.asarray(vtp) - (np.asarray(va) - np.asarray(vb)),
+                                             a, b)[1])) for a, b in windows)
+    return {
+        "op1db_dbm": cp.pout_dbm,
+        "imb_amp_db": abs(amp),
+        "imb_phase_deg": abs(phase),
+        "pae_pct": interp_at(table.pae_pct, cp),
+        "am_pm_deg": interp_at(table.phase_out_deg, cp) - float(table.phase_out_deg[0]),
+        "vstress_max_v": vmax,
+        "pmos_vdg_margin_v": margin,
+    }
+
+
+def write_levels_csv(path: str | Path, table: LevelTable) -> None:
+    """Write the per-level table (real columns, and magnitude / phase in degrees of each phasor)."""
+    names = [f.name for f in fields(LevelTable)]
+    header, cols = [], []
+    for name in names:
+        col = getattr(table, name)
+        if np.iscomplexobj(col):
+            header += [f"{name}_mag", f"{name}_deg"]
+            cols += [np.abs(col), np.degrees(np.angle(col))]
+        else:
+            header.append(name)
+            cols.append(col)
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(header)
+        for i in range(len(table.level_dbm)):
+            w.writerow([f"{c[i]:.9g}" for c in cols])
+
+
+def pa_figures_from_plot(plot, plan: dict[str, float],
+                         levels_csv: str | Path | None = None) -> dict[str, float]:
+    """pa figures from a raw plot and the pa plan; writes the level table to levels_csv if given."""
+    pp = pa_plan(plan)
+    t_raw = plot.vector("time")
+    vec = {name: plot.vector(name) for name in PA_VECTORS}
+    stress_names = sorted({b for b in plot.base_names() if b.startswith("st_")})
+    stress_raw = {name: plot.vector(name) for name in stress_names}
+    # one grid for all vectors: drop repeated time points once
+    t, idx = clean_grid(t_raw, np.arange(t_raw.size))
+    vec = {k: x[idx] for k, x in vec.items()}
+    stress = {k: x[idx] for k, x in stress_raw.items()}
+    table = analyse_levels(t, vec, pp)
+    if levels_csv is not None:
+        write_levels_csv(levels_csv, table)
+    return pa_figures(table, t, vec["va"], vec["vb"], vec["vtp"], stress)

@@ -1,0 +1,284 @@
+"""Tone fits, envelopes, window means and band power on ngspice's variable time step.
+
+Phasor convention: a tone x(t) = |A| cos(2 pi f0 t + phi) has the complex amplitude (peak phasor)
+A = |A| e^{j phi}, referenced to t = 0, so phasors from different windows and signals compare
+directly: x(t) = Re(A e^{j 2 pi f0 t}).
+
+Method (tone_phasor): the samples of the window [t_s, t_s + N/f0] (N whole carrier periods) are
+interpolated by a cubic spline onto a uniform grid of M = N S points (S samples a period, endpoint
+excluded), t_n = t_s + n N / (f0 M), weighted by the periodic Hann window
+w_n = 1/2 - 1/2 cos(2 pi n / M), and the single DFT bin at f0 is taken:
+
+    A = 2 / sum(w_n) * sum_n x(t_n) w_n e^{-j 2 pi f0 t_n}
+
+Why this way: over a whole number of periods every harmonic k f0 falls exactly on bin k N and DC on
+bin 0, and the Hann window mixes bin N only with bins N - 1 and N + 1, so with N >= 2 neither DC nor
+any harmonic reaches the f0 bin: the result is exact for any periodic signal at f0 up to the
+interpolation error. That error, on seeded random grids in tests/test_tone.py (a tone with DC, 2nd
+and 3rd harmonics): at most 1e-3 relative in amplitude (0.01 dB) and 2e-3 rad in phase with steps
+up to 1/8 of a period, below 5e-5 with steps up to 1/20 of a period. What the window adds over a
+rectangular one is rejection of what is not periodic: the tail of a step's transition or of a
+bias line still settling leaks into the f0 bin about N^2 times less than with a rectangle. A
+rectangular window (window='rect') is exact for N >= 1 and is kept for one-period windows.
+The cubic spline (error O(h^4)) is used rather than linear interpolation (O(h^2), which also
+shrinks the amplitude) because ngspice's time step is a sizeable part of the period.
+
+A window needs the data to cover it, and ngspice's largest step inside it must be at most
+1/8 of a period (MAX_STEP_PER_PERIOD), otherwise MeasurementError.
+"""
+
+from __future__ import annotations
+
+import math
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from .errors import MeasurementError
+
+__all__ = ["MAX_STEP_PER_PERIOD", "BAND_MAX_STEP_PER_PERIOD", "TIME_TOL", "clean_grid",
+           "check_covers", "max_step", "whole_period_window", "resample_uniform", "tone_phasor",
+           "tone_envelope", "window_mean", "window_samples", "band_power"]
+
+#: Largest ngspice time step allowed inside a tone window, as a fraction of the carrier period.
+MAX_STEP_PER_PERIOD = 1.0 / 8.0
+#: Largest ngspice time step allowed inside a band-power window, as a fraction of 1 / fmax.
+#: Nyquist (1/2) is not enough: the spline resample of a tone sampled at 2 to 3 points a period
+#: reads it 1 to 2 dB low (9.5 GHz at steps up to 50 ps: -1.1 dB). At 1/4, tests/test_tone.py
+#: finds at most 0.15 dB low for tones up to 0.99 fmax.
+BAND_MAX_STEP_PER_PERIOD = 1.0 / 4.0
+#: Absolute tolerance (s) on window edges against the first and last time points.
+TIME_TOL = 1e-15
+
+
+def clean_grid(t, x):
+    """t and x as float arrays with repeated time points dropped (the later sample kept).
+
+    MeasurementError if t decreases anywhere, if lengths differ, or if fewer than 2 points remain.
+    """
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x)
+    if t.ndim != 1 or x.shape != t.shape:
+        raise MeasurementError(f"time and signal must be 1-D of equal length ({t.shape}, {x.shape})")
+    dt = np.diff(t)
+    if np.any(dt < 0):
+        k = int(np.argmax(dt < 0))
+        raise MeasurementError(f"time decreases at point {k + 1} ({t[k]:.6g} -> {t[k + 1]:.6g} s)")
+    keep = np.ones(t.size, dtype=bool)
+    keep[:-1] = dt > 0
+    t, x = t[keep], x[keep]
+    if t.size < 2:
+        raise MeasurementError("fewer than two distinct time points")
+    return t, x
+
+
+def check_covers(t, t_start: float, t_stop: float, what: str = "window") -> None:
+    """MeasurementError unless the samples t span [t_start, t_stop] (within TIME_TOL)."""
+    if not t_stop > t_start:
+        raise MeasurementError(f"{what}: empty window [{t_start:.6g}, {t_stop:.6g}] s")
+    if t[0] > t_start + TIME_TOL or t[-1] < t_stop - TIME_TOL:
+        raise MeasurementError(f"{what}: data span {t[0]:.6g} to {t[-1]:.6g} s does not cover "
+                               f"[{t_start:.6g}, {t_stop:.6g}] s (simulation too short?)")
+
+
+def max_step(t, t_start: float, t_stop: float) -> float:
+    """Largest step between consecutive samples that overlaps [t_start, t_stop]."""
+    t = np.asarray(t, dtype=float)
+    lo = max(int(np.searchsorted(t, t_start, side="right")) - 1, 0)
+    hi = min(int(np.searchsorted(t, t_stop, side="left")), t.size - 1)
+    if hi <= lo:
+        return float(t[-1] - t[0])
+    return float(np.max(np.diff(t[lo:hi + 1])))
+
+
+def whole_period_window(t_end: float, length: float, f0: float) -> tuple[float, int]:
+    """(t_start, N): the largest whole number N of periods 1/f0 that fits in length, ending at t_end.
+
+    t_start = t_end - N / f0; MeasurementError if not even one period fits.
+    """
+    n = int(math.floor(length * f0 * (1 + 1e-9)))
+    if n < 1:
+        raise MeasurementError(f"window of {length:.6g} s holds no whole period at {f0:.6g} Hz")
+    return t_end - n / f0, n
+
+
+def _spline(t, x, t_start, t_stop):
+    """Cubic spline through the samples around [t_start, t_stop] (three extra points a side)."""
+    lo = max(int(np.searchsorted(t, t_start, side="left")) - 3, 0)
+    hi = min(int(np.searchsorted(t, t_stop, side="right")) + 3, t.size)
+    if hi - lo < 2:
+        raise MeasurementError("too few samples in the window")
+    if hi - lo < 4:
+        return lambda tt: np.interp(tt, t[lo:hi], x[lo:hi])
+    return CubicSpline(t[lo:hi], x[lo:hi])
+
+
+def resample_uniform(t, x, t_start: float, t_stop: float, n: int, kind: str = "cubic"):
+    """(tu, xu): x interpolated at tu = t_start + k (t_stop - t_start) / n, k = 0 .. n-1.
+
+    kind 'cubic' (spline, default) or 'linear'. The endpoint t_stop is excluded, so that a window
+    of whole periods resampled this way is exactly periodic. The data must cover the window.
+    """
+    t, x = clean_grid(t, x)
+    check_covers(t, t_start, t_stop)
+    tu = t_start + (t_stop - t_start) * np.arange(n) / n
+    if kind == "cubic":
+        xu = _spline(t, x, t_start, t_stop)(tu)
+    elif kind == "linear":
+        xu = np.interp(tu, t, x)
+    else:
+        raise ValueError(f"kind must be 'cubic' or 'linear', not {kind!r}")
+    return tu, np.asarray(xu, dtype=float)
+
+
+def _window(kind: str, m: int, n_periods: int) -> np.ndarray:
+    if kind == "hann":
+        if n_periods < 2:
+            raise MeasurementError("a Hann tone window needs at least 2 periods (with 1, DC and "
+                                   "the 2nd harmonic leak into the f0 bin); use window='rect'")
+        return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(m) / m)
+    if kind == "rect":
+        return np.ones(m)
+    raise ValueError(f"window must be 'hann' or 'rect', not {kind!r}")
+
+
+def _check_step(t, t_start, t_stop, f0, what):
+    h = max_step(t, t_start, t_stop)
+    if h > MAX_STEP_PER_PERIOD / f0 * (1 + 1e-9):
+        raise MeasurementError(
+            f"{what}: time step {h:.3g} s is coarser than 1/{round(1 / MAX_STEP_PER_PERIOD)} of "
+            f"the {1 / f0:.4g} s period: set the .tran maximum step to at most "
+            f"{MAX_STEP_PER_PERIOD / f0:.3g} s")
+
+
+def tone_phasor(t, x, f0: float, t_start: float, n_periods: int, *, window: str = "hann",
+                samples_per_period: int = 64, what: str = "tone window") -> complex:
+    """Complex peak amplitude A of the tone at f0 over [t_start, t_start + n_periods / f0].
+
+    A = 2 / sum(w) * sum x(t_n) w_n exp(-j 2 pi f0 t_n) on the uniform, spline-resampled grid t_n
+    (module docstring); x(t) ~ Re(A exp(j 2 pi f0 t)).
+    """
+    if f0 <= 0 or n_periods < 1:
+        raise MeasurementError(f"{what}: need f0 > 0 and at least one period")
+    t, x = clean_grid(t, x)
+    t_stop = t_start + n_periods / f0
+    check_covers(t, t_start, t_stop, what)
+    _check_step(t, t_start, t_stop, f0, what)
+    m = n_periods * samples_per_period
+    w = _window(window, m, n_periods)
+    tu = t_start + np.arange(m) / (f0 * samples_per_period)
+    xu = _spline(t, np.asarray(x, dtype=float), t_start, t_stop)(tu)
+    return complex(2.0 / np.sum(w) * np.sum(xu * w * np.exp(-2j * np.pi * f0 * tu)))
+
+
+def tone_envelope(t, x, f0: float, t_begin: float, t_end: float, *, periods: int = 2,
+                  window: str = "hann", samples_per_period: int = 64, what: str = "envelope"):
+    """(stamps, phasors): tone phasors at f0 on consecutive windows of `periods` whole periods.
+
+    Window k spans [t_begin + k P / f0, t_begin + (k + 1) P / f0] and is stamped at its end; the
+    windows that fit before t_end are returned. Each phasor is as in tone_phasor.
+    """
+    t, x = clean_grid(t, x)
+    span = periods / f0
+    k = int(math.floor((t_end - t_begin) / span * (1 + 1e-12)))
+    if k < 1:
+        raise MeasurementError(f"{what}: no whole window of {periods} periods in "
+                               f"[{t_begin:.6g}, {t_end:.6g}] s")
+    t_stop = t_begin + k * span
+    check_covers(t, t_begin, t_stop, what)
+    _check_step(t, t_begin, t_stop, f0, what)
+    m = periods * samples_per_period
+    tu = t_begin + np.arange(k * m) / (f0 * samples_per_period)
+    xu = _spline(t, np.asarray(x, dtype=float), t_begin, t_stop)(tu)
+    w = _window(window, m, periods)
+    rot = (xu * np.exp(-2j * np.pi * f0 * tu)).reshape(k, m)
+    phasors = 2.0 / np.sum(w) * (rot @ w)
+    stamps = t_begin + span * np.arange(1, k + 1)
+    return stamps, phasors
+
+
+def window_mean(t, x, t_start: float, t_stop: float, what: str = "window") -> float:
+    """Time average (1 / (b - a)) * integral_a^b x dt of the piecewise-linear signal through the
+    samples (trapezoid rule on the samples inside, ends interpolated)."""
+    t, x = clean_grid(t, x)
+    check_covers(t, t_start, t_stop, what)
+    tt, xx = window_samples(t, x, t_start, t_stop)
+    return float(np.sum(0.5 * (xx[1:] + xx[:-1]) * np.diff(tt)) / (t_stop - t_start))
+
+
+def window_samples(t, x, t_start: float, t_stop: float):
+    """(tt, xx): the samples with t_start < t < t_stop, plus x interpolated at both ends."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    inside = (t > t_start) & (t < t_stop)
+    tt = np.concatenate(([t_start], t[inside], [t_stop]))
+    xx = np.concatenate(([np.interp(t_start, t, x)], x[inside], [np.interp(t_stop, t, x)]))
+    return tt, xx
+
+
+def band_power(t, x, t_start: float, t_stop: float, fmin: float, fmax: float, *,
+               r: float = 50.0, oversample: float = 4.0, what: str = "band power") -> float:
+    """Power (W) that the voltage x delivers into r from fmin to fmax over [t_start, t_stop].
+
+    x is spline-resampled onto M uniform points at a rate of at least oversample * fmax, its mean
+    removed, Hann-windowed (periodic, w_n = 1/2 - 1/2 cos(2 pi n / M)) and transformed,
+    X_k = sum x_n w_n e^{-j 2 pi k n / M}, bins f_k = k / (t_stop - t_start). With the window's
+    power correction, the one-sided mean square in the band is
+
+        <x^2>_band = 2 sum_{fmin <= f_k <= fmax} |X_k|^2 / (M sum_n w_n^2)
+
+    and the power is <x^2>_band / r (a tone of peak A inside the band gives A^2 / (2 r)).
+    The largest ngspice step in the window must be at most BAND_MAX_STEP_PER_PERIOD / fmax
+    (1 / (4 fmax)), otherwise the spline resample cannot follow content up to fmax and
+    MeasurementError is raised. A tone within two DFT bins (2 / (t_stop - t_start)) of a band edge
+    is partly cut by the Hann main lobe (exactly at the edge: 1/6 of its power, -0.79 dB).
+    """
+    if not (0 <= fmin < fmax):
+        raise MeasurementError(f"{what}: band [{fmin:.6g}, {fmax:.6g}] Hz is empty or reversed")
+    t, x = clean_grid(t, x)
+    check_covers(t, t_start, t_stop, what)
+    h = max_step(t, t_start, t_stop)
+    h_max = BAND_MAX_STEP_PER_PERIOD / fmax
+    if h > h_max * (1 + 1e-9):
+        raise MeasurementError(f"{what}: time step {h:.3g} s cannot hold content up to "
+                               f"{fmax:.4g} Hz: set the .tran maximum step to at most "
+                               f"{h_max:.3g} s")
+    duration = t_stop - t_start
+    if 1.0 / duration > fmin and fmin > 0:
+        raise MeasurementError(f"{what}: window {duration:.3g} s is too short to resolve "
+                               f"{fmin:.4g} Hz")
+    m = int(math.ceil(oversample * fmax * duration))
+    tu = t_start + duration * np.arange(m) / m
+    xu = np.asarray(_spline(t, np.asarray(x, dtype=float), t_start, t_stop)(tu), dtype=float)
+    xu = xu - np.mean(xu)
+    w = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(m) / m)
+    spec = np.fft.rfft(xu * w)
+    f = np.arange(spec.size) / duration
+    band = (f >= fmin * (1 - 1e-12)) & (f <= fmax * (1 + 1e-12)) & (f > 0) & (f < m / duration / 2)
+    ms = 2.0 * np.sum(np.abs(spec[band]) ** 2) / (m * np.sum(w ** 2))
+    return float(ms / r)
+
+
+def period_means(t, x, f0: float, t_begin: float, t_end: float, *, periods: int = 2,
+                 samples_per_period: int = 64, what: str = "period means"):
+    """(stamps, means): the mean of x over consecutive windows of `periods` whole periods of f0.
+
+    The windows are those of tone_envelope (same span, same end stamps). A plain mean over whole
+    periods of a uniform resample removes the carrier and its harmonics, so a bias line that
+    carries RF ripple is read by its slow part.
+    """
+    t, x = clean_grid(t, x)
+    span = periods / f0
+    k = int(math.floor((t_end - t_begin) / span * (1 + 1e-12)))
+    if k < 1:
+        raise MeasurementError(f"{what}: no whole window of {periods} periods in "
+                               f"[{t_begin:.6g}, {t_end:.6g}] s")
+    t_stop = t_begin + k * span
+    check_covers(t, t_begin, t_stop, what)
+    _check_step(t, t_begin, t_stop, f0, what)
+    m = periods * samples_per_period
+    tu = t_begin + np.arange(k * m) / (f0 * samples_per_period)
+    xu = _spline(t, np.asarray(x, dtype=float), t_begin, t_stop)(tu)
+    means = xu.reshape(k, m).mean(axis=1)
+    stamps = t_begin + span * np.arange(1, k + 1)
+    return stamps, means

@@ -1,0 +1,168 @@
+"""The wake bench: wake-up time, settled gain, READY and the settling of each bias line.
+
+Plan (benches/wake_plan.inc): wake_f0, wake_rs, wake_lvl (available dBm of the tone), wake_tstop,
+wake_tsettle (the final window that defines settled values), wake_tol_db, wake_bias_tol (relative).
+Vectors: time, ven, vout, vs, vready, vbd, vbp, vcas, vddl (constant).
+
+    EN edge       t_en: first rising crossing of vddl / 2 by ven
+    settled       tone phasors of vout and vs over the largest whole number of periods in the
+                  final wake_tsettle, ending at wake_tstop (tone.tone_phasor, Hann)
+    gain_db       20 log10(2 |Vout_settled| / |Vs_settled|)   (transducer gain, 50 ohm load and
+                  source: |Vs| / 2 is the matched input voltage)
+    envelope      |tone phasor of vout| on consecutive windows of ENVELOPE_PERIODS periods from
+                  the first time point, each stamped at its end (tone.tone_envelope)
+    t_wake_ns     (last time the envelope is outside |Vout_settled| 10^(+-tol_db / 20), taken
+                  where it crosses back into the band) - t_en
+    t_ready_ns    first rising crossing of vddl / 2 by vready - t_en
+    t_<line>_ns   for vbd, vbp, vcas, read by their means over the envelope's windows (whole
+                  periods, which removes RF ripple; tone.period_means): (last window stamp at
+                  which the mean is outside final (1 +- bias_tol), interpolated back into the
+                  band, the final value being the mean of the windows in the final wake_tsettle)
+                  - t_en
+
+Errors (no figure): EN never rises; the measured tone disagrees with wake_lvl by more than
+LEVEL_TOL_DB; the envelope, or a bias line, strays outside its band inside the final window (not
+settled); it never was outside, or last was before the EN edge (nothing woke up); READY never rises
+or rises before EN.
+"""
+
+from __future__ import annotations
+
+import numpy as np
+
+from .errors import MeasurementError
+from .plan import PlanError, require
+from .rf import available_power_w, dbm
+from .tone import (check_covers, clean_grid, period_means, tone_envelope, tone_phasor,
+                   whole_period_window, window_mean, window_samples)
+
+__all__ = ["ENVELOPE_PERIODS", "LEVEL_TOL_DB", "WAKE_VECTORS", "BIAS_LINES", "constant_value",
+           "first_rising_crossing", "settling_time", "wake_figures", "wake_figures_from_plot"]
+
+#: Periods in each envelope window (Hann needs at least 2; 2 periods = 0.82 ns at 2.44 GHz).
+ENVELOPE_PERIODS = 2
+#: Largest allowed difference between the measured available power of vs and wake_lvl.
+LEVEL_TOL_DB = 0.25
+WAKE_VECTORS = ("ven", "vout", "vs", "vready", "vbd", "vbp", "vcas", "vddl")
+BIAS_LINES = ("vbd", "vbp", "vcas")
+
+
+def constant_value(x, name: str = "vector") -> float:
+    """The value of a vector that must be constant (spread at most 1e-6 relative)."""
+    x = np.asarray(x, dtype=float)
+    v = float(np.mean(x))
+    if np.ptp(x) > 1e-6 * max(abs(v), 1e-12):
+        raise MeasurementError(f"{name} is not constant ({x.min():.6g} to {x.max():.6g})")
+    return v
+
+
+def first_rising_crossing(t, x, level: float) -> float | None:
+    """Time of the first rising crossing of level: the first i with x[i-1] < level <= x[i],
+    interpolated linearly between the two samples. None if x never rises through level
+    (a signal that starts at or above level has not crossed it)."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    hit = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
+    if hit.size == 0:
+        return None
+    i = int(hit[0])
+    return float(t[i] + (level - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i]))
+
+
+def settling_time(t, x, lo: float, hi: float) -> float | None:
+    """Time from which x stays inside [lo, hi] for good.
+
+    The last sample i outside the band is found; the result is where the straight line from
+    sample i to sample i+1 crosses the band edge it re-enters through. None if x is never
+    outside; MeasurementError if the last sample is outside (never settles).
+    """
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    outside = (x < lo) | (x > hi)
+    if not np.any(outside):
+        return None
+    i = int(np.nonzero(outside)[0][-1])
+    if i == x.size - 1:
+        raise MeasurementError("the signal is outside its band at the last point: not settled")
+    edge = hi if x[i] > hi else lo
+    return float(t[i] + (edge - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i]))
+
+
+def _after_en(t_settle: float | None, t_en: float, what: str) -> float:
+    if t_settle is None:
+        raise MeasurementError(f"{what} never left its band: nothing woke up to measure")
+    if t_settle < t_en:
+        raise MeasurementError(f"{what} was settled {1e9 * (t_en - t_settle):.3f} ns before the "
+                               f"EN edge: it did not power down")
+    return t_settle - t_en
+
+
+def wake_figures(t, v: dict[str, np.ndarray], plan: dict[str, float]) -> dict[str, float]:
+    """The wake figures (module docstring) from time t, vectors v and the wake plan."""
+    f0, rs, lvl, tstop, tsettle, tol_db, bias_tol = require(
+        plan, "wake_f0", "wake_rs", "wake_lvl", "wake_tstop", "wake_tsettle", "wake_tol_db",
+        "wake_bias_tol")
+    if not (f0 > 0 and rs > 0 and tstop > tsettle > 0 and tol_db > 0 and bias_tol > 0):
+        raise PlanError("wake plan: need f0, rs, tol_db, bias_tol > 0 and tstop > tsettle > 0")
+    t, idx = clean_grid(t, np.arange(len(t)))
+    v = {k: np.asarray(x, dtype=float)[idx] for k, x in v.items()}
+    check_covers(t, t[0], tstop, "wake run")
+    vddl = constant_value(v["vddl"], "vddl")
+    if vddl <= 0:
+        raise MeasurementError(f"vddl is {vddl:.6g} V: no logic threshold")
+    t_en = first_rising_crossing(t, v["ven"], vddl / 2)
+    if t_en is None:
+        raise MeasurementError("EN never rises through vddl/2")
+
+    ts, n = whole_period_window(tstop, tsettle, f0)
+    vout_s = tone_phasor(t, v["vout"], f0, ts, n, what="settled window, vout")
+    vs_s = tone_phasor(t, v["vs"], f0, ts, n, what="settled window, vs")
+    pavs = dbm(available_power_w(vs_s, rs)) if abs(vs_s) > 0 else -np.inf
+    if abs(pavs - lvl) > LEVEL_TOL_DB:
+        raise MeasurementError(f"measured available power {pavs:.3f} dBm differs from wake_lvl "
+                               f"({lvl:.3f} dBm) by more than {LEVEL_TOL_DB} dB")
+    if abs(vout_s) == 0:
+        raise MeasurementError("no tone at vout in the settled window")
+    gain_db = 20.0 * np.log10(2.0 * abs(vout_s) / abs(vs_s))
+
+    stamps, env = tone_envelope(t, v["vout"], f0, float(t[0]), tstop,
+                                periods=ENVELOPE_PERIODS, what="vout envelope")
+    amp = np.abs(env)
+    lo, hi = abs(vout_s) * 10 ** (-tol_db / 20), abs(vout_s) * 10 ** (tol_db / 20)
+    final = stamps - ENVELOPE_PERIODS / f0 >= ts - 1e-15
+    if np.any((amp[final] < lo) | (amp[final] > hi)):
+        worst = float(np.max(np.abs(20 * np.log10(np.maximum(amp[final], 1e-300) / abs(vout_s)))))
+        raise MeasurementError(f"envelope strays {worst:.3f} dB from its settled value inside the "
+                               f"final window (tolerance {tol_db} dB): not settled")
+    t_wake = _after_en(settling_time(stamps, amp, lo, hi), t_en, "the vout envelope")
+
+    t_ready = first_rising_crossing(t, v["vready"], vddl / 2)
+    if t_ready is None:
+        raise MeasurementError("READY never rises through vddl/2")
+    if t_ready < t_en:
+        raise MeasurementError("READY rises before the EN edge")
+
+    out = {"gain_db": float(gain_db), "t_wake_ns": 1e9 * t_wake, "t_ready_ns": 1e9 * (t_ready - t_en)}
+    for line in BIAS_LINES:
+        # A bias line carries RF ripple (VBD is the RF ground of the input termination): it is
+        # read by its means over the envelope's windows of whole periods.
+        lstamps, lmeans = period_means(t, v[line], f0, float(t[0]), tstop,
+                                       periods=ENVELOPE_PERIODS, what=f"{line} period means")
+        lfinal = lstamps - ENVELOPE_PERIODS / f0 >= ts - 1e-15
+        vf = float(np.mean(lmeans[lfinal]))
+        if abs(vf) < 1e-3:
+            raise MeasurementError(f"{line} final value {vf:.3g} V is too close to 0 V for a "
+                                   f"relative tolerance")
+        blo, bhi = vf - bias_tol * abs(vf), vf + bias_tol * abs(vf)
+        if np.any((lmeans[lfinal] < blo) | (lmeans[lfinal] > bhi)):
+            raise MeasurementError(f"{line} strays outside +-{bias_tol:g} of its final value "
+                                   f"{vf:.4g} V inside the final window: not settled")
+        ts_line = settling_time(lstamps, lmeans, blo, bhi)
+        out[f"t_{line}_ns"] = 1e9 * _after_en(ts_line, t_en, line)
+    return out
+
+
+def wake_figures_from_plot(plot, plan: dict[str, float]) -> dict[str, float]:
+    """wake_figures from a raw plot holding time and WAKE_VECTORS."""
+    t = plot.vector("time")
+    return wake_figures(t, {name: plot.vector(name) for name in WAKE_VECTORS}, plan)

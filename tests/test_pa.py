@@ -1,0 +1,265 @@
+"""The pa bench on a synthetic stepped-amplitude run (conftest.make_pa: a Rapp amplifier with known
+compression, AM-PM, gate imbalance, supply power and stress), through the raw file and plan.
+
+Two kinds of expected value:
+  analytic   the true 1 dB point of the model (the measurement interpolates between levels, so it
+             differs by the curvature of the gain between the two bracketing levels: 0.03 dB)
+  per level  the model's exact value at each planned level, interpolated by hand here the way the
+             issue asks (gain linear in input dB between the bracketing levels); this checks the
+             whole chain of tone fits, powers and interpolation to a tight tolerance.
+"""
+
+import csv
+
+import numpy as np
+import pytest
+
+from perwake.errors import MeasurementError
+from perwake.pa import LEVEL_TOL_DB, PA_VECTORS, pa_figures_from_plot, pa_plan
+from perwake.plan import PlanError, read_plan
+from perwake.raw import RawError, read_plot, write_raw
+from perwake.rf import emf_amplitude
+
+from conftest import Rapp, make_pa
+
+LEVELS = (-24, -12, -8, -6, -5, -4, -3, -1)
+
+
+def per_level_expectation(levels=LEVELS, imb_amp_db=0.5, imb_amp_slope=0.1, imb_phase_deg=5.0,
+                          imb_phase_slope=1.0, zin=100.0, pdc0=0.030, pdc_beta=0.8):
+    """The model's figures at each level, and their hand interpolation at the first level whose
+    gain is 1 dB below the lowest level's (same model and parameters as conftest.make_pa)."""
+    amp, rs = Rapp(), 50.0
+    lv = np.asarray(levels, dtype=float)
+    div = zin / (rs + zin)
+    e = emf_amplitude(lv, rs)
+    a = div * e
+    aout = amp.out_amp(a)
+    pout_w = aout ** 2 / 100.0
+    gain = 10 * np.log10(pout_w / 1e-3) - lv
+    pin_w = a ** 2 / (2 * zin)
+    pae = 100 * (pout_w - pin_w) / (pdc0 + pdc_beta * pout_w)
+    ampm = amp.ampm_deg(a) - amp.ampm_deg(a[0])
+    # analytic compression EMF (as in make_pa) and the imbalance laws around it
+    x_c = amp.x_at_drop(amp.comp(amp.x(a[0])))
+    e_c = x_c * amp.vsat / amp.g / div
+    dlev = 20 * np.log10(e / e_c)
+    imb_a = imb_amp_db + imb_amp_slope * dlev
+    imb_p = imb_phase_deg + imb_phase_slope * dlev
+    # hand interpolation
+    target = gain[0] - 1.0
+    k = next(i for i in range(1, lv.size) if gain[i] <= target)
+    frac = (gain[k - 1] - target) / (gain[k - 1] - gain[k])
+
+    def at(q):
+        return q[k - 1] + frac * (q[k] - q[k - 1])
+
+    pin_c = at(lv)
+    return dict(lo=k - 1, frac=frac, op1db_dbm=pin_c + target, imb_amp_db=abs(at(imb_a)),
+                imb_phase_deg=abs(at(imb_p)), pae_pct=at(pae), am_pm_deg=at(ampm))
+
+
+def figures_of(run_dir, plan_path, **kw):
+    return pa_figures_from_plot(read_plot(run_dir / "pa.raw", scale="time"), read_plan(plan_path),
+                                **kw)
+
+
+@pytest.fixture(scope="module")
+def pa_run(tmp_path_factory):
+    d = tmp_path_factory.mktemp("pa")
+    plan_path, expect = make_pa(d)
+    figs = figures_of(d, plan_path, levels_csv=d / "pa_levels.csv")
+    return d, plan_path, expect, figs
+
+
+def test_pa_against_the_analytic_model(pa_run):
+    """True 1 dB point of the model: op1db 9.419 dBm, PAE 22.71 %, AM-PM 4.256 deg; the
+    interpolation between levels -5 and -4 dBm gives them within 0.03 dB, 0.1 %, 0.02 deg."""
+    _, _, expect, figs = pa_run
+    assert expect["hi"] == 5                       # bracketed by levels 5 and 6 (-5, -4 dBm)
+    assert figs["op1db_dbm"] == pytest.approx(expect["op1db_dbm"], abs=0.03)
+    assert figs["pae_pct"] == pytest.approx(expect["pae_pct"], abs=0.1)
+    assert figs["am_pm_deg"] == pytest.approx(expect["am_pm_deg"], abs=0.02)
+    assert figs["imb_amp_db"] == pytest.approx(0.5, abs=0.005)
+    assert figs["imb_phase_deg"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_pa_against_the_hand_interpolation(pa_run):
+    """The same figures from the model's exact per-level values, interpolated by hand: the tone
+    fits and powers on the non-uniform grid are good to 0.002 dB, 0.01 %, 0.002 deg."""
+    _, _, _, figs = pa_run
+    h = per_level_expectation()
+    assert h["lo"] == 4
+    assert figs["op1db_dbm"] == pytest.approx(h["op1db_dbm"], abs=2e-3)
+    assert figs["pae_pct"] == pytest.approx(h["pae_pct"], abs=0.01)
+    assert figs["am_pm_deg"] == pytest.approx(h["am_pm_deg"], abs=2e-3)
+    assert figs["imb_amp_db"] == pytest.approx(h["imb_amp_db"], abs=1e-3)
+    assert figs["imb_phase_deg"] == pytest.approx(h["imb_phase_deg"], abs=2e-3)
+
+
+def test_pa_stress_and_pmos_margin(pa_run):
+    """Stress peaks over the windows of the two bracketing levels only: st_m3_ds = 5 V during the
+    last step is outside them. max(1 + 1.5 r, 2 + 1.2 r) with r = A_out(level 6) / A_out,c;
+    margin 0.45 - (0.1 + 0.2 a6 / a_c)."""
+    _, _, expect, figs = pa_run
+    assert figs["vstress_max_v"] == pytest.approx(expect["vstress_max_v"], abs=2e-3)
+    assert figs["vstress_max_v"] < 5.0
+    assert figs["pmos_vdg_margin_v"] == pytest.approx(expect["pmos_vdg_margin_v"], abs=2e-3)
+
+
+def test_pa_levels_csv(pa_run):
+    d, _, _, _ = pa_run
+    with open(d / "pa_levels.csv", newline="") as fh:
+        rows = list(csv.DictReader(fh))
+    assert len(rows) == len(LEVELS)
+    assert [float(r["level_dbm"]) for r in rows] == [float(x) for x in LEVELS]
+    for r, lv in zip(rows, LEVELS):
+        assert float(r["pavs_dbm"]) == pytest.approx(lv, abs=0.01)
+        assert float(r["vs_mag"]) == pytest.approx(emf_amplitude(lv), rel=1e-3)
+        assert float(r["t_stop"]) > float(r["t_start"]) and int(r["n_periods"]) == 29
+    gain = [float(r["gain_db"]) for r in rows]
+    assert gain[0] - gain[4] < 1.0 <= gain[0] - gain[5]
+
+
+@pytest.mark.parametrize("amp_db, phase_deg", [(0.5, 5.0), (-0.5, 5.0), (0.5, -5.0),
+                                               (-0.5, -5.0), (-0.8, -6.5)])
+def test_pa_unequal_arms_both_orders(tmp_path, amp_db, phase_deg):
+    """Either gate larger, either gate leading: the figures are the magnitudes at compression."""
+    plan_path, _ = make_pa(tmp_path, imb_amp_db=amp_db, imb_phase_deg=phase_deg)
+    figs = figures_of(tmp_path, plan_path)
+    h = per_level_expectation(imb_amp_db=amp_db, imb_phase_deg=phase_deg)
+    assert figs["imb_amp_db"] == pytest.approx(h["imb_amp_db"], abs=1e-3)
+    assert figs["imb_phase_deg"] == pytest.approx(h["imb_phase_deg"], abs=2e-3)
+    assert figs["imb_amp_db"] == pytest.approx(abs(amp_db), abs=0.005)
+    assert figs["imb_phase_deg"] == pytest.approx(abs(phase_deg), abs=0.05)
+
+
+def test_pa_ascii_raw(tmp_path):
+    plan_path, _ = make_pa(tmp_path, binary=False)
+    figs = figures_of(tmp_path, plan_path)
+    assert figs["op1db_dbm"] == pytest.approx(per_level_expectation()["op1db_dbm"], abs=2e-3)
+
+
+def test_pa_other_levels_and_input(tmp_path):
+    """Other level set (compression bracketed by -3 and -1 dBm) and a 50 ohm (matched) input.
+    With 2 dB between the bracketing levels the interpolated point lies 0.13 dB below the model's
+    true one; the hand interpolation still agrees to 0.002 dB."""
+    levels = (-20, -10, -7, -5, -3, -1)
+    plan_path, expect = make_pa(tmp_path, levels=levels, zin=50.0)
+    figs = figures_of(tmp_path, plan_path)
+    h = per_level_expectation(levels=levels, zin=50.0)
+    assert h["lo"] == 4
+    assert figs["op1db_dbm"] == pytest.approx(h["op1db_dbm"], abs=2e-3)
+    assert figs["pae_pct"] == pytest.approx(h["pae_pct"], abs=0.01)
+    assert figs["am_pm_deg"] == pytest.approx(h["am_pm_deg"], abs=2e-3)
+    assert figs["op1db_dbm"] == pytest.approx(expect["op1db_dbm"] - 0.133, abs=0.01)
+
+
+def test_pa_not_bracketed_gives_no_figure(tmp_path):
+    """Levels that stop before the gain has fallen 1 dB: no figure, never an extrapolation."""
+    plan_path, expect = make_pa(tmp_path, levels=(-24, -12, -8, -6))
+    assert expect["hi"] is None
+    with pytest.raises(MeasurementError, match="not bracketed"):
+        figures_of(tmp_path, plan_path)
+
+
+def test_pa_plan_disagrees_with_the_run(tmp_path):
+    """A planned level 0.5 dB off what the source gives (more than LEVEL_TOL_DB)."""
+    plan_path, _ = make_pa(tmp_path)
+    text = plan_path.read_text().replace(".param pa_lvl3=-8", ".param pa_lvl3=-7.5")
+    plan_path.write_text(text)
+    assert 0.5 > LEVEL_TOL_DB
+    with pytest.raises(MeasurementError, match="pa_lvl3"):
+        figures_of(tmp_path, plan_path)
+
+
+def test_pa_window_at_the_wrong_place(tmp_path):
+    """Steps planned 5 ns later than the run has them: the windows straddle the next step."""
+    plan_path, _ = make_pa(tmp_path)
+    plan_path.write_text(plan_path.read_text().replace("pa_t0=10n", "pa_t0=15n"))
+    with pytest.raises(MeasurementError):
+        figures_of(tmp_path, plan_path)
+
+
+def rewrite(run_dir, change):
+    """Read run_dir/pa.raw, let change(names, types, data) edit it, write it back."""
+    p = read_plot(run_dir / "pa.raw")
+    names, types, data = list(p.names), list(p.types), p.data.copy()
+    names, types, data = change(names, types, data)
+    write_raw(run_dir / "pa.raw", names, types, data)
+
+
+def test_pa_negative_supply_power(tmp_path):
+    """pdc with the wrong sign (current into the supply counted positive): no PAE."""
+    plan_path, _ = make_pa(tmp_path)
+
+    def flip(names, types, data):
+        data[names.index("pdc")] *= -1
+        return names, types, data
+    rewrite(tmp_path, flip)
+    with pytest.raises(MeasurementError, match="sign of pdc"):
+        figures_of(tmp_path, plan_path)
+
+
+@pytest.mark.parametrize("drop", ["v(vgn)", "vtp", "pdc", "v(vs)"])
+def test_pa_missing_vector(tmp_path, drop):
+    plan_path, _ = make_pa(tmp_path)
+
+    def remove(names, types, data):
+        i = names.index(drop)
+        return names[:i] + names[i + 1:], types[:i] + types[i + 1:], np.delete(data, i, axis=0)
+    rewrite(tmp_path, remove)
+    with pytest.raises(RawError, match="no vector"):
+        figures_of(tmp_path, plan_path)
+
+
+def test_pa_no_stress_vectors(tmp_path):
+    plan_path, _ = make_pa(tmp_path)
+
+    def remove(names, types, data):
+        keep = [i for i, n in enumerate(names) if not n.startswith("st_")]
+        return [names[i] for i in keep], [types[i] for i in keep], data[keep]
+    rewrite(tmp_path, remove)
+    with pytest.raises(MeasurementError, match="st_"):
+        figures_of(tmp_path, plan_path)
+
+
+def test_pa_vectors_list():
+    assert PA_VECTORS == ("vs", "vin", "vout", "vgp", "vgn", "va", "vb", "pdc", "vtp")
+
+
+BASE_PLAN = {"pa_f0": 2.44e9, "pa_rs": 50.0, "pa_t0": 10e-9, "pa_tstep": 20e-9,
+             "pa_tramp": 5e-9, "pa_twin": 12e-9, "pa_n": 3.0, "pa_lvl1": -20.0, "pa_lvl2": -10.0,
+             "pa_lvl3": -5.0}
+
+
+def test_pa_plan_windows():
+    """Level k's window: the largest whole number of periods within twin, ending at t0 + k tstep
+    (12 ns holds 29 periods of 2.44 GHz)."""
+    pp = pa_plan(BASE_PLAN)
+    wins = pp.windows()
+    assert [n for _, _, n in wins] == [29, 29, 29]
+    for k, (ts, te, n) in enumerate(wins, start=1):
+        assert te == pytest.approx(10e-9 + k * 20e-9, abs=1e-18)
+        assert te - ts == pytest.approx(29 / 2.44e9, rel=1e-12)
+        assert ts >= 10e-9 + (k - 1) * 20e-9 + 5e-9          # after the transition
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"pa_n": 1.0}, "at least 2"),
+    ({"pa_n": 2.5}, "whole number"),
+    ({"pa_n": 4.0}, "pa_lvl4"),
+    ({"pa_lvl2": -25.0}, "do not rise"),
+    ({"pa_twin": 16e-9}, "overlaps the transition"),
+    ({"pa_twin": 0.5e-9}, "fewer than 2 periods"),
+    ({"pa_f0": -1.0}, "positive"),
+])
+def test_pa_plan_refusals(change, match):
+    plan = dict(BASE_PLAN)
+    plan.update(change)
+    with pytest.raises(PlanError, match=match):
+        pa_plan(plan)
+    plan = dict(BASE_PLAN)
+    del plan["pa_tramp"]
+    with pytest.raises(PlanError, match="pa_tramp"):
+        pa_plan(plan)
