@@ -55,3 +55,22 @@ switch even with GATE low.
 Fix: none needed yet: the whole macro draws 1.04 uA at fast_hot in the pd bench (limit 2 uA). An AND
 gate in its place drew 0.015 uA in a scratch run but can pass a shortened first pulse; kept as an
 option.
+
+## 8. The pa bench's operating point fell back to ngspice's transient operating point
+Run: CI's first whole `signoff run` (schematic): 6 of 45 pa runs (fast_cold nominal; tt sample 6,
+slow_cold samples 7 and 8, fast_cold samples 3 and 7) found their operating point only by the
+transient fallback, with gmin and source stepping failed; signoff noted it. The figures of those runs
+agreed with their neighbours, and sp, wake, idle and pd were not affected.
+Cause: not fully found. Small changes to the bench (a 1 pF cap on its threshold node, a resistor for
+its threshold current) moved which runs failed without curing it. A suspect is the fast-charge block's
+PMOS mirror gate (PF), which is held by leakage alone between FC_EN pulses.
+Fix: the sign-off configuration sets rshunt=1e12 (1 Tohm from every node to ground), with which all six
+converged directly in re-runs of their decks; it adds about 1 nA to the supply currents. The floating
+node is to be reviewed with the corners.
+
+## 9. Amplitude imbalance over mismatch misses at fast_cold
+Run: CI's first whole `signoff run` (schematic): imbalance_amp_mismatch 1.126 dB at fast_cold, sample 6
+(limit 1.0 dB); nominal 0.864 dB there, worst sample at tt 0.42 dB.
+Cause: at fast_cold (ff, -40 C, res and cap bcs) the PMOS's gm_p is high against the rppd-set node
+conductances and the MIM cap is low, so the nominal balance already uses most of the limit.
+Fix: open, in signoff/pending; the balance over corners and mismatch is the next issue's work.
