@@ -46,13 +46,49 @@ SystemVerilog sequencer give it a defined wake-up from power-down.
 | ip/perwake_rf.sp | analog top with the wire loads between the cells and to the coils |
 | ip/perwake.sp | whole macro: perwake_rf and the sequencer in ngspice's d_cosim (Icarus) |
 | ip/perwake_gl.sp | whole macro with the sequencer synthesised to kit cells, for power-down current |
-| rtl/perwake_seq.sv | wake-up sequencer: OFF, CHARGE, BIAS, ON, READY |
+| rtl/perwake_seq.sv | wake-up sequencer: OFF, CHARGE (fast charge and bias), BIAS, ON (output; fast charge on again until READY, second review case 1), READY |
 | perwake/ | measurements (product code): tone fits, compression, imbalance, K and Delta, wake time, PAE |
 | benches/ | ngspice decks sp, pa, wake, idle, pd and their plans |
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet): the run is CI's `make check`
+(`.ci/run` on a clean clone, empty HOME) of commit 7a850f0 on 2026-12-22, `signoff run
+signoff/perwake.toml`, whose table this is (build/signoff/perwake/spec/table.md). Worst, least and
+greatest are over the row's corners (and mismatch samples). The verdict was SIGNOFF OPEN: the rows
+not met and the parts not built stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole macro with its sequencer: settled gain after wake-up, -10 dBm tone, typical | at least 12 | 15.503 | dB | tt | 15.503 | 15.503 | met on the schematic |
+| Whole macro with its sequencer: settled gain after wake-up, -10 dBm tone, every corner | at least 12 | 12.745 | dB | slow_hot | 12.745 | 17.011 | met on the schematic |
+| Gain S21 at 2.44 GHz | at least 12 | 13.246 | dB | slow_hot | 13.246 | 17.299 | met on the schematic |
+| Output 1 dB compression point into 50 ohm | at least 6 | 8.038 | dBm | slow_hot | 8.038 | 10.704 | met on the schematic |
+| Amplitude imbalance at the power-stage gates, at the compression input level | at most 1 | 0.86366 | dB | fast_cold | 0.22143 | 0.86366 | met on the schematic |
+| Phase error from 180 deg at the power-stage gates, at the compression input level | at most 8 | 5.033 | deg | slow_cold | 1.9792 | 5.033 | met on the schematic |
+| Amplitude imbalance at the power-stage gates, with mismatch (fixed seeds) | at most 1 | 1.1256 | dB | fast_cold sample 6 | 0.053702 | 1.1256 | missed on the schematic |
+| Phase error at the power-stage gates, with mismatch (fixed seeds) | at most 8 | 5.9803 | deg | slow_cold sample 6 | 1.1262 | 5.9803 | met on the schematic |
+| Rollett K, least from 0.1 to 10 GHz (must stay above 1) | at least 1 | 109.87 |  | slow_cold | 109.87 | 165.7 | met on the schematic |
+| \|Delta\|, greatest from 0.1 to 10 GHz (must stay below 1) | at most 1 | 0.91516 |  | fast_hot | 0.91254 | 0.91516 | met on the schematic |
+| Stability in the time domain: output power 0.1 to 10 GHz, late after a step kick at the terminated input, after wake-up | at most -40 | -229.08 | dBm | fast_cold | -235.78 | -229.08 | met on the schematic |
+| Power-down release to output within 1 dB of settled, -10 dBm tone, sequencer included | at most 300 | 189.39 | ns | slow_hot | 179.14 | 189.39 | met on the schematic |
+| Power-down supply current (schematic) | at most 2 | 1.0446 | uA | fast_hot | 1.0446 | 1.0446 | met on the schematic |
+| Active DC power, no input | at most 70 | 51.129 | mW | tt | 51.129 | 51.129 | met on the schematic |
+| Model against transistors: output compression point, same corner | at most 1 |  | dB |  |  |  | not measured |
+| Sequencer self-checking bench around its reference model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Sequencer through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Input S11, greatest across 2.40 to 2.48 GHz | at most -10 | -5.4169 | dB | fast_cold | -6.7477 | -5.4169 | missed on the schematic (stretch) |
+| Power-added efficiency at the output compression point | at least 8 | 11.792 | % | slow_hot | 11.792 | 18.48 | met on the schematic (stretch) |
+| Wake-up with the level shifters at their hardest pairing: VDDL 1.08 V against VDD 3.6 V, ss, -40 C | at most 300 | 185.47 | ns | slow_cold vdd=3.6 | 185.47 | 185.47 | met on the schematic |
+| VBP back within 1% of its final value by the budgeted wake time, after OUT_EN frees the power-stage gates | at most 190 | 185.65 | ns | tt | 185.65 | 185.65 | met on the schematic |
+
+The last two rows are the project's own (design review R11; second review, case 1). The planted
+circuit fault (tests/faults/ps_gate_switch_polarity.patch) was caught by function_tt in the same run.
+Printed but held by no row (pa bench, same run): device stress 3.2 to 4.05 V (budget 3.6 V) and the
+driver PMOS gate-drain margin -0.09 to -0.40 V (budget: positive), both open in signoff/pending.
 
 ## Commands
 
@@ -68,7 +104,42 @@ signoff/pending the verdict is `SIGNOFF OPEN`: the macro is not signed off.
 
 ## Runs and minutes
 
-RUNS_TABLE
+Minutes per run measured in the same CI run (from each run folder's file times; runs of a bench
+at one corner ran side by side on 8 cores). The typical corner alone: sp 0.03, pa 1.33 (and eight
+mismatch samples of up to 1.41 each), wake 1.53, idle 0.80 minutes; pd runs at fast_hot only (2.64).
+The whole CI run took 13.1 minutes of wall time; its run folders sum to 77.6 minutes of simulation
+(79 CPU-minutes in all by `time`), and the planted fault's rerun of function_tt took 1.6 minutes.
+
+| bench | corner | runs | minutes per run (longest) | core-minutes |
+|---|---|---|---|---|
+| idle | fast_cold | 1 | 0.73 | 0.7 |
+| idle | fast_hot | 1 | 0.71 | 0.7 |
+| idle | slow_cold | 1 | 0.76 | 0.8 |
+| idle | slow_hot | 1 | 0.74 | 0.7 |
+| idle | tt | 1 | 0.80 | 0.8 |
+| pa | fast_cold (8 mismatch samples) | 8 | 1.56 | 11.1 |
+| pa | fast_cold | 1 | 1.24 | 1.2 |
+| pa | fast_hot (8 mismatch samples) | 8 | 1.61 | 11.9 |
+| pa | fast_hot | 1 | 1.21 | 1.2 |
+| pa | slow_cold (8 mismatch samples) | 8 | 1.47 | 11.3 |
+| pa | slow_cold | 1 | 1.35 | 1.3 |
+| pa | slow_hot (8 mismatch samples) | 8 | 1.39 | 10.7 |
+| pa | slow_hot | 1 | 1.23 | 1.2 |
+| pa | tt (8 mismatch samples) | 8 | 1.41 | 10.3 |
+| pa | tt | 1 | 1.33 | 1.3 |
+| pd | fast_hot | 1 | 2.64 | 2.6 |
+| sp | fast_cold | 1 | 0.02 | 0.0 |
+| sp | fast_hot | 1 | 0.02 | 0.0 |
+| sp | slow_cold | 1 | 0.02 | 0.0 |
+| sp | slow_hot | 1 | 0.03 | 0.0 |
+| sp | tt | 1 | 0.03 | 0.0 |
+| wake | fast_cold | 1 | 1.62 | 1.6 |
+| wake | fast_hot | 1 | 1.50 | 1.5 |
+| wake | slow_cold | 1 | 1.58 | 1.6 |
+| wake | slow_cold_vdd_3.6 | 1 | 1.71 | 1.7 |
+| wake | slow_hot | 1 | 1.53 | 1.5 |
+| wake | tt | 1 | 1.53 | 1.5 |
+| all | | 62 | | 77.6 |
 
 ## Assumptions and limits of the models
 - The coils are lumped models of the project's own (the kit has no inductor model): a series resistor
