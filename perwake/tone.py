@@ -171,13 +171,11 @@ def tone_phasor(t, x, f0: float, t_start: float, n_periods: int, *, window: str 
     return complex(2.0 / np.sum(w) * np.sum(xu * w * np.exp(-2j * np.pi * f0 * tu)))
 
 
-def tone_envelope(t, x, f0: float, t_begin: float, t_end: float, *, periods: int = 2,
-                  window: str = "hann", samples_per_period: int = 64, what: str = "envelope"):
-    """(stamps, phasors): tone phasors at f0 on consecutive windows of `periods` whole periods.
-
-    Window k spans [t_begin + k P / f0, t_begin + (k + 1) P / f0] and is stamped at its end; the
-    windows that fit before t_end are returned. Each phasor is as in tone_phasor.
-    """
+def _period_windows(t, x, f0: float, t_begin: float, t_end: float, periods: int,
+                    samples_per_period: int, what: str):
+    """(stamps, tu, xu): x resampled uniformly on consecutive windows of `periods` whole periods
+    of f0 from t_begin, as many as fit before t_end; tu and xu have one row per window, and each
+    window is stamped at its end."""
     t, x = clean_grid(t, x)
     span = periods / f0
     k = int(math.floor((t_end - t_begin) / span * (1 + 1e-12)))
@@ -190,10 +188,21 @@ def tone_envelope(t, x, f0: float, t_begin: float, t_end: float, *, periods: int
     m = periods * samples_per_period
     tu = t_begin + np.arange(k * m) / (f0 * samples_per_period)
     xu = _spline(t, np.asarray(x, dtype=float), t_begin, t_stop)(tu)
-    w = _window(window, m, periods)
-    rot = (xu * np.exp(-2j * np.pi * f0 * tu)).reshape(k, m)
-    phasors = 2.0 / np.sum(w) * (rot @ w)
     stamps = t_begin + span * np.arange(1, k + 1)
+    return stamps, tu.reshape(k, m), xu.reshape(k, m)
+
+
+def tone_envelope(t, x, f0: float, t_begin: float, t_end: float, *, periods: int = 2,
+                  window: str = "hann", samples_per_period: int = 64, what: str = "envelope"):
+    """(stamps, phasors): tone phasors at f0 on consecutive windows of `periods` whole periods.
+
+    Window k spans [t_begin + k P / f0, t_begin + (k + 1) P / f0] and is stamped at its end; the
+    windows that fit before t_end are returned. Each phasor is as in tone_phasor.
+    """
+    stamps, tu, xu = _period_windows(t, x, f0, t_begin, t_end, periods, samples_per_period, what)
+    w = _window(window, tu.shape[1], periods)
+    rot = xu * np.exp(-2j * np.pi * f0 * tu)
+    phasors = 2.0 / np.sum(w) * (rot @ w)
     return stamps, phasors
 
 
@@ -267,18 +276,5 @@ def period_means(t, x, f0: float, t_begin: float, t_end: float, *, periods: int 
     periods of a uniform resample removes the carrier and its harmonics, so a bias line that
     carries RF ripple is read by its slow part.
     """
-    t, x = clean_grid(t, x)
-    span = periods / f0
-    k = int(math.floor((t_end - t_begin) / span * (1 + 1e-12)))
-    if k < 1:
-        raise MeasurementError(f"{what}: no whole window of {periods} periods in "
-                               f"[{t_begin:.6g}, {t_end:.6g}] s")
-    t_stop = t_begin + k * span
-    check_covers(t, t_begin, t_stop, what)
-    _check_step(t, t_begin, t_stop, f0, what)
-    m = periods * samples_per_period
-    tu = t_begin + np.arange(k * m) / (f0 * samples_per_period)
-    xu = _spline(t, np.asarray(x, dtype=float), t_begin, t_stop)(tu)
-    means = xu.reshape(k, m).mean(axis=1)
-    stamps = t_begin + span * np.arange(1, k + 1)
-    return stamps, means
+    stamps, _, xu = _period_windows(t, x, f0, t_begin, t_end, periods, samples_per_period, what)
+    return stamps, xu.mean(axis=1)
