@@ -53,7 +53,7 @@ SystemVerilog sequencer give it a defined wake-up from power-down.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet): the run is CI's `make check`
-(`.ci/run` on a clean clone, empty HOME) of commit 7a850f0 on 2026-12-22, `signoff run
+(`.ci/run` on a clean clone, empty HOME) of commit 07e0d3c on 2026-12-22, `signoff run
 signoff/perwake.toml`, whose table this is (build/signoff/perwake/spec/table.md). Worst, least and
 greatest are over the row's corners (and mismatch samples). The verdict was SIGNOFF OPEN: the rows
 not met and the parts not built stand in signoff/pending.
@@ -105,41 +105,41 @@ signoff/pending the verdict is `SIGNOFF OPEN`: the macro is not signed off.
 ## Runs and minutes
 
 Minutes per run measured in the same CI run (from each run folder's file times; runs of a bench
-at one corner ran side by side on 8 cores). The typical corner alone: sp 0.03, pa 1.33 (and eight
-mismatch samples of up to 1.41 each), wake 1.53, idle 0.80 minutes; pd runs at fast_hot only (2.64).
-The whole CI run took 13.1 minutes of wall time; its run folders sum to 77.6 minutes of simulation
-(79 CPU-minutes in all by `time`), and the planted fault's rerun of function_tt took 1.6 minutes.
+at one corner ran side by side on 8 cores). The typical corner alone: sp 0.04, pa 1.41 (and eight
+mismatch samples of up to 1.51 each), wake 1.57, idle 0.77 minutes; pd runs at fast_hot only (3.16).
+The whole CI run took 13.6 minutes of wall time; its run folders sum to 78.6 minutes of simulation,
+and the planted fault's rerun of function_tt took 1.6 minutes.
 
 | bench | corner | runs | minutes per run (longest) | core-minutes |
 |---|---|---|---|---|
-| idle | fast_cold | 1 | 0.73 | 0.7 |
-| idle | fast_hot | 1 | 0.71 | 0.7 |
-| idle | slow_cold | 1 | 0.76 | 0.8 |
-| idle | slow_hot | 1 | 0.74 | 0.7 |
-| idle | tt | 1 | 0.80 | 0.8 |
-| pa | fast_cold (8 mismatch samples) | 8 | 1.56 | 11.1 |
-| pa | fast_cold | 1 | 1.24 | 1.2 |
-| pa | fast_hot (8 mismatch samples) | 8 | 1.61 | 11.9 |
-| pa | fast_hot | 1 | 1.21 | 1.2 |
-| pa | slow_cold (8 mismatch samples) | 8 | 1.47 | 11.3 |
-| pa | slow_cold | 1 | 1.35 | 1.3 |
-| pa | slow_hot (8 mismatch samples) | 8 | 1.39 | 10.7 |
-| pa | slow_hot | 1 | 1.23 | 1.2 |
-| pa | tt (8 mismatch samples) | 8 | 1.41 | 10.3 |
-| pa | tt | 1 | 1.33 | 1.3 |
-| pd | fast_hot | 1 | 2.64 | 2.6 |
-| sp | fast_cold | 1 | 0.02 | 0.0 |
-| sp | fast_hot | 1 | 0.02 | 0.0 |
-| sp | slow_cold | 1 | 0.02 | 0.0 |
-| sp | slow_hot | 1 | 0.03 | 0.0 |
-| sp | tt | 1 | 0.03 | 0.0 |
-| wake | fast_cold | 1 | 1.62 | 1.6 |
-| wake | fast_hot | 1 | 1.50 | 1.5 |
-| wake | slow_cold | 1 | 1.58 | 1.6 |
-| wake | slow_cold_vdd_3.6 | 1 | 1.71 | 1.7 |
-| wake | slow_hot | 1 | 1.53 | 1.5 |
-| wake | tt | 1 | 1.53 | 1.5 |
-| all | | 62 | | 77.6 |
+| idle | fast_cold | 1 | 0.76 | 0.8 |
+| idle | fast_hot | 1 | 0.76 | 0.8 |
+| idle | slow_cold | 1 | 0.93 | 0.9 |
+| idle | slow_hot | 1 | 0.79 | 0.8 |
+| idle | tt | 1 | 0.77 | 0.8 |
+| pa | fast_cold (8 mismatch samples) | 8 | 1.45 | 11.0 |
+| pa | fast_cold | 1 | 1.51 | 1.5 |
+| pa | fast_hot (8 mismatch samples) | 8 | 1.51 | 11.6 |
+| pa | fast_hot | 1 | 1.42 | 1.4 |
+| pa | slow_cold (8 mismatch samples) | 8 | 1.26 | 10.1 |
+| pa | slow_cold | 1 | 1.39 | 1.4 |
+| pa | slow_hot (8 mismatch samples) | 8 | 1.27 | 9.7 |
+| pa | slow_hot | 1 | 1.36 | 1.4 |
+| pa | tt (8 mismatch samples) | 8 | 1.51 | 11.1 |
+| pa | tt | 1 | 1.41 | 1.4 |
+| pd | fast_hot | 1 | 3.16 | 3.2 |
+| sp | fast_cold | 1 | 0.03 | 0.0 |
+| sp | fast_hot | 1 | 0.03 | 0.0 |
+| sp | slow_cold | 1 | 0.03 | 0.0 |
+| sp | slow_hot | 1 | 0.04 | 0.0 |
+| sp | tt | 1 | 0.04 | 0.0 |
+| wake | fast_cold | 1 | 1.84 | 1.8 |
+| wake | fast_hot | 1 | 1.71 | 1.7 |
+| wake | slow_cold | 1 | 1.77 | 1.8 |
+| wake | slow_cold_vdd_3.6 | 1 | 2.16 | 2.2 |
+| wake | slow_hot | 1 | 1.69 | 1.7 |
+| wake | tt | 1 | 1.57 | 1.6 |
+| all | | 62 | | 78.6 |
 
 ## Assumptions and limits of the models
 - The coils are lumped models of the project's own (the kit has no inductor model): a series resistor

@@ -18,7 +18,7 @@ README's results name), from the schematic; no block is drawn yet.
 | R9 | The power-down figure hid the clocked sequencer | Clock gated by sg13g2_lgcp_1 (rtl/perwake_seq.sv); pd bench simulates the synthesised sequencer as kit cells at transistor level (ip/perwake_gl.sp) at fast_hot | pd_current met: 1.04 uA at fast_hot, 0.74 uA of the sequencer's in the clock gate (failure note 7) |
 | R10 | Stability benches could not see a slowly growing oscillation | idle bench kicks the terminated input with a 100 ps edge and reads 0.1 to 10 GHz 300 ns later (quiet row); K and \|Delta\| rows | quiet met at every corner (below -229 dBm); K at least 110, \|Delta\| at most 0.915; the driver's own loop margin at fast_cold is not shown separately yet |
 | R11 | The level shifter was never tested at its hardest pairing | Own row wake_shifters_vdd_high: wake bench at slow_cold with vdd 3.6 V (VDDL 1.08 V) | met: 185.5 ns |
-| R12 | The CI budget was not added up | Runs x minutes table in the README from a timed typical run; the planted fault aims at function_tt (one corner) | README runs table: 62 runs, 13.1 minutes of wall time on 8 cores |
+| R12 | The CI budget was not added up | Runs x minutes table in the README from a timed typical run; the planted fault aims at function_tt (one corner) | README runs table: 62 runs, 13.6 minutes of wall time on 8 cores |
 | case 1 | The clamped gates drain VBP, and no fast charge is left to restore it | Fixed in the circuit and the logic: ip/perwake_ps.sp opens the gate-bias resistors from VBP while CLAMP (switch Msw and a local inverter); rtl/perwake_seq.sv keeps fc_en high in ON until READY, so VBP's fast-charge copy recharges the DC blocks. Own row vbp_after_out_en (wake bench, tt). A block run of the fast-charge block with FC_EN low when OUT_EN rose showed the case: VBP fell from 1.03 V to 0.66 V and took about 550 ns to return within 1% | met: 185.7 ns (limit 190 ns) |
 | case 2 | Wires between drawn cells and to the coils have no capacitance after layout | Estimated wire loads on GP, GN, LA, LB, DP, DN stand in ip/perwake_rf.sp, outside both cells, so they stay when the cells are extracted; the imbalance rows run with them | fixed in the schematic; not yet shown against a layout (none drawn) |
 
