@@ -8,6 +8,7 @@ a plan file, so that the whole path (raw file, plan, measurement, command line) 
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +23,21 @@ from perwake.rf import emf_amplitude
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = 2.44e9
+
+
+@pytest.fixture(scope="session")
+def raw_cases(tmp_path_factory):
+    """Folder of genuine ngspice raw files, made now by the decks in tests/cases (rc_tran.sp,
+    rc_sp.sp: binary and ascii each). No ngspice, or a deck that fails, fails the tests that use it."""
+    out = tmp_path_factory.mktemp("raw_cases")
+    for deck in ("rc_tran.sp", "rc_sp.sp"):
+        shutil.copy(CASES / deck, out / deck)
+        run = subprocess.run(["ngspice", "-b", deck], cwd=out, capture_output=True, text=True,
+                             timeout=120)
+        assert run.returncode == 0, f"ngspice -b {deck} failed:\n{run.stdout}\n{run.stderr}"
+    for name in ("rc_tran.raw", "rc_tran_ascii.raw", "rc_sp.raw", "rc_sp_ascii.raw"):
+        assert (out / name).stat().st_size > 0, f"{name} was not written"
+    return out
 
 
 def nonuniform_grid(t_end: float, h_min: float, h_max: float, seed: int = 1) -> np.ndarray:

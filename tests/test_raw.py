@@ -1,4 +1,5 @@
-"""ngspice raw files: genuine ngspice-45 output (tests/cases, made by the decks beside them) in
+"""ngspice raw files: genuine ngspice output (made at test time by the decks in tests/cases; the
+raw_cases fixture runs them) in
 binary and ascii, real and complex; and every damaged file refused."""
 
 import numpy as np
@@ -6,23 +7,22 @@ import pytest
 
 from perwake.raw import RawError, base_name, parse_raw, read_plot, read_raw, write_raw
 
-from conftest import CASES
 
 
-def test_binary_and_ascii_agree_real():
-    b = read_plot(CASES / "rc_tran.raw", scale="time")
-    a = read_plot(CASES / "rc_tran_ascii.raw", scale="time")
+def test_binary_and_ascii_agree_real(raw_cases):
+    b = read_plot(raw_cases / "rc_tran.raw", scale="time")
+    a = read_plot(raw_cases / "rc_tran_ascii.raw", scale="time")
     assert b.names == ["time", "v(vin)", "v(vout)", "i(ic)", "vtp"]
     assert not b.is_complex and b.plotname == "Transient Analysis"
     assert b.n_points == a.n_points > 50
     np.testing.assert_allclose(b.data, a.data, rtol=1e-14, atol=1e-18)
 
 
-def test_transient_values_match_the_circuit():
+def test_transient_values_match_the_circuit(raw_cases):
     """RC low-pass (1 kohm, 1 pF, tau = 1 ns) from a 1 V, 1 GHz sine at rest:
     vout = (sin wt - wtau cos wt + wtau e^(-t/tau)) / (1 + (wtau)^2); current into V1's + node
     is -(vin - vout)/R."""
-    p = read_plot(CASES / "rc_tran.raw")
+    p = read_plot(raw_cases / "rc_tran.raw")
     t = p.vector("time")
     w, tau = 2 * np.pi * 1e9, 1e-9
     np.testing.assert_allclose(p.vector("vin"), np.sin(w * t), atol=1e-9)
@@ -47,8 +47,8 @@ def t_network_s(f):
 
 
 @pytest.mark.parametrize("name", ["rc_sp.raw", "rc_sp_ascii.raw"])
-def test_complex_sparams_match_the_circuit(name):
-    p = read_plot(CASES / name, scale="frequency")
+def test_complex_sparams_match_the_circuit(raw_cases, name):
+    p = read_plot(raw_cases / name, scale="frequency")
     assert p.is_complex and p.plotname == "SP Analysis"
     f = p.vector("frequency")
     np.testing.assert_allclose(f, np.linspace(1e9, 2e9, 5))
@@ -63,8 +63,8 @@ def test_complex_sparams_match_the_circuit(name):
 
 @pytest.mark.parametrize("name", ["rc_tran.raw", "rc_tran_ascii.raw", "rc_sp.raw", "rc_sp_ascii.raw"])
 @pytest.mark.parametrize("binary", [True, False])
-def test_write_read_round_trip(tmp_path, name, binary):
-    p = read_plot(CASES / name)
+def test_write_read_round_trip(raw_cases, tmp_path, name, binary):
+    p = read_plot(raw_cases / name)
     out = tmp_path / "copy.raw"
     write_raw(out, p.names, p.types, p.data, plotname=p.plotname, binary=binary)
     q = read_plot(out)
@@ -72,8 +72,8 @@ def test_write_read_round_trip(tmp_path, name, binary):
     np.testing.assert_allclose(q.data, p.data, rtol=1e-14, atol=0)
 
 
-def test_two_plots_in_one_file(tmp_path):
-    buf = (CASES / "rc_tran.raw").read_bytes() + (CASES / "rc_sp_ascii.raw").read_bytes()
+def test_two_plots_in_one_file(raw_cases, tmp_path):
+    buf = (raw_cases / "rc_tran.raw").read_bytes() + (raw_cases / "rc_sp_ascii.raw").read_bytes()
     plots = parse_raw(buf)
     assert [p.plotname for p in plots] == ["Transient Analysis", "SP Analysis"]
     (tmp_path / "two.raw").write_bytes(buf)
@@ -81,12 +81,12 @@ def test_two_plots_in_one_file(tmp_path):
         read_plot(tmp_path / "two.raw")
 
 
-def test_missing_vector_and_wrong_scale():
-    p = read_plot(CASES / "rc_tran.raw")
+def test_missing_vector_and_wrong_scale(raw_cases):
+    p = read_plot(raw_cases / "rc_tran.raw")
     with pytest.raises(RawError, match="no vector 'vgp'"):
         p.vector("vgp")
     with pytest.raises(RawError, match="scale"):
-        read_plot(CASES / "rc_tran.raw", scale="frequency")
+        read_plot(raw_cases / "rc_tran.raw", scale="frequency")
     with pytest.raises(RawError, match="real"):
         p.vector("vout", "complex")
 
@@ -104,21 +104,21 @@ def test_missing_and_empty(tmp_path):
 
 @pytest.mark.parametrize("name", ["rc_tran.raw", "rc_sp.raw"])
 @pytest.mark.parametrize("cut", [1, 8, 100])
-def test_truncated_binary(name, cut):
-    buf = (CASES / name).read_bytes()
+def test_truncated_binary(raw_cases, name, cut):
+    buf = (raw_cases / name).read_bytes()
     with pytest.raises(RawError, match="truncated"):
         parse_raw(buf[:-cut])
 
 
 @pytest.mark.parametrize("name", ["rc_tran_ascii.raw", "rc_sp_ascii.raw"])
-def test_truncated_ascii(name):
-    buf = (CASES / name).read_bytes()
+def test_truncated_ascii(raw_cases, name):
+    buf = (raw_cases / name).read_bytes()
     with pytest.raises(RawError, match="truncated"):
         parse_raw(buf[: len(buf) * 2 // 3])
 
 
-def test_truncated_header():
-    buf = (CASES / "rc_tran.raw").read_bytes()
+def test_truncated_header(raw_cases):
+    buf = (raw_cases / "rc_tran.raw").read_bytes()
     with pytest.raises(RawError, match="truncated header"):
         parse_raw(buf[:buf.find(b"Binary:")])
 
@@ -136,33 +136,33 @@ def _replace(buf: bytes, old: bytes, new: bytes) -> bytes:
     (b"\t2\tv(vout)\tvoltage", b"\t7\tv(vout)\tvoltage", "variable line"),
     (b"Binary:", b"Binery:", "garbled header"),
 ])
-def test_garbled_binary_headers(old, new, match):
-    buf = (CASES / "rc_tran.raw").read_bytes()
+def test_garbled_binary_headers(raw_cases, old, new, match):
+    buf = (raw_cases / "rc_tran.raw").read_bytes()
     with pytest.raises(RawError, match=match):
         parse_raw(_replace(buf, old, new))
 
 
-def test_garbled_binary_data():
+def test_garbled_binary_data(raw_cases):
     """Extra bytes after the declared data are neither a plot nor padding."""
-    buf = (CASES / "rc_tran.raw").read_bytes()
+    buf = (raw_cases / "rc_tran.raw").read_bytes()
     with pytest.raises(RawError):
         parse_raw(buf + b"\x01\x02\x03garbage")
 
 
-def test_garbled_ascii_values():
-    buf = (CASES / "rc_tran_ascii.raw").read_bytes()
+def test_garbled_ascii_values(raw_cases):
+    buf = (raw_cases / "rc_tran_ascii.raw").read_bytes()
     lines = buf.split(b"\n")
     i = lines.index(b"Values:") + 3
     bad = b"\n".join(lines[:i] + [b"\t4.0e-01x"] + lines[i + 1:])
     with pytest.raises(RawError, match="garbled"):
         parse_raw(bad)
-    buf_c = (CASES / "rc_sp_ascii.raw").read_bytes()
+    buf_c = (raw_cases / "rc_sp_ascii.raw").read_bytes()
     with pytest.raises(RawError, match="garbled"):
         parse_raw(_replace(buf_c, b" 1\t1.250000000000000e+09,", b" 9\t1.250000000000000e+09,"))
 
 
-def test_nan_is_refused(tmp_path):
-    p = read_plot(CASES / "rc_tran.raw")
+def test_nan_is_refused(raw_cases, tmp_path):
+    p = read_plot(raw_cases / "rc_tran.raw")
     data = p.data.copy()
     data[2, 17] = np.nan
     write_raw(tmp_path / "nan.raw", p.names, p.types, data)

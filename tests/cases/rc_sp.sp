@@ -1,4 +1,4 @@
-* Generator of rc_sp.raw and rc_sp_ascii.raw, committed beside it as test inputs (run here: ngspice -b rc_sp.sp)
+* Test deck: the raw_cases fixture (tests/conftest.py) runs it at test time to make rc_sp.raw and rc_sp_ascii.raw
 * T network 10 ohm, 1 pF to ground, 10 ohm between two 50 ohm ports: complex S-parameters
 V1 in 0 dc 0 ac 1 portnum 1 z0 50
 V2 out 0 dc 0 ac 1 portnum 2 z0 50

@@ -1,4 +1,4 @@
-* Generator of rc_tran.raw and rc_tran_ascii.raw, committed beside it as test inputs (run here: ngspice -b rc_tran.sp)
+* Test deck: the raw_cases fixture (tests/conftest.py) runs it at test time to make rc_tran.raw and rc_tran_ascii.raw
 * RC low-pass driven by a 1 GHz sine: real transient vectors, binary and ascii raw files
 V1 in 0 sin(0 1 1g)
 R1 in out 1k
