@@ -52,42 +52,43 @@ SystemVerilog sequencer give it a defined wake-up from power-down.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet): the run is CI's `make check`
-(`.ci/run` on a clean clone, empty HOME) of commit 07e0d3c on 2026-12-22, `signoff run
-signoff/perwake.toml`, whose table this is (build/signoff/perwake/spec/table.md). Worst, least and
-greatest are over the row's corners (and mismatch samples). The verdict was SIGNOFF OPEN: the rows
+Each figure names its run and its source. "CI 07e0d3c" is CI's `make check` (`.ci/run` on a clean
+clone, empty HOME) of commit 07e0d3c on 2026-12-22, whose `signoff run signoff/perwake.toml` wrote
+this table (build/signoff/perwake/spec/table.md); the bench is the deck in benches/ that made the
+figure. Every figure is from the schematic: no block is drawn or extracted yet, and the model does
+not exist yet. Worst, least and greatest are over the row's corners (and mismatch samples). The verdict was SIGNOFF OPEN: the rows
 not met and the parts not built stand in signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Figure (bench) | Limit | Worst, where | Least to greatest | Status | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Whole macro with its sequencer: settled gain after wake-up, -10 dBm tone, typical | at least 12 | 15.503 | dB | tt | 15.503 | 15.503 | met on the schematic |
-| Whole macro with its sequencer: settled gain after wake-up, -10 dBm tone, every corner | at least 12 | 12.745 | dB | slow_hot | 12.745 | 17.011 | met on the schematic |
-| Gain S21 at 2.44 GHz | at least 12 | 13.246 | dB | slow_hot | 13.246 | 17.299 | met on the schematic |
-| Output 1 dB compression point into 50 ohm | at least 6 | 8.038 | dBm | slow_hot | 8.038 | 10.704 | met on the schematic |
-| Amplitude imbalance at the power-stage gates, at the compression input level | at most 1 | 0.86366 | dB | fast_cold | 0.22143 | 0.86366 | met on the schematic |
-| Phase error from 180 deg at the power-stage gates, at the compression input level | at most 8 | 5.033 | deg | slow_cold | 1.9792 | 5.033 | met on the schematic |
-| Amplitude imbalance at the power-stage gates, with mismatch (fixed seeds) | at most 1 | 1.1256 | dB | fast_cold sample 6 | 0.053702 | 1.1256 | missed on the schematic |
-| Phase error at the power-stage gates, with mismatch (fixed seeds) | at most 8 | 5.9803 | deg | slow_cold sample 6 | 1.1262 | 5.9803 | met on the schematic |
-| Rollett K, least from 0.1 to 10 GHz (must stay above 1) | at least 1 | 109.87 |  | slow_cold | 109.87 | 165.7 | met on the schematic |
-| \|Delta\|, greatest from 0.1 to 10 GHz (must stay below 1) | at most 1 | 0.91516 |  | fast_hot | 0.91254 | 0.91516 | met on the schematic |
-| Stability in the time domain: output power 0.1 to 10 GHz, late after a step kick at the terminated input, after wake-up | at most -40 | -229.08 | dBm | fast_cold | -235.78 | -229.08 | met on the schematic |
-| Power-down release to output within 1 dB of settled, -10 dBm tone, sequencer included | at most 300 | 189.39 | ns | slow_hot | 179.14 | 189.39 | met on the schematic |
-| Power-down supply current (schematic) | at most 2 | 1.0446 | uA | fast_hot | 1.0446 | 1.0446 | met on the schematic |
-| Active DC power, no input | at most 70 | 51.129 | mW | tt | 51.129 | 51.129 | met on the schematic |
-| Model against transistors: output compression point, same corner | at most 1 |  | dB |  |  |  | not measured |
-| Sequencer self-checking bench around its reference model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer through the kit's stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Input S11, greatest across 2.40 to 2.48 GHz | at most -10 | -5.4169 | dB | fast_cold | -6.7477 | -5.4169 | missed on the schematic (stretch) |
-| Power-added efficiency at the output compression point | at least 8 | 11.792 | % | slow_hot | 11.792 | 18.48 | met on the schematic (stretch) |
-| Wake-up with the level shifters at their hardest pairing: VDDL 1.08 V against VDD 3.6 V, ss, -40 C | at most 300 | 185.47 | ns | slow_cold vdd=3.6 | 185.47 | 185.47 | met on the schematic |
-| VBP back within 1% of its final value by the budgeted wake time, after OUT_EN frees the power-stage gates | at most 190 | 185.65 | ns | tt | 185.65 | 185.65 | met on the schematic |
+| function_tt | wake.gain_db | at least 12 dB | 15.503 dB, tt | 15.503 to 15.503 dB | met | CI 07e0d3c, wake bench | schematic |
+| function | wake.gain_db | at least 12 dB | 12.745 dB, slow_hot | 12.745 to 17.011 dB | met | CI 07e0d3c, wake bench | schematic |
+| gain | sp.s21_db | at least 12 dB | 13.246 dB, slow_hot | 13.246 to 17.299 dB | met | CI 07e0d3c, sp bench | schematic |
+| op1db | pa.op1db_dbm | at least 6 dBm | 8.038 dBm, slow_hot | 8.038 to 10.704 dBm | met | CI 07e0d3c, pa bench | schematic |
+| imbalance_amp | pa.imb_amp_db | at most 1 dB | 0.86366 dB, fast_cold | 0.22143 to 0.86366 dB | met | CI 07e0d3c, pa bench | schematic |
+| imbalance_phase | pa.imb_phase_deg | at most 8 deg | 5.033 deg, slow_cold | 1.9792 to 5.033 deg | met | CI 07e0d3c, pa bench | schematic |
+| imbalance_amp_mismatch | pa.imb_amp_db | at most 1 dB | 1.1256 dB, fast_cold sample 6 | 0.053702 to 1.1256 dB | missed | CI 07e0d3c, pa bench | schematic |
+| imbalance_phase_mismatch | pa.imb_phase_deg | at most 8 deg | 5.9803 deg, slow_cold sample 6 | 1.1262 to 5.9803 deg | met | CI 07e0d3c, pa bench | schematic |
+| rollett_k | sp.k_min | at least 1 | 109.87, slow_cold | 109.87 to 165.7 | met | CI 07e0d3c, sp bench | schematic |
+| rollett_delta | sp.delta_max | at most 1 | 0.91516, fast_hot | 0.91254 to 0.91516 | met | CI 07e0d3c, sp bench | schematic |
+| quiet | idle.out_dbm | at most -40 dBm | -229.08 dBm, fast_cold | -235.78 to -229.08 dBm | met | CI 07e0d3c, idle bench | schematic |
+| wake_time | wake.t_wake_ns | at most 300 ns | 189.39 ns, slow_hot | 179.14 to 189.39 ns | met | CI 07e0d3c, wake bench | schematic |
+| pd_current | pd.i_pd_ua | at most 2 uA | 1.0446 uA, fast_hot | 1.0446 to 1.0446 uA | met | CI 07e0d3c, pd bench | schematic |
+| dc_power | idle.p_dc_mw | at most 70 mW | 51.129 mW, tt | 51.129 to 51.129 mW | met | CI 07e0d3c, idle bench | schematic |
+| model_agree | model.op1db_err_db | at most 1 dB | - | - | pending (not measured) | none: bench not built | - |
+| logic_bench | logic.failures | at most 0 | - | - | pending (not measured) | none: bench not built | - |
+| logic_reset | logic.reset_unknowns | at most 0 | - | - | pending (not measured) | none: bench not built | - |
+| flow_violations | flow.violations | at most 0 | - | - | pending (not measured) | none: bench not built | - |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | - | - | pending (not measured) | none: bench not built | - |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | - | - | pending (not measured) | none: bench not built | - |
+| s11 (stretch) | sp.s11_max_db | at most -10 dB | -5.4169 dB, fast_cold | -6.7477 to -5.4169 dB | missed (stretch) | CI 07e0d3c, sp bench | schematic |
+| pae (stretch) | pa.pae_pct | at least 8 % | 11.792 %, slow_hot | 11.792 to 18.48 % | met (stretch) | CI 07e0d3c, pa bench | schematic |
+| wake_shifters_vdd_high | wake.t_wake_ns | at most 300 ns | 185.47 ns, slow_cold vdd=3.6 | 185.47 to 185.47 ns | met | CI 07e0d3c, wake bench | schematic |
+| vbp_after_out_en | wake.t_vbp_ns | at most 190 ns | 185.65 ns, tt | 185.65 to 185.65 ns | met | CI 07e0d3c, wake bench | schematic |
 
 The last two rows are the project's own (design review R11; second review, case 1). The planted
 circuit fault (tests/faults/ps_gate_switch_polarity.patch) was caught by function_tt in the same run.
-Printed but held by no row (pa bench, same run): device stress 3.2 to 4.05 V (budget 3.6 V) and the
+Printed but held by no row (CI 07e0d3c, pa bench, schematic): device stress 3.2 to 4.05 V (budget 3.6 V) and the
 driver PMOS gate-drain margin -0.09 to -0.40 V (budget: positive), both open in signoff/pending.
 
 ## Commands

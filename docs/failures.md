@@ -65,8 +65,10 @@ Cause: not fully found. Small changes to the bench (a 1 pF cap on its threshold 
 its threshold current) moved which runs failed without curing it. A suspect is the fast-charge block's
 PMOS mirror gate (PF), which is held by leakage alone between FC_EN pulses.
 Fix: the sign-off configuration sets rshunt=1e12 (1 Tohm from every node to ground), with which all six
-converged directly in re-runs of their decks; it adds about 1 nA to the supply currents. The floating
-node is to be reviewed with the corners.
+converged directly in re-runs of their decks; it raised the pd figure at fast_hot by 2.5 nA (1.0421 to
+1.0446 uA, first and second CI runs). This is an aid in the simulator, not a fix in the circuit: the
+floating node is to be given a defined DC level in the fast-charge block, and rshunt removed, with the
+corners.
 
 ## 9. Amplitude imbalance over mismatch misses at fast_cold
 Run: CI's first whole `signoff run` (schematic): imbalance_amp_mismatch 1.126 dB at fast_cold, sample 6
