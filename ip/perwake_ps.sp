@@ -40,13 +40,17 @@ XMcn GN CLAMP VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 
 * VCAS decoupling: 5 pF (58 um square), about 13 ohm at 2.44 GHz, sinks the cascodes' gate current.
 XCcas VCAS VSS cap_cmim w=58u l=58u
-* Primary tuning cap DP-DN, 156 fF (with the cascodes' drain capacitance it resonates the primary).
-XC1 DP DN cap_cmim w=10.2u l=10.2u
+* Primary tuning cap DP-DN, 156 fF (with the cascodes' drain capacitance it resonates the primary),
+* as two 7.2u squares (78 fF each) in opposite orientation, so that DP and DN carry one bottom plate each.
+XC1a DP DN cap_cmim w=7.2u l=7.2u
+XC1b DN DP cap_cmim w=7.2u l=7.2u
 * Secondary tuning cap at RFOUT, 1.48 pF.
 XC2 RFOUT VSS cap_cmim w=31.4u l=31.4u
 
-* Estimated bottom-plate parasitics (about 5% of C) and wire loads (20 fF per 100 um).
-XC1p DN VSS cparasitic c=10f
+* Estimated bottom-plate capacitance of the two C1 halves (7 aF/um2 x 52 um2 + 53 aF/um x 29 um = 2 fF
+* each, on DN and DP) and wire loads (20 fF per 100 um).
+XC1pn DN VSS cparasitic c=2f
+XC1pp DP VSS cparasitic c=2f
 XwSP SP VSS cparasitic c=10f
 XwSN SN VSS cparasitic c=10f
 XwDP DP VSS cparasitic c=20f
