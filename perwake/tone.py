@@ -24,7 +24,8 @@ The cubic spline (error O(h^4)) is used rather than linear interpolation (O(h^2)
 shrinks the amplitude) because ngspice's time step is a sizeable part of the period.
 
 A window needs the data to cover it, and ngspice's largest step inside it must be at most
-1/8 of a period (MAX_STEP_PER_PERIOD), otherwise MeasurementError.
+1/8 of a period (MAX_STEP_PER_PERIOD), otherwise MeasurementError. A NaN or an infinity anywhere
+in the time vector or the signal given is a MeasurementError too (clean_grid, check_finite).
 """
 
 from __future__ import annotations
@@ -36,9 +37,10 @@ from scipy.interpolate import CubicSpline
 
 from .errors import MeasurementError
 
-__all__ = ["MAX_STEP_PER_PERIOD", "BAND_MAX_STEP_PER_PERIOD", "TIME_TOL", "clean_grid",
-           "check_covers", "max_step", "whole_period_window", "resample_uniform", "tone_phasor",
-           "tone_envelope", "window_mean", "window_samples", "band_power"]
+__all__ = ["MAX_STEP_PER_PERIOD", "BAND_MAX_STEP_PER_PERIOD", "TIME_TOL", "check_finite",
+           "clean_grid", "check_covers", "max_step", "whole_period_window", "resample_uniform",
+           "tone_phasor", "tone_envelope", "window_mean", "window_samples", "band_power",
+           "period_means"]
 
 #: Largest ngspice time step allowed inside a tone window, as a fraction of the carrier period.
 MAX_STEP_PER_PERIOD = 1.0 / 8.0
@@ -51,15 +53,31 @@ BAND_MAX_STEP_PER_PERIOD = 1.0 / 4.0
 TIME_TOL = 1e-15
 
 
+def check_finite(x, what: str) -> None:
+    """MeasurementError naming the first point of x that is NaN or infinite.
+
+    A NaN compares false with everything, so without this a NaN time point slips past the
+    'time decreases' test and is dropped with the sample before it, a NaN sample reaches the
+    spline (scipy's ValueError) or turns a mean into NaN (design review M2).
+    """
+    bad = ~np.isfinite(x)
+    if np.any(bad):
+        k = int(np.argmax(bad))
+        raise MeasurementError(f"{what} has a non-finite value ({x[k]}) at point {k} of {x.size}")
+
+
 def clean_grid(t, x):
     """t and x as float arrays with repeated time points dropped (the later sample kept).
 
-    MeasurementError if t decreases anywhere, if lengths differ, or if fewer than 2 points remain.
+    MeasurementError if t or x holds a NaN or an infinity, if t decreases anywhere, if lengths
+    differ, or if fewer than 2 points remain.
     """
     t = np.asarray(t, dtype=float)
     x = np.asarray(x)
     if t.ndim != 1 or x.shape != t.shape:
         raise MeasurementError(f"time and signal must be 1-D of equal length ({t.shape}, {x.shape})")
+    check_finite(t, "time vector")
+    check_finite(x, "signal")
     dt = np.diff(t)
     if np.any(dt < 0):
         k = int(np.argmax(dt < 0))
@@ -216,9 +234,13 @@ def window_mean(t, x, t_start: float, t_stop: float, what: str = "window") -> fl
 
 
 def window_samples(t, x, t_start: float, t_stop: float):
-    """(tt, xx): the samples with t_start < t < t_stop, plus x interpolated at both ends."""
+    """(tt, xx): the samples with t_start < t < t_stop, plus x interpolated at both ends.
+
+    t must rise (as from clean_grid); MeasurementError if t or x holds a NaN or an infinity."""
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
+    check_finite(t, "time vector")
+    check_finite(x, "signal")
     inside = (t > t_start) & (t < t_stop)
     tt = np.concatenate(([t_start], t[inside], [t_stop]))
     xx = np.concatenate(([np.interp(t_start, t, x)], x[inside], [np.interp(t_stop, t, x)]))

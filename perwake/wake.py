@@ -22,8 +22,10 @@ Vectors: time, ven, vout, vs, vready, vbd, vbp, vcas, vddl (constant).
 
 Errors (no figure): EN never rises; the measured tone disagrees with wake_lvl by more than
 LEVEL_TOL_DB; the envelope, or a bias line, strays outside its band inside the final window (not
-settled); it never was outside, or last was before the EN edge (nothing woke up); READY never rises
-or rises before EN.
+settled); the envelope drifts by more than DRIFT_FRACTION * wake_tol_db across the final window
+(slope of the least-squares line through its dB values, times the window's length; not settled
+either, though inside its band); it never was outside, or last was before the EN edge (nothing
+woke up); READY never rises or rises before EN; a NaN or an infinity in any vector.
 """
 
 from __future__ import annotations
@@ -33,16 +35,26 @@ import numpy as np
 from .errors import MeasurementError
 from .plan import PlanError, require
 from .rf import available_power_w, dbm
-from .tone import (check_covers, clean_grid, period_means, tone_envelope, tone_phasor,
-                   whole_period_window, window_mean, window_samples)
+from .tone import (check_covers, check_finite, clean_grid, period_means, tone_envelope,
+                   tone_phasor, whole_period_window, window_mean, window_samples)
 
-__all__ = ["ENVELOPE_PERIODS", "LEVEL_TOL_DB", "WAKE_VECTORS", "BIAS_LINES", "constant_value",
-           "first_rising_crossing", "settling_time", "wake_figures", "wake_figures_from_plot"]
+__all__ = ["ENVELOPE_PERIODS", "LEVEL_TOL_DB", "DRIFT_FRACTION", "WAKE_VECTORS", "BIAS_LINES",
+           "constant_value", "first_rising_crossing", "settling_time", "envelope_drift_db",
+           "wake_figures", "wake_figures_from_plot"]
 
 #: Periods in each envelope window (Hann needs at least 2; 2 periods = 0.82 ns at 2.44 GHz).
 ENVELOPE_PERIODS = 2
 #: Largest allowed difference between the measured available power of vs and wake_lvl.
 LEVEL_TOL_DB = 0.25
+#: Largest drift of the envelope across the final window, as a fraction of wake_tol_db (0.25 dB
+#: for the plan's 1 dB). The settled value is the envelope over that window, so an envelope that
+#: drifts D dB across it ends about D / 2 beyond that value; at D = tol / 4 the band that t_wake
+#: is read against sits at most tol / 8 off. An envelope approaching its end exponentially with a
+#: time constant up to the window's length has at most D / (e - 1) = 0.58 D (0.15 dB) still to go
+#: after the window. The wake bench at tt (schematic of b3ab0c5) drifts +0.005 dB across its last
+#: 100 ns, 50 times under the bound; the review's unsettled case (M1) drifts 1.7 dB while staying
+#: inside the +-1 dB band.
+DRIFT_FRACTION = 0.25
 WAKE_VECTORS = ("ven", "vout", "vs", "vready", "vbd", "vbp", "vcas", "vddl")
 BIAS_LINES = ("vbd", "vbp", "vcas")
 
@@ -62,6 +74,8 @@ def first_rising_crossing(t, x, level: float) -> float | None:
     (a signal that starts at or above level has not crossed it)."""
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
+    check_finite(t, "time vector")
+    check_finite(x, "signal")
     hit = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
     if hit.size == 0:
         return None
@@ -78,6 +92,8 @@ def settling_time(t, x, lo: float, hi: float) -> float | None:
     """
     t = np.asarray(t, dtype=float)
     x = np.asarray(x, dtype=float)
+    check_finite(t, "time vector")
+    check_finite(x, "signal")
     outside = (x < lo) | (x > hi)
     if not np.any(outside):
         return None
@@ -86,6 +102,29 @@ def settling_time(t, x, lo: float, hi: float) -> float | None:
         raise MeasurementError("the signal is outside its band at the last point: not settled")
     edge = hi if x[i] > hi else lo
     return float(t[i] + (edge - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i]))
+
+
+def envelope_drift_db(stamps, amp, span: float) -> float:
+    """Drift (dB, signed: positive rising) of an envelope across span: the slope of the least-
+    squares straight line through 20 log10(amp) against stamps, times span.
+
+    The amplitudes are tone phasors over whole carrier periods (tone.tone_envelope), so carrier
+    ripple and harmonics do not reach them; a line through all the windows is moved less than
+    the difference of two windows by what is left of ripple or by one odd window. A straight
+    rise of D dB across span reads D exactly. MeasurementError for fewer than
+    3 points or an amplitude that is not positive (zero, negative, NaN).
+    """
+    s = np.asarray(stamps, dtype=float)
+    a = np.asarray(amp, dtype=float)
+    if s.ndim != 1 or a.shape != s.shape or s.size < 3:
+        raise MeasurementError(f"envelope drift needs at least 3 windows ({a.size} given)")
+    if np.any(~(a > 0)):
+        raise MeasurementError("envelope drift: an amplitude is not positive")
+    check_finite(s, "envelope stamps")
+    db = 20.0 * np.log10(a)
+    x = s - s.mean()
+    slope = float(np.sum(x * (db - db.mean())) / np.sum(x * x))
+    return slope * span
 
 
 def _after_en(t_settle: float | None, t_en: float, what: str) -> float:
@@ -134,6 +173,13 @@ def wake_figures(t, v: dict[str, np.ndarray], plan: dict[str, float]) -> dict[st
         worst = float(np.max(np.abs(20 * np.log10(np.maximum(amp[final], 1e-300) / abs(vout_s)))))
         raise MeasurementError(f"envelope strays {worst:.3f} dB from its settled value inside the "
                                f"final window (tolerance {tol_db} dB): not settled")
+    # Inside the band is not enough: an envelope still creeping across the window (design review
+    # M1) makes its own settled value wrong. Its drift is bounded too (DRIFT_FRACTION).
+    drift = envelope_drift_db(stamps[final], amp[final], n / f0)
+    if abs(drift) > DRIFT_FRACTION * tol_db:
+        raise MeasurementError(f"envelope drifts {drift:+.2f} dB across the final window "
+                               f"({1e9 * n / f0:.4g} ns; at most {DRIFT_FRACTION * tol_db:.3g} dB, "
+                               f"{DRIFT_FRACTION:g} of wake_tol_db): not settled")
     t_wake = _after_en(settling_time(stamps, amp, lo, hi), t_en, "the vout envelope")
 
     t_ready = first_rising_crossing(t, v["vready"], vddl / 2)

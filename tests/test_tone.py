@@ -12,7 +12,8 @@ import pytest
 from perwake.errors import MeasurementError
 from perwake.tone import (BAND_MAX_STEP_PER_PERIOD, MAX_STEP_PER_PERIOD, band_power,
                           check_covers, clean_grid, max_step, resample_uniform, tone_envelope,
-                          tone_phasor, whole_period_window, window_mean, window_samples)
+                          period_means, tone_phasor, whole_period_window, window_mean,
+                          window_samples)
 
 from conftest import F0, nonuniform_grid
 
@@ -240,3 +241,62 @@ def test_band_power_refusals():
         band_power(t, x, 0.0, 5e-9, 0.1e9, 8e9)                    # 5 ns cannot resolve 100 MHz
     with pytest.raises(MeasurementError, match="does not cover"):
         band_power(t, x, 100e-9, 400e-9, 0.1e9, 8e9)
+
+
+# ------------------------------------------------- non-finite input (design review M2)
+def _nan_at(a, k, value=np.nan):
+    a = np.array(a, dtype=float)
+    a[k] = value
+    return a
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_non_finite_time_is_refused(bad):
+    """A NaN (or inf) in the time vector used to be dropped silently, with the sample before it;
+    now it is an error naming the point, from clean_grid and from everything built on it."""
+    t = nonuniform_grid(10 * T, T / 40, T / 20, seed=21)
+    x = np.cos(W * t)
+    tb = _nan_at(t, 100, bad)
+    with pytest.raises(MeasurementError,
+                       match="time vector has a non-finite value .* at point 100"):
+        clean_grid(tb, x)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        tone_phasor(tb, x, F0, T, 4)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        window_mean(tb, x, T, 5 * T)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        tone_envelope(tb, x, F0, 0.0, 10 * T)
+
+
+@pytest.mark.parametrize("bad", [np.nan, -np.inf])
+def test_non_finite_sample_is_refused(bad):
+    """A NaN sample used to raise scipy's ValueError (spline) or give a NaN mean; each function
+    now raises MeasurementError, inside its window or outside it."""
+    t = nonuniform_grid(10 * T, T / 40, T / 20, seed=22)
+    for k in (60, t.size - 2):                                    # inside, then outside the windows
+        x = _nan_at(np.cos(W * t), k, bad)
+        with pytest.raises(MeasurementError,
+                           match=f"signal has a non-finite value .* at point {k}"):
+            clean_grid(t, x)
+        with pytest.raises(MeasurementError, match="non-finite"):
+            tone_phasor(t, x, F0, T, 4)
+        with pytest.raises(MeasurementError, match="non-finite"):
+            tone_envelope(t, x, F0, 0.0, 8 * T)
+        with pytest.raises(MeasurementError, match="non-finite"):
+            period_means(t, x, F0, 0.0, 8 * T)
+        with pytest.raises(MeasurementError, match="non-finite"):
+            resample_uniform(t, x, T, 5 * T, 40)
+        with pytest.raises(MeasurementError, match="non-finite"):
+            band_power(t, x, 0.0, 8 * T, 0.1e9, 8e9)
+
+
+def test_window_mean_and_samples_refuse_nan():
+    """window_mean of a vector with a NaN used to return NaN; window_samples is refused too."""
+    t = np.array([0.0, 1.0, 2.0, 4.0])
+    x = np.array([0.0, 2.0, np.nan, 6.0])
+    with pytest.raises(MeasurementError, match="non-finite"):
+        window_mean(t, x, 0.5, 3.0)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        window_samples(t, x, 0.5, 3.0)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        window_samples(np.array([0.0, np.nan, 2.0, 4.0]), np.zeros(4), 0.5, 3.0)

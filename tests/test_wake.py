@@ -8,14 +8,17 @@ envelope at the window's centre, so t_wake_ns comes out late by half a window, P
 centre) or of band edge shows.
 """
 
+import re
+
 import numpy as np
 import pytest
 
 from perwake.errors import MeasurementError
 from perwake.plan import PlanError, read_plan
 from perwake.raw import RawError, read_plot, write_raw
-from perwake.wake import (BIAS_LINES, ENVELOPE_PERIODS, WAKE_VECTORS, constant_value,
-                          first_rising_crossing, settling_time, wake_figures_from_plot)
+from perwake.wake import (BIAS_LINES, DRIFT_FRACTION, ENVELOPE_PERIODS, WAKE_VECTORS,
+                          constant_value, envelope_drift_db, first_rising_crossing, settling_time,
+                          wake_figures_from_plot)
 
 from conftest import F0, make_wake
 
@@ -268,3 +271,120 @@ def test_wake_bias_line_slow_ripple_not_settled(wake_run, tmp_path):
     set_vector(d, "v(vbp)", lambda t, x: x * (1 + 0.03 * np.sin(2 * np.pi * 20e6 * t)))
     with pytest.raises(MeasurementError, match="vbp strays"):
         figures_of(d, plan_path)
+
+
+# ------------------------------------------ an envelope still drifting (design review M1)
+FINAL_A, FINAL_B = 400e-9 - 100e-9, 400e-9     # make_wake's final window (tstop 400 ns, 100 ns)
+
+
+def test_drift_bound():
+    """The bound is a quarter of wake_tol_db: 0.25 dB for the plan's 1 dB."""
+    assert DRIFT_FRACTION == 0.25
+
+
+@pytest.mark.parametrize("slope_db", [0.7, -0.7, 0.05, -1.9])
+def test_envelope_drift_of_a_straight_line_in_db(slope_db):
+    """An amplitude whose dB value is a straight line drifts by its slope times the span, with its
+    sign: rising positive, falling negative (not the change between two samples, nor half of it)."""
+    stamps = 300e-9 + 0.82e-9 * np.arange(1, 122)
+    amp = 0.5 * 10 ** ((slope_db * (stamps - 300e-9) / 100e-9 - 3.0) / 20)
+    assert envelope_drift_db(stamps, amp, 100e-9) == pytest.approx(slope_db, abs=1e-9)
+    assert envelope_drift_db(stamps, amp, 50e-9) == pytest.approx(slope_db / 2, abs=1e-9)
+
+
+def test_envelope_drift_ignores_a_wobble_of_whole_cycles_and_refuses_bad_input():
+    """A symmetric wobble about a flat line has no slope; fewer than 3 points, or a zero or
+    non-finite amplitude, gives no drift."""
+    stamps = np.linspace(0.0, 100e-9, 201)
+    amp = 1.0 + 0.01 * np.cos(2 * np.pi * stamps / 50e-9)
+    assert abs(envelope_drift_db(stamps, amp, 100e-9)) < 2e-3
+    with pytest.raises(MeasurementError, match="at least 3"):
+        envelope_drift_db(stamps[:2], amp[:2], 100e-9)
+    with pytest.raises(MeasurementError, match="not positive"):
+        envelope_drift_db(stamps, np.where(stamps > 50e-9, 0.0, amp), 100e-9)
+    with pytest.raises(MeasurementError, match="not positive"):
+        envelope_drift_db(stamps, np.where(stamps > 50e-9, np.nan, amp), 100e-9)
+
+
+def test_wake_review_case_still_rising_is_refused(tmp_path):
+    """The review's case: A_s (1 - e^(-x/300 ns)) rises 1.73 dB across the final 100 ns and ends
+    3.27 dB short of A_s, yet stays within +-1 dB of its final-window value, so the band check
+    alone passed it with a wake time. The drift (1.73 dB > 0.25 dB) refuses it."""
+    t_en, tau = 52e-9, 300e-9
+    x = np.linspace(FINAL_A - t_en, FINAL_B - t_en, 2001)
+    a = 1 - np.exp(-x / tau)
+    assert 20 * np.log10(a[-1] / a[0]) == pytest.approx(1.73, abs=0.01)
+    assert 20 * np.log10(a[-1]) == pytest.approx(-3.27, abs=0.01)
+    assert np.max(np.abs(20 * np.log10(a / a.mean()))) < 0.96         # inside the 1 dB band
+    plan_path, _ = make_wake(tmp_path, tau=tau)
+    with pytest.raises(MeasurementError,
+                       match=r"envelope drifts \+1\.7\d dB across the final window"):
+        figures_of(tmp_path, plan_path)
+
+
+def test_wake_slowly_falling_envelope_is_refused(tmp_path):
+    """An overshoot that is still coming down: A_s (1 + 0.5 e^(-x/200 ns)) falls 0.44 dB across the
+    final window (inside the 1 dB band throughout): refused, with the sign of the drift."""
+    plan_path, _ = make_wake(tmp_path)
+    t_en, tau, w = 52e-9, 200e-9, 2 * np.pi * F0
+    a_s = 10 ** (15 / 20) * 0.2 / 2
+    x1, x2 = FINAL_A - t_en, FINAL_B - t_en
+    fall = 20 * np.log10((1 + 0.5 * np.exp(-x2 / tau)) / (1 + 0.5 * np.exp(-x1 / tau)))
+    assert fall == pytest.approx(-0.443, abs=1e-3)
+
+    def vout(t, old):
+        x = np.maximum(t - t_en, 0.0)
+        return np.where(t > t_en, a_s * (1 + 0.5 * np.exp(-x / tau)), 0.0) * np.cos(w * t + 2.0)
+    set_vector(tmp_path, "v(vout)", vout)
+    with pytest.raises(MeasurementError, match=r"envelope drifts -0\.4\d dB"):
+        figures_of(tmp_path, plan_path)
+
+
+def _ramp_in_final_window(wake_run, tmp_path, drift_db):
+    """wake_run's vout with a dB ramp of drift_db across the final window only."""
+    d, plan_path, expect = _own_copy(wake_run, tmp_path)
+    set_vector(d, "v(vout)", lambda t, x: x * 10 ** (
+        drift_db * np.clip((t - FINAL_A) / (FINAL_B - FINAL_A), 0, 1) / 20))
+    return d, plan_path
+
+
+@pytest.mark.parametrize("drift_db", [0.2, -0.2])
+def test_wake_drift_under_the_bound_passes(wake_run, tmp_path, drift_db):
+    """0.2 dB across the final window (0.8 of the bound), either way: settled."""
+    d, plan_path = _ramp_in_final_window(wake_run, tmp_path, drift_db)
+    figs = figures_of(d, plan_path)
+    assert 40.0 < figs["t_wake_ns"] < 50.0
+
+
+@pytest.mark.parametrize("drift_db", [0.3, -0.3])
+def test_wake_drift_over_the_bound_is_refused(wake_run, tmp_path, drift_db):
+    """0.3 dB across the final window (1.2 of the bound), either way: not settled. Measured as
+    the ramp itself (0.30 dB), not half or twice it."""
+    d, plan_path = _ramp_in_final_window(wake_run, tmp_path, drift_db)
+    with pytest.raises(MeasurementError, match=re.escape(f"envelope drifts {drift_db:+.2f} dB")
+                       + r".* at most 0\.25 dB"):
+        figures_of(d, plan_path)
+
+
+def test_wake_carrier_ripple_does_not_count(wake_run, tmp_path):
+    """AM at the carrier (30%) and a 3rd harmonic on vout put energy only at DC, 2 f0 and 3 f0:
+    the envelope, read on windows of whole periods, neither drifts nor moves the wake time."""
+    d, plan_path, expect = _own_copy(wake_run, tmp_path)
+    w = 2 * np.pi * F0
+    set_vector(d, "v(vout)", lambda t, x: x * (1 + 0.3 * np.cos(w * t + 0.5))
+               + 0.2 * np.abs(x).max() * np.cos(3 * w * t) * (t > 52e-9))
+    figs = figures_of(d, plan_path)
+    assert figs["t_wake_ns"] == pytest.approx(expect["t_wake_ns"] + HALF_WINDOW_NS, abs=0.01)
+
+
+# ------------------------------------------------- non-finite input (design review M2)
+def test_helpers_refuse_nan():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    with pytest.raises(MeasurementError, match="non-finite"):
+        first_rising_crossing(t, [0.0, np.nan, 1.0, 1.0, 1.0], 0.6)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        first_rising_crossing([0.0, 1.0, np.nan, 3.0, 4.0], [0.0, 0.2, 1.0, 1.0, 1.0], 0.6)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        settling_time(t, [0.0, 0.5, np.nan, 1.0, 1.0], 0.97, 1.03)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        settling_time(t, [0.0, 0.5, 1.0, 1.0, np.nan], 0.97, 1.03)
