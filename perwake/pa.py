@@ -28,11 +28,22 @@ a per-level quantity at compression is q[lo] + frac (q[lo+1] - q[lo])):
     am_pm_deg         phase of Vout / Vs at compression minus that of the lowest level (signed)
     vstress_max_v     greatest |st_*| sample over the windows of levels lo and lo + 1
     pmos_vdg_margin_v least vtp - (va - vb) sample over those windows
+    imb_amp_worst_db  greatest |amplitude imbalance| over the levels below compression (lo and
+                      those before it: pa_lvl1 .. pa_lvl<lo+1>) and the value at compression
+                      (rf.worst_abs_up_to; design review W2)
+    imb_phase_worst_deg  the same for the phase error
+    vstress_<g>_v     for each device group g of STRESS_GROUPS, the greatest |st_*| sample of its
+                      devices over the windows of levels lo and lo + 1, as vstress_max_v (W5)
+
+Stress vectors are named st_<device>_<kind> by the deck (benches/pa.sp: st_m1_ds, st_mp_gd, ...);
+each device belongs to one group of STRESS_GROUPS, every group needs at least one vector, and a
+vector of no group (a device the measurement does not know) is an error, not left out.
 """
 
 from __future__ import annotations
 
 import csv
+import re
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -41,11 +52,12 @@ import numpy as np
 from .errors import MeasurementError
 from .plan import PlanError, require, require_int
 from .rf import (available_power_w, compression_point, dbm, delivered_power_w, imbalance,
-                 interp_at, load_power_w, pae_pct)
+                 interp_at, load_power_w, pae_pct, worst_abs_up_to)
 from .tone import clean_grid, tone_phasor, whole_period_window, window_mean, window_samples
 
 __all__ = ["LEVEL_TOL_DB", "R_LOAD", "PaPlan", "pa_plan", "LevelTable", "analyse_levels",
-           "pa_figures", "write_levels_csv", "pa_figures_from_plot", "PA_VECTORS"]
+           "pa_figures", "write_levels_csv", "pa_figures_from_plot", "PA_VECTORS",
+           "STRESS_GROUPS", "stress_groups"]
 
 #: Largest allowed difference between a level's measured available power and its planned value.
 LEVEL_TOL_DB = 0.25
@@ -53,6 +65,31 @@ LEVEL_TOL_DB = 0.25
 R_LOAD = 50.0
 #: Vectors the pa raw file must hold besides time and the st_* stress vectors.
 PA_VECTORS = ("vs", "vin", "vout", "vgp", "vgn", "va", "vb", "pdc", "vtp")
+#: Device groups of the stress figures (vstress_<group>_v) and the devices of each, as named in
+#: the deck's st_<device>_<kind> vectors: the driver's NMOS and PMOS, the power stage's
+#: common-source pair M1/M2 and its cascodes M3/M4.
+STRESS_GROUPS = {"mn": ("mn",), "mp": ("mp",), "m12": ("m1", "m2"), "m34": ("m3", "m4")}
+_STRESS_NAME = re.compile(r"^st_([a-z0-9]+)_([a-z]+)$")
+
+
+def stress_groups(names) -> dict[str, list[str]]:
+    """{group: [st_* names]} for STRESS_GROUPS; MeasurementError for a name that is not
+    st_<device>_<kind> with a device of some group, or a group with no vector."""
+    device_group = {dev: g for g, devs in STRESS_GROUPS.items() for dev in devs}
+    out: dict[str, list[str]] = {g: [] for g in STRESS_GROUPS}
+    for name in names:
+        m = _STRESS_NAME.match(name)
+        if not m or m.group(1) not in device_group:
+            raise MeasurementError(
+                f"stress vector {name!r} is not st_<device>_<kind> with a device of "
+                f"{', '.join(d for devs in STRESS_GROUPS.values() for d in devs)}: its group "
+                f"(perwake.pa.STRESS_GROUPS) is unknown")
+        out[device_group[m.group(1)]].append(name)
+    empty = [g for g, v in out.items() if not v]
+    if empty:
+        raise MeasurementError(f"no st_* stress vector of device group(s) {', '.join(empty)}: "
+                               f"{', '.join(f'vstress_{g}_v' for g in empty)} have no input")
+    return out
 
 
 @dataclass(frozen=True)
@@ -168,11 +205,13 @@ def pa_figures(table: LevelTable, t, va, vb, vtp, stress: dict[str, np.ndarray])
     cp = compression_point(table.pavs_dbm, table.gain_db)
     if not stress:
         raise MeasurementError("no st_* stress vectors in the raw file: vstress_max_v has no input")
+    groups = stress_groups(stress)
     amp = interp_at(table.imb_amp_db, cp)
     phase = interp_at(table.imb_phase_deg, cp)
     windows = [(table.t_start[i], table.t_stop[i]) for i in (cp.lo, cp.lo + 1)]
-    vmax = max(float(np.max(np.abs(window_samples(t, x, a, b)[1])))
-               for x in stress.values() for a, b in windows)
+    peak = {name: max(float(np.max(np.abs(window_samples(t, x, a, b)[1]))) for a, b in windows)
+            for name, x in stress.items()}
+    vmax = max(peak.values())
     margin = min(float(np.min(window_samples(t, np.asarray(vtp) - (np.asarray(va) - np.asarray(vb)),
                                              a, b)[1])) for a, b in windows)
     return {
@@ -183,6 +222,9 @@ def pa_figures(table: LevelTable, t, va, vb, vtp, stress: dict[str, np.ndarray])
         "am_pm_deg": interp_at(table.phase_out_deg, cp) - float(table.phase_out_deg[0]),
         "vstress_max_v": vmax,
         "pmos_vdg_margin_v": margin,
+        "imb_amp_worst_db": worst_abs_up_to(table.imb_amp_db, cp),
+        "imb_phase_worst_deg": worst_abs_up_to(table.imb_phase_deg, cp),
+        **{f"vstress_{g}_v": max(peak[name] for name in names) for g, names in groups.items()},
     }
 
 

@@ -35,11 +35,13 @@ __all__ = ["BENCHES", "PROJECT_ROOT", "bench_figures", "format_figures", "main"]
 #: Project root: the folder that holds the perwake package and benches/.
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 
-#: Figures each bench prints, in order.
+#: Figures each bench prints, in order (figures added later come after the first ones, so that
+#: earlier lines keep their places).
 BENCHES = {
-    "sp": ("s21_db", "k_min", "delta_max", "s11_max_db"),
+    "sp": ("s21_db", "k_min", "delta_max", "s11_max_db", "s21_min_band_db", "s21_peak_ghz"),
     "pa": ("op1db_dbm", "imb_amp_db", "imb_phase_deg", "pae_pct", "am_pm_deg",
-           "vstress_max_v", "pmos_vdg_margin_v"),
+           "vstress_max_v", "pmos_vdg_margin_v", "imb_amp_worst_db", "imb_phase_worst_deg",
+           "vstress_mn_v", "vstress_mp_v", "vstress_m12_v", "vstress_m34_v"),
     "wake": ("gain_db", "t_wake_ns", "t_ready_ns", "t_vbd_ns", "t_vbp_ns", "t_vcas_ns"),
     "idle": ("p_dc_mw", "out_dbm"),
     "pd": ("i_pd_ua",),

@@ -13,7 +13,7 @@ from .errors import MeasurementError
 
 __all__ = ["dbm", "watts", "emf_amplitude", "available_power_w", "load_power_w",
            "delivered_power_w", "wrap_deg", "imbalance", "pae_pct", "Compression",
-           "compression_point", "interp_at"]
+           "compression_point", "interp_at", "worst_abs_up_to"]
 
 
 def dbm(p_w):
@@ -141,3 +141,20 @@ def interp_at(values, cp: Compression) -> float:
     """A per-level quantity at the compression point: q[lo] + frac (q[lo + 1] - q[lo])."""
     q = np.asarray(values, dtype=float)
     return float(q[cp.lo] + cp.frac * (q[cp.lo + 1] - q[cp.lo]))
+
+
+def worst_abs_up_to(values, cp: Compression) -> float:
+    """Greatest |q| over the levels up to the compression point: levels 0 .. lo and the value
+    interpolated at compression (interp_at). Level lo + 1 lies beyond compression and is left out.
+
+    The magnitude is taken per level, so a value of either sign counts (a signed quantity that
+    changes sign with level is worst where it is largest either way). MeasurementError if a
+    value it reads is not finite.
+    """
+    q = np.asarray(values, dtype=float)
+    if q.ndim != 1 or not 0 <= cp.lo < q.size - 1:
+        raise MeasurementError(f"compression level {cp.lo} does not fit {q.size} values")
+    upto = np.append(q[:cp.lo + 1], interp_at(q, cp))
+    if not np.all(np.isfinite(upto)):
+        raise MeasurementError(f"a value up to compression is not finite: {upto}")
+    return float(np.max(np.abs(upto)))

@@ -16,7 +16,8 @@ from .errors import MeasurementError
 from .plan import require
 
 __all__ = ["delta", "rollett_k", "db20", "check_sweep", "band_mask", "interp_db",
-           "max_db_in_band", "sp_figures", "sp_figures_from_plot"]
+           "max_db_in_band", "min_db_in_band", "peak_frequency", "sp_figures",
+           "sp_figures_from_plot"]
 
 #: Relative tolerance of band edges against the swept frequencies.
 FREQ_RTOL = 1e-9
@@ -90,6 +91,44 @@ def max_db_in_band(freq, s, f1: float, f2: float) -> float:
     return float(max(np.max(d[m]), np.interp(f1, f, d), np.interp(f2, f, d)))
 
 
+def min_db_in_band(freq, s, f1: float, f2: float) -> float:
+    """Least 20 log10 |S| over [f1, f2]: the swept points inside and the dB values interpolated
+    at both edges (the mirror of max_db_in_band)."""
+    f = check_sweep(freq, f1, f2)
+    m = band_mask(f, f1, f2)
+    d = db20(s)
+    return float(min(np.min(d[m]), np.interp(f1, f, d), np.interp(f2, f, d)))
+
+
+def peak_frequency(freq, s) -> float:
+    """Frequency (Hz) of the greatest |S| over the whole sweep.
+
+    The swept point k of greatest 20 log10 |S| is found; inside the sweep, the vertex of the
+    parabola through points k - 1, k, k + 1 (in dB against frequency) places the peak between
+    them, within half a step of point k (a smooth peak is locally a parabola: on a 30 MHz grid
+    a resonance of Q 6 comes back within 0.3 MHz, tests/test_sparams.py). On an unequal grid the
+    parabola is taken through the three points as they lie. At the first or last point (no
+    maximum inside the sweep) that point's frequency is returned as it is.
+    """
+    f = check_sweep(freq)
+    s = np.asarray(s)
+    if s.shape != f.shape:
+        raise MeasurementError(f"|S| has {s.size} points, the sweep {f.size}")
+    d = db20(s)
+    k = int(np.argmax(d))
+    if k == 0 or k == f.size - 1:
+        return float(f[k])
+    h = 0.5 * (f[k + 1] - f[k - 1])
+    x = (f[k - 1:k + 2] - f[k]) / h            # about -1, 0, 1
+    y = d[k - 1:k + 2]
+    # y = a x^2 + b x + c through the three points; the vertex lies at -b / (2a), a < 0 here
+    # (y[1] is the greatest), and is held to half of each neighbouring step
+    a, b, _ = np.polyfit(x, y, 2)
+    if not a < 0:
+        return float(f[k])                     # flat top: three equal values
+    return float(f[k] + h * np.clip(-b / (2 * a), x[0] / 2, x[2] / 2))
+
+
 def sp_figures(freq, s11, s21, s12, s22, *, f0: float, fmin: float, fmax: float,
                s11_f1: float, s11_f2: float) -> dict[str, float]:
     """Figures of the sp bench.
@@ -98,6 +137,10 @@ def sp_figures(freq, s11, s21, s12, s22, *, f0: float, fmin: float, fmax: float,
     k_min      least Rollett K over the swept points in [fmin, fmax]
     delta_max  greatest |Delta| over the swept points in [fmin, fmax]
     s11_max_db greatest 20 log10 |S11| over [s11_f1, s11_f2] (max_db_in_band)
+    s21_min_band_db  least 20 log10 |S21| over the same band, 2.40 to 2.48 GHz
+               (min_db_in_band; design review W4)
+    s21_peak_ghz     frequency of the greatest |S21| over the whole sweep, in GHz
+               (peak_frequency; W4)
     """
     f = check_sweep(freq, f0, fmin, fmax, s11_f1, s11_f2)
     m = band_mask(f, fmin, fmax)
@@ -111,12 +154,15 @@ def sp_figures(freq, s11, s21, s12, s22, *, f0: float, fmin: float, fmax: float,
         "k_min": float(np.min(k)),
         "delta_max": float(np.max(np.abs(delta(s11[m], s21[m], s12[m], s22[m])))),
         "s11_max_db": max_db_in_band(f, s11, s11_f1, s11_f2),
+        "s21_min_band_db": min_db_in_band(f, s21, s11_f1, s11_f2),
+        "s21_peak_ghz": peak_frequency(f, s21) / 1e9,
     }
 
 
 def sp_figures_from_plot(plot, plan: dict[str, float]) -> dict[str, float]:
     """sp_figures from a raw plot (frequency, S_1_1, S_2_1, S_1_2, S_2_2) and the sp plan
-    (sp_f0, sp_fmin, sp_fmax, sp_s11_f1, sp_s11_f2)."""
+    (sp_f0, sp_fmin, sp_fmax, sp_s11_f1, sp_s11_f2; the last two bound the band of both the
+    input match and the least gain)."""
     f0, fmin, fmax, f1, f2 = require(plan, "sp_f0", "sp_fmin", "sp_fmax", "sp_s11_f1", "sp_s11_f2")
     freq = plot.vector("frequency", "real")
     s = [plot.vector(n, "complex") for n in ("s_1_1", "s_2_1", "s_1_2", "s_2_2")]

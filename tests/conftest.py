@@ -120,9 +120,21 @@ def raised_cosine_envelope(t, t0, tstep, tramp, amps):
     return env
 
 
+#: make_pa's stress vectors: name -> (offset, amplitude, phase in rad); the vector is
+#: offset + amplitude (A_out / A_out,c) cos(w t + phase), whose greatest |sample| over a settled
+#: step is |offset| + |amplitude| A_out / A_out,c (the cosine reaches both -1 and +1). Device
+#: groups: mn (st_mn_*), mp (st_mp_*), m12 (st_m1_*, st_m2_*), m34 (st_m3_*, st_m4_*); besides
+#: these, st_m3_ds is 5 V during the last step only (outside the bracketing levels).
+PA_STRESS = {"st_mn_ds": (1.5, 0.5, 0.3), "st_mn_gd": (-0.4, -0.6, 1.2),
+             "st_mp_sd": (-0.8, -0.9, 0.0), "st_mp_gd": (0.3, 0.2, 2.0),
+             "st_m1_ds": (2.0, 1.2, 0.0), "st_m2_gd": (-1.0, -1.5, 1.0),
+             "st_m4_ds": (2.5, 0.8, 0.4)}
+PA_GROUPS = {"mn": ("mn",), "mp": ("mp",), "m12": ("m1", "m2"), "m34": ("m3", "m4")}
+
+
 def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp_db=0.5,
             imb_amp_slope=0.1, imb_phase_deg=5.0, imb_phase_slope=1.0, zin=100.0,
-            pdc0=0.030, pdc_beta=0.8, binary=True, seed=3):
+            pdc0=0.030, pdc_beta=0.8, binary=True, seed=3, stress=None):
     """Write run_dir/pa.raw and run_dir/pa_plan.inc for a Rapp amplifier; return the plan path and
     the analytic answers.
 
@@ -131,9 +143,10 @@ def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp
     AM-PM) into 50 ohm. Gates: |Vgp| / |Vgn| and the phase error from 180 deg vary linearly with
     the available power in dB around the analytic compression level (imb_*_slope per dB), so that
     their values at compression are imb_amp_db and imb_phase_deg. pdc = pdc0 + beta Pout plus a
-    ripple at 2 f0 that averages out. Stress: st_m1_ds peaks at 2 + 1.2 A / A_c, st_m2_gd at
-    -(1 + 1.5 A / A_c), and st_m3_ds = 5 V during the last step only (outside the bracket).
-    va - vb = 0.1 + 0.2 (a / a_c) cos(w t) with vtp = 0.45.
+    ripple at 2 f0 that averages out. Stress: the vectors of `stress` (default PA_STRESS), with
+    A / A_c the output amplitude over that at compression, and st_m3_ds = 5 V during the last
+    step only (outside the bracket). va - vb = 0.1 + 0.2 (a / a_c) cos(w t) with vtp = 0.45.
+    expect["vstress"] holds each device group's greatest |st_*| over the bracketing levels.
     """
     f0, rs = F0, 50.0
     t0, tstep, tramp, twin = 10e-9, 20e-9, 5e-9, 12e-9
@@ -176,14 +189,15 @@ def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp
     vtp = np.full_like(t, 0.45)
     vb = 1.0 + 0.3 * a * np.cos(w * t)
     va = vb + 0.1 + 0.2 * (a / a_c) * np.cos(w * t)
-    st1 = 2.0 + 1.2 * (aout / aout_c) * np.cos(w * t)
-    st2 = -(1.0 + 1.5 * (aout / aout_c) * np.cos(w * t + 1.0))
-    st3 = np.where(t >= t0 + (n - 1) * tstep, 5.0, 0.0)
+    stress = PA_STRESS if stress is None else stress
+    st = {name: off + amp_ * (aout / aout_c) * np.cos(w * t + ph)
+          for name, (off, amp_, ph) in stress.items()}
+    st["st_m3_ds"] = np.where(t >= t0 + (n - 1) * tstep, 5.0, 0.0)
 
     names = ["time", "v(vs)", "v(vin)", "v(vout)", "v(vgp)", "v(vgn)", "v(va)", "v(vb)", "pdc",
-             "vtp", "st_m1_ds", "st_m2_gd", "st_m3_ds"]
-    types = ["time"] + ["voltage"] * 7 + ["power", "notype", "notype", "notype", "notype"]
-    data = np.vstack([t, vs, vin, vout, vgp, vgn, va, vb, pdc, vtp, st1, st2, st3])
+             "vtp"] + list(st)
+    types = ["time"] + ["voltage"] * 7 + ["power", "notype"] + ["notype"] * len(st)
+    data = np.vstack([t, vs, vin, vout, vgp, vgn, va, vb, pdc, vtp] + list(st.values()))
     write_raw(run_dir / "pa.raw", names, types, data, binary=binary)
     plan = {"pa_f0": "2.44g", "pa_rs": "50", "pa_t0": "10n", "pa_tstep": "20n", "pa_tramp": "5n",
             "pa_twin": "12n", "pa_n": str(n)}
@@ -199,7 +213,12 @@ def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp
     if hi is not None:
         aout_hi = float(amp.out_amp(div * e_levels[hi]))
         a_hi = div * e_levels[hi]
-        expect["vstress_max_v"] = max(1.0 + 1.5 * aout_hi / aout_c, 2.0 + 1.2 * aout_hi / aout_c)
+        r_hi = aout_hi / aout_c
+        peak = {name: abs(off) + abs(amp_) * r_hi for name, (off, amp_, _) in stress.items()}
+        peak["st_m3_ds"] = 0.0                      # its 5 V lies outside the bracketing levels
+        expect["vstress"] = {g: max((v for k, v in peak.items() if k.split("_")[1] in devs),
+                                    default=None) for g, devs in PA_GROUPS.items()}
+        expect["vstress_max_v"] = max(peak.values())
         expect["pmos_vdg_margin_v"] = 0.45 - (0.1 + 0.2 * a_hi / a_c)
     return plan_path, expect
 
@@ -373,13 +392,22 @@ def make_pd(run_dir: Path, *, pins=("ivdd", "iiref", "ivddl"), flip=(), log=PD_L
 
 
 # --------------------------------------------------------------------------- sp
+#: Frequency (GHz) of the greatest |S21| of sp_data, found on a 0.1 kHz grid: the maximum of
+#: 15 - f + 3 exp(-((f - 1) / 0.25)^2), between the swept 0.98 and 1.01 GHz.
+SP_PEAK_GHZ = 0.9895652
+
+
 def sp_data():
     """A synthetic two-port from 0.05 to 11.99 GHz in 30 MHz steps (2.44 GHz between points):
-    |S21| in dB = 15 - f/GHz, S12 = 0.05 with a bump to 0.35 at 11 GHz (outside 0.1 to 10 GHz),
-    |S11| = 0.1 + 0.01 f/GHz (rising, so its greatest in 2.40 to 2.48 GHz is at 2.48 GHz), S22 = 0.2."""
+    |S21| in dB = 15 - f/GHz + 3 exp(-((f/GHz - 1) / 0.25)^2) (a bump that peaks at SP_PEAK_GHZ
+    and adds under 1e-13 dB above 2.4 GHz), S12 = 0.05 with a bump to 0.35 at 11 GHz (outside
+    0.1 to 10 GHz), |S11| = 0.1 + 0.01 f/GHz (rising, so its greatest in 2.40 to 2.48 GHz is at
+    2.48 GHz), S22 = 0.2. |S21| falls across 2.40 to 2.48 GHz: its least there is 12.52 dB, at
+    the swept point 2.48 GHz."""
     f = 0.05e9 + 0.03e9 * np.arange(399)
     fg = f / 1e9
-    s21 = 10 ** ((15 - fg) / 20) * np.exp(-2j * np.pi * f * 80e-12)
+    s21 = (10 ** ((15 - fg + 3 * np.exp(-((fg - 1) / 0.25) ** 2)) / 20)
+           * np.exp(-2j * np.pi * f * 80e-12))
     s12 = (0.05 + 0.3 * np.exp(-((fg - 11.0) / 0.4) ** 2)) * np.exp(-2j * np.pi * f * 80e-12)
     s11 = (0.1 + 0.01 * fg) * np.exp(-1j * np.pi * fg / 4)
     s22 = 0.2 * np.exp(-1j * np.pi * fg / 6) + 0 * f

@@ -20,7 +20,7 @@ from perwake.plan import PlanError, read_plan
 from perwake.raw import RawError, read_plot, write_raw
 from perwake.rf import emf_amplitude
 
-from conftest import Rapp, make_pa
+from conftest import PA_GROUPS, PA_STRESS, Rapp, make_pa
 
 LEVELS = (-24, -12, -8, -6, -5, -4, -3, -1)
 
@@ -55,8 +55,13 @@ def per_level_expectation(levels=LEVELS, imb_amp_db=0.5, imb_amp_slope=0.1, imb_
         return q[k - 1] + frac * (q[k] - q[k - 1])
 
     pin_c = at(lv)
+    # worst over the levels up to compression: levels 0 .. k-1 and the value at compression
+    # (level k lies above compression and is left out)
     return dict(lo=k - 1, frac=frac, op1db_dbm=pin_c + target, imb_amp_db=abs(at(imb_a)),
-                imb_phase_deg=abs(at(imb_p)), pae_pct=at(pae), am_pm_deg=at(ampm))
+                imb_phase_deg=abs(at(imb_p)), pae_pct=at(pae), am_pm_deg=at(ampm),
+                imb_amp_worst_db=max(np.max(np.abs(imb_a[:k])), abs(at(imb_a))),
+                imb_phase_worst_deg=max(np.max(np.abs(imb_p[:k])), abs(at(imb_p))),
+                imb_amp_levels=imb_a, imb_phase_levels=imb_p)
 
 
 def figures_of(run_dir, plan_path, **kw):
@@ -99,8 +104,9 @@ def test_pa_against_the_hand_interpolation(pa_run):
 
 def test_pa_stress_and_pmos_margin(pa_run):
     """Stress peaks over the windows of the two bracketing levels only: st_m3_ds = 5 V during the
-    last step is outside them. max(1 + 1.5 r, 2 + 1.2 r) with r = A_out(level 6) / A_out,c;
-    margin 0.45 - (0.1 + 0.2 a6 / a_c)."""
+    last step is outside them. The greatest |offset| + |amplitude| r of conftest.PA_STRESS
+    (st_m4_ds: 2.5 + 0.8 r) with r = A_out(level 6) / A_out,c; margin 0.45 - (0.1 + 0.2 a6 / a_c).
+    """
     _, _, expect, figs = pa_run
     assert figs["vstress_max_v"] == pytest.approx(expect["vstress_max_v"], abs=2e-3)
     assert figs["vstress_max_v"] < 5.0
@@ -263,3 +269,90 @@ def test_pa_plan_refusals(change, match):
     del plan["pa_tramp"]
     with pytest.raises(PlanError, match="pa_tramp"):
         pa_plan(plan)
+
+
+# ------------------------------------------------ worst imbalance up to compression (W2)
+@pytest.mark.parametrize("amp_db, amp_slope, phase_deg, phase_slope, worst_at", [
+    (0.5, 0.1, 5.0, 1.0, "lowest"),           # both cross zero: worst at -24 dBm, other sign
+    (-0.5, -0.1, -5.0, -1.0, "lowest"),
+    (2.0, 0.15, 8.0, 0.6, "compression"),     # growing with level: worst at compression
+    (-2.0, -0.15, -8.0, -0.6, "compression"),
+    (2.0, 0.15, -8.0, -0.6, "compression"),
+])
+def test_pa_worst_imbalance_up_to_compression(tmp_path, amp_db, amp_slope, phase_deg,
+                                             phase_slope, worst_at):
+    """imb_amp_worst_db and imb_phase_worst_deg: the greatest |imbalance| over levels 1 .. lo and
+    the value interpolated at compression, either at the lowest level or at compression, of either
+    sign. The level above compression (lo + 1, larger still in the growing cases) is left out."""
+    plan_path, _ = make_pa(tmp_path, imb_amp_db=amp_db, imb_amp_slope=amp_slope,
+                           imb_phase_deg=phase_deg, imb_phase_slope=phase_slope)
+    figs = figures_of(tmp_path, plan_path)
+    h = per_level_expectation(imb_amp_db=amp_db, imb_amp_slope=amp_slope, imb_phase_deg=phase_deg,
+                              imb_phase_slope=phase_slope)
+    assert figs["imb_amp_worst_db"] == pytest.approx(h["imb_amp_worst_db"], abs=2e-3)
+    assert figs["imb_phase_worst_deg"] == pytest.approx(h["imb_phase_worst_deg"], abs=5e-3)
+    lo = h["lo"]
+    a, p = h["imb_amp_levels"], h["imb_phase_levels"]
+    if worst_at == "lowest":
+        assert figs["imb_amp_worst_db"] == pytest.approx(abs(a[0]), abs=2e-3)
+        assert figs["imb_phase_worst_deg"] == pytest.approx(abs(p[0]), abs=5e-3)
+        assert abs(a[0]) > figs["imb_amp_db"] + 0.5 and np.sign(a[0]) != np.sign(amp_db)
+    else:
+        assert figs["imb_amp_worst_db"] == pytest.approx(figs["imb_amp_db"], abs=1e-9)
+        assert figs["imb_phase_worst_deg"] == pytest.approx(figs["imb_phase_deg"], abs=1e-9)
+        assert figs["imb_amp_db"] == pytest.approx(abs(amp_db), abs=0.005)
+        # the level above compression would read larger: it is not part of the figure
+        assert abs(a[lo + 1]) > figs["imb_amp_worst_db"] + 0.01
+        assert abs(p[lo + 1]) > figs["imb_phase_worst_deg"] + 0.04
+        assert abs(a[0]) < abs(amp_db) - 0.5 and abs(p[0]) < abs(phase_deg) - 0.5
+
+
+# ------------------------------------------------------------- stress per device group (W5)
+def test_pa_stress_per_device_group(pa_run):
+    """One figure per group (mn, mp, m12, m34), each its greatest |st_*| sample over the two
+    bracketing levels; vstress_max_v is the greatest of them."""
+    _, _, expect, figs = pa_run
+    for group in PA_GROUPS:
+        assert figs[f"vstress_{group}_v"] == pytest.approx(expect["vstress"][group], abs=2e-3)
+    assert expect["vstress"]["m34"] > expect["vstress"]["m12"] + 0.05     # 2.5 + 0.8 r, 2 + 1.2 r
+    assert figs["vstress_max_v"] == pytest.approx(max(figs[f"vstress_{g}_v"] for g in PA_GROUPS),
+                                                  abs=1e-12)
+    assert figs["vstress_m34_v"] < 5.0                   # st_m3_ds's last step is not counted
+
+
+@pytest.mark.parametrize("m1, m2, m4", [
+    ((2.0, 1.2, 0.0), (-1.0, -1.5, 1.0), (2.5, 0.8, 0.4)),     # m1 over m2; m34 over m12
+    ((1.0, 1.0, 0.0), (-2.0, -1.5, 1.0), (2.5, 0.4, 0.4)),     # m2 over m1; m12 over m34
+])
+def test_pa_stress_groups_both_orders(tmp_path, m1, m2, m4):
+    """Within a group the worst device wins whichever it is, and groups do not trade values."""
+    stress = dict(PA_STRESS, st_m1_ds=m1, st_m2_gd=m2, st_m4_ds=m4)
+    plan_path, expect = make_pa(tmp_path, stress=stress)
+    figs = figures_of(tmp_path, plan_path)
+    for group in PA_GROUPS:
+        assert figs[f"vstress_{group}_v"] == pytest.approx(expect["vstress"][group], abs=2e-3)
+    assert figs["vstress_max_v"] == pytest.approx(expect["vstress_max_v"], abs=2e-3)
+
+
+def test_pa_stress_group_without_vectors(tmp_path):
+    """A group with no st_* vector has no figure: an error, never a zero."""
+    plan_path, _ = make_pa(tmp_path)
+
+    def remove(names, types, data):
+        keep = [i for i, n in enumerate(names) if not n.startswith("st_mp_")]
+        return [names[i] for i in keep], [types[i] for i in keep], data[keep]
+    rewrite(tmp_path, remove)
+    with pytest.raises(MeasurementError, match="vstress_mp_v"):
+        figures_of(tmp_path, plan_path)
+
+
+@pytest.mark.parametrize("name", ["st_m9_ds", "st_mnx_ds", "st_m12_ds", "st_mn"])
+def test_pa_stress_vector_of_no_group(tmp_path, name):
+    """An st_* vector whose device is in no group (or whose name has no device) is refused."""
+    plan_path, _ = make_pa(tmp_path)
+
+    def add(names, types, data):
+        return names + [name], types + ["notype"], np.vstack([data, data[names.index("st_m1_ds")]])
+    rewrite(tmp_path, add)
+    with pytest.raises(MeasurementError, match=name):
+        figures_of(tmp_path, plan_path)

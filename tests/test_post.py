@@ -32,8 +32,8 @@ from perwake.plan import PlanError
 from perwake.post import BENCHES, bench_figures, format_figures, main
 from perwake.raw import RawError, read_plot, write_raw
 
-from conftest import (PD_LOG, ROOT, figures, make_idle, make_pa, make_pd, make_sp, make_wake,
-                      sp_data)
+from conftest import (PA_GROUPS, PD_LOG, ROOT, SP_PEAK_GHZ, figures, make_idle, make_pa, make_pd,
+                      make_sp, make_wake, sp_data)
 from test_pa import per_level_expectation
 from test_sparams import hand_k
 from test_wake import HALF_WINDOW_NS, vcas_settle_ns
@@ -160,6 +160,8 @@ def test_cli_sp(runs):
     assert figs["k_min"] == pytest.approx(min(hand_k(s11[i], s21[i], s12[i], s22[i])
                                               for i in np.nonzero(band)[0]), rel=1e-5)
     assert figs["delta_max"] == pytest.approx(np.abs(s11 * s22 - s12 * s21)[band].max(), rel=1e-5)
+    assert figs["s21_min_band_db"] == pytest.approx(12.52, rel=1e-5)
+    assert figs["s21_peak_ghz"] == pytest.approx(SP_PEAK_GHZ, abs=5e-4)
 
 
 def test_cli_pa(runs):
@@ -178,6 +180,10 @@ def test_cli_pa(runs):
     assert figs["am_pm_deg"] == pytest.approx(h["am_pm_deg"], abs=2e-3)
     assert figs["vstress_max_v"] == pytest.approx(expect["vstress_max_v"], abs=2e-3)
     assert figs["pmos_vdg_margin_v"] == pytest.approx(expect["pmos_vdg_margin_v"], abs=2e-3)
+    assert figs["imb_amp_worst_db"] == pytest.approx(h["imb_amp_worst_db"], abs=2e-3)
+    assert figs["imb_phase_worst_deg"] == pytest.approx(h["imb_phase_worst_deg"], abs=5e-3)
+    for group in PA_GROUPS:
+        assert figs[f"vstress_{group}_v"] == pytest.approx(expect["vstress"][group], abs=2e-3)
     assert (built["pa"][0] / "pa_levels.csv").is_file()
 
 
@@ -372,9 +378,10 @@ def test_format_figures():
 
 def test_bench_names():
     assert BENCHES == {
-        "sp": ("s21_db", "k_min", "delta_max", "s11_max_db"),
+        "sp": ("s21_db", "k_min", "delta_max", "s11_max_db", "s21_min_band_db", "s21_peak_ghz"),
         "pa": ("op1db_dbm", "imb_amp_db", "imb_phase_deg", "pae_pct", "am_pm_deg",
-               "vstress_max_v", "pmos_vdg_margin_v"),
+               "vstress_max_v", "pmos_vdg_margin_v", "imb_amp_worst_db", "imb_phase_worst_deg",
+               "vstress_mn_v", "vstress_mp_v", "vstress_m12_v", "vstress_m34_v"),
         "wake": ("gain_db", "t_wake_ns", "t_ready_ns", "t_vbd_ns", "t_vbp_ns", "t_vcas_ns"),
         "idle": ("p_dc_mw", "out_dbm"),
         "pd": ("i_pd_ua",),

@@ -6,7 +6,8 @@ import pytest
 
 from perwake.errors import MeasurementError
 from perwake.rf import (Compression, available_power_w, compression_point, dbm, delivered_power_w,
-                        emf_amplitude, imbalance, interp_at, load_power_w, pae_pct, watts, wrap_deg)
+                        emf_amplitude, imbalance, interp_at, load_power_w, pae_pct, watts,
+                        worst_abs_up_to, wrap_deg)
 
 
 def test_dbm_and_watts():
@@ -145,3 +146,28 @@ def test_compression_never_extrapolated(gains):
 def test_compression_refusals(pin, gain, match):
     with pytest.raises(MeasurementError, match=match):
         compression_point(pin, gain)
+
+
+def _cp(lo, frac):
+    return Compression(lo=lo, frac=frac, gain_ss_db=15.0, gain_db=14.0, pin_dbm=-5.0,
+                       pout_dbm=9.0)
+
+
+@pytest.mark.parametrize("q, lo, frac, worst", [
+    ([-1.0, 0.5, 2.0, 9.0], 2, 0.25, 3.75),    # at compression: 2 + 0.25 (9 - 2); 9 is above it
+    ([1.0, -0.5, -2.0, -9.0], 2, 0.25, 3.75),  # the same, negative
+    ([-4.0, 0.5, 2.0, 1.0], 2, 0.5, 4.0),      # at the lowest level, negative
+    ([4.0, -0.5, -2.0, -1.0], 2, 0.5, 4.0),    # at the lowest level, positive
+    ([0.1, -3.0, 0.2, 0.4], 2, 0.5, 3.0),      # a level in between
+    ([0.1, 0.2, -3.0, 5.0], 1, 0.0, 0.2),      # frac 0: compression on level lo; level 2 above it
+    ([0.1, 0.2, -3.0, 5.0], 1, 1.0, 3.0),      # frac 1: compression on level lo + 1
+])
+def test_worst_abs_up_to(q, lo, frac, worst):
+    """Greatest |q| over levels 0 .. lo and the value interpolated at compression (never level
+    lo + 1 itself), whichever order and sign the values have."""
+    assert worst_abs_up_to(q, _cp(lo, frac)) == pytest.approx(worst, abs=1e-12)
+
+
+def test_worst_abs_up_to_refuses_non_finite():
+    with pytest.raises(MeasurementError, match="not finite"):
+        worst_abs_up_to([0.1, np.nan, 0.3, 0.4], _cp(2, 0.5))

@@ -9,9 +9,10 @@ from perwake.errors import MeasurementError
 from perwake.plan import PlanError, read_plan
 from perwake.raw import read_plot
 from perwake.sparams import (band_mask, check_sweep, db20, delta, interp_db, max_db_in_band,
-                             rollett_k, sp_figures, sp_figures_from_plot)
+                             min_db_in_band, peak_frequency, rollett_k, sp_figures,
+                             sp_figures_from_plot)
 
-from conftest import make_sp, sp_data, write_plan
+from conftest import SP_PEAK_GHZ, make_sp, sp_data, write_plan
 
 
 @pytest.mark.parametrize("att_db", [3.0, 6.0, 20.0])
@@ -102,6 +103,8 @@ def test_sp_figures_on_the_synthetic_two_port():
     figs = sp_figures(f, s11, s21, s12, s22, f0=2.44e9, fmin=0.1e9, fmax=10e9,
                       s11_f1=2.40e9, s11_f2=2.48e9)
     assert figs["s21_db"] == pytest.approx(12.56, abs=1e-9)
+    assert figs["s21_min_band_db"] == pytest.approx(12.52, abs=1e-9)
+    assert figs["s21_peak_ghz"] == pytest.approx(SP_PEAK_GHZ, abs=5e-4)
     assert figs["s11_max_db"] == pytest.approx(20 * np.log10(0.1248), abs=1e-9)
     inband = (f >= 0.1e9) & (f <= 10e9)
     ks = np.array([hand_k(*(s[i] for s in (s11, s21, s12, s22))) for i in np.nonzero(inband)[0]])
@@ -128,6 +131,65 @@ def test_sp_from_raw_and_plan(tmp_path, binary):
                                 read_plan(plan_path))
     assert figs["s21_db"] == pytest.approx(12.56, abs=1e-9)
     assert figs["s11_max_db"] == pytest.approx(20 * np.log10(0.1248), abs=1e-9)
+    assert figs["s21_min_band_db"] == pytest.approx(12.52, abs=1e-9)
+    assert figs["s21_peak_ghz"] == pytest.approx(SP_PEAK_GHZ, abs=5e-4)
+
+
+def test_min_db_in_band():
+    """Least 20 log10 |S| over [f1, f2]: swept points inside and both edges interpolated in dB
+    (the mirror of max_db_in_band, on the same numbers)."""
+    f = np.array([1e9, 2e9, 3e9, 4e9])
+    s = 10 ** (np.array([-20.0, -10.0, -30.0, -40.0]) / 20)
+    # [1.5, 2.5] GHz: swept point 2 GHz (-10 dB); edges -15 and -20 dB: the upper edge is least
+    assert min_db_in_band(f, s, 1.5e9, 2.5e9) == pytest.approx(-20.0, rel=1e-12)
+    # [1.2, 2.2] GHz: edges -18 and -14 dB, point -10 dB: the lower edge
+    assert min_db_in_band(f, s, 1.2e9, 2.2e9) == pytest.approx(-18.0, rel=1e-12)
+    # [2.5, 3.5] GHz: point 3 GHz (-30 dB), edges -20 and -35 dB
+    assert min_db_in_band(f, s, 2.5e9, 3.5e9) == pytest.approx(-35.0, rel=1e-12)
+    assert min_db_in_band(f, s, 1.0e9, 3.0e9) == pytest.approx(-30.0, rel=1e-12)
+    # a dip at a swept point inside the band, both orders of the edges' values
+    s2 = 10 ** (np.array([-10.0, -30.0, -20.0, -5.0]) / 20)
+    assert min_db_in_band(f, s2, 1.5e9, 3.5e9) == pytest.approx(-30.0, rel=1e-12)
+    assert min_db_in_band(f, s2[::-1], 1.5e9, 3.5e9) == pytest.approx(-30.0, rel=1e-12)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        min_db_in_band(f, s, 0.5e9, 2e9)
+    with pytest.raises(MeasurementError, match="empty or reversed"):
+        min_db_in_band(f, s, 3e9, 2e9)
+
+
+def lorentz(f, fc, q=6.0, g=5.0):
+    """|S21| of a parallel resonance: g / sqrt(1 + q^2 (f / fc - fc / f)^2), greatest at fc."""
+    return g / np.sqrt(1 + q ** 2 * (f / fc - fc / f) ** 2)
+
+
+@pytest.mark.parametrize("fc", [2.4637e9, 2.45e9, 2.3712e9])
+def test_peak_frequency_between_swept_points(fc):
+    """A resonance at fc on a 30 MHz grid: the vertex of the parabola through the three greatest
+    points (in dB) finds fc within 0.3 MHz, on a point or between points (the nearest swept
+    point is up to 15 MHz off)."""
+    f = 2.0e9 + 0.03e9 * np.arange(34)
+    assert peak_frequency(f, lorentz(f, fc)) == pytest.approx(fc, abs=0.3e6)
+
+
+def test_peak_frequency_picks_the_greatest_of_two():
+    """Two resonances of unequal height, in both orders: the greater one wins (not the first,
+    not a dip between them)."""
+    f = 1.0e9 + 0.01e9 * np.arange(301)
+    a, b = lorentz(f, 1.8e9, g=3.0), lorentz(f, 3.2e9, g=4.0)
+    assert peak_frequency(f, a + b) == pytest.approx(3.2e9, abs=5e6)
+    a, b = lorentz(f, 1.8e9, g=4.0), lorentz(f, 3.2e9, g=3.0)
+    assert peak_frequency(f, a + b) == pytest.approx(1.8e9, abs=5e6)
+
+
+def test_peak_frequency_at_an_end_of_the_sweep():
+    """|S21| greatest at the first or last swept point: that point's frequency (no parabola)."""
+    f = np.array([1e9, 2e9, 3e9, 4e9])
+    assert peak_frequency(f, np.array([4.0, 3.0, 2.0, 1.0])) == 1e9
+    assert peak_frequency(f, np.array([1.0, 2.0, 3.0, 4.0])) == 4e9
+    with pytest.raises(MeasurementError, match="zero"):
+        peak_frequency(f, np.array([1.0, 0.0, 3.0, 2.0]))
+    with pytest.raises(MeasurementError, match="points"):
+        peak_frequency(f, np.array([1.0, 2.0, 3.0]))
 
 
 def test_sp_plan_problems(tmp_path):
