@@ -8,20 +8,25 @@
 *   GP GN outputs to the power-stage gates, through DC blocks from LA and LB
 *   VBD   driver NMOS gate bias (from the fast-charge block's filter); RF ground of the termination
 *
-* Stack: VDD - rppd R_s - PMOS - A - (coil || C_t || R_t) - B - NMOS - VSS. The PMOS gate is B, so
-* through the coil the PMOS is diode-connected at DC and A sits one |Vgs| below VDD.
-* Node equations (Perwake architecture, Key equations): v_A/v_B = -(gm_p - Y_t)/(Y_A + Y_t), so
-* balance needs gm_p = G_A + 2 G_t and the tank resonant with C_t + C_A/2; gain per side is
-* gm_n/(G_B + 2 G_t), held at 3 to 6 dB so that the PMOS stays saturated at compression
-* (design review R6). Low loaded Q (design review R1): G_A + 2 G_t >= 6 mS against 2 w (0.1 C_t).
-* The balance terms are rppd-ratioed (design review R2): gm_p is set by the source degeneration R_s
-* (gm_eff = 1/(R_s + 1/gm_p)), and R_t and R_A are rppd of the same width and orientation as R_s.
+* Stack: VDD - rppd R_s - PMOS - A - (coil || C_t) - B - NMOS - VSS. The PMOS gate is B, so through
+* the coil the PMOS is diode-connected at DC and A sits one |Vgs| below VDD.
+* Node equations (Perwake architecture, Key equations): v_A/v_B = -(gm_p - Y_t)/(Y_A + Y_t); balance
+* needs gm_eff = G_A + 2 G_t and the coil resonant with C_t + C_A/2 at the carrier.
+* A gm_eff error e moves |v_A/v_B| by about e (G_A + 2 G_t)/(G_A + G_t). The first cut put its shunt
+* across the tank (R_t), where that factor is about 1.7; here the shunt R_A sits on node A alone,
+* AC-coupled to VDD, and G_t is the coil's loss only: the factor is about 1.1 (6.3 / 5.8 mS), and the
+* part of the node conductance that follows no rppd corner is the coil's 0.94 mS (2 G_t).
+* Balance terms are rppd of one width (4u) and 10u long (2.5 squares; the contacts, 2 x 35 ohm um / w,
+* are 2.6% of each), so R_s and R_A follow the res corner and each other (design review L5).
+* Simulated (schematic, .ac, perwake_rf with its bias blocks): gate imbalance at -20 dBm
+* -0.23 to +0.50 dB and -2.1 to +2.3 deg over the five corners, centred +0.15 dB at tt because
+* the PMOS's compression at high level pulls GP down (the pa bench reads the balance there).
 .subckt perwake_driver RFIN LA LB GP GN VBD VDD VSS
 
-* Input: 2 pF block (|Z| = 33 ohm at 2.44 GHz, in series with the gate's 0.3 pF it changes S11 little);
-* 50 ohm rppd termination to VBD, which is the RF ground here through Cvbd.
-* Top plate (TopMetal1, first pin) on G, bottom plate (Metal5) on the 50 ohm RFIN side, where its
-* capacitance to substrate matters least: 36u square, 7 aF/um2 x 1296 um2 + 53 aF/um x 144 um = 17 fF.
+* Input: 2 pF block (|Z| = 33 ohm at 2.44 GHz); 50 ohm rppd termination to VBD, the RF ground of the
+* termination through Cvbd. Top plate (TopMetal1, first pin) on G, bottom plate (Metal5) on the 50 ohm
+* RFIN side, where its capacitance to substrate matters least: 36u square, 7 aF/um2 x 1296 um2 +
+* 53 aF/um x 144 um = 17 fF.
 XCin  G RFIN cap_cmim w=36u l=36u
 XCinp RFIN VSS cparasitic c=17f
 XRterm G VBD VSS rppd w=10u l=1.6u
@@ -29,36 +34,48 @@ XRterm G VBD VSS rppd w=10u l=1.6u
 XCvbd1 VBD VSS cap_cmim w=56.6u l=56.6u
 XCvbd2 VBD VSS cap_cmim w=56.6u l=56.6u
 
-* NMOS: 125u/0.45u, 2.9 mA at VBD 1.03 V from its replica (23 uA/um, gm/Id about 4.9: gm_n 14 mS).
-* L 0.45u: hv minimum region with enough output resistance at 2 V Vds.
+* NMOS: 125u/0.45u, 2.9 mA at VBD 1.03 V from its replica (23 uA/um, gm_n about 14 mS).
+* L 0.45u: hv minimum region with enough output resistance at 1.9 V Vds.
 XMn LB G VSS VSS sg13_hv_nmos w=125u l=0.45u ng=10
 
-* PMOS: 280u/0.4u (10 uA/um at 2.9 mA, gm/Id about 4: gm_p 12 mS intrinsic). Source degeneration
-* R_s = two 3.1u x 1.5u rppd in parallel (73 ohm) sets gm_eff about 1/(73 + 85) = 6.3 mS, matched to
-* G_A + 2 G_t (R_t 1.16 kohm, R_A 3.15 kohm, the coil's loss, the power-stage gate bias and the PMOS's
-* own output conductance).
+* PMOS: 280u/0.4u ng=20 (10 uA/um at 2.9 mA; gm_p 10.5 to 13.2 mS intrinsic over the corners).
+* R_s: nine rppd 4u x 10u in parallel, 9 x (650 + 17.5) ohm -> 74 ohm (0.21 V). gm_eff =
+* 1/(R_s + 1/gm_p) = 5.9 to 6.7 mS. Degeneration by R_s of about 250 ohm (gm_p R_s near 3) was
+* simulated and dropped: at 2.44 GHz the PMOS's Cgs bypasses R_s, and the corner spread grew
+* (docs/failures.md).
 XMp LA LB S VDD sg13_hv_pmos w=280u l=0.4u ng=20
-XRs1 VDD S VSS rppd w=3.1u l=1.5u
-XRs2 VDD S VSS rppd w=3.1u l=1.5u
+XRs0 VDD S VSS rppd w=4u l=10u
+XRs1 VDD S VSS rppd w=4u l=10u
+XRs2 VDD S VSS rppd w=4u l=10u
+XRs3 VDD S VSS rppd w=4u l=10u
+XRs4 VDD S VSS rppd w=4u l=10u
+XRs5 VDD S VSS rppd w=4u l=10u
+XRs6 VDD S VSS rppd w=4u l=10u
+XRs7 VDD S VSS rppd w=4u l=10u
+XRs8 VDD S VSS rppd w=4u l=10u
 
-* Tank: C_t across A-B (61 fF MIM, 6.4 um square) and the shunt R_t (rppd 4u x 17.7u, 1.16 kohm): 2 G_t.
-* With C_A about 0.5 pF (PMOS drain, the power-stage gate through its DC block, wires) the coil of
-* 9.6 nH resonates at 2.44 GHz. Sizes from a schematic optimisation at tt for S21 with balance held.
-XCt  LA LB cap_cmim w=6.4u l=6.4u
-XRt  LA LB VSS rppd w=4u l=17.7u
-* Node A's own shunt to AC ground (VDD): R_A, rppd 4u x 48.5u (3.15 kohm).
-XRa  LA VDD VSS rppd w=4u l=48.5u
+* Tank: coil 11.6 nH (coil_tank) resonates at 2.44 GHz with 0.367 pF = C_t + C_A/2, so
+* C_A = 2 x (0.367 - 0.018) = 0.70 pF: the power-stage gate through its DC block (0.55 pF in series
+* with 1.5 pF: 0.40 pF), the PMOS drain and Cgd (about 0.25 pF), wires (45 fF in all).
+* C_t: 3.5u square, 18 fF; at the cap corners +-1.8 fF (C_A's MIM share moves +-10 fF).
+XCt  LA LB cap_cmim w=3.5u l=3.5u
+* Node A's shunt R_A: two rppd 4u x 10.5u in parallel, 2 x (683 + 17.5) ohm -> 350 ohm (2.86 mS),
+* AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier; top plate on RAX, bottom on VDD).
+* R_A is the balance's trim: its length was fitted (schematic, tt) for +0.15 dB at -20 dBm.
+XRa0 LA RAX VSS rppd w=4u l=10.5u
+XRa1 LA RAX VSS rppd w=4u l=10.5u
+XCa  RAX VDD cap_cmim w=40u l=40u
 
-* Output DC blocks: 1.5 pF each (30 um square) into the power-stage gates (about 0.5 pF each).
+* Output DC blocks: 1.5 pF each (31.6u square) into the power-stage gates (about 0.55 pF each).
 XCgp LA GP cap_cmim w=31.6u l=31.6u
 XCgn LB GN cap_cmim w=31.6u l=31.6u
 
 * Estimated bottom-plate (Metal5, second pin) capacitance to substrate, on the bottom-plate nets,
 * at 7 aF/um2 and 53 aF/um of edge: DC blocks 31.6u square, 7 + 6.7 = 14 fF on GP and GN;
-* C_t 6.4u square, 0.3 + 1.4 = 2 fF on LB. Extraction replaces them.
+* C_t 3.5u square, 0.1 + 0.7 = 1 fF on LB. Extraction replaces them.
 XCgpp GP VSS cparasitic c=14f
 XCgnp GN VSS cparasitic c=14f
-XCtp  LB VSS cparasitic c=2f
+XCtp  LB VSS cparasitic c=1f
 * Estimated wire loads inside the cell (20 fF per 100 um on Metal3-5 routes).
 XwA  LA VSS cparasitic c=15f
 XwB  LB VSS cparasitic c=15f
