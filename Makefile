@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all build check test signoff pending clean
+.PHONY: all build check test signoff pending clean crossings
 
 all: build
 	signoff sim signoff/perwake.toml wake --corner tt
@@ -50,6 +50,12 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 check: build test signoff pending
+
+# The crossings (outside CI): sp, pa (nominal) and wake at the corners of crossings/perwake_crossings.toml.
+# Their figures are recorded by hand in docs/crossings.md, failures too.
+crossings: build
+	@for b in sp pa wake; do echo "== signoff sim crossings/perwake_crossings.toml $$b"; \
+	  signoff sim crossings/perwake_crossings.toml $$b || exit 1; done
 
 clean:
 	rm -rf build
