@@ -76,3 +76,58 @@ Run: CI's first whole `signoff run` (schematic): imbalance_amp_mismatch 1.126 dB
 Cause: at fast_cold (ff, -40 C, res and cap bcs) the PMOS's gm_p is high against the rppd-set node
 conductances and the MIM cap is low, so the nominal balance already uses most of the limit.
 Fix: open, in signoff/pending; the balance over corners and mismatch is the next issue's work.
+
+## 10. Bottom-plate estimates on the wrong nets unbalanced the driver (design review L1)
+Run: scratch .ac runs of perwake_rf at the five corners (schematic, bias blocks included), before and
+after the estimates moved.
+Cause: cap_cmim's first pin is its top plate; the 75 fF "bottom-plate" estimates sat on LA and LB, while
+the Metal5 bottom plates of the DC blocks (about 14 fF each) land on GP and GN. Moved to their nets and
+size, the first cut's small-signal gate imbalance became 1.44 to 2.54 dB over the corners (2.03 dB at tt).
+Fix: the driver was re-balanced and re-centred on the honest estimates (note 11).
+
+## 11. The driver's balance did not track the corners (design review L5, W2)
+Run: scratch .ac runs at the five corners; a grid of 18 driver cuts (PMOS 140u, 280u, 420u; R_s 75,
+150, 250 ohm; coil 9.6 or 12 nH), each centred at tt by R_A and C_t, then read at every corner.
+Cause: the first cut's shunt R_t sat across the tank, where a gm_eff error e moves |v_A/v_B| by about
+1.7 e, and the coil's own loss, which follows no corner, was a large part of the node conductance.
+Heavier degeneration (R_s 250 ohm, gm_p R_s near 3) did not cure it: the PMOS's Cgs bypasses R_s at
+2.44 GHz, and those cuts spread 0.9 to 1.7 dB over the corners.
+Fix: the shunt moved onto node A alone (R_A, AC-coupled to VDD), no tank shunt, R_s and R_A of 4u x 10u
+rppd (contacts 2.6%), coil 11.6 nH (less loss than 9.6 nH). Small-signal imbalance -0.25 to +0.48 dB
+over the corners; at the compression level (scratch pa runs, nominal) 0.03 to 0.49 dB, and over the
+eight fixed-seed samples at fast_cold and slow_hot at most 0.59 dB.
+
+## 12. The driver PMOS still leaves saturation before compression (design review R6, W1): open
+Runs: scratch pa runs (the project's deck and post, schematic).
+Cause: the power stage compresses at a gate swing near its own overdrive (about 0.31 V at tt), and node
+A swings that divided by the DC block's ratio (1.5 pF against about 0.55 pF of gate: 0.75), so
+v_A - v_B reaches 2 x 0.41 V against |Vtp| of 0.63 V at the compression level, whatever the split of
+gain between driver and power stage.
+Attempts, each recorded: (1) the first cut: margin -0.36 V at tt, -0.40 V at fast_hot; (2) the
+re-balanced driver (note 11): -0.38 V at tt, -0.20 to -0.40 V over the corners; (3) power-stage CS
+devices widened to 400u at the same current (lower overdrive, VBP replica re-scaled), driver
+re-centred: -0.22 V at tt, -0.28 V at slow_hot, with oP1dB up 1.2 dB but the imbalance at slow_hot
+0.74 dB; not adopted. Best figure in signoff/pending.
+
+## 13. Cascode drain-source voltage above 3.6 V at compression (design review W5): open
+Runs: scratch pa runs at slow_cold, slow_hot and fast_cold (schematic).
+Cause: the drains swing 1.5 to 1.9 V above VDD at the compression level, while the cascode's source
+cannot rise far within a carrier period; the worst corner moved to slow_cold, where compression comes
+late.
+Attempts: (1) the first cut: 4.05 V at fast_cold; (2) VCAS raised (the bias generator's Rb 7u to 32u,
+VCAS up about 0.3 V): 3.89 V at slow_cold, 3.52 V at fast_cold, oP1dB at slow_hot up 0.4 dB; adopted;
+(3) the cascode gates split and fed through 20 kohm with 0.94 pF each to VSS, so that they follow their
+drains in part: 3.71 V at slow_cold, but S21 fell 1.2 dB and the imbalance at slow_hot rose to 0.82 dB;
+not adopted. Best figure in signoff/pending.
+
+## 14. The wake measurement took a still-drifting envelope as settled (design review M1)
+Run: a synthetic envelope rising 1.73 dB across the final window (3.27 dB short of its end value) was
+reported settled with a wake time of 247 ns.
+Fix: the envelope's drift across the settled window (least-squares slope in dB on whole-period windows)
+is bounded by a quarter of the tolerance, 0.25 dB; a run at tt drifts 0.005 dB. Test in tests/test_wake.py.
+
+## 15. NaN went through the measurements (design review M2)
+Cause: NaN compares false, so a NaN time point passed the monotonic-time test and was dropped with the
+sample before it; a NaN sample reached scipy's spline (its own ValueError) or made a window mean NaN.
+Fix: perwake.tone.check_finite in clean_grid, window_samples and the wake helpers raises
+MeasurementError naming the point; tests for each case.
