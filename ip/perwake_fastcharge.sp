@@ -37,9 +37,15 @@
 *        C = 1.1 x 5 + 0.1 = 5.6 pF; Q = 6.0 pC; 2x = 12 pC: 0.26 mA. After OUT_EN: the two
 *        2.5 kohm gate resistors with 1.5 pF DC block + 0.7 pF gate each (240u x 0.45u), 4.4 pC at
 *        1.0 V (4.8 pC at 1.08 V); 2x = 9 pC within the about 40 ns that FC_EN stays high after OUT_EN: 0.23 mA.
-*        Copy 10x: 1.0 mA. Simulated: within 1% at 29 ns (41 ns with doubled loads). After OUT_EN
-*        with FC_EN high again for 40 ns: VBP falls to 0.79 V (tt) and is back within 1% 25 ns after
-*        OUT_EN. Without that second pulse VBP falls to 0.66 V and needs about 400 ns through the
+*        The 40 ns are not the limit: the own row wants VBP within 1% of final 190 ns after EN,
+*        about 30 ns after OUT_EN (ON starts at 180 ns), at every corner. Draw: at most 2 x 1.1 V /
+*        2.75 kohm (res wcs) = 0.8 mA, falling with the gates' tau 2.75 kohm x 2.35 pF = 6.5 ns
+*        (8.6 ns with the redesign's gates of up to 1 pF: 2.75 pF, 6 pC). Copy 20x: 2.0 mA, 1/gm of
+*        about 60 ohm: it holds VBP while the gates charge; the remaining dip follows the gates.
+*        Simulated, 10x (first cut) against 20x, wake bench, slow_hot: dip at OUT_EN 21% either way
+*        (the copy and the clamp release start together), VBP at 210 ns -2.2% / -0.7%, t_vbp_ns
+*        258.6 (signoff) / 181.9 (scratch run); with 0.33 pF added on each gate (1.5x gate width)
+*        the 20x copy gives 243.6 ns: not met (see failure note). Without the pulse in ON VBP falls to 0.66 V and needs about 400 ns through the
 *        10 kohm filter: the second review's issue 4, case 1 ("The clamped gates drain VBP, and no
 *        fast charge is left to restore it"). FC_EN must act on this copy through the first clocks
 *        of ON.
@@ -56,8 +62,9 @@
 * removes the faster supply noise). The filters only hold the lines; the copies charge them.
 *
 * Static current (FC_EN low, biased): the copies are off (sources and line switches open, the
-* PF mirror's foot open); the shifters and the logic draw leakage only. Current during FC_EN:
-* about 3.5 mA from VDD (3.6 mA tt), a peak of 10-18 mA in the first ns while the copies' source
+* PF mirror's foot open); the PF keeper draws 12.5 uA and the trickle copies about 0.5 uA; the
+* shifters and the logic draw leakage only. Current during FC_EN: about 4.5 mA from VDD (the VBP
+* copy is 2 mA since W3; not re-measured), a peak of 10-18 mA in the first ns while the copies' source
 * nodes and the lines start to charge.
 .subckt perwake_fastcharge FC_EN BIAS_EN OUT_EN VREFN VBD_RAW VBP_RAW VCAS_RAW VBD VBP VCAS CLAMP
 + BIAS_ENH BIAS_ENB VDD VDDL VSS
@@ -83,8 +90,12 @@ XNcl CLAMP OEN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
 * So at each edge the copy meets its line only while its own current is there, and the line sees
 * only the switch's own charge (about 50 fC). At equilibrium the line switch carries no current (the
 * copy's diode takes all of its PMOS current at the line's voltage): its resistance does not enter
-* the final value. Between pulses PF keeps its voltage on its own capacitance (the PMOS diode's
-* connection is opened), so a second FC_EN pulse after OUT_EN finds the copies ready at once.
+* the final value. Between pulses PF does NOT keep its voltage: when the source switches open, the
+* copies (gate PF floating) discharge their own source nodes as source followers and take PF with
+* them through Cgs (simulated, slow_hot: PF 1.55 V to 0.78 V within 3 ns at each FC_EN fall, 0.63 V
+* in the first cut, which had no keeper and stayed there). The keeper below brings PF back to its
+* value in about 150 ns; a second pulse 40 ns later finds PF about 0.25 V low (copies briefly
+* stronger), and the collapse also dips VREFN (1.46 to 1.37 V) and the RAW lines (about 2%).
 * Earlier cuts, simulated and dropped: (1) PMOS source switches on FCHB, NMOS drain switches on
 * FCH: the shifter's OUT falls in 2.3 ns and its OUTB rises in 0.7 ns, and the NMOS copies sank
 * 1 mA for 1.5 ns after their PMOS current stopped (50 mV dip on VBD); (2) both as NMOS switches on
@@ -140,11 +151,49 @@ XSsf SNF2 PEN VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
 * switch (8.3 uA/um, about 45 mV), so the diode and the copies see the same drop and keep their ratio.
 XSpf SPF PSWB VDD VDD sg13_hv_pmos w=24u l=0.45u ng=4
 XMpf PD PF SPF VDD sg13_hv_pmos w=32u l=1u ng=16
-* Diode connection PD-PF (8u PMOS, gate PSWB): opened between pulses so that PF holds its value
-* on its own 2 pF (a 2u switch slowed PF's first fall).
+* Diode connection PD-PF (8u PMOS, gate PSWB): opened between pulses, when the keeper below holds
+* PF (a 2u switch slowed PF's first fall).
 XSdc PD PSWB PF VDD sg13_hv_pmos w=8u l=0.45u ng=2
 * Power-down pull-up: PF to VDD while BIAS_EN is low (every copy off, PF reset for the next wake).
 XMpuf PF BIAS_ENH VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+* --- DC levels between FC_EN pulses (FC_EN low, BIAS_EN high) ---
+* Without these, PF had no DC path at all (gates and open switches only), and the islands
+* {SPF PD SNF SNF2}, {SBD XBD}, {SBP XBP}, {CX2C CBOTC} and N2X were held only by the leakage of
+* open switches (below 1 pA at -40 C): the pa bench's operating point needed rshunt (failure note 8).
+* Checked: with every element below, no node moves by more than 0.4 mV between a 1e10-ohm shunt on
+* every node and none (op, slow_cold).
+* PF keeper: one more unit of the PF leg, always on while biased: an NMOS unit from VRF (2u/2u over
+* 1u x 58u with a 2.5u foot at full gate drive: the 16-unit leg's 32u/16u x 58u/40u per unit) into
+* one PMOS unit 2u/1u with a 1.5u source switch (24u/16: the same 45 mV). Same current density as
+* the 16-unit diode, so between pulses PF sits at the diode's own value (tt 1.95 V, slow_cold
+* 1.58 V, fast 2.32-2.35 V, op), and during a pulse the keeper is a 17th diode unit in parallel
+* (copies 120/17 x 212.5 uA = 1.5 mA, ratio unchanged). 12.5 uA static while biased. XRpk (2 sq)
+* only separates the layout of the keeper from PF.
+XMnk PK VRF SNK VSS sg13_hv_nmos w=2u l=2u ng=1
+XRnk SNK SNK2 VSS rppd w=1u l=58u
+XSnk SNK2 BIAS_ENH VSS VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
+XSpk SPK BIAS_ENB VDD VDD sg13_hv_pmos w=1.5u l=0.45u ng=1
+XMpk PK PK SPK VDD sg13_hv_pmos w=2u l=1u ng=1
+XRpk PK PF VSS rppd w=1u l=2u
+* PD to VSS between pulses (1u/2u, weak), gated by PENB = not PEN, so it closes only after the
+* foot switch has opened and opens after it at the next pulse; SNF and SNF2 follow PD through the
+* mirror (on, Vds 0). PENB inverter 4u/2u.
+XPpb PENB PEN VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XNpb PENB PEN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMpdd PD PENB VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+* Trickle copies: 0.5u/20u PMOS on PF (1/80 of a 2u/1u unit: about 0.18 uA at tt, op) into each
+* switched source node, so SPF, SBD, SBP and, through the copies, XBD and XBP (their NMOS diodes
+* at 0.18 uA) sit at defined levels; 0.5 uA static in all.
+XMtsf SPF PF VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1
+XMtbd SBD PF VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1
+XMtbp SBP PF VDD VDD sg13_hv_pmos w=0.5u l=20u ng=1
+* N2X (the NAND's stack node, both inputs low between pulses) to VSS while FCHB is high, i.e.
+* while FCL is low, so it never meets a conducting upper device.
+XMn2x N2X FCHB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* VCAS copy's bottom: a 0.3u/60u NMOS from the driver replica's gate voltage (about 1/1600 of the
+* replica's 100 uA: 35 nA at tt, op) holds the two 20x diodes in weak inversion (CX2C, CBOTC
+* defined) and takes 35 nA from VCAS through its 20 kohm filter: 0.7 mV, 0.03%.
+XMtcb CBOTC VBD_RAW VSS VSS sg13_hv_nmos w=0.3u l=60u ng=1
 
 * --- VBD copy: 120 PMOS units (1.5 mA, 15x the replica) into a 15x copy of the replica NMOS ---
 XSpbd SBD PSWB VDD VDD sg13_hv_pmos w=180u l=0.45u ng=36
@@ -154,15 +203,26 @@ XMnbd XBD XBD VSS VSS sg13_hv_nmos w=54.75u l=0.45u ng=15
 * Line switch 15u/0.45u (gate SG): about 80 ohm while charging; no current at equilibrium.
 XSbd XBD SG VBD VSS sg13_hv_nmos w=15u l=0.45u ng=3
 
-* --- VBP copy: 80 PMOS units (1.0 mA, 10x) into 10 fingers of the VBP replica's 3.55u ---
+* --- VBP copy: 160 PMOS units (2.0 mA, 20x) into 20 fingers of the VBP replica's 3.55u ---
+* 20x (was 10x, W3): after OUT_EN the copy must hold VBP against the gates' draw through 2.5 kohm
+* (up to 2 x 1.1 V / 2.75 kohm = 0.8 mA at res wcs); at 10x its 1 mA and 1/gm of about 125 ohm left
+* VBP 2.2% low 28 ns after OUT_EN at slow_hot, at 20x 0.7% (scratch wake runs, slow_hot).
 * (Second review, issue 4, case 1: "The clamped gates drain VBP, and no fast charge is left to
 * restore it." The power stage opens its gate-bias resistors from VBP while CLAMP is high, and
 * FC_EN stays high through the first clocks of ON, so this copy recharges the gates through their
 * 2.5 kohm resistors after OUT_EN; see the budget above.)
-XSpbp SBP PSWB VDD VDD sg13_hv_pmos w=120u l=0.45u ng=24
-XMcbp XBP PF SBP VDD sg13_hv_pmos w=160u l=1u ng=80
-XMnbp XBP XBP VSS VSS sg13_hv_nmos w=35.5u l=0.45u ng=10
-XSbp XBP SG VBP VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XSpbp SBP PSWB VDD VDD sg13_hv_pmos w=240u l=0.45u ng=48
+XMcbp XBP PF SBP VDD sg13_hv_pmos w=320u l=1u ng=160
+XMnbp XBP XBP VSS VSS sg13_hv_nmos w=71u l=0.45u ng=20
+XSbp XBP SG VBP VSS sg13_hv_nmos w=20u l=0.45u ng=4
+* Half-size dummies on the line side of the VBP and VBD line switches (source and drain on the
+* line, gate SGB = not SG, one inverter 4u/2u after SG): the channel charge that the switch leaves
+* on the line when it opens is taken back by the dummy's channel as it forms. Simulated, slow_hot:
+* the step on VBP at the end of CHARGE went from -0.7% to -0.2%.
+XPsb SGB SG VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XNsb SGB SG VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XDbp VBP SGB VBP VSS sg13_hv_nmos w=10u l=0.45u ng=2
+XDbd VBD SGB VBD VSS sg13_hv_nmos w=7.5u l=0.45u ng=3
 
 * --- VCAS copy: the divider leg of perwake_bias scaled 20x (resistors 1/20 by width, devices 20x) ---
 * Its midpoint is the line itself; its two ends are switched: bottom NMOS on N1I, top PMOS on TOPB
