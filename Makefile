@@ -1,6 +1,7 @@
 # Perwake: build, simulate and sign off.
 #   make         builds, then the whole macro's wake-up at typical, printing its figures
 #   make check   builds everything from source, runs the tests, signs off each configuration, prints pending
+#   make layout  draws the core's cells (build/layout/*.gds, layout/*.png)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -39,17 +40,26 @@ build/seq/perwake_seq_cells.sp: build/seq/perwake_seq_syn.v scripts/seq_cells.py
 
 build: seq
 
+# --- drawn core (layout/draw_core.py, the kit's KLayout PCells): GDS under build/layout, PNGs in layout/ ---
+LAYOUT_GDS := build/layout/perwake_ps.gds
+.PHONY: layout
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/draw_core.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: build test signoff pending
+check: build layout test signoff pending
 
 clean:
 	rm -rf build

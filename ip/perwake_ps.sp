@@ -47,13 +47,4 @@ XC1b DN DP cap_cmim w=7.2u l=7.2u
 * Secondary tuning cap at RFOUT, 1.48 pF.
 XC2 RFOUT VSS cap_cmim w=31.4u l=31.4u
 
-* Estimated bottom-plate capacitance of the two C1 halves (7 aF/um2 x 52 um2 + 53 aF/um x 29 um = 2 fF
-* each, on DN and DP) and wire loads (20 fF per 100 um).
-XC1pn DN VSS cparasitic c=2f
-XC1pp DP VSS cparasitic c=2f
-XwSP SP VSS cparasitic c=10f
-XwSN SN VSS cparasitic c=10f
-XwDP DP VSS cparasitic c=20f
-XwDN DN VSS cparasitic c=20f
-XwVB VBS VSS cparasitic c=10f
 .ends perwake_ps
