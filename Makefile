@@ -41,7 +41,7 @@ build/seq/perwake_seq_cells.sp: build/seq/perwake_seq_syn.v scripts/seq_cells.py
 build: seq
 
 # --- drawn core (layout/draw_core.py, the kit's KLayout PCells): GDS under build/layout, PNGs in layout/ ---
-LAYOUT_GDS := build/layout/perwake_ps.gds
+LAYOUT_GDS := build/layout/perwake_ps.gds build/layout/perwake_driver.gds
 .PHONY: layout
 layout: $(LAYOUT_GDS)
 

@@ -23,7 +23,6 @@
 * Top plate (TopMetal1, first pin) on G, bottom plate (Metal5) on the 50 ohm RFIN side, where its
 * capacitance to substrate matters least: 36u square, 7 aF/um2 x 1296 um2 + 53 aF/um x 144 um = 17 fF.
 XCin  G RFIN cap_cmim w=36u l=36u
-XCinp RFIN VSS cparasitic c=17f
 XRterm G VBD VSS rppd w=10u l=1.6u
 * VBD decoupling 9.6 pF as two 56.6u squares (3204 um2 each; the kit allows 5625 um2 per MIM, MIM.g).
 XCvbd1 VBD VSS cap_cmim w=56.6u l=56.6u
@@ -53,14 +52,4 @@ XRa  LA VDD VSS rppd w=4u l=48.5u
 XCgp LA GP cap_cmim w=31.6u l=31.6u
 XCgn LB GN cap_cmim w=31.6u l=31.6u
 
-* Estimated bottom-plate (Metal5, second pin) capacitance to substrate, on the bottom-plate nets,
-* at 7 aF/um2 and 53 aF/um of edge: DC blocks 31.6u square, 7 + 6.7 = 14 fF on GP and GN;
-* C_t 6.4u square, 0.3 + 1.4 = 2 fF on LB. Extraction replaces them.
-XCgpp GP VSS cparasitic c=14f
-XCgnp GN VSS cparasitic c=14f
-XCtp  LB VSS cparasitic c=2f
-* Estimated wire loads inside the cell (20 fF per 100 um on Metal3-5 routes).
-XwA  LA VSS cparasitic c=15f
-XwB  LB VSS cparasitic c=15f
-XwG  G VSS cparasitic c=10f
 .ends perwake_driver

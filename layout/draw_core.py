@@ -326,10 +326,6 @@ def draw_ps(ly):
         vcas_bars.append(cc.gate_bar("n"))
     xa = [cs.x0 for p, cs, cc in cols]
     xb = [cs.x1 for p, cs, cc in cols]
-    c.box("M3", xring_l - 3.0, y_gp[0], max(x1 for (p, _, _), x1 in zip(cols, xb) if p == "A"), y_gp[1])
-    c.box("M3", min(x0 for (p, _, _), x0 in zip(cols, xa) if p == "B"), y_gn[0], xring_r + 4.0, y_gn[1])
-    c.box("M3", xa[0], y_dp[0], max(x1 for (p, _, _), x1 in zip(cols, xb) if p == "A"), y_dp[1])
-    c.box("M3", min(x0 for (p, _, _), x0 in zip(cols, xa) if p == "B"), y_dn[0], xb[-1], y_dn[1])
     c.box("M3", xa[0], y_sp[0], xb[-1], y_sp[1])
     c.box("M3", xa[0], y_sn[0], xb[-1], y_sn[1])
     # VCAS: one Metal1 bar over all cascode gate bars, out to the left between the dummy and the ring
@@ -495,12 +491,168 @@ def draw_ps(ly):
     return c, locals()
 
 
+# ====================================================================================================
+# perwake_driver: RFIN LA LB GP GN VBD VDD VSS
+# ====================================================================================================
+def draw_driver(ly):
+    c = Cell(ly, "perwake_driver")
+    # PMOS (left, in its NWell) and NMOS (right) side by side, drains up: LA and LB leave on two Metal3
+    # rails of equal length, mirror images about the axis between the devices, and rise to the DC
+    # blocks XCgp and XCgn (mirror images); C_t and R_t sit on the axis between them.
+    mp = Mos(c, "XMp", 0.0, 0.0)
+    wp = mp.x1
+    xn = wp + 0.62 + 3.0                # NMOS Activ 3 um from the PMOS's NWell
+    mn = Mos(c, "XMn", xn, 0.0)
+    xm = (wp + xn) / 2                  # the axis
+    y_rail = (15.4, 17.4)               # Metal3 rails LA (left), LB (right), 2 um wide
+    y_src = (-2.4, -1.0)                # Metal2: PMOS sources (S) left, NMOS sources (VSS) right
+    c.box("M3", 0.0, y_rail[0], xm - 1.2, y_rail[1])
+    c.box("M3", xm + 1.2, y_rail[0], 2 * xm, y_rail[1])
+    c.label("M3", "LA", 0.0, y_rail[0], 2.0, y_rail[1])
+    c.label("M3", "LB", 2 * xm - 2.0, y_rail[0], 2 * xm, y_rail[1])
+
+    # PMOS: drains (odd strips) up on Metal2 over its gate bar to LA; sources on Metal1 only, down to
+    # a Metal1 bar under the device and through it to the S rail (Metal2 source fingers beside the
+    # drain fingers put 42 fF between LA and S, most of it side-wall: C_A's budget is tens of fF);
+    # gate bar above, to LB through a Metal4 hop (the PMOS gate is node B)
+    for k in range(mp.ng + 1):
+        if k % 2:
+            mp.strip(k, "M2", mp.y0, y_rail[1])
+        else:
+            c.box("M1", mp.xc(k) - 0.13, y_src[1], mp.xc(k) + 0.13, mp.y1)
+    c.via("M2", "M3", mp.xc(1) - 0.13, y_rail[0], mp.xc(mp.ng - 1) + 0.13, y_rail[1])
+    c.box("M1", mp.xc(0) - 0.13, -1.9, mp.xc(mp.ng) + 0.13, mp.y0 - 0.3)   # (R_s's top contacts on it)
+    c.via("M1", "M2", mp.xc(0) - 0.13, -1.9, mp.xc(mp.ng) + 0.13, y_src[1])
+    c.box("M2", mp.xc(0) - 0.13, y_src[0], mp.xc(mp.ng) + 0.13, y_src[1])
+    g = mp.gate_bar("n")
+    c.box("M1", g[0], g[1], wp + 1.6, g[3])
+    c.via("M1", "M4", wp + 0.6, g[1] - 0.37, wp + 1.6, g[3] + 0.37)
+    c.box("M4", wp + 0.6, g[1] - 0.37, xn + 1.0, g[3] + 0.37)
+    c.box("M4", xn, g[1] - 0.37, xn + 1.0, y_rail[1])
+    c.via("M3", "M4", xn, y_rail[0], xn + 1.0, y_rail[1])
+    # NWell tie (VDD) left of the PMOS, its NWell and thick oxide
+    c.ntap(-2.0, mp.y0, -1.0, mp.y1)
+    c.box("NWell", -2.24, mp.y0 - 0.62, mp.x1 + 0.62, mp.y1 + 0.62)
+    mp.tgo()
+
+    # NMOS: drains up to LB, sources down to the VSS rail over a ptap bar; gate bar below (G), out to
+    # the left on Metal3 down to the input cap
+    for k in range(mn.ng + 1):
+        if k % 2:
+            mn.strip(k, "M2", mn.y0, y_rail[1])
+        else:
+            mn.strip(k, "M2", y_src[0], mn.y1)
+    c.via("M2", "M3", mn.xc(1) - 0.13, y_rail[0], mn.xc(mn.ng - 1) + 0.13, y_rail[1])
+    c.ptap(xn - 0.5, -2.6, mn.x1 + 2.0, -1.6)
+    c.ptap(mn.x1 + 1.0, -1.6, mn.x1 + 2.0, mn.y1)
+    c.box("M1", xn - 0.42, -2.52, mn.x1 + 1.92, -1.68)
+    c.box("M1", mn.x1 + 1.08, -2.52, mn.x1 + 1.92, mn.y1 - 0.08)
+    c.via("M1", "M2", xn - 0.42, -2.52, mn.x1 + 1.92, -1.68)
+    c.box("M2", mn.xc(0) - 0.13, -2.52, mn.xc(mn.ng) + 0.13, y_src[1])
+    c.label("M2", "VSS", mn.x1 + 0.2, -2.52, mn.x1 + 1.9, -1.68)
+    g = mn.gate_bar("s")
+    xg = xn - 2.4                       # G: a Metal3 drop between the devices
+    c.box("M1", xg, g[1], g[2], g[3])
+    c.via("M1", "M3", xg, g[1] - 0.37, xg + 1.0, g[3] + 0.37)
+    mn.tgo()
+
+    # PMOS degeneration R_s: XRs1, XRs2 under the PMOS, S rail to the VDD rail (Metal2)
+    y_vdd = (-4.6, -3.6)
+    rs_y = -1.7 - 1.5 - 0.28            # top contact centred on y -1.7 (in the S rail)
+    for name, x in (("XRs1", 2.0), ("XRs2", wp - 2.0 - SIZES["XRs2"][1])):
+        rw = SIZES[name][1]
+        bot, top = rppd(c, name, x, rs_y)
+        c.via("M1", "M2", x, y_vdd[0], x + rw, bot[3])
+        c.box("M1", x, y_vdd[0], x + rw, bot[3])
+    # VDD rail from R_A (far left) to the PMOS, and the NWell tie down to it
+    c.box("M1", -1.92, y_vdd[0], -1.08, mp.y0 + 0.1)
+    c.via("M1", "M2", -1.92, y_vdd[0], -1.08, y_vdd[1])
+
+    # DC blocks XCgp (top plate LA) and XCgn (top plate LB), mirror images over the rails; risers
+    # Metal3 -> TopMetal1 at equal places on each rail
+    wg = SIZES["XCgp"][1]
+    y_cg = y_rail[1] + 3.0
+    xcgp = xm - 5.0 - wg
+    cmim(c, "XCgp", xcgp, y_cg)
+    cmim(c, "XCgn", xm + 5.0, y_cg)
+    for x0 in (xm - 12.0, xm + 9.8):
+        c.via("M3", "TM1", x0, y_rail[0], x0 + 2.2, y_rail[1])
+        c.box("TM1", x0, y_rail[0], x0 + 2.2, y_cg + 1.0)
+    c.label("M5", "GP", xcgp - 0.6, y_cg + wg - 2.0, xcgp + 1.4, y_cg + wg + 0.6)
+    c.label("M5", "GN", xm + 5.0 + wg - 1.4, y_cg + wg - 2.0, xm + 5.6 + wg, y_cg + wg + 0.6)
+    # tank C_t on the axis: top plate LA joined to XCgp's top plate, bottom plate LB down to the LB rail
+    wt = SIZES["XCt"][1]
+    cmim(c, "XCt", xm - wt / 2, y_cg)
+    c.box("TM1", xm - 5.6, y_cg + 2.2, xm - wt / 2 + 0.8, y_cg + 4.2)
+    c.via("M4", "M5", xm - 2.0, y_cg + 0.6, xm + 2.0, y_cg + 1.6)
+    c.box("M4", xm + 0.5, y_rail[0], xn + 1.0, y_cg + 1.6)       # onto the LB hop's riser
+    # R_t on the axis above C_t: bottom contact LB (Metal5 onto C_t's bottom plate), top contact LA
+    # (TopMetal1 onto XCgp's top plate)
+    rtw = SIZES["XRt"][1]
+    yrt = y_cg + wt + 2.2
+    bot, top = rppd(c, "XRt", xm - rtw / 2, yrt)
+    c.box("M1", xm - rtw / 2, bot[1] - 0.2, xm + rtw / 2, bot[3])
+    c.via("M1", "M5", xm - rtw / 2, bot[1] - 0.2, xm + rtw / 2, bot[3])
+    c.box("M5", xm - rtw / 2, y_cg + wt, xm + rtw / 2, bot[3])
+    c.box("M1", xm - rtw / 2, top[1], xm + rtw / 2, top[1] + 1.7)
+    c.via("M1", "TM1", xm - rtw / 2, top[1], xm + rtw / 2, top[1] + 1.7)
+    c.box("TM1", xm - 5.6, top[1], xm + rtw / 2, top[1] + 1.7)
+    # R_A far left: top contact LA (TopMetal1 to XCgp's top plate), bottom contact on the VDD rail
+    raw = SIZES["XRa"][1]
+    xra = xcgp - 0.6 - 2.0 - raw
+    bot, top = rppd(c, "XRa", xra, y_vdd[0] + 0.5 + 0.28)
+    c.box("M1", xra, y_vdd[0], xra + raw, bot[3])
+    c.via("M1", "M2", xra, y_vdd[0], xra + raw, y_vdd[1])
+    c.box("M2", xra, y_vdd[0], wp - 1.0, y_vdd[1])
+    c.label("M2", "VDD", xra + raw + 1.0, y_vdd[0], xra + raw + 3.0, y_vdd[1])
+    c.box("M1", xra, top[1], xra + raw, top[1] + 1.7)
+    c.via("M1", "TM1", xra, top[1], xra + raw, top[1] + 1.7)
+    c.box("TM1", xra, top[1], xcgp + 1.0, top[1] + 1.7)
+
+    # input: XCin (top plate G) under the NMOS, XRterm G -> VBD beside G's drop
+    win = SIZES["XCin"][1]
+    y_in = -12.0                        # XCin's MIM top edge
+    cmim(c, "XCin", xg - 1.0, y_in - win)
+    c.box("M3", xg, y_in + 2.0, xg + 1.0, g[3] + 0.37)
+    c.via("M3", "TM1", xg - 0.6, y_in + 1.4, xg + 1.6, y_in + 3.6)
+    c.box("TM1", xg - 0.6, y_in - 0.6, xg + 1.6, y_in + 3.6)
+    c.label("M5", "RFIN", xg - 1.6, y_in - win - 0.6, xg + 0.4, y_in - win + 1.4)
+    rtw2 = SIZES["XRterm"][1]
+    xrt = xg + 3.8
+    bot, top = rppd(c, "XRterm", xrt, -7.0)
+    c.box("M1", xrt, top[1], xrt + rtw2, top[3] + 0.4)
+    c.via("M1", "M3", xrt, top[1], xrt + rtw2, top[3] + 0.4)
+    c.box("M3", xg, top[1], xrt + rtw2, top[3] + 0.4)
+    c.box("M1", xrt, bot[1] - 1.4, xrt + rtw2, bot[3])
+    c.via("M1", "TM1", xrt, bot[1] - 1.4, xrt + rtw2, bot[3])
+    # VBD decoupling: XCvbd1, XCvbd2 (top plates VBD) under XCin; VBD on TopMetal1 right of XCin
+    wv = SIZES["XCvbd1"][1]
+    y_v = y_in - win - 4.0              # their MIM top edges
+    xv2 = xg + win + 4.0 - wv
+    xv1 = xv2 - 3.0 - wv
+    cmim(c, "XCvbd1", xv1, y_v - wv)
+    cmim(c, "XCvbd2", xv2, y_v - wv)
+    xvb = xg - 1.0 + win + 2.6           # TopMetal1 VBD column, 2 um right of XCin's top plate
+    c.box("TM1", xrt, bot[1] - 1.4, xvb + 2.0, bot[3])
+    c.box("TM1", xvb, y_v - 1.0, xvb + 2.0, bot[3])
+    c.box("TM1", xv1 + wv - 2.0, y_v - 3.0, xv2 + 2.0, y_v - 1.0)
+    c.label("TM1", "VBD", xvb, y_v + 4.0, xvb + 2.0, y_v + 6.0)
+    # their bottom plates (VSS): joined, and up on Metal5 to the NMOS's ptap bar
+    c.box("M5", xv1 + wv, y_v - wv + 10.0, xv2, y_v - wv + 12.0)
+    xs5 = xvb + 4.0
+    c.box("M5", xv2 + wv - 2.0, y_v - 2.0, xs5 + 2.0, y_v - 0.2)
+    c.box("M5", xs5, y_v - 2.0, xs5 + 2.0, -1.6)
+    c.box("M5", mn.x1 + 1.08, -2.52, xs5 + 2.0, -1.6)
+    c.via("M2", "M5", mn.x1 + 1.08, -2.52, mn.x1 + 1.92, -1.68)
+    return c, locals()
+
+
 def main():
-    cells = os.environ.get("CELLS", "perwake_ps").split()
+    cells = os.environ.get("CELLS", "perwake_ps perwake_driver").split()
     for name in cells:
         ly = pya.Layout()
         ly.dbu = 0.001
-        c = {"perwake_ps": draw_ps}[name](ly)[0]
+        c = {"perwake_ps": draw_ps, "perwake_driver": draw_driver}[name](ly)[0]
         save(c, name)
 
 
