@@ -25,10 +25,8 @@
 
 * Input: 2 pF block (|Z| = 33 ohm at 2.44 GHz); 50 ohm rppd termination to VBD, the RF ground of the
 * termination through Cvbd. Top plate (TopMetal1, first pin) on G, bottom plate (Metal5) on the 50 ohm
-* RFIN side, where its capacitance to substrate matters least: 36u square, 7 aF/um2 x 1296 um2 +
-* 53 aF/um x 144 um = 17 fF.
+* RFIN side, where its capacitance to substrate (about 17 fF) matters least.
 XCin  G RFIN cap_cmim w=36u l=36u
-XCinp RFIN VSS cparasitic c=17f
 XRterm G VBD VSS rppd w=10u l=1.6u
 * VBD decoupling 9.6 pF as two 56.6u squares (3204 um2 each; the kit allows 5625 um2 per MIM, MIM.g).
 XCvbd1 VBD VSS cap_cmim w=56.6u l=56.6u
@@ -70,14 +68,4 @@ XCa  RAX VDD cap_cmim w=40u l=40u
 XCgp LA GP cap_cmim w=31.6u l=31.6u
 XCgn LB GN cap_cmim w=31.6u l=31.6u
 
-* Estimated bottom-plate (Metal5, second pin) capacitance to substrate, on the bottom-plate nets,
-* at 7 aF/um2 and 53 aF/um of edge: DC blocks 31.6u square, 7 + 6.7 = 14 fF on GP and GN;
-* C_t 3.5u square, 0.1 + 0.7 = 1 fF on LB. Extraction replaces them.
-XCgpp GP VSS cparasitic c=14f
-XCgnp GN VSS cparasitic c=14f
-XCtp  LB VSS cparasitic c=1f
-* Estimated wire loads inside the cell (20 fF per 100 um on Metal3-5 routes).
-XwA  LA VSS cparasitic c=15f
-XwB  LB VSS cparasitic c=15f
-XwG  G VSS cparasitic c=10f
 .ends perwake_driver
