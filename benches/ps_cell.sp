@@ -4,8 +4,8 @@
 * Its gates are driven antiphase from two sources through 200 ohm each (about the driver's output
 * resistance) and 1.5 pF MIM DC blocks of the driver's size (XCgp, XCgn), so that VBP sets their bias.
 * VBP comes from a diode-connected replica at 100 uA, the size of the bias generator's (3.55u/0.45u),
-* through 1 kohm; VCAS from a source that follows VDD as the bias generator's leg does (2.30 V at 3.3 V,
-* 0.35 V/V) through 1 kohm; CLAMP low through 1 kohm (output enabled).
+* through 1 kohm; VCAS from a source that follows VDD as the bias generator's leg does (2.51 V at 3.3 V,
+* 0.5 V/V) through 1 kohm; CLAMP low through 1 kohm (output enabled).
 * Figures: gain_db = 20 log10 |v(RFOUT) / (v_srcp - v_srcn)| at 2.44 GHz (the row), gate_gain_db the
 * same from the gates themselves (v(GP) - v(GN)), idd_ma the stage's DC current from VDD.
 
@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 Ibp vdd nbp 100u
 XMrbp nbp nbp 0 0 sg13_hv_nmos w=3.55u l=0.45u ng=1
 Rbp nbp vbp 1k
-Vcas ncas 0 {2.30 + 0.35 * (vdd - 3.3)}
+Vcas ncas 0 {2.51 + 0.5 * (vdd - 3.3)}
 Rcas ncas vcas 1k
 Rclamp clamp 0 1k
 

@@ -6,7 +6,7 @@
 *   VREFN     gate of the reference NMOS diode (copied by the fast-charge block's mirror)
 *   VBD_RAW   driver NMOS gate bias, unfiltered (replica of the 125u/0.45u ng=10 driver NMOS at 3.0 mA)
 *   VBP_RAW   power-stage gate bias, unfiltered (replica of a 10 um finger of the 240u/0.45u ng=24 CS device at 25 uA/um)
-*   VCAS_RAW  cascode gate bias, unfiltered (2.30 V at 3.3 V, tt)
+*   VCAS_RAW  cascode gate bias, unfiltered (2.51 V at 3.3 V, tt)
 *   VDD VSS   3.0-3.6 V supply, ground
 *
 * Chain: IREF -> series switch -> NMOS diode with rppd degeneration (VREFN) -> NMOS mirror 4:1 ->
@@ -67,16 +67,17 @@ XMrbp VBP_RAW VBP_RAW VSS VSS sg13_hv_nmos w=3.55u l=0.45u ng=1
 XMpdbp VBP_RAW BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * --- VCAS leg: VDD - PMOS switch - Ra - VCAS_RAW - Rb - two NMOS diodes - NMOS switch - VSS ---
-* Why a divider into diodes: the window is 2.1 V or more at 3.0 V (slow, both temperatures) and
-* 2.5 V or less at 3.6 V (ff, -40 C), about 2.3 V at 3.3 V. A pure divider would need a ratio of
-* at least 0.70 for the low end and at most 0.694 for the high end: no room. A current-fed stack
-* does not follow VDD at all and carries the full +-10% rppd corner. With two diodes (about 2.2 V)
-* at the bottom of a divider, VCAS moves about 0.35 V per V of VDD (tt: 2.20, 2.30, 2.41 V at 3.0,
-* 3.3, 3.6 V) and the diodes' process and temperature moves enter with weight of about 2/3. Slow
-* corners raise the diodes (helps at 3.0 V) and fast_cold's ff and cold cancel in part, so the
-* corners push away from both limits. Simulated: 2.27 V (ss/-40) and 2.23 V (ss/85) at 3.0 V;
-* 2.35 V at ff/-40, 3.6 V; the highest anywhere 2.47 V (ss/-40, 3.6 V). The divider also makes the
-* copy in the fast-charge block exact by ratio (resistors and devices scaled 20x).
+* Why a divider into diodes: a current-fed stack does not follow VDD at all and carries the full
+* +-10% rppd corner; a divider alone follows VDD one for one. With two diodes (about 2.2 V) under a
+* divider, VCAS follows VDD by about 0.5 V per V and the diodes' process and temperature moves enter
+* with a weight of about a half. The level is set by the cascodes' drain-source stress at the
+* compression level (design review W5): the drains swing up to 1.9 V above VDD, and the cascode's
+* source follows VCAS. Rb 7u gave VCAS 2.30 V at tt and 4.05 V of cascode stress at fast_cold;
+* Rb 32u raises VCAS by about 0.2 to 0.3 V (docs/failures.md, note 13). Simulated (op, whole perwake_rf):
+* tt 2.36, 2.51, 2.66 V at 3.0, 3.3, 3.6 V; slow_cold 2.42 V, slow_hot 2.38 V (3.0 V); fast_cold 2.62 V,
+* fast_hot 2.61 V (3.6 V). The lowest, 2.36 V at 3.0 V, still leaves the cascode in saturation at the
+* bottom of the slow_hot swing (oP1dB rose 0.4 dB there). The divider also makes the copy in the
+* fast-charge block exact by ratio (resistors and devices scaled 20x).
 * Leg current 32 uA at 3.3 V (it sets the copy's strength: 20x of it charges VCAS within CHARGE
 * with doubled loads at slow_cold); Thevenin resistance about 10 kohm.
 * PMOS switch 4u/0.45u (gate BIAS_ENB, low while biased): about 1.3 kohm in series with Ra; the copy
@@ -84,8 +85,8 @@ XMpdbp VBP_RAW BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSca VDD BIAS_ENB CTOP VDD sg13_hv_pmos w=4u l=0.45u ng=1
 * Ra: rppd 0.5u x 58u, about 30 kohm.
 XRa CTOP VCAS_RAW VSS rppd w=0.5u l=58u
-* Rb: rppd 0.5u x 7u, about 3.6 kohm (sets VCAS 2.30 V at tt, 3.3 V).
-XRb VCAS_RAW CX1 VSS rppd w=0.5u l=7u
+* Rb: rppd 0.5u x 32u, about 16.7 kohm (sets VCAS 2.51 V at tt, 3.3 V).
+XRb VCAS_RAW CX1 VSS rppd w=0.5u l=32u
 * Diodes: 5u/1u hv NMOS each, 0.97 V and 1.20 V (body effect, bulk at VSS) at 32 uA.
 XMc1 CX1 CX1 CX2 VSS sg13_hv_nmos w=5u l=1u ng=1
 XMc2 CX2 CX2 CBOT VSS sg13_hv_nmos w=5u l=1u ng=1

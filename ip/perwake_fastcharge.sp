@@ -23,7 +23,7 @@
 * nothing is left for the filter when FC_EN falls.
 *
 * CHARGE BUDGET (slow_cold: ss, -40 C, VDD 3.0 V, cap_wcs +10%; 2x margin; CHARGE lasts 60 ns).
-* Line voltages at slow_cold (simulated): VBD 1.075 V, VBP 1.078 V, VCAS 2.27 V. The first
+* Line voltages at slow_cold (simulated): VBD 1.075 V, VBP 1.078 V, VCAS 2.42 V. The first
 * about 13 ns go to VREFN (IREF into its gates) and PF (from VDD); the copies charge after that.
 *   VBD  loads: driver NMOS gate 125u x 0.45u 0.5 pF; input DC block 2 pF (charged through the
 *        50 ohm termination); driver decoupling 9.6 pF (80u square MIM); own filter cap 1 pF.
@@ -50,10 +50,10 @@
 *        fast charge is left to restore it"). FC_EN must act on this copy through the first clocks
 *        of ON.
 *   VCAS loads: two cascode gates 240u x 0.45u (about 0.6 pF each with overlap), 5 pF decoupling
-*        in the power stage, own filter cap 1 pF. C = 1.2 + 1.1 x 6 = 7.8 pF; Q = 7.8 pF x 2.27 V
-*        = 17.7 pC; 2x = 35 pC. The copy is a Thevenin source (2.27 V behind about 500 ohm, 1/20 of
-*        the leg's 10 kohm) that starts at about 2 mA. Simulated: within 1% at 28 ns (54 ns with
-*        doubled loads).
+*        in the power stage, own filter cap 1 pF. C = 1.2 + 1.1 x 6 = 7.8 pF; Q = 7.8 pF x 2.42 V
+*        = 18.9 pC; 2x = 38 pC. The copy is a Thevenin source (2.42 V behind about 700 ohm, 1/20 of
+*        the leg's 14 kohm) that starts at about 3.5 mA. Simulated (wake bench, slow_cold, VCAS leg
+*        with Rb 32u): VCAS within 1% 93 ns after the EN edge, about 33 ns into CHARGE.
 *
 * Filters (rppd from RAW to the line, cap_cmim on the line): VBD 10 kohm, 1 pF own + 12 pF in the
 * driver (corner 1.2 MHz; the 9.6 pF in the driver makes VBD the RF ground of the termination);
@@ -234,7 +234,7 @@ XDbd VBD SGB VBD VSS sg13_hv_nmos w=7.5u l=0.45u ng=3
 * end of CHARGE with doubled loads, and a larger one injects more channel charge at turn-off.
 XScat CTOPC TOPB VDD VDD sg13_hv_pmos w=80u l=0.45u ng=20
 XRac CTOPC VCAS VSS rppd w=10u l=58u
-XRbc VCAS CX1C VSS rppd w=10u l=7u
+XRbc VCAS CX1C VSS rppd w=10u l=32u
 XMc1c CX1C CX1C CX2C VSS sg13_hv_nmos w=100u l=1u ng=20
 XMc2c CX2C CX2C CBOTC VSS sg13_hv_nmos w=100u l=1u ng=20
 XScab CBOTC N1I VSS VSS sg13_hv_nmos w=80u l=0.45u ng=20
