@@ -33,7 +33,8 @@ XwGN gn 0 cparasitic c=25f
 * under its cascodes, VCAS 2.30 V (0.35 V/V of VDD) through 1 kohm with its 5 pF, primary cap C1 as two
 * halves, secondary cap C2, coil_xfmr (centre tap at VDD) into 50 ohm. Its cascode and transformer
 * change the gates' admittance: drains held at VDD instead give 3.4 dB and 13.6 deg, against 2.1 dB and
-* 5.6 deg with this stage and 2.0 dB and 5.7 deg with perwake_ps itself (tt, schematic before layout).
+* 5.6 deg with this stage and 2.0 dB and 5.7 deg with perwake_ps itself (tt, the first cut's schematic
+* with its wire estimates, before layout).
 XMcp gp 0 0 0 sg13_hv_nmos w=20u l=0.45u ng=2
 XMcn gn 0 0 0 sg13_hv_nmos w=20u l=0.45u ng=2
 XM1 sp gp 0 0 sg13_hv_nmos w=240u l=0.45u ng=24

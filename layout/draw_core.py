@@ -38,11 +38,21 @@ SIZES = {
     "XCvbd2": ("cmim",   56.6, 56.6, 1),
     "XMn":    ("nmosHV", 125.0, 0.45, 10),
     "XMp":    ("pmosHV", 280.0, 0.40, 20),
-    "XRs1":   ("rppd",    3.1,  1.5, 1),
-    "XRs2":   ("rppd",    3.1,  1.5, 1),
-    "XCt":    ("cmim",    6.4,  6.4, 1),
-    "XRt":    ("rppd",    4.0, 17.7, 1),
-    "XRa":    ("rppd",    4.0, 48.5, 1),
+    # R_s: nine rppd 4u x 10u in parallel, drawn as one row of matched bars (same width and
+    # orientation as R_A, so the two follow the res corner together)
+    "XRs0":   ("rppd",    4.0, 10.0, 1),
+    "XRs1":   ("rppd",    4.0, 10.0, 1),
+    "XRs2":   ("rppd",    4.0, 10.0, 1),
+    "XRs3":   ("rppd",    4.0, 10.0, 1),
+    "XRs4":   ("rppd",    4.0, 10.0, 1),
+    "XRs5":   ("rppd",    4.0, 10.0, 1),
+    "XRs6":   ("rppd",    4.0, 10.0, 1),
+    "XRs7":   ("rppd",    4.0, 10.0, 1),
+    "XRs8":   ("rppd",    4.0, 10.0, 1),
+    "XCt":    ("cmim",    3.5,  3.5, 1),
+    "XRa0":   ("rppd",    4.0, 10.5, 1),
+    "XRa1":   ("rppd",    4.0, 10.5, 1),
+    "XCa":    ("cmim",   40.0, 40.0, 1),
     "XCgp":   ("cmim",   31.6, 31.6, 1),
     "XCgn":   ("cmim",   31.6, 31.6, 1),
 }
@@ -521,19 +531,19 @@ def draw_driver(ly):
         else:
             c.box("M1", mp.xc(k) - 0.13, y_src[1], mp.xc(k) + 0.13, mp.y1)
     c.via("M2", "M3", mp.xc(1) - 0.13, y_rail[0], mp.xc(mp.ng - 1) + 0.13, y_rail[1])
-    c.box("M1", mp.xc(0) - 0.13, -1.9, mp.xc(mp.ng) + 0.13, mp.y0 - 0.3)   # (R_s's top contacts on it)
-    c.via("M1", "M2", mp.xc(0) - 0.13, -1.9, mp.xc(mp.ng) + 0.13, y_src[1])
-    c.box("M2", mp.xc(0) - 0.13, y_src[0], mp.xc(mp.ng) + 0.13, y_src[1])
+    c.box("M1", mp.xc(0) - 0.13, -1.9, mp.xc(mp.ng) + 0.13, mp.y0 - 0.3)
     g = mp.gate_bar("n")
     c.box("M1", g[0], g[1], wp + 1.6, g[3])
     c.via("M1", "M4", wp + 0.6, g[1] - 0.37, wp + 1.6, g[3] + 0.37)
     c.box("M4", wp + 0.6, g[1] - 0.37, xn + 1.0, g[3] + 0.37)
     c.box("M4", xn, g[1] - 0.37, xn + 1.0, y_rail[1])
     c.via("M3", "M4", xn, y_rail[0], xn + 1.0, y_rail[1])
-    # NWell tie (VDD) left of the PMOS, its NWell and thick oxide
+    # NWell tie (VDD) left of the PMOS, its NWell and thick oxide; the tie goes down on Metal3 over
+    # the S rail and R_s to the VDD rail
     c.ntap(-2.0, mp.y0, -1.0, mp.y1)
     c.box("NWell", -2.24, mp.y0 - 0.62, mp.x1 + 0.62, mp.y1 + 0.62)
     mp.tgo()
+    c.via("M1", "M3", -1.92, mp.y0 + 0.3, -1.08, mp.y1 - 0.3)
 
     # NMOS: drains up to LB, sources down to the VSS rail over a ptap bar; gate bar below (G), out to
     # the left on Metal3 down to the input cap
@@ -556,17 +566,27 @@ def draw_driver(ly):
     c.via("M1", "M3", xg, g[1] - 0.37, xg + 1.0, g[3] + 0.37)
     mn.tgo()
 
-    # PMOS degeneration R_s: XRs1, XRs2 under the PMOS, S rail to the VDD rail (Metal2)
-    y_vdd = (-4.6, -3.6)
-    rs_y = -1.7 - 1.5 - 0.28            # top contact centred on y -1.7 (in the S rail)
-    for name, x in (("XRs1", 2.0), ("XRs2", wp - 2.0 - SIZES["XRs2"][1])):
-        rw = SIZES[name][1]
-        bot, top = rppd(c, name, x, rs_y)
-        c.via("M1", "M2", x, y_vdd[0], x + rw, bot[3])
-        c.box("M1", x, y_vdd[0], x + rw, bot[3])
-    # VDD rail from R_A (far left) to the PMOS, and the NWell tie down to it
-    c.box("M1", -1.92, y_vdd[0], -1.08, mp.y0 + 0.1)
-    c.via("M1", "M2", -1.92, y_vdd[0], -1.08, y_vdd[1])
+    # PMOS degeneration R_s: XRs0..XRs8, one row of nine 4u x 10u bars 1 um apart (44 um), top
+    # contacts on one Metal1 bar under the S rail (Metal2), bottom contacts on one Metal1 bar over the
+    # VDD rail (Metal2). The row ends at x 15, left of G's drop and XCin; it runs out to the left,
+    # below R_A and XCa. Every bar has the same neighbours' pitch; the two end bars see free space.
+    rsw, rsl = SIZES["XRs0"][1], SIZES["XRs0"][2]
+    rs_pitch = rsw + 1.0
+    rs_x1 = 15.0                        # right end of the row
+    rs_x0 = rs_x1 - 9 * rsw - 8 * 1.0   # -29
+    rs_y = -2.4 - rsl - 0.43            # top contacts' Metal1 up to y -2.4, the S rail's lower edge
+    for i in range(9):
+        name = "XRs%d" % i
+        assert SIZES[name][1:3] == (rsw, rsl), "R_s: nine bars of one size"
+        bot, top = rppd(c, name, rs_x0 + i * rs_pitch, rs_y)
+    y_vdd = (rs_y - 1.77, rs_y - 0.57)  # Metal2 VDD rail, 1.2 um, under the bottom contacts
+    c.box("M1", rs_x0 + 0.02, top[1], mp.xc(mp.ng) + 0.13, y_src[1])     # S: joins the PMOS's bar
+    c.via("M1", "M2", rs_x0 + 0.02, y_src[0], mp.xc(mp.ng) + 0.13, y_src[1])
+    c.box("M1", rs_x0 + 0.02, y_vdd[0], rs_x1 - 0.02, bot[3])
+    c.via("M1", "M2", rs_x0 + 0.02, y_vdd[0], rs_x1 - 0.02, y_vdd[1])
+    # the NWell tie's Metal3 drop onto the VDD rail
+    c.box("M3", -1.92, y_vdd[0], -1.08, mp.y0 + 0.3)
+    c.via("M2", "M3", -1.92, y_vdd[0], -1.08, y_vdd[1])
 
     # DC blocks XCgp (top plate LA) and XCgn (top plate LB), mirror images over the rails; risers
     # Metal3 -> TopMetal1 at equal places on each rail
@@ -580,34 +600,43 @@ def draw_driver(ly):
         c.box("TM1", x0, y_rail[0], x0 + 2.2, y_cg + 1.0)
     c.label("M5", "GP", xcgp - 0.6, y_cg + wg - 2.0, xcgp + 1.4, y_cg + wg + 0.6)
     c.label("M5", "GN", xm + 5.0 + wg - 1.4, y_cg + wg - 2.0, xm + 5.6 + wg, y_cg + wg + 0.6)
-    # tank C_t on the axis: top plate LA joined to XCgp's top plate, bottom plate LB down to the LB rail
+    # tank C_t on the axis: top plate LA joined to XCgp's top plate, bottom plate LB down to the LB
+    # rail through the PMOS gate hop's Metal4 riser
     wt = SIZES["XCt"][1]
     cmim(c, "XCt", xm - wt / 2, y_cg)
-    c.box("TM1", xm - 5.6, y_cg + 2.2, xm - wt / 2 + 0.8, y_cg + 4.2)
-    c.via("M4", "M5", xm - 2.0, y_cg + 0.6, xm + 2.0, y_cg + 1.6)
-    c.box("M4", xm + 0.5, y_rail[0], xn + 1.0, y_cg + 1.6)       # onto the LB hop's riser
-    # R_t on the axis above C_t: bottom contact LB (Metal5 onto C_t's bottom plate), top contact LA
-    # (TopMetal1 onto XCgp's top plate)
-    rtw = SIZES["XRt"][1]
-    yrt = y_cg + wt + 2.2
-    bot, top = rppd(c, "XRt", xm - rtw / 2, yrt)
-    c.box("M1", xm - rtw / 2, bot[1] - 0.2, xm + rtw / 2, bot[3])
-    c.via("M1", "M5", xm - rtw / 2, bot[1] - 0.2, xm + rtw / 2, bot[3])
-    c.box("M5", xm - rtw / 2, y_cg + wt, xm + rtw / 2, bot[3])
-    c.box("M1", xm - rtw / 2, top[1], xm + rtw / 2, top[1] + 1.7)
-    c.via("M1", "TM1", xm - rtw / 2, top[1], xm + rtw / 2, top[1] + 1.7)
-    c.box("TM1", xm - 5.6, top[1], xm + rtw / 2, top[1] + 1.7)
-    # R_A far left: top contact LA (TopMetal1 to XCgp's top plate), bottom contact on the VDD rail
-    raw = SIZES["XRa"][1]
-    xra = xcgp - 0.6 - 2.0 - raw
-    bot, top = rppd(c, "XRa", xra, y_vdd[0] + 0.5 + 0.28)
-    c.box("M1", xra, y_vdd[0], xra + raw, bot[3])
-    c.via("M1", "M2", xra, y_vdd[0], xra + raw, y_vdd[1])
-    c.box("M2", xra, y_vdd[0], wp - 1.0, y_vdd[1])
-    c.label("M2", "VDD", xra + raw + 1.0, y_vdd[0], xra + raw + 3.0, y_vdd[1])
-    c.box("M1", xra, top[1], xra + raw, top[1] + 1.7)
-    c.via("M1", "TM1", xra, top[1], xra + raw, top[1] + 1.7)
-    c.box("TM1", xra, top[1], xcgp + 1.0, top[1] + 1.7)
+    c.box("TM1", xm - 5.6, y_cg + 0.7, xm - wt / 2 + 1.3, y_cg + 2.8)
+    c.via("M4", "M5", xm - 1.2, y_cg - 0.4, xm + 1.2, y_cg + 0.6)
+    c.box("M4", xm + 0.5, y_rail[0], xn + 1.0, y_cg + 0.6)       # onto the LB hop's riser
+    c.box("M4", xm - 1.2, y_cg - 0.4, xn + 1.0, y_cg + 0.6)
+
+    # Node A's shunt R_A: XRa0, XRa1 (4u x 10.5u, the R_s bars' width and orientation) left of the
+    # PMOS, under XCgp. Top contacts LA: TopMetal1 straight up onto XCgp's top plate (node A);
+    # bottom contacts RAX: TopMetal1 left onto XCa's top plate. XCa (40u square, 1600 um2) left of
+    # them, its bottom plate (Metal5) VDD, down a Metal5 column to the VDD rail's left end.
+    raw, ral = SIZES["XRa0"][1], SIZES["XRa0"][2]
+    assert raw == rsw, "R_A and R_s share one width"
+    xra = (-8.0 - 1.0 - raw, -8.0)      # two bars 1 um apart, the right one 2 um from the NWell tie
+    yra = y_cg - 0.6 - 1.9 - 1.7 - ral - 0.13     # top contacts' via stack 1.9 under XCgp's Metal5
+    for name, x in zip(("XRa0", "XRa1"), xra):
+        bot, top = rppd(c, name, x, yra)
+        c.box("M1", x + 0.02, top[1], x + raw - 0.02, top[1] + 1.7)
+        c.via("M1", "M5", x + 0.02, top[1], x + raw - 0.02, top[1] + 1.7)
+        c.box("M1", x + 0.02, bot[3] - 1.7, x + raw - 0.02, bot[3])
+        c.via("M1", "M5", x + 0.02, bot[3] - 1.7, x + raw - 0.02, bot[3])
+    ytop, ybot = top[1], bot[3] - 1.7
+    c.via("M5", "TM1", xra[0] + 0.02, ytop, xra[1] + raw - 0.02, ytop + 1.7)
+    c.box("TM1", xra[0] + 0.02, ytop, xra[1] + raw - 0.02, y_cg + 2.5)
+    c.via("M5", "TM1", xra[0] + 0.02, ybot, xra[1] + raw - 0.02, ybot + 1.7)
+    wa = SIZES["XCa"][1]
+    xca = xcgp - 0.6 - 1.2 - 0.6 - wa   # XCa's MIM: its Metal5 plate 1.2 left of XCgp's
+    yca = ybot - 0.9                    # the RAX strap runs inside its top plate's lower edge
+    cmim(c, "XCa", xca, yca)
+    c.box("TM1", xca + wa - 3.0, ybot, xra[1] + raw - 0.02, ybot + 1.7)
+    xv5 = rs_x0 - 5.0                   # Metal5 VDD column from the rail's left end up to XCa's plate
+    c.box("M2", xv5, y_vdd[0], rs_x0 + 0.02, y_vdd[1])
+    c.via("M2", "M5", xv5, y_vdd[0], xv5 + 2.0, y_vdd[1])
+    c.box("M5", xv5, y_vdd[0], xv5 + 2.0, yca)
+    c.label("M2", "VDD", xv5 + 2.4, y_vdd[0], xv5 + 4.4, y_vdd[1])
 
     # input: XCin (top plate G) under the NMOS, XRterm G -> VBD beside G's drop
     win = SIZES["XCin"][1]
