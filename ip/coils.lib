@@ -9,11 +9,11 @@
 * stage absorb a coil's own capacitance at the carrier.
 
 * coil_tank LA LB: the driver's tank coil between the PMOS drain (LA) and the NMOS drain (LB), Q 12.
-*   lt = 11.6 nH resonates with C_t plus half of node A's capacitance (0.367 pF in all) at 2.44 GHz
-*   (Perwake architecture, Key equations: 2 B_t = -w C_A); its loss, Q w L = 2.13 kohm across the
-*   tank (0.47 mS), is the part of the driver's node conductance that follows no rppd corner.
+*   lt = 12.4 nH resonates with C_t plus half of node A's capacitance (0.343 pF in all) at 2.44 GHz
+*   (Perwake architecture, Key equations: 2 B_t = -w C_A); its loss, Q w L = 2.28 kohm across the
+*   tank (0.44 mS), is the part of the driver's node conductance that follows no rppd corner.
 .subckt coil_tank LA LB
-.param lt=11.6n qt=12
+.param lt=12.4n qt=12
 L1 LA 1 {lt}
 R1 1 LB {2*3.14159265*2.44e9*lt/qt}
 .ends coil_tank

@@ -59,10 +59,18 @@ XRs8 VDD S VSS rppd w=4u l=10u
 XCt  LA LB cap_cmim w=3.5u l=3.5u
 * Node A's shunt R_A: two rppd 4u x 10.5u in parallel, 2 x (683 + 17.5) ohm -> 350 ohm (2.86 mS),
 * AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier; top plate on RAX, bottom on VDD).
-* R_A is the balance's trim: its length was fitted (schematic, tt) for +0.15 dB at -20 dBm.
-XRa0 LA RAX VSS rppd w=4u l=10.5u
-XRa1 LA RAX VSS rppd w=4u l=10.5u
+* R_A is the balance's trim: its length was fitted on the extracted core (tt) for +0.15 dB at
+* -20 dBm: two rppd 4u x 7.5u in parallel, 2 x (488 + 17.5) ohm -> 253 ohm (3.96 mS).
+XRa0 LA RAX VSS rppd w=4u l=7.5u
+XRa1 LA RAX VSS rppd w=4u l=7.5u
 XCa  RAX VDD cap_cmim w=40u l=40u
+* Node B's shunt R_B, the mirror of R_A's construction: two rppd 4u x 10.5u (350 ohm) AC-coupled to
+* VDD by 2.4 pF. Node B does not enter the balance; G_B sets the gain per side, gm_n/(G_B + 2 G_t):
+* without it the extracted driver gave 16 dB from RFIN to LA (the extracted devices, finger by finger,
+* load the nodes far less than the schematic's), with it 7 dB at tt.
+XRb0 LB RBX VSS rppd w=4u l=10.5u
+XRb1 LB RBX VSS rppd w=4u l=10.5u
+XCb  RBX VDD cap_cmim w=40u l=40u
 
 * Output DC blocks: 1.5 pF each (31.6u square) into the power-stage gates (about 0.55 pF each).
 XCgp LA GP cap_cmim w=31.6u l=31.6u
