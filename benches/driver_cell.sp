@@ -29,19 +29,21 @@ XwLA la 0 cparasitic c=30f
 XwLB lb 0 cparasitic c=30f
 XwGP gp 0 cparasitic c=25f
 XwGN gn 0 cparasitic c=25f
-* The power stage as kit devices, sizes as in ip/perwake_ps.sp (keep them equal): clamps off, CS pair
-* under its cascodes, VCAS 2.30 V (0.35 V/V of VDD) through 1 kohm with its 5 pF, primary cap C1 as two
-* halves, secondary cap C2, coil_xfmr (centre tap at VDD) into 50 ohm. Its cascode and transformer
-* change the gates' admittance: drains held at VDD instead give 3.4 dB and 13.6 deg, against 2.1 dB and
-* 5.6 deg with this stage and 2.0 dB and 5.7 deg with perwake_ps itself (tt, the first cut's schematic
-* with its wire estimates, before layout).
-XMcp gp 0 0 0 sg13_hv_nmos w=20u l=0.45u ng=2
-XMcn gn 0 0 0 sg13_hv_nmos w=20u l=0.45u ng=2
-XM1 sp gp 0 0 sg13_hv_nmos w=240u l=0.45u ng=24
-XM2 sn gn 0 0 sg13_hv_nmos w=240u l=0.45u ng=24
-XM3 dp vcas sp 0 sg13_hv_nmos w=240u l=0.45u ng=24
-XM4 dn vcas sn 0 sg13_hv_nmos w=240u l=0.45u ng=24
-Vcas ncas 0 {2.30 + 0.35 * (vdd - 3.3)}
+* The power stage as kit devices, sizes as in ip/perwake_ps.sp (keep them equal), written finger by
+* finger (10u fingers, m = their count) as its extraction gives them, since the model's gate
+* resistance for one ng=24 device loads the driver about three times more than 24 fingers do
+* (docs/failures.md, note 16): clamps off, CS pair under its cascodes, VCAS 2.51 V (0.5 V/V of VDD)
+* through 1 kohm with its 5 pF, primary cap C1 as two halves, secondary cap C2, coil_xfmr (centre tap
+* at VDD) into 50 ohm. Its cascode and transformer
+* change the gates' admittance (the first cut's schematic at tt: drains held at VDD gave 3.4 dB and
+* 13.6 deg, this stage 2.1 dB and 5.6 deg, perwake_ps itself 2.0 dB and 5.7 deg).
+XMcp gp 0 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=2
+XMcn gn 0 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=2
+XM1 sp gp 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=24
+XM2 sn gn 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=24
+XM3 dp vcas sp 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=24
+XM4 dn vcas sn 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=24
+Vcas ncas 0 {2.51 + 0.5 * (vdd - 3.3)}
 Rcas ncas vcas 1k
 XCcas vcas 0 cap_cmim w=58u l=58u
 XC1a dp dn cap_cmim w=7.2u l=7.2u

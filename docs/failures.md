@@ -131,3 +131,23 @@ Cause: NaN compares false, so a NaN time point passed the monotonic-time test an
 sample before it; a NaN sample reached scipy's spline (its own ValueError) or made a window mean NaN.
 Fix: perwake.tone.check_finite in clean_grid, window_samples and the wake helpers raises
 MeasurementError naming the point; tests for each case.
+
+## 16. The schematic's one-instance transistors loaded the driver three times more than the drawn fingers
+Run: scratch .ac runs of perwake_ps alone (gates driven antiphase at 2.44 GHz), schematic against the
+extraction of the drawn cell; then the sp bench at tt (signoff sim) with the drawn power stage.
+Cause: the kit's hv NMOS written as one instance of w=240u ng=24 shows 2.18 mS of input conductance per
+gate at the carrier, 24 fingers of 10u (as extraction gives them, or as m=24) 0.69 to 1.0 mS. The
+driver, sized on the schematic, gained 4.4 dB with the drawn power stage (S21 18.4 to 22.8 dB at tt),
+and 8 dB with both cells drawn (S21 26.2 dB, 16 dB from RFIN to node A), with its balance 2.0 to 2.6 dB
+off.
+Fix: the driver was re-fitted on the extracted core (note 17); the driver cell's bench writes its
+power-stage load finger by finger.
+
+## 17. Driver re-fitted on the extraction (design review L1; issue item 13)
+Run: scratch .ac runs of perwake_rf at the five corners with both extracted cells, the extracted
+driver's R_A, C_t and the coil edited.
+Cause: notes 16 and the extracted node capacitances (LA 47 fF, LB 61 fF, LA-LB 9 fF of wiring).
+Fix: node B gets its own shunt R_B, the mirror of R_A (two rppd 4u x 10.5u, AC-coupled to VDD), which
+sets the gain without entering the balance (7 dB from RFIN to A at tt); R_A shortened to 7.5u and the
+coil to 12.4 nH re-centre the balance: small-signal -0.13 to +0.34 dB and -1.6 to +1.6 deg over the
+corners, S21 15.3 to 18.7 dB.
