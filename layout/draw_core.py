@@ -50,9 +50,13 @@ SIZES = {
     "XRs7":   ("rppd",    4.0, 10.0, 1),
     "XRs8":   ("rppd",    4.0, 10.0, 1),
     "XCt":    ("cmim",    3.5,  3.5, 1),
-    "XRa0":   ("rppd",    4.0, 10.5, 1),
-    "XRa1":   ("rppd",    4.0, 10.5, 1),
+    # node A's shunt R_A (the balance's trim, fitted on the extraction) and node B's R_B (the gain)
+    "XRa0":   ("rppd",    4.0,  7.5, 1),
+    "XRa1":   ("rppd",    4.0,  7.5, 1),
     "XCa":    ("cmim",   40.0, 40.0, 1),
+    "XRb0":   ("rppd",    4.0, 10.5, 1),
+    "XRb1":   ("rppd",    4.0, 10.5, 1),
+    "XCb":    ("cmim",   40.0, 40.0, 1),
     "XCgp":   ("cmim",   31.6, 31.6, 1),
     "XCgn":   ("cmim",   31.6, 31.6, 1),
 }
@@ -508,7 +512,8 @@ def draw_driver(ly):
     c = Cell(ly, "perwake_driver")
     # PMOS (left, in its NWell) and NMOS (right) side by side, drains up: LA and LB leave on two Metal3
     # rails of equal length, mirror images about the axis between the devices, and rise to the DC
-    # blocks XCgp and XCgn (mirror images); C_t and R_t sit on the axis between them.
+    # blocks XCgp and XCgn (mirror images); C_t sits on the axis between them, the shunts R_A / XCa
+    # and R_B / XCb outside them (mirror images too).
     mp = Mos(c, "XMp", 0.0, 0.0)
     wp = mp.x1
     xn = wp + 0.62 + 3.0                # NMOS Activ 3 um from the PMOS's NWell
@@ -609,29 +614,53 @@ def draw_driver(ly):
     c.box("M4", xm + 0.5, y_rail[0], xn + 1.0, y_cg + 0.6)       # onto the LB hop's riser
     c.box("M4", xm - 1.2, y_cg - 0.4, xn + 1.0, y_cg + 0.6)
 
-    # Node A's shunt R_A: XRa0, XRa1 (4u x 10.5u, the R_s bars' width and orientation) left of the
-    # PMOS, under XCgp. Top contacts LA: TopMetal1 straight up onto XCgp's top plate (node A);
-    # bottom contacts RAX: TopMetal1 left onto XCa's top plate. XCa (40u square, 1600 um2) left of
-    # them, its bottom plate (Metal5) VDD, down a Metal5 column to the VDD rail's left end.
-    raw, ral = SIZES["XRa0"][1], SIZES["XRa0"][2]
-    assert raw == rsw, "R_A and R_s share one width"
-    xra = (-8.0 - 1.0 - raw, -8.0)      # two bars 1 um apart, the right one 2 um from the NWell tie
-    yra = y_cg - 0.6 - 1.9 - 1.7 - ral - 0.13     # top contacts' via stack 1.9 under XCgp's Metal5
-    for name, x in zip(("XRa0", "XRa1"), xra):
-        bot, top = rppd(c, name, x, yra)
-        c.box("M1", x + 0.02, top[1], x + raw - 0.02, top[1] + 1.7)
-        c.via("M1", "M5", x + 0.02, top[1], x + raw - 0.02, top[1] + 1.7)
-        c.box("M1", x + 0.02, bot[3] - 1.7, x + raw - 0.02, bot[3])
-        c.via("M1", "M5", x + 0.02, bot[3] - 1.7, x + raw - 0.02, bot[3])
-    ytop, ybot = top[1], bot[3] - 1.7
-    c.via("M5", "TM1", xra[0] + 0.02, ytop, xra[1] + raw - 0.02, ytop + 1.7)
-    c.box("TM1", xra[0] + 0.02, ytop, xra[1] + raw - 0.02, y_cg + 2.5)
-    c.via("M5", "TM1", xra[0] + 0.02, ybot, xra[1] + raw - 0.02, ybot + 1.7)
+    # The nodes' shunts, mirror images about the axis: R_A (XRa0, XRa1; node A) left of the PMOS under
+    # XCgp with XCa left of XCgp, R_B (XRb0, XRb1; node B) right of the NMOS under XCgn with XCb right
+    # of XCgn. Bars of the R_s bars' width and orientation, two 1 um apart; on the left the inner one
+    # 2 um from the PMOS's NWell tie, on the right at its mirror place (9.3 um from the NMOS's ptap,
+    # the NMOS being the narrower device). Top contacts (LA / LB): TopMetal1
+    # straight up onto XCgp's / XCgn's top plate; bottom contacts (RAX / RBX): TopMetal1 out onto
+    # XCa's / XCb's top plate. The top contacts' via stack ends 1.9 under the DC block's Metal5, so the
+    # bars hang down from there: R_A (7.5u) ends 3 um higher than R_B (10.5u), and XCa with it.
     wa = SIZES["XCa"][1]
+    assert SIZES["XCb"][1:3] == SIZES["XCa"][1:3], "XCa and XCb: one size"
+    xra = (-8.0 - 1.0 - rsw, -8.0)      # left side's bars; the right side's are their mirror images
     xca = xcgp - 0.6 - 1.2 - 0.6 - wa   # XCa's MIM: its Metal5 plate 1.2 left of XCgp's
-    yca = ybot - 0.9                    # the RAX strap runs inside its top plate's lower edge
-    cmim(c, "XCa", xca, yca)
-    c.box("TM1", xca + wa - 3.0, ybot, xra[1] + raw - 0.02, ybot + 1.7)
+
+    def shunt(rnames, cname, side):
+        """One shunt group; side -1 draws it as placed (left), +1 as its mirror image (right).
+        Returns its cap's MIM box."""
+        def mx_(x):
+            return x if side < 0 else 2 * xm - x
+        rw, rl = SIZES[rnames[0]][1], SIZES[rnames[0]][2]
+        assert rw == rsw and SIZES[rnames[1]][1:3] == (rw, rl), "shunt bars share R_s's width"
+        yr = y_cg - 0.6 - 1.9 - 1.7 - rl - 0.13
+        for name, x in zip(rnames, xra):
+            bot, top = rppd(c, name, min(mx_(x), mx_(x + rw)), yr)
+            for ya, yb in ((top[1], top[1] + 1.7), (bot[3] - 1.7, bot[3])):
+                c.box("M1", mx_(x + 0.02), ya, mx_(x + rw - 0.02), yb)
+                c.via("M1", "M5", mx_(x + 0.02), ya, mx_(x + rw - 0.02), yb)
+        ytop, ybot = top[1], bot[3] - 1.7
+        xa0, xa1 = mx_(xra[0] + 0.02), mx_(xra[1] + rw - 0.02)
+        c.via("M5", "TM1", xa0, ytop, xa1, ytop + 1.7)
+        c.box("TM1", xa0, ytop, xa1, y_cg + 2.5)
+        c.via("M5", "TM1", xa0, ybot, xa1, ybot + 1.7)
+        ycap = ybot - 0.9               # the strap runs inside its top plate's lower edge
+        x0 = min(mx_(xca), mx_(xca + wa))
+        cmim(c, cname, x0, ycap)
+        c.box("TM1", mx_(xca + wa - 3.0), ybot, xa1, ybot + 1.7)
+        return (x0, ycap, x0 + wa, ycap + wa)
+
+    ca = shunt(("XRa0", "XRa1"), "XCa", -1)
+    cb = shunt(("XRb0", "XRb1"), "XCb", +1)
+    yca = ca[1]
+    # VDD to XCb's bottom plate: a Metal5 strap over the top of the cell, 1.4 above XCgp's and XCgn's
+    # plates (GP, GN), from XCa's plate (VDD, below) to XCb's; each plate rises to it in a 2 um tab at
+    # its outer edge, so the strap is symmetric about the axis.
+    y_vs = (y_cg + wg + 0.6 + 1.4, y_cg + wg + 0.6 + 3.4)
+    c.box("M5", ca[0] - 0.6, ca[3], ca[0] + 1.4, y_vs[1])
+    c.box("M5", cb[2] - 1.4, cb[3], cb[2] + 0.6, y_vs[1])
+    c.box("M5", ca[0] - 0.6, y_vs[0], cb[2] + 0.6, y_vs[1])
     xv5 = rs_x0 - 5.0                   # Metal5 VDD column from the rail's left end up to XCa's plate
     c.box("M2", xv5, y_vdd[0], rs_x0 + 0.02, y_vdd[1])
     c.via("M2", "M5", xv5, y_vdd[0], xv5 + 2.0, y_vdd[1])
