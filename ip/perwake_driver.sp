@@ -14,13 +14,14 @@
 * needs gm_eff = G_A + 2 G_t and the coil resonant with C_t + C_A/2 at the carrier.
 * A gm_eff error e moves |v_A/v_B| by about e (G_A + 2 G_t)/(G_A + G_t). The first cut put its shunt
 * across the tank (R_t), where that factor is about 1.7; here the shunt R_A sits on node A alone,
-* AC-coupled to VDD, and G_t is the coil's loss only: the factor is about 1.1 (6.3 / 5.8 mS), and the
-* part of the node conductance that follows no rppd corner is the coil's 0.94 mS (2 G_t).
-* Balance terms are rppd of one width (4u) and 10u long (2.5 squares; the contacts, 2 x 35 ohm um / w,
-* are 2.6% of each), so R_s and R_A follow the res corner and each other (design review L5).
-* Simulated (schematic, .ac, perwake_rf with its bias blocks): gate imbalance at -20 dBm
-* -0.23 to +0.50 dB and -2.1 to +2.3 deg over the five corners, centred +0.15 dB at tt because
-* the PMOS's compression at high level pulls GP down (the pa bench reads the balance there).
+* AC-coupled to VDD, and G_t is the coil's loss only: the factor is about 1.1 (G_t, 0.44 mS, is about a tenth of G_A), and the
+* part of the node conductance that follows no rppd corner is the coil's 0.88 mS (2 G_t).
+* Balance terms are rppd of one width (4u) and 7.5u to 10.5u long (1.9 to 2.6 squares; the contacts,
+* 2 x 35 ohm um / w, are 2.6 to 3.5% of each), so R_s and R_A follow the res corner and each other (design review L5).
+* Fitted on the extracted core (both cells drawn; scratch .ac runs of perwake_rf with its bias blocks):
+* gate imbalance at -20 dBm -0.13 to +0.34 dB and -1.6 to +1.6 deg over the five corners, centred
+* +0.15 dB at tt because the PMOS's compression at high level pulls GP down (the pa bench reads the
+* balance there).
 .subckt perwake_driver RFIN LA LB GP GN VBD VDD VSS
 
 * Input: 2 pF block (|Z| = 33 ohm at 2.44 GHz); 50 ohm rppd termination to VBD, the RF ground of the
@@ -52,15 +53,16 @@ XRs6 VDD S VSS rppd w=4u l=10u
 XRs7 VDD S VSS rppd w=4u l=10u
 XRs8 VDD S VSS rppd w=4u l=10u
 
-* Tank: coil 11.6 nH (coil_tank) resonates at 2.44 GHz with 0.367 pF = C_t + C_A/2, so
-* C_A = 2 x (0.367 - 0.018) = 0.70 pF: the power-stage gate through its DC block (0.55 pF in series
-* with 1.5 pF: 0.40 pF), the PMOS drain and Cgd (about 0.25 pF), wires (45 fF in all).
+* Tank: coil 12.4 nH (coil_tank) resonates at 2.44 GHz with 0.343 pF = C_t + C_A/2, so
+* C_A = 2 x (0.343 - 0.018) = 0.65 pF: the power-stage gate through its DC block (0.51 pF of drawn
+* fingers in series with 1.5 pF: 0.38 pF), the PMOS drain and Cgd (about 0.2 pF), wires (47 fF
+* extracted in the cell, 30 fF estimated outside it).
 * C_t: 3.5u square, 18 fF; at the cap corners +-1.8 fF (C_A's MIM share moves +-10 fF).
 XCt  LA LB cap_cmim w=3.5u l=3.5u
-* Node A's shunt R_A: two rppd 4u x 10.5u in parallel, 2 x (683 + 17.5) ohm -> 350 ohm (2.86 mS),
-* AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier; top plate on RAX, bottom on VDD).
-* R_A is the balance's trim: its length was fitted on the extracted core (tt) for +0.15 dB at
-* -20 dBm: two rppd 4u x 7.5u in parallel, 2 x (488 + 17.5) ohm -> 253 ohm (3.96 mS).
+* Node A's shunt R_A: two rppd 4u x 7.5u in parallel, 2 x (488 + 17.5) ohm -> 253 ohm (3.96 mS;
+* 1.9 squares each, contacts 3.5%), AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier;
+* top plate on RAX, bottom on VDD). R_A is the balance's trim: its length was fitted on the extracted
+* core (tt) for +0.15 dB at -20 dBm.
 XRa0 LA RAX VSS rppd w=4u l=7.5u
 XRa1 LA RAX VSS rppd w=4u l=7.5u
 XCa  RAX VDD cap_cmim w=40u l=40u
