@@ -1,9 +1,10 @@
 # Perwake review table
 
-Each finding of the design review of the plan (Perwake design review, findings R1 to R12) and each case
-of the second review (cases 1 and 2), with the test or run that answers it now, or the part of later
-work that will. Figures are from CI's `signoff run signoff/perwake.toml` of 2026-12-22 (the run the
-README's results name), from the schematic; no block is drawn yet.
+Each finding of the design review (Perwake design review: the plan, R1 to R12; the corners and layout
+plan, L1 to L5; the first landing, W1 to W5, M1 and M2) and each case of the second review (cases 1
+and 2), with the test or run that answers it now, or the part of later work that will. Unless a row
+says otherwise, figures are from the CI run that the README's results name (CI_RUN), with the driver
+and the power stage simulated as extracted layouts and the other blocks as schematics.
 
 | id | finding, in short | answered by | state |
 |---|---|---|---|
@@ -20,7 +21,21 @@ README's results name), from the schematic; no block is drawn yet.
 | R11 | The level shifter was never tested at its hardest pairing | Own row wake_shifters_vdd_high: wake bench at slow_cold with vdd 3.6 V (VDDL 1.08 V) | met: 185.5 ns |
 | R12 | The CI budget was not added up | Runs x minutes table in the README from a timed typical run; the planted fault aims at function_tt (one corner) | README runs table: 62 runs, 13.6 minutes of wall time on 8 cores |
 | case 1 | The clamped gates drain VBP, and no fast charge is left to restore it | Fixed in the circuit and the logic: ip/perwake_ps.sp opens the gate-bias resistors from VBP while CLAMP (switch Msw and a local inverter); rtl/perwake_seq.sv keeps fc_en high in ON until READY, so VBP's fast-charge copy recharges the DC blocks. Own row vbp_after_out_en (wake bench, tt). A block run of the fast-charge block with FC_EN low when OUT_EN rose showed the case: VBP fell from 1.03 V to 0.66 V and took about 550 ns to return within 1% | met: 185.7 ns (limit 190 ns) |
-| case 2 | Wires between drawn cells and to the coils have no capacitance after layout | Estimated wire loads on GP, GN, LA, LB, DP, DN stand in ip/perwake_rf.sp, outside both cells, so they stay when the cells are extracted; the imbalance rows run with them | fixed in the schematic; not yet shown against a layout (none drawn) |
+| case 2 | Wires between drawn cells and to the coils have no capacitance after layout | Estimated wire loads on GP, GN, LA, LB, DP, DN stand in ip/perwake_rf.sp, outside both cells, so they stay when the cells are extracted; the imbalance rows run with them | the rows now run on the extracted cells with these estimates between them |
+
+| L1 | Extraction detunes node A; the estimates sat on the wrong nodes | Estimates moved to the bottom-plate nets (failure note 10); the tank re-fitted on the extracted core (R_A, coil; note 17); every locked row runs on the extracted core (layout keys in signoff/perwake.toml) | imbalance rows on the extracted core: ROW_IMB |
+| L2 | The drawn cells had no locked limits | signoff/perwake_driver.toml and perwake_ps.toml include the locked copies; `signoff lock` in the project | both configurations SIGNOFF PASS in CI_RUN |
+| L3 | The 9.6 pF decoupling cannot be one MIM | XCvbd split into two 56.6u MIMs; every device drawn from its PCell | drc of perwake_driver: 0 errors |
+| L4 | The crossings never measured the balance | make crossings (crossings/perwake_crossings.toml): pa at nominal, sp and wake at four crossing corners | recorded in docs/crossings.md |
+| L5 | Re-trimming resistors only re-centres the balance | Driver re-built for tracking: shunt on node A alone (AC-coupled R_A, sensitivity factor about 1.1 against 1.7), R_s and R_A rppd of one width with 1.9 to 2.6 squares; a grid of 18 cuts and heavier degeneration tried (failure note 11) | imbalance_amp_mismatch: ROW_IMBMM |
+| W1 | The driver PMOS leaves saturation before compression | pa prints pmos_vdg_margin_v; three recorded attempts (failure note 12) | open, in signoff/pending: ROW_MARGIN |
+| W2 | Balance checked at the compression level only | pa prints imb_amp_worst_db and imb_phase_worst_deg, the worst over every level up to compression (perwake/pa.py, tests) | ROW_W2 |
+| W3 | VBP recovers slowly after OUT_EN, only tt checked | VBP's fast-charge copy 20x with line-switch dummies, every floating node given a level (ip/perwake_fastcharge.sp); the own row vbp_after_out_en runs at every corner | ROW_VBP |
+| W4 | Little margin for extraction and the band | Budgets on the schematic first (scratch runs: S21 15.4 dB, function 14.8 dB, oP1dB 8.8 dBm at slow_hot), then on the extracted core; sp prints s21_min_band_db and s21_peak_ghz | ROW_W4 |
+| W5 | Cascode stress | pa prints stress per device group; VCAS raised (Rb 32u); three recorded attempts (failure note 13) | open, in signoff/pending: ROW_STRESS |
+| M1 | The wake measurement accepted a drifting envelope | Drift across the settled window bounded at a quarter of the tolerance (perwake/wake.py); test with the review's synthetic case, which failed before the fix | tests pass in CI_RUN |
+| M2 | NaN handling | perwake.tone.check_finite in every path that reads samples; tests for NaN in time, samples and window means | tests pass in CI_RUN |
+| item 6 | The operating point needed rshunt | Every node that floated between fast-charge pulses given a DC level (PF keeper, trickle copies, pull-downs); rshunt removed from both configurations that had it | ROW_TRANOP |
 
 The second review asked for its held cases in a file doc/design_review.rst; the project keeps one
 review table, this one, and enters both cases here.
