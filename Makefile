@@ -63,9 +63,10 @@ check: build layout test signoff pending
 
 # The crossings (outside CI): sp, pa (nominal) and wake at the corners of crossings/perwake_crossings.toml.
 # Their figures are recorded by hand in docs/crossings.md, failures too.
-crossings: build
-	@for b in sp pa wake; do echo "== signoff sim crossings/perwake_crossings.toml $$b"; \
-	  signoff sim crossings/perwake_crossings.toml $$b || exit 1; done
+# Every bench runs even when one misses a row; the target fails at the end if any did.
+crossings: build layout
+	@rc=0; for b in sp pa wake; do echo "== signoff sim crossings/perwake_crossings.toml $$b"; \
+	  signoff sim crossings/perwake_crossings.toml $$b || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build
