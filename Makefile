@@ -62,7 +62,7 @@ pending:
 check: build layout test signoff pending
 
 # The crossings (outside CI): sp, pa (nominal) and wake at the corners of crossings/perwake_crossings.toml.
-# Their figures are recorded by hand in docs/crossings.md, failures too.
+# Their figures, failures too, are recorded in "Perwake crossings" (docs/).
 # Every bench runs even when one misses a row; the target fails at the end if any did.
 crossings: build layout
 	@rc=0; for b in sp pa wake; do echo "== signoff sim crossings/perwake_crossings.toml $$b"; \

@@ -32,7 +32,7 @@ XwGN gn 0 cparasitic c=25f
 * The power stage as kit devices, sizes as in ip/perwake_ps.sp (keep them equal), written finger by
 * finger (10u fingers, m = their count) as its extraction gives them, since the model's gate
 * resistance for one ng=24 device loads the driver about three times more than 24 fingers do
-* (docs/failures.md, note 16): clamps off, CS pair under its cascodes, VCAS 2.51 V (0.5 V/V of VDD)
+* (Perwake design failures, note 16): clamps off, CS pair under its cascodes, VCAS 2.51 V (0.5 V/V of VDD)
 * through 1 kohm with its 5 pF, primary cap C1 as two halves, secondary cap C2, coil_xfmr (centre tap
 * at VDD) into 50 ohm. Its cascode and transformer
 * change the gates' admittance (the first cut's schematic at tt: drains held at VDD gave 3.4 dB and

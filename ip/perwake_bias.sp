@@ -73,7 +73,7 @@ XMpdbp VBP_RAW BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * with a weight of about a half. The level is set by the cascodes' drain-source stress at the
 * compression level (design review W5): the drains swing up to 1.9 V above VDD, and the cascode's
 * source follows VCAS. Rb 7u gave VCAS 2.30 V at tt and 4.05 V of cascode stress at fast_cold;
-* Rb 32u raises VCAS by about 0.2 to 0.3 V (docs/failures.md, note 13). Simulated (op, whole perwake_rf):
+* Rb 32u raises VCAS by about 0.2 to 0.3 V (Perwake design failures, note 13). Simulated (op, whole perwake_rf):
 * tt 2.36, 2.51, 2.66 V at 3.0, 3.3, 3.6 V; slow_cold 2.42 V, slow_hot 2.38 V (3.0 V); fast_cold 2.62 V,
 * fast_hot 2.61 V (3.6 V). The lowest, 2.36 V at 3.0 V, still leaves the cascode in saturation at the
 * bottom of the slow_hot swing (oP1dB rose 0.4 dB there). The divider also makes the copy in the

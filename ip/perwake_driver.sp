@@ -41,7 +41,7 @@ XMn LB G VSS VSS sg13_hv_nmos w=125u l=0.45u ng=10
 * R_s: nine rppd 4u x 10u in parallel, 9 x (650 + 17.5) ohm -> 74 ohm (0.21 V). gm_eff =
 * 1/(R_s + 1/gm_p) = 5.9 to 6.7 mS. Degeneration by R_s of about 250 ohm (gm_p R_s near 3) was
 * simulated and dropped: at 2.44 GHz the PMOS's Cgs bypasses R_s, and the corner spread grew
-* (docs/failures.md).
+* (Perwake design failures, note 11).
 XMp LA LB S VDD sg13_hv_pmos w=280u l=0.4u ng=20
 XRs0 VDD S VSS rppd w=4u l=10u
 XRs1 VDD S VSS rppd w=4u l=10u

@@ -48,7 +48,18 @@ SystemVerilog sequencer give it a defined wake-up from power-down.
 | ip/perwake_gl.sp | whole macro with the sequencer synthesised to kit cells, for power-down current |
 | rtl/perwake_seq.sv | wake-up sequencer: OFF, CHARGE (fast charge and bias), BIAS, ON (output; fast charge on again until READY, second review case 1), READY |
 | perwake/ | measurements (product code): tone fits, compression, imbalance, K and Delta, wake time, PAE |
-| benches/ | ngspice decks sp, pa, wake, idle, pd and their plans |
+| benches/ | ngspice decks sp, pa, wake, idle, pd and their plans; driver_cell and ps_cell, each drawn cell alone with its next stage as load |
+| layout/draw_core.py | draws perwake_driver and perwake_ps from the kit's KLayout PCells (`make layout`: build/layout/*.gds, layout/*.png) |
+| signoff/perwake.toml | the macro's sign-off configuration: every locked row, the drawn core simulated from its C-only extraction |
+| signoff/perwake_driver.toml, signoff/perwake_ps.toml | each drawn cell's own configuration: DRC, LVS, and one row on the cell alone, extracted |
+| crossings/perwake_crossings.toml | the crossing corners, run outside CI by `make crossings` (record: docs/crossings.md) |
+| tests/faults/ | planted faults: fc_clamp_polarity.patch (circuit), ps_vcas_via_missing.patch (layout) |
+| docs/ | failures.md (design failures), review.md (review table), crossings.md (crossings record) |
+
+The drawn core (layout/perwake_ps.png, layout/perwake_driver.png; `make layout` of this commit):
+
+![perwake_ps](layout/perwake_ps.png)
+![perwake_driver](layout/perwake_driver.png)
 
 ## Results
 
@@ -95,11 +106,13 @@ driver PMOS gate-drain margin -0.09 to -0.40 V (budget: positive), both open in 
 
     make          # builds the sequencer (Icarus, yosys, its SPICE), then the whole macro's wake-up at typical
     make check    # builds everything, runs the measurement tests, signs off signoff/*.toml, prints signoff/pending
+    make layout   # draws the core's two cells (KLayout, the kit's PCells)
+    make crossings  # the crossing corners, outside CI (about 13 minutes on 8 cores)
 
 `make check` is what CI runs (`.ci/run`, which installs what it uses first).
 
 The project needs `signoff`, its sign-off tool (`signoff help`), with ngspice 45, Icarus Verilog,
-Yosys, Python 3 with numpy, scipy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line
+Yosys, KLayout, Python 3 with numpy, scipy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line
 of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. While rows or parts stand in
 signoff/pending the verdict is `SIGNOFF OPEN`: the macro is not signed off.
 
@@ -145,7 +158,11 @@ and the planted fault's rerun of function_tt took 1.6 minutes.
 ## Assumptions and limits of the models
 - The coils are lumped models of the project's own (the kit has no inductor model): a series resistor
   sets Q at 2.44 GHz, and the transformer's coupling of 0.75 is an assumption.
-- All figures so far are from the schematic, with estimated wire loads (the kit's cparasitic) and
-  estimated MIM bottom-plate capacitance; no block is drawn yet.
+- The driver and the power stage are drawn and simulated from their C-only extraction (no wire
+  resistance); the wires between the cells and to the coils are estimates (the kit's cparasitic in
+  ip/perwake_rf.sp). The bias generator, the fast-charge block, the level shifters and the sequencer
+  are schematics.
+- The operating points are found with ngspice's KLU solver (option klu); with its default Sparse
+  solver some cold mismatch samples of the extracted core did not converge (Perwake design failures, note 18).
 - ngspice's devices are silent in transient: the idle bench kicks the input with a real edge to show a
   slowly growing oscillation instead of waiting for noise.

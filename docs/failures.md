@@ -151,3 +151,28 @@ Fix: node B gets its own shunt R_B, the mirror of R_A (two rppd 4u x 10.5u, AC-c
 sets the gain without entering the balance (7 dB from RFIN to A at tt); R_A shortened to 7.5u and the
 coil to 12.4 nH re-centre the balance: small-signal -0.13 to +0.34 dB and -1.6 to +1.6 deg over the
 corners, S21 15.3 to 18.7 dB.
+
+## 18. Without rshunt, four pa runs found no operating point (issue item 6)
+Run: CI of a53300e on a clean clone, the sign-off configuration without rshunt (the fast-charge
+block's floating nodes given DC levels by a keeper on PF, trickle copies and pull-downs): 4 of 45 pa
+runs stopped with "Timestep too small" at the initial time point (slow_cold samples 3, 6 and 8;
+fast_cold sample 3), so the mismatch rows had no value; sp at slow_cold found its operating point only
+by ngspice's transient fallback. rshunt=1e12 went back in (commit 329bb57).
+Cause: in the solver, not in a floating node of the circuit: in scratch re-runs of one failing deck,
+ngspice's KLU solver converged where its default Sparse solver failed. The extracted core adds many
+small capacitor-only nodes, on which Sparse's pivoting is the likely weak point (not shown further).
+Fix: the sign-off configuration selects KLU (option klu) and has no rshunt. Runs with it (signoff sim,
+extracted core, no rshunt): pa at slow_cold, nominal and all 8 samples, and sp at all five corners
+found their operating points by gmin stepping, none by the transient fallback; the final CI run (the
+README's) holds the whole count.
+
+## 19. Layout: the drawn cells' first checks (issue items 11 and 14)
+Runs: `make layout` and the two cells' own `signoff run` (KLayout DRC, LVS) while drawing, as the
+layout helpers' commits report them; the failing drawings were not kept.
+(1) The power stage is drawn as four units per side joined by Metal3 rails SP and SN, not as one array
+    per side, so that it fits between its rails.
+(2) Overlapping via arrays broke the via spacing rules (V1.a, V3.a); the vias were redrawn once per
+    crossing.
+(3) Metal2 source fingers beside the driver PMOS's drain fingers put 42 fF between LA and S, most of it
+    side-wall, against a node-A budget of tens of fF; the sources were moved onto a Metal1 bar under the
+    device, which halved it to 21 fF in the extraction.

@@ -26,7 +26,7 @@ and the power stage simulated as extracted layouts and the other blocks as schem
 | L1 | Extraction detunes node A; the estimates sat on the wrong nodes | Estimates moved to the bottom-plate nets (failure note 10); the tank re-fitted on the extracted core (R_A, coil; note 17); every locked row runs on the extracted core (layout keys in signoff/perwake.toml) | imbalance rows on the extracted core: ROW_IMB |
 | L2 | The drawn cells had no locked limits | signoff/perwake_driver.toml and perwake_ps.toml include the locked copies; `signoff lock` in the project | both configurations SIGNOFF PASS in CI_RUN |
 | L3 | The 9.6 pF decoupling cannot be one MIM | XCvbd split into two 56.6u MIMs; every device drawn from its PCell | drc of perwake_driver: 0 errors |
-| L4 | The crossings never measured the balance | make crossings (crossings/perwake_crossings.toml): pa at nominal, sp and wake at four crossing corners | recorded in docs/crossings.md |
+| L4 | The crossings never measured the balance | make crossings (crossings/perwake_crossings.toml): pa at nominal, sp and wake at four crossing corners | recorded in Perwake crossings |
 | L5 | Re-trimming resistors only re-centres the balance | Driver re-built for tracking: shunt on node A alone (AC-coupled R_A, sensitivity factor about 1.1 against 1.7), R_s and R_A rppd of one width with 1.9 to 2.6 squares; a grid of 18 cuts and heavier degeneration tried (failure note 11) | imbalance_amp_mismatch: ROW_IMBMM |
 | W1 | The driver PMOS leaves saturation before compression | pa prints pmos_vdg_margin_v; three recorded attempts (failure note 12) | open, in signoff/pending: ROW_MARGIN |
 | W2 | Balance checked at the compression level only | pa prints imb_amp_worst_db and imb_phase_worst_deg, the worst over every level up to compression (perwake/pa.py, tests) | ROW_W2 |
