@@ -162,7 +162,8 @@ and the planted fault's rerun of function_tt took 1.6 minutes.
   resistance); the wires between the cells and to the coils are estimates (the kit's cparasitic in
   ip/perwake_rf.sp). The bias generator, the fast-charge block, the level shifters and the sequencer
   are schematics.
-- The operating points are found with ngspice's KLU solver (option klu); with its default Sparse
-  solver some cold mismatch samples of the extracted core did not converge (Perwake design failures, note 18).
+- The operating points need a simulator aid: rshunt (1 Tohm from every node to ground) in the
+  sign-off configuration; without it some cold mismatch samples of the pa bench settle on a false
+  operating point (Perwake design failures, note 18). Listed in signoff/pending.
 - ngspice's devices are silent in transient: the idle bench kicks the input with a real edge to show a
   slowly growing oscillation instead of waiting for noise.

@@ -8,9 +8,12 @@ core (perwake_driver, perwake_ps) is simulated from its C-only extraction, the b
 fast-charge block, the level shifters and the sequencer's output buffers as schematics (signoff sim's
 footer: "Schematic of perwake_bias, perwake_fastcharge"); no mismatch samples.
 
-Run: `make crossings` of commit 7c702c5 (the same circuit as the README's CI run) on 2026-12-22,
-12.5 minutes of wall time on 8 cores. Every row met; no run fell back to the transient operating
-point. The benches: sp, pa at nominal, and wake (the whole macro with its sequencer, the shortest bench
+Run: `make crossings` of commit 7c702c5 (the same circuits as the README's CI run; simulator options
+itl1=500 rshunt=1e12, as in the sign-off configuration) on 2026-12-22, 12.5 minutes of wall time on 8
+cores. Every row met; no run fell back to the transient operating point. A second run with ngspice's
+KLU solver and no rshunt (commit de5f53a, 16.8 minutes) gave figures within 0.01% of these, but for
+t_vcas_ns at x_slow_cold (0.37% later)
+(Perwake design failures, note 18). The benches: sp, pa at nominal, and wake (the whole macro with its sequencer, the shortest bench
 of the blocks that have no bench of their own).
 
 | corner | process | temp | VDD | res, cap, hbt |

@@ -152,19 +152,26 @@ sets the gain without entering the balance (7 dB from RFIN to A at tt); R_A shor
 coil to 12.4 nH re-centre the balance: small-signal -0.13 to +0.34 dB and -1.6 to +1.6 deg over the
 corners, S21 15.3 to 18.7 dB.
 
-## 18. Without rshunt, four pa runs found no operating point (issue item 6)
+## 18. Without rshunt, pa runs found a false operating point (issue item 6): open
 Run: CI of a53300e on a clean clone, the sign-off configuration without rshunt (the fast-charge
 block's floating nodes given DC levels by a keeper on PF, trickle copies and pull-downs): 4 of 45 pa
-runs stopped with "Timestep too small" at the initial time point (slow_cold samples 3, 6 and 8;
-fast_cold sample 3), so the mismatch rows had no value; sp at slow_cold found its operating point only
-by ngspice's transient fallback. rshunt=1e12 went back in (commit 329bb57).
-Cause: in the solver, not in a floating node of the circuit: in scratch re-runs of one failing deck,
-ngspice's KLU solver converged where its default Sparse solver failed. The extracted core adds many
-small capacitor-only nodes, on which Sparse's pivoting is the likely weak point (not shown further).
-Fix: the sign-off configuration selects KLU (option klu) and has no rshunt. Runs with it (signoff sim,
-extracted core, no rshunt): pa at slow_cold, nominal and all 8 samples, and sp at all five corners
-found their operating points by gmin stepping, none by the transient fallback; the final CI run (the
-README's) holds the whole count.
+runs stopped with "Timestep too small" at the initial time point, trouble at the bench's reference
+node nref (slow_cold samples 3, 6 and 8; fast_cold sample 3), so the mismatch rows had no value; sp at
+slow_cold found its operating point only by ngspice's transient fallback. rshunt=1e12 went back in
+(commit 329bb57).
+Cause: the operating point itself. In a re-run of slow_cold sample 6 (signoff sim, extracted core,
+no rshunt) the operating point "converged" with IREF at 32 V, VREFN at 356 V and SREF at 147 V, and the
+reference resistor's model warned of voltages beyond its range 382 times: Newton had settled on a
+solution far outside the models' range, which the first time step cannot follow. The extraction also
+leaves each rppd body as a net held only by 1 Pohm (the extractor's own tie), which the solver's
+pivoting meets as near-singular.
+Attempts: (1) every node that floated between fast-charge pulses given a DC level (a53300e): 4 of 45
+pa runs failed; (2) ngspice's KLU solver in place of Sparse: pa at slow_cold (nominal, 8 samples), pa
+at fast_cold (nominal, 8 samples), sp at five corners and pd converged with no fallback, but the pa
+runs of the crossings took 6.9 to 7.3 minutes against 5.8 with Sparse and rshunt, and the whole
+crossings run 16.8 minutes against 12.5 (figures within 0.01%, one wake time within 0.4%); scaled to CI's 45 pa runs, that
+puts CI above its 30 minutes (an estimate, not run); (3) Sparse with pivtol 1e-17: slow_cold sample 6 fell on the false operating point
+above. rshunt stays; listed in signoff/pending.
 
 ## 19. Layout: the drawn cells' first checks (issue items 11 and 14)
 Runs: `make layout` and the two cells' own `signoff run` (KLayout DRC, LVS) while drawing, as the

@@ -9,7 +9,7 @@ and the power stage simulated as extracted layouts and the other blocks as schem
 | id | finding, in short | answered by | state |
 |---|---|---|---|
 | R1 | The balun's balance is a tuning condition set by node A alone; the MIM corner detunes it | Driver sized for low loaded Q with rppd shunts (ip/perwake_driver.sp header); pa rows imbalance_amp, imbalance_phase at every corner (cap wcs at slow_*, bcs at fast_*) | met at every corner without mismatch: worst 0.86 dB (fast_cold), 5.0 deg (slow_cold) |
-| R2 | rppd degeneration alone trades temperature drift for the res corner | gm_p set by rppd source degeneration R_s, node shunts R_t and R_A of the same rppd width; imbalance rows at both temperature ends and both res corners, and the mismatch rows | phase with mismatch met (worst 6.0 deg); amplitude with mismatch missed at fast_cold (1.13 dB), pending |
+| R2 | rppd degeneration alone trades temperature drift for the res corner | gm_p set by rppd source degeneration R_s, node shunts R_A (node A) and R_B (node B) of the same rppd width; imbalance rows at both temperature ends and both res corners, and the mismatch rows | phase with mismatch met (worst 6.0 deg); amplitude with mismatch missed at fast_cold (1.13 dB), pending |
 | R3 | VCAS was never fast-charged; the output was gated at a slow node | VCAS has its fast-charge copy in CHARGE (ip/perwake_fastcharge.sp); OUT_EN releases the gate clamp in ip/perwake_ps.sp; READY after N_SETTLE clocks; wake bench prints t_wake_ns, t_ready_ns, t_vbd_ns, t_vbp_ns, t_vcas_ns | wake_time met at every corner, worst 189.4 ns (slow_hot); t_vcas_ns 75 to 90 ns |
 | R4 | Fast charge had no current to charge with | During FC_EN a replica copy at the same current density drives each line; the charge budget is written in ip/perwake_fastcharge.sp; gate clamps absorb the driver's turn-on step; wake bench at slow_cold | wake at slow_cold: wakes in 187.0 ns, function 15.7 dB; charge budget not yet re-derived for every corner |
 | R5 | The synchroniser needs 60 ns, not 40 ns | EN rises 2 ns after a clock edge in the wake bench (benches/wake_plan.inc); CHARGE appeared 58.6 ns after EN in a scratch run of ip/perwake.sp with a stub analog top | answered by the wake bench |
@@ -35,7 +35,7 @@ and the power stage simulated as extracted layouts and the other blocks as schem
 | W5 | Cascode stress | pa prints stress per device group; VCAS raised (Rb 32u); three recorded attempts (failure note 13) | open, in signoff/pending: ROW_STRESS |
 | M1 | The wake measurement accepted a drifting envelope | Drift across the settled window bounded at a quarter of the tolerance (perwake/wake.py); test with the review's synthetic case, which failed before the fix | tests pass in CI_RUN |
 | M2 | NaN handling | perwake.tone.check_finite in every path that reads samples; tests for NaN in time, samples and window means | tests pass in CI_RUN |
-| item 6 | The operating point needed rshunt | Every node that floated between fast-charge pulses given a DC level (PF keeper, trickle copies, pull-downs); rshunt removed from both configurations that had it | ROW_TRANOP |
+| item 6 | The operating point needed rshunt | Every node that floated between fast-charge pulses given a DC level (PF keeper, trickle copies, pull-downs; ip/perwake_fastcharge.sp); CI of a53300e without rshunt; the KLU solver and pivtol tried (Perwake design failures, note 18) | open, in signoff/pending: rshunt stays; ROW_TRANOP |
 
 The second review asked for its held cases in a file doc/design_review.rst; the project keeps one
 review table, this one, and enters both cases here.
