@@ -63,44 +63,82 @@ The drawn core (layout/perwake_ps.png, layout/perwake_driver.png; `make layout` 
 
 ## Results
 
-Each figure names its run and its source. "CI 07e0d3c" is CI's `make check` (`.ci/run` on a clean
-clone, empty HOME) of commit 07e0d3c on 2026-12-22, whose `signoff run signoff/perwake.toml` wrote
+Each figure names its run and its source. "CI 25d51a9" is CI's `make check` (`.ci/run` on a clean
+clone, empty HOME) of commit 25d51a9 on 2026-12-22, whose `signoff run signoff/perwake.toml` wrote
 this table (build/signoff/perwake/spec/table.md); the bench is the deck in benches/ that made the
-figure. Every figure is from the schematic: no block is drawn or extracted yet, and the model does
-not exist yet. Worst, least and greatest are over the row's corners (and mismatch samples). The verdict was SIGNOFF OPEN: the rows
-not met and the parts not built stand in signoff/pending.
+figure. Source "extracted core" means the whole macro with perwake_driver and perwake_ps simulated
+from their drawn layouts' C-only extraction (the layout keys of signoff/perwake.toml), and the bias
+generator, the fast-charge block, the level shifters, the sequencer's kit cells and the wires between
+the cells and to the coils as schematics and estimates (signoff's own table says "on the schematic"
+for every row, since the macro's top is not drawn). No figure comes from a model: the model is not
+built yet. Worst, least and greatest are over the row's corners (and the eight fixed-seed mismatch
+samples at each corner). The verdict was SIGNOFF OPEN: the rows not met and the parts not built stand
+in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst, where | Least to greatest | Status | Run | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | wake.gain_db | at least 12 dB | 15.503 dB, tt | 15.503 to 15.503 dB | met | CI 07e0d3c, wake bench | schematic |
-| function | wake.gain_db | at least 12 dB | 12.745 dB, slow_hot | 12.745 to 17.011 dB | met | CI 07e0d3c, wake bench | schematic |
-| gain | sp.s21_db | at least 12 dB | 13.246 dB, slow_hot | 13.246 to 17.299 dB | met | CI 07e0d3c, sp bench | schematic |
-| op1db | pa.op1db_dbm | at least 6 dBm | 8.038 dBm, slow_hot | 8.038 to 10.704 dBm | met | CI 07e0d3c, pa bench | schematic |
-| imbalance_amp | pa.imb_amp_db | at most 1 dB | 0.86366 dB, fast_cold | 0.22143 to 0.86366 dB | met | CI 07e0d3c, pa bench | schematic |
-| imbalance_phase | pa.imb_phase_deg | at most 8 deg | 5.033 deg, slow_cold | 1.9792 to 5.033 deg | met | CI 07e0d3c, pa bench | schematic |
-| imbalance_amp_mismatch | pa.imb_amp_db | at most 1 dB | 1.1256 dB, fast_cold sample 6 | 0.053702 to 1.1256 dB | missed | CI 07e0d3c, pa bench | schematic |
-| imbalance_phase_mismatch | pa.imb_phase_deg | at most 8 deg | 5.9803 deg, slow_cold sample 6 | 1.1262 to 5.9803 deg | met | CI 07e0d3c, pa bench | schematic |
-| rollett_k | sp.k_min | at least 1 | 109.87, slow_cold | 109.87 to 165.7 | met | CI 07e0d3c, sp bench | schematic |
-| rollett_delta | sp.delta_max | at most 1 | 0.91516, fast_hot | 0.91254 to 0.91516 | met | CI 07e0d3c, sp bench | schematic |
-| quiet | idle.out_dbm | at most -40 dBm | -229.08 dBm, fast_cold | -235.78 to -229.08 dBm | met | CI 07e0d3c, idle bench | schematic |
-| wake_time | wake.t_wake_ns | at most 300 ns | 189.39 ns, slow_hot | 179.14 to 189.39 ns | met | CI 07e0d3c, wake bench | schematic |
-| pd_current | pd.i_pd_ua | at most 2 uA | 1.0446 uA, fast_hot | 1.0446 to 1.0446 uA | met | CI 07e0d3c, pd bench | schematic |
-| dc_power | idle.p_dc_mw | at most 70 mW | 51.129 mW, tt | 51.129 to 51.129 mW | met | CI 07e0d3c, idle bench | schematic |
+| function_tt | wake.gain_db | at least 12 dB | 17.162 dB, tt | 17.162 to 17.162 dB | met | CI 25d51a9, wake bench | extracted core |
+| function | wake.gain_db | at least 12 dB | 14.989 dB, slow_hot | 14.989 to 18.352 dB | met | CI 25d51a9, wake bench | extracted core |
+| gain | sp.s21_db | at least 12 dB | 15.262 dB, fast_hot | 15.262 to 18.661 dB | met | CI 25d51a9, sp bench | extracted core |
+| op1db | pa.op1db_dbm | at least 6 dBm | 9.291 dBm, slow_hot | 9.291 to 11.686 dBm | met | CI 25d51a9, pa bench | extracted core |
+| imbalance_amp | pa.imb_amp_db | at most 1 dB | 0.5255 dB, fast_hot | 0.094809 to 0.5255 dB | met | CI 25d51a9, pa bench | extracted core |
+| imbalance_phase | pa.imb_phase_deg | at most 8 deg | 1.6482 deg, slow_hot | 0.034119 to 1.6482 deg | met | CI 25d51a9, pa bench | extracted core |
+| imbalance_amp_mismatch | pa.imb_amp_db | at most 1 dB | 0.58723 dB, fast_hot sample 3 | 0.030213 to 0.58723 dB | met | CI 25d51a9, pa bench | extracted core |
+| imbalance_phase_mismatch | pa.imb_phase_deg | at most 8 deg | 2.1256 deg, fast_cold sample 6 | 0.011938 to 2.1256 deg | met | CI 25d51a9, pa bench | extracted core |
+| rollett_k | sp.k_min | at least 1 | 140.58, slow_cold | 140.58 to 235.29 | met | CI 25d51a9, sp bench | extracted core |
+| rollett_delta | sp.delta_max | at most 1 | 0.91512, fast_hot | 0.91248 to 0.91512 | met | CI 25d51a9, sp bench | extracted core |
+| quiet | idle.out_dbm | at most -40 dBm | -206.88 dBm, fast_cold | -212.6 to -206.88 dBm | met | CI 25d51a9, idle bench | extracted core |
+| wake_time | wake.t_wake_ns | at most 300 ns | 187.97 ns, slow_hot | 173.72 to 187.97 ns | met | CI 25d51a9, wake bench | extracted core |
+| pd_current | pd.i_pd_ua | at most 2 uA | 1.0465 uA, fast_hot | 1.0465 to 1.0465 uA | met | CI 25d51a9, pd bench | extracted core |
+| dc_power | idle.p_dc_mw | at most 70 mW | 52.084 mW, tt | 52.084 to 52.084 mW | met | CI 25d51a9, idle bench | extracted core |
 | model_agree | model.op1db_err_db | at most 1 dB | - | - | pending (not measured) | none: bench not built | - |
 | logic_bench | logic.failures | at most 0 | - | - | pending (not measured) | none: bench not built | - |
 | logic_reset | logic.reset_unknowns | at most 0 | - | - | pending (not measured) | none: bench not built | - |
 | flow_violations | flow.violations | at most 0 | - | - | pending (not measured) | none: bench not built | - |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | - | - | pending (not measured) | none: bench not built | - |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | - | - | pending (not measured) | none: bench not built | - |
-| s11 (stretch) | sp.s11_max_db | at most -10 dB | -5.4169 dB, fast_cold | -6.7477 to -5.4169 dB | missed (stretch) | CI 07e0d3c, sp bench | schematic |
-| pae (stretch) | pa.pae_pct | at least 8 % | 11.792 %, slow_hot | 11.792 to 18.48 % | met (stretch) | CI 07e0d3c, pa bench | schematic |
-| wake_shifters_vdd_high | wake.t_wake_ns | at most 300 ns | 185.47 ns, slow_cold vdd=3.6 | 185.47 to 185.47 ns | met | CI 07e0d3c, wake bench | schematic |
-| vbp_after_out_en | wake.t_vbp_ns | at most 190 ns | 185.65 ns, tt | 185.65 to 185.65 ns | met | CI 07e0d3c, wake bench | schematic |
+| s11 (stretch) | sp.s11_max_db | at most -10 dB | -5.697 dB, fast_cold | -7.1667 to -5.697 dB | missed (stretch) | CI 25d51a9, sp bench | extracted core |
+| pae (stretch) | pa.pae_pct | at least 8 % | 15.37 %, slow_hot | 15.37 to 21.778 % | met (stretch) | CI 25d51a9, pa bench | extracted core |
+| wake_shifters_vdd_high | wake.t_wake_ns | at most 300 ns | 180.03 ns, slow_cold vdd=3.6 | 180.03 to 180.03 ns | met | CI 25d51a9, wake bench | extracted core |
+| vbp_after_out_en | wake.t_vbp_ns | at most 190 ns | 181.17 ns, slow_hot | 165.05 to 181.17 ns | met | CI 25d51a9, wake bench | extracted core |
 
-The last two rows are the project's own (design review R11; second review, case 1). The planted
-circuit fault (tests/faults/ps_gate_switch_polarity.patch) was caught by function_tt in the same run.
-Printed but held by no row (CI 07e0d3c, pa bench, schematic): device stress 3.2 to 4.05 V (budget 3.6 V) and the
-driver PMOS gate-drain margin -0.09 to -0.40 V (budget: positive), both open in signoff/pending.
+The last two rows are the project's own (design review R11; second review, case 1; W3). The planted
+circuit fault (tests/faults/fc_clamp_polarity.patch, the CLAMP inverter fed from the wrong side of
+its level shifter) was caught by the gain row in the same run: S21 -45.6 to -43.5 dB over the five
+corners.
+
+The drawn cells' own configurations, same run (CI 25d51a9), each cell extracted (C only) with its
+next stage as load; both SIGNOFF PASS (KLayout DRC 0 errors, LVS match):
+
+| Configuration | Row | Limit | Worst, where | Least to greatest | Status |
+|---|---|---|---|---|---|
+| perwake_driver | driver_phase (driver_cell bench): phase error at GP, GN | at most 8 deg | 4.4238 deg, fast_cold | 1.1174 to 4.4238 deg | met |
+| perwake_ps | ps_gain (ps_cell bench): gate-to-RFOUT voltage gain | at least 3 dB | 4.0265 dB, slow_hot | 4.0265 to 6.0701 dB | met |
+
+The planted layout fault (tests/faults/ps_vcas_via_missing.patch: the via stack from the cascodes'
+VCAS gate bar to its route left out of layout/draw_core.py) was caught by lvs in the same run: the VCAS
+net split in two.
+
+Budget figures of the plan, printed by the benches and held by no row (CI 25d51a9, extracted core;
+the corners' figures, with the mismatch samples' worst where they are worse):
+
+| Figure (bench) | Budget | Least to greatest, where | State |
+|---|---|---|---|
+| S21 at slow_hot (sp.s21_db) | at least 14.3 dB (W4) | 15.43 dB | met |
+| least S21 across 2.40 to 2.48 GHz (sp.s21_min_band_db) | (W4, printed) | 14.99 dB (fast_hot) to 18.38 dB (fast_cold) | printed |
+| function at slow_hot (wake.gain_db) | at least 13.5 dB (W4) | 14.99 dB | met |
+| oP1dB at slow_hot (pa.op1db_dbm) | at least 7.5 dBm (W4) | 9.29 dBm; samples down to 9.18 dBm | met |
+| S21 at tt (sp.s21_db) | 18 dB typical (the plan) | 17.52 dB | not met, in signoff/pending |
+| worst amplitude imbalance over every level up to compression (pa.imb_amp_worst_db) | 0.8 dB worst sample (the plan) | 0.13 (slow_cold) to 0.53 dB (fast_hot); samples up to 0.59 dB (fast_hot sample 3) | met |
+| worst phase error over every level up to compression (pa.imb_phase_worst_deg) | 6.5 deg worst sample (the plan) | 0.23 (fast_hot) to 1.85 deg (fast_cold); samples up to 2.34 deg (fast_cold sample 6) | met |
+| driver PMOS gate-drain margin at compression (pa.pmos_vdg_margin_v) | positive (R6, W1) | -0.51 V (fast_hot) to -0.26 V (slow_hot); samples down to -0.56 V | not met, in signoff/pending |
+| greatest hv drain-source voltage at compression (pa.vstress_max_v, the cascodes) | at most 3.6 V (W5) | 3.24 V (slow_hot) to 4.15 V (fast_cold); samples up to 4.21 V (fast_cold sample 6) | not met, in signoff/pending |
+| VBP back within 1% after OUT_EN (wake.t_vbp_ns) | by the wake budget | 165.0 to 181.2 ns | met (own row) |
+| VCAS settled (wake.t_vcas_ns) | by the wake budget | 80.1 ns (fast_cold) to 163.5 ns (fast_hot) | met |
+
+Every operating point of the run converged in ngspice's DC analysis with rshunt in the options (no
+run fell back to the transient operating point; 39 of 62 runs needed gmin stepping and 3 source
+stepping); the rshunt aid is itself open in signoff/pending (Perwake design failures, note 18).
 
 ## Commands
 
@@ -118,42 +156,59 @@ signoff/pending the verdict is `SIGNOFF OPEN`: the macro is not signed off.
 
 ## Runs and minutes
 
-Minutes per run measured in the same CI run (from each run folder's file times; runs of a bench
-at one corner ran side by side on 8 cores). The typical corner alone: sp 0.04, pa 1.41 (and eight
-mismatch samples of up to 1.51 each), wake 1.57, idle 0.77 minutes; pd runs at fast_hot only (3.16).
-The whole CI run took 13.6 minutes of wall time; its run folders sum to 78.6 minutes of simulation,
-and the planted fault's rerun of function_tt took 1.6 minutes.
+Minutes per run measured in the same CI run (CI 25d51a9), from each run folder's file times; runs
+side by side on 8 cores, one ngspice thread each, so a run's minutes include its share of the
+machine. The whole CI run (`.ci/run` from the package installs to signoff/pending) took 26.7 minutes
+of wall time; `signoff run signoff/perwake.toml` took 1561 s of it for the rows and 7 s for the
+planted fault, and its run folders sum to 189.6 minutes of simulation. The typical corner alone: sp
+0.04, pa 3.52 (and eight mismatch samples of up to 3.71 each), wake 3.76, idle 1.76 minutes; pd runs
+at fast_hot only (3.38).
 
-| bench | corner | runs | minutes per run (longest) | core-minutes |
-|---|---|---|---|---|
-| idle | fast_cold | 1 | 0.76 | 0.8 |
-| idle | fast_hot | 1 | 0.76 | 0.8 |
-| idle | slow_cold | 1 | 0.93 | 0.9 |
-| idle | slow_hot | 1 | 0.79 | 0.8 |
-| idle | tt | 1 | 0.77 | 0.8 |
-| pa | fast_cold (8 mismatch samples) | 8 | 1.45 | 11.0 |
-| pa | fast_cold | 1 | 1.51 | 1.5 |
-| pa | fast_hot (8 mismatch samples) | 8 | 1.51 | 11.6 |
-| pa | fast_hot | 1 | 1.42 | 1.4 |
-| pa | slow_cold (8 mismatch samples) | 8 | 1.26 | 10.1 |
-| pa | slow_cold | 1 | 1.39 | 1.4 |
-| pa | slow_hot (8 mismatch samples) | 8 | 1.27 | 9.7 |
-| pa | slow_hot | 1 | 1.36 | 1.4 |
-| pa | tt (8 mismatch samples) | 8 | 1.51 | 11.1 |
-| pa | tt | 1 | 1.41 | 1.4 |
-| pd | fast_hot | 1 | 3.16 | 3.2 |
-| sp | fast_cold | 1 | 0.03 | 0.0 |
-| sp | fast_hot | 1 | 0.03 | 0.0 |
-| sp | slow_cold | 1 | 0.03 | 0.0 |
-| sp | slow_hot | 1 | 0.04 | 0.0 |
-| sp | tt | 1 | 0.04 | 0.0 |
-| wake | fast_cold | 1 | 1.84 | 1.8 |
-| wake | fast_hot | 1 | 1.71 | 1.7 |
-| wake | slow_cold | 1 | 1.77 | 1.8 |
-| wake | slow_cold_vdd_3.6 | 1 | 2.16 | 2.2 |
-| wake | slow_hot | 1 | 1.69 | 1.7 |
-| wake | tt | 1 | 1.57 | 1.6 |
-| all | | 62 | | 78.6 |
+| configuration | bench | corner | runs | minutes per run (longest) | core-minutes |
+|---|---|---|---|---|---|
+| perwake | idle | fast_cold | 1 | 1.80 | 1.8 |
+| perwake | idle | fast_hot | 1 | 1.92 | 1.9 |
+| perwake | idle | slow_cold | 1 | 1.83 | 1.8 |
+| perwake | idle | slow_hot | 1 | 1.75 | 1.8 |
+| perwake | idle | tt | 1 | 1.76 | 1.8 |
+| perwake | pa | fast_cold | 1 | 3.76 | 3.8 |
+| perwake | pa | fast_cold (8 mismatch samples) | 8 | 3.74 | 26.7 |
+| perwake | pa | fast_hot | 1 | 3.66 | 3.7 |
+| perwake | pa | fast_hot (8 mismatch samples) | 8 | 3.59 | 27.1 |
+| perwake | pa | slow_cold | 1 | 3.60 | 3.6 |
+| perwake | pa | slow_cold (8 mismatch samples) | 8 | 3.76 | 27.2 |
+| perwake | pa | slow_hot | 1 | 3.42 | 3.4 |
+| perwake | pa | slow_hot (8 mismatch samples) | 8 | 3.55 | 26.6 |
+| perwake | pa | tt | 1 | 3.52 | 3.5 |
+| perwake | pa | tt (8 mismatch samples) | 8 | 3.71 | 27.9 |
+| perwake | pd | fast_hot | 1 | 3.38 | 3.4 |
+| perwake | sp | fast_cold | 1 | 0.03 | 0.0 |
+| perwake | sp | fast_hot | 1 | 0.04 | 0.0 |
+| perwake | sp | slow_cold | 1 | 0.03 | 0.0 |
+| perwake | sp | slow_hot | 1 | 0.04 | 0.0 |
+| perwake | sp | tt | 1 | 0.04 | 0.0 |
+| perwake | wake | fast_cold | 1 | 4.02 | 4.0 |
+| perwake | wake | fast_hot | 1 | 3.77 | 3.8 |
+| perwake | wake | slow_cold | 1 | 4.36 | 4.4 |
+| perwake | wake | slow_cold_vdd_3.6 | 1 | 3.61 | 3.6 |
+| perwake | wake | slow_hot | 1 | 3.75 | 3.7 |
+| perwake | wake | tt | 1 | 3.76 | 3.8 |
+| perwake fault clamp_polarity | sp | fast_cold | 1 | 0.05 | 0.1 |
+| perwake fault clamp_polarity | sp | fast_hot | 1 | 0.04 | 0.0 |
+| perwake fault clamp_polarity | sp | slow_cold | 1 | 0.04 | 0.0 |
+| perwake fault clamp_polarity | sp | slow_hot | 1 | 0.08 | 0.1 |
+| perwake fault clamp_polarity | sp | tt | 1 | 0.04 | 0.0 |
+| perwake_driver | driver_cell | fast_cold | 1 | 0.01 | 0.0 |
+| perwake_driver | driver_cell | fast_hot | 1 | 0.01 | 0.0 |
+| perwake_driver | driver_cell | slow_cold | 1 | 0.01 | 0.0 |
+| perwake_driver | driver_cell | slow_hot | 1 | 0.01 | 0.0 |
+| perwake_driver | driver_cell | tt | 1 | 0.00 | 0.0 |
+| perwake_ps | ps_cell | fast_cold | 1 | 0.01 | 0.0 |
+| perwake_ps | ps_cell | fast_hot | 1 | 0.01 | 0.0 |
+| perwake_ps | ps_cell | slow_cold | 1 | 0.01 | 0.0 |
+| perwake_ps | ps_cell | slow_hot | 1 | 0.01 | 0.0 |
+| perwake_ps | ps_cell | tt | 1 | 0.01 | 0.0 |
+| all | | | 77 | | 189.6 |
 
 ## Assumptions and limits of the models
 - The coils are lumped models of the project's own (the kit has no inductor model): a series resistor
@@ -164,6 +219,9 @@ and the planted fault's rerun of function_tt took 1.6 minutes.
   are schematics.
 - The operating points need a simulator aid: rshunt (1 Tohm from every node to ground) in the
   sign-off configuration; without it some cold mismatch samples of the pa bench settle on a false
-  operating point (Perwake design failures, note 18). Listed in signoff/pending.
+  operating point (Perwake design failures, note 18). Listed in signoff/pending. With it, the kit's
+  rppd model still prints "voltage is greater than specified by vmax" debug warnings during the
+  operating-point iterations of 15 of CI 25d51a9's 62 runs (the driver's extracted resistors); every
+  one of those runs then converged in DC.
 - ngspice's devices are silent in transient: the idle bench kicks the input with a real edge to show a
   slowly growing oscillation instead of waiting for noise.

@@ -183,3 +183,12 @@ layout helpers' commits report them; the failing drawings were not kept.
 (3) Metal2 source fingers beside the driver PMOS's drain fingers put 42 fF between LA and S, most of it
     side-wall, against a node-A budget of tens of fF; the sources were moved onto a Metal1 bar under the
     device, which halved it to 21 fF in the extraction.
+
+## 20. CI over its 30 minutes (design review R12)
+Run: CI of dd94a45 on a clean clone: green, but 30.3 minutes of wall time (1816 s), over the plan's 30.
+Cause: the planted circuit fault aimed at function_tt, one wake run at tt of 3.5 minutes, which the
+sign-off runs after the rows, alone on one core, while the rows' 62 runs already fill 26 minutes.
+Fix: the fault aims at the gain row instead. The sp bench holds OUT_EN high, so the CLAMP inverter of
+the wrong polarity grounds the power-stage gates in its operating point, and the fault's five sp runs
+take seconds (a signoff sim of the patched copy at tt: S21 -44.1 dB). CI of 25d51a9: 26.7 minutes,
+the fault caught by the gain row in 7 s (S21 -45.6 to -43.5 dB).
