@@ -12,10 +12,11 @@
 * the coil the PMOS is diode-connected at DC and A sits one |Vgs| below VDD.
 * Node equations (Perwake architecture, Key equations): v_A/v_B = -(gm_p - Y_t)/(Y_A + Y_t); balance
 * needs gm_eff = G_A + 2 G_t and the coil resonant with C_t + C_A/2 at the carrier.
-* A gm_eff error e moves |v_A/v_B| by about e (G_A + 2 G_t)/(G_A + G_t). The first cut put its shunt
-* across the tank (R_t), where that factor is about 1.7; here the shunt R_A sits on node A alone,
-* AC-coupled to VDD, and G_t is the coil's loss only: the factor is about 1.1 (G_t, 0.44 mS, is about a tenth of G_A), and the
-* part of the node conductance that follows no rppd corner is the coil's 0.88 mS (2 G_t).
+* A gm_eff error e moves |v_A/v_B| by about e (G_A + 2 G_t)/(G_A + G_t). The shunt R_A sits on node A
+* alone, AC-coupled to VDD, so that G_t is the coil's loss only: the factor is about 1.1 (G_t, 0.44 mS,
+* is about a tenth of G_A; a shunt across the tank would make it about 1.7, Perwake design failures,
+* note 11), and the part of the node conductance that follows no rppd corner is the coil's 0.88 mS
+* (2 G_t).
 * Balance terms are rppd of one width (4u) and 7.5u to 10.5u long (1.9 to 2.6 squares; the contacts,
 * 2 x 35 ohm um / w, are 2.6 to 3.5% of each), so R_s and R_A follow the res corner and each other (design review L5).
 * Fitted on the extracted core (both cells drawn; scratch .ac runs of perwake_rf with its bias blocks):
@@ -39,9 +40,9 @@ XMn LB G VSS VSS sg13_hv_nmos w=125u l=0.45u ng=10
 
 * PMOS: 280u/0.4u ng=20 (10 uA/um at 2.9 mA; gm_p 10.5 to 13.2 mS intrinsic over the corners).
 * R_s: nine rppd 4u x 10u in parallel, 9 x (650 + 17.5) ohm -> 74 ohm (0.21 V). gm_eff =
-* 1/(R_s + 1/gm_p) = 5.9 to 6.7 mS. Degeneration by R_s of about 250 ohm (gm_p R_s near 3) was
-* simulated and dropped: at 2.44 GHz the PMOS's Cgs bypasses R_s, and the corner spread grew
-* (Perwake design failures, note 11).
+* 1/(R_s + 1/gm_p) = 5.9 to 6.7 mS. R_s stays light: at 2.44 GHz the PMOS's Cgs bypasses a heavier
+* one (about 250 ohm, gm_p R_s near 3), which only widens the corner spread (Perwake design failures,
+* note 11).
 XMp LA LB S VDD sg13_hv_pmos w=280u l=0.4u ng=20
 XRs0 VDD S VSS rppd w=4u l=10u
 XRs1 VDD S VSS rppd w=4u l=10u

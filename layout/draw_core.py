@@ -40,15 +40,7 @@ SIZES = {
     "XMp":    ("pmosHV", 280.0, 0.40, 20),
     # R_s: nine rppd 4u x 10u in parallel, drawn as one row of matched bars (same width and
     # orientation as R_A, so the two follow the res corner together)
-    "XRs0":   ("rppd",    4.0, 10.0, 1),
-    "XRs1":   ("rppd",    4.0, 10.0, 1),
-    "XRs2":   ("rppd",    4.0, 10.0, 1),
-    "XRs3":   ("rppd",    4.0, 10.0, 1),
-    "XRs4":   ("rppd",    4.0, 10.0, 1),
-    "XRs5":   ("rppd",    4.0, 10.0, 1),
-    "XRs6":   ("rppd",    4.0, 10.0, 1),
-    "XRs7":   ("rppd",    4.0, 10.0, 1),
-    "XRs8":   ("rppd",    4.0, 10.0, 1),
+    **{"XRs%d" % i: ("rppd", 4.0, 10.0, 1) for i in range(9)},
     "XCt":    ("cmim",    3.5,  3.5, 1),
     # node A's shunt R_A (the balance's trim, fitted on the extraction) and node B's R_B (the gain)
     "XRa0":   ("rppd",    4.0,  7.5, 1),
@@ -581,9 +573,7 @@ def draw_driver(ly):
     rs_x0 = rs_x1 - 9 * rsw - 8 * 1.0   # -29
     rs_y = -2.4 - rsl - 0.43            # top contacts' Metal1 up to y -2.4, the S rail's lower edge
     for i in range(9):
-        name = "XRs%d" % i
-        assert SIZES[name][1:3] == (rsw, rsl), "R_s: nine bars of one size"
-        bot, top = rppd(c, name, rs_x0 + i * rs_pitch, rs_y)
+        bot, top = rppd(c, "XRs%d" % i, rs_x0 + i * rs_pitch, rs_y)
     y_vdd = (rs_y - 1.77, rs_y - 0.57)  # Metal2 VDD rail, 1.2 um, under the bottom contacts
     c.box("M1", rs_x0 + 0.02, top[1], mp.xc(mp.ng) + 0.13, y_src[1])     # S: joins the PMOS's bar
     c.via("M1", "M2", rs_x0 + 0.02, y_src[0], mp.xc(mp.ng) + 0.13, y_src[1])

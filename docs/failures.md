@@ -140,8 +140,12 @@ gate at the carrier, 24 fingers of 10u (as extraction gives them, or as m=24) 0.
 driver, sized on the schematic, gained 4.4 dB with the drawn power stage (S21 18.4 to 22.8 dB at tt),
 and 8 dB with both cells drawn (S21 26.2 dB, 16 dB from RFIN to node A), with its balance 2.0 to 2.6 dB
 off.
-Fix: the driver was re-fitted on the extracted core (note 17); the driver cell's bench writes its
-power-stage load finger by finger.
+Fix: the driver was re-fitted on the extracted core (note 17). The driver cell's bench first wrote its
+power-stage load again as kit devices, finger by finger; it now loads the driver with the drawn
+perwake_ps itself, extracted (its configuration lists the cell). With that load the cell's phase error
+fell from 1.1 to 4.4 deg to 0.2 to 1.7 deg over the five corners (signoff run of the driver's
+configuration, commit after 25d51a9), near the whole macro's pa figures (0.03 to 1.65 deg, CI 25d51a9).
+Which of the drawn stage's extracted capacitances the copy lacked was not separated.
 
 ## 17. Driver re-fitted on the extraction (design review L1; issue item 13)
 Run: scratch .ac runs of perwake_rf at the five corners with both extracted cells, the extracted
