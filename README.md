@@ -51,7 +51,7 @@ SystemVerilog sequencer give it a defined wake-up from power-down.
 | benches/ | ngspice decks sp, pa, wake, idle, pd and their plans; driver_cell and ps_cell, each drawn cell alone with its next stage as load |
 | layout/draw_core.py | draws perwake_driver and perwake_ps from the kit's KLayout PCells (`make layout`: build/layout/*.gds, layout/*.png) |
 | signoff/perwake.toml | the macro's sign-off configuration: every locked row, the drawn core simulated from its C-only extraction |
-| signoff/perwake_driver.toml, signoff/perwake_ps.toml | each drawn cell's own configuration: DRC, LVS, and one row on the cell alone, extracted |
+| signoff/perwake_driver.toml, signoff/perwake_ps.toml | each drawn cell's own configuration: DRC, LVS, and one row on the cell alone, extracted (the driver's loaded by the drawn power stage) |
 | crossings/perwake_crossings.toml | the crossing corners, run outside CI by `make crossings` (record: docs/crossings.md) |
 | tests/faults/ | planted faults: fc_clamp_polarity.patch (circuit), ps_vcas_via_missing.patch (layout) |
 | docs/ | failures.md (design failures), review.md (review table), crossings.md (crossings record) |
@@ -63,8 +63,8 @@ The drawn core (layout/perwake_ps.png, layout/perwake_driver.png; `make layout` 
 
 ## Results
 
-Each figure names its run and its source. "CI 25d51a9" is CI's `make check` (`.ci/run` on a clean
-clone, empty HOME) of commit 25d51a9 on 2026-12-22, whose `signoff run signoff/perwake.toml` wrote
+Each figure names its run and its source. "CI e258a9b" is CI's `make check` (`.ci/run` on a clean
+clone, empty HOME) of commit e258a9b on 2026-12-23, whose `signoff run signoff/perwake.toml` wrote
 this table (build/signoff/perwake/spec/table.md); the bench is the deck in benches/ that made the
 figure. Source "extracted core" means the whole macro with perwake_driver and perwake_ps simulated
 from their drawn layouts' C-only extraction (the layout keys of signoff/perwake.toml), and the bias
@@ -77,49 +77,50 @@ in signoff/pending.
 
 | Row | Figure (bench) | Limit | Worst, where | Least to greatest | Status | Run | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | wake.gain_db | at least 12 dB | 17.162 dB, tt | 17.162 to 17.162 dB | met | CI 25d51a9, wake bench | extracted core |
-| function | wake.gain_db | at least 12 dB | 14.989 dB, slow_hot | 14.989 to 18.352 dB | met | CI 25d51a9, wake bench | extracted core |
-| gain | sp.s21_db | at least 12 dB | 15.262 dB, fast_hot | 15.262 to 18.661 dB | met | CI 25d51a9, sp bench | extracted core |
-| op1db | pa.op1db_dbm | at least 6 dBm | 9.291 dBm, slow_hot | 9.291 to 11.686 dBm | met | CI 25d51a9, pa bench | extracted core |
-| imbalance_amp | pa.imb_amp_db | at most 1 dB | 0.5255 dB, fast_hot | 0.094809 to 0.5255 dB | met | CI 25d51a9, pa bench | extracted core |
-| imbalance_phase | pa.imb_phase_deg | at most 8 deg | 1.6482 deg, slow_hot | 0.034119 to 1.6482 deg | met | CI 25d51a9, pa bench | extracted core |
-| imbalance_amp_mismatch | pa.imb_amp_db | at most 1 dB | 0.58723 dB, fast_hot sample 3 | 0.030213 to 0.58723 dB | met | CI 25d51a9, pa bench | extracted core |
-| imbalance_phase_mismatch | pa.imb_phase_deg | at most 8 deg | 2.1256 deg, fast_cold sample 6 | 0.011938 to 2.1256 deg | met | CI 25d51a9, pa bench | extracted core |
-| rollett_k | sp.k_min | at least 1 | 140.58, slow_cold | 140.58 to 235.29 | met | CI 25d51a9, sp bench | extracted core |
-| rollett_delta | sp.delta_max | at most 1 | 0.91512, fast_hot | 0.91248 to 0.91512 | met | CI 25d51a9, sp bench | extracted core |
-| quiet | idle.out_dbm | at most -40 dBm | -206.88 dBm, fast_cold | -212.6 to -206.88 dBm | met | CI 25d51a9, idle bench | extracted core |
-| wake_time | wake.t_wake_ns | at most 300 ns | 187.97 ns, slow_hot | 173.72 to 187.97 ns | met | CI 25d51a9, wake bench | extracted core |
-| pd_current | pd.i_pd_ua | at most 2 uA | 1.0465 uA, fast_hot | 1.0465 to 1.0465 uA | met | CI 25d51a9, pd bench | extracted core |
-| dc_power | idle.p_dc_mw | at most 70 mW | 52.084 mW, tt | 52.084 to 52.084 mW | met | CI 25d51a9, idle bench | extracted core |
+| function_tt | wake.gain_db | at least 12 dB | 17.162 dB, tt | 17.162 to 17.162 dB | met | CI e258a9b, wake bench | extracted core |
+| function | wake.gain_db | at least 12 dB | 14.989 dB, slow_hot | 14.989 to 18.352 dB | met | CI e258a9b, wake bench | extracted core |
+| gain | sp.s21_db | at least 12 dB | 15.262 dB, fast_hot | 15.262 to 18.661 dB | met | CI e258a9b, sp bench | extracted core |
+| op1db | pa.op1db_dbm | at least 6 dBm | 9.291 dBm, slow_hot | 9.291 to 11.686 dBm | met | CI e258a9b, pa bench | extracted core |
+| imbalance_amp | pa.imb_amp_db | at most 1 dB | 0.5255 dB, fast_hot | 0.094809 to 0.5255 dB | met | CI e258a9b, pa bench | extracted core |
+| imbalance_phase | pa.imb_phase_deg | at most 8 deg | 1.6482 deg, slow_hot | 0.034119 to 1.6482 deg | met | CI e258a9b, pa bench | extracted core |
+| imbalance_amp_mismatch | pa.imb_amp_db | at most 1 dB | 0.58723 dB, fast_hot sample 3 | 0.030213 to 0.58723 dB | met | CI e258a9b, pa bench | extracted core |
+| imbalance_phase_mismatch | pa.imb_phase_deg | at most 8 deg | 2.1256 deg, fast_cold sample 6 | 0.011938 to 2.1256 deg | met | CI e258a9b, pa bench | extracted core |
+| rollett_k | sp.k_min | at least 1 | 140.58, slow_cold | 140.58 to 235.29 | met | CI e258a9b, sp bench | extracted core |
+| rollett_delta | sp.delta_max | at most 1 | 0.91512, fast_hot | 0.91248 to 0.91512 | met | CI e258a9b, sp bench | extracted core |
+| quiet | idle.out_dbm | at most -40 dBm | -206.88 dBm, fast_cold | -212.6 to -206.88 dBm | met | CI e258a9b, idle bench | extracted core |
+| wake_time | wake.t_wake_ns | at most 300 ns | 187.97 ns, slow_hot | 173.72 to 187.97 ns | met | CI e258a9b, wake bench | extracted core |
+| pd_current | pd.i_pd_ua | at most 2 uA | 1.0465 uA, fast_hot | 1.0465 to 1.0465 uA | met | CI e258a9b, pd bench | extracted core |
+| dc_power | idle.p_dc_mw | at most 70 mW | 52.084 mW, tt | 52.084 to 52.084 mW | met | CI e258a9b, idle bench | extracted core |
 | model_agree | model.op1db_err_db | at most 1 dB | - | - | pending (not measured) | none: bench not built | - |
 | logic_bench | logic.failures | at most 0 | - | - | pending (not measured) | none: bench not built | - |
 | logic_reset | logic.reset_unknowns | at most 0 | - | - | pending (not measured) | none: bench not built | - |
 | flow_violations | flow.violations | at most 0 | - | - | pending (not measured) | none: bench not built | - |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | - | - | pending (not measured) | none: bench not built | - |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | - | - | pending (not measured) | none: bench not built | - |
-| s11 (stretch) | sp.s11_max_db | at most -10 dB | -5.697 dB, fast_cold | -7.1667 to -5.697 dB | missed (stretch) | CI 25d51a9, sp bench | extracted core |
-| pae (stretch) | pa.pae_pct | at least 8 % | 15.37 %, slow_hot | 15.37 to 21.778 % | met (stretch) | CI 25d51a9, pa bench | extracted core |
-| wake_shifters_vdd_high | wake.t_wake_ns | at most 300 ns | 180.03 ns, slow_cold vdd=3.6 | 180.03 to 180.03 ns | met | CI 25d51a9, wake bench | extracted core |
-| vbp_after_out_en | wake.t_vbp_ns | at most 190 ns | 181.17 ns, slow_hot | 165.05 to 181.17 ns | met | CI 25d51a9, wake bench | extracted core |
+| s11 (stretch) | sp.s11_max_db | at most -10 dB | -5.697 dB, fast_cold | -7.1667 to -5.697 dB | missed (stretch) | CI e258a9b, sp bench | extracted core |
+| pae (stretch) | pa.pae_pct | at least 8 % | 15.37 %, slow_hot | 15.37 to 21.778 % | met (stretch) | CI e258a9b, pa bench | extracted core |
+| wake_shifters_vdd_high | wake.t_wake_ns | at most 300 ns | 180.03 ns, slow_cold vdd=3.6 | 180.03 to 180.03 ns | met | CI e258a9b, wake bench | extracted core |
+| vbp_after_out_en | wake.t_vbp_ns | at most 190 ns | 181.17 ns, slow_hot | 165.05 to 181.17 ns | met | CI e258a9b, wake bench | extracted core |
 
 The last two rows are the project's own (design review R11; second review, case 1; W3). The planted
 circuit fault (tests/faults/fc_clamp_polarity.patch, the CLAMP inverter fed from the wrong side of
 its level shifter) was caught by the gain row in the same run: S21 -45.6 to -43.5 dB over the five
 corners.
 
-The drawn cells' own configurations, same run (CI 25d51a9), each cell extracted (C only) with its
-next stage as load; both SIGNOFF PASS (KLayout DRC 0 errors, LVS match):
+The drawn cells' own configurations, same run (CI e258a9b), each cell extracted (C only) with its
+next stage as load (the driver's is the drawn power stage, extracted); both SIGNOFF PASS (KLayout DRC
+0 errors, LVS match):
 
 | Configuration | Row | Limit | Worst, where | Least to greatest | Status |
 |---|---|---|---|---|---|
-| perwake_driver | driver_phase (driver_cell bench): phase error at GP, GN | at most 8 deg | 4.4238 deg, fast_cold | 1.1174 to 4.4238 deg | met |
+| perwake_driver | driver_phase (driver_cell bench, loaded by the drawn power stage): phase error at GP, GN | at most 8 deg | 1.651 deg, slow_hot | 0.20411 to 1.651 deg | met |
 | perwake_ps | ps_gain (ps_cell bench): gate-to-RFOUT voltage gain | at least 3 dB | 4.0265 dB, slow_hot | 4.0265 to 6.0701 dB | met |
 
 The planted layout fault (tests/faults/ps_vcas_via_missing.patch: the via stack from the cascodes'
 VCAS gate bar to its route left out of layout/draw_core.py) was caught by lvs in the same run: the VCAS
 net split in two.
 
-Budget figures of the plan, printed by the benches and held by no row (CI 25d51a9, extracted core;
+Budget figures of the plan, printed by the benches and held by no row (CI e258a9b, extracted core;
 the corners' figures, with the mismatch samples' worst where they are worse):
 
 | Figure (bench) | Budget | Least to greatest, where | State |
@@ -156,59 +157,59 @@ signoff/pending the verdict is `SIGNOFF OPEN`: the macro is not signed off.
 
 ## Runs and minutes
 
-Minutes per run measured in the same CI run (CI 25d51a9), from each run folder's file times; runs
+Minutes per run measured in the same CI run (CI e258a9b), from each run folder's file times; runs
 side by side on 8 cores, one ngspice thread each, so a run's minutes include its share of the
-machine. The whole CI run (`.ci/run` from the package installs to signoff/pending) took 26.7 minutes
-of wall time; `signoff run signoff/perwake.toml` took 1561 s of it for the rows and 7 s for the
-planted fault, and its run folders sum to 189.6 minutes of simulation. The typical corner alone: sp
-0.04, pa 3.52 (and eight mismatch samples of up to 3.71 each), wake 3.76, idle 1.76 minutes; pd runs
-at fast_hot only (3.38).
+machine. The whole CI run (`.ci/run` from the package installs to signoff/pending) took 27.9 minutes
+of wall time; `signoff run signoff/perwake.toml` took 1633 s of it for the rows and 8 s for the
+planted fault; the run folders of all three configurations sum to 195.2 minutes of simulation. The
+typical corner alone: sp 0.04, pa 3.33 (and eight mismatch samples of up to 3.75 each), wake 3.64,
+idle 1.62 minutes; pd runs at fast_hot only (4.04).
 
 | configuration | bench | corner | runs | minutes per run (longest) | core-minutes |
 |---|---|---|---|---|---|
-| perwake | idle | fast_cold | 1 | 1.80 | 1.8 |
-| perwake | idle | fast_hot | 1 | 1.92 | 1.9 |
-| perwake | idle | slow_cold | 1 | 1.83 | 1.8 |
-| perwake | idle | slow_hot | 1 | 1.75 | 1.8 |
-| perwake | idle | tt | 1 | 1.76 | 1.8 |
-| perwake | pa | fast_cold | 1 | 3.76 | 3.8 |
-| perwake | pa | fast_cold (8 mismatch samples) | 8 | 3.74 | 26.7 |
-| perwake | pa | fast_hot | 1 | 3.66 | 3.7 |
-| perwake | pa | fast_hot (8 mismatch samples) | 8 | 3.59 | 27.1 |
-| perwake | pa | slow_cold | 1 | 3.60 | 3.6 |
-| perwake | pa | slow_cold (8 mismatch samples) | 8 | 3.76 | 27.2 |
-| perwake | pa | slow_hot | 1 | 3.42 | 3.4 |
-| perwake | pa | slow_hot (8 mismatch samples) | 8 | 3.55 | 26.6 |
-| perwake | pa | tt | 1 | 3.52 | 3.5 |
-| perwake | pa | tt (8 mismatch samples) | 8 | 3.71 | 27.9 |
-| perwake | pd | fast_hot | 1 | 3.38 | 3.4 |
-| perwake | sp | fast_cold | 1 | 0.03 | 0.0 |
+| perwake | idle | fast_cold | 1 | 1.68 | 1.7 |
+| perwake | idle | fast_hot | 1 | 1.72 | 1.7 |
+| perwake | idle | slow_cold | 1 | 1.67 | 1.7 |
+| perwake | idle | slow_hot | 1 | 1.76 | 1.8 |
+| perwake | idle | tt | 1 | 1.62 | 1.6 |
+| perwake | pa | fast_cold | 1 | 3.42 | 3.4 |
+| perwake | pa | fast_cold (8 mismatch samples) | 8 | 3.94 | 30.0 |
+| perwake | pa | fast_hot | 1 | 3.14 | 3.1 |
+| perwake | pa | fast_hot (8 mismatch samples) | 8 | 3.65 | 27.2 |
+| perwake | pa | slow_cold | 1 | 3.52 | 3.5 |
+| perwake | pa | slow_cold (8 mismatch samples) | 8 | 4.11 | 30.2 |
+| perwake | pa | slow_hot | 1 | 3.30 | 3.3 |
+| perwake | pa | slow_hot (8 mismatch samples) | 8 | 3.64 | 27.1 |
+| perwake | pa | tt | 1 | 3.33 | 3.3 |
+| perwake | pa | tt (8 mismatch samples) | 8 | 3.75 | 28.0 |
+| perwake | pd | fast_hot | 1 | 4.04 | 4.0 |
+| perwake | sp | fast_cold | 1 | 0.04 | 0.0 |
 | perwake | sp | fast_hot | 1 | 0.04 | 0.0 |
 | perwake | sp | slow_cold | 1 | 0.03 | 0.0 |
-| perwake | sp | slow_hot | 1 | 0.04 | 0.0 |
+| perwake | sp | slow_hot | 1 | 0.05 | 0.1 |
 | perwake | sp | tt | 1 | 0.04 | 0.0 |
-| perwake | wake | fast_cold | 1 | 4.02 | 4.0 |
-| perwake | wake | fast_hot | 1 | 3.77 | 3.8 |
-| perwake | wake | slow_cold | 1 | 4.36 | 4.4 |
-| perwake | wake | slow_cold_vdd_3.6 | 1 | 3.61 | 3.6 |
-| perwake | wake | slow_hot | 1 | 3.75 | 3.7 |
-| perwake | wake | tt | 1 | 3.76 | 3.8 |
-| perwake fault clamp_polarity | sp | fast_cold | 1 | 0.05 | 0.1 |
-| perwake fault clamp_polarity | sp | fast_hot | 1 | 0.04 | 0.0 |
-| perwake fault clamp_polarity | sp | slow_cold | 1 | 0.04 | 0.0 |
-| perwake fault clamp_polarity | sp | slow_hot | 1 | 0.08 | 0.1 |
+| perwake | wake | fast_cold | 1 | 3.84 | 3.8 |
+| perwake | wake | fast_hot | 1 | 3.67 | 3.7 |
+| perwake | wake | slow_cold | 1 | 3.88 | 3.9 |
+| perwake | wake | slow_cold_vdd_3.6 | 1 | 4.28 | 4.3 |
+| perwake | wake | slow_hot | 1 | 3.69 | 3.7 |
+| perwake | wake | tt | 1 | 3.64 | 3.6 |
+| perwake fault clamp_polarity | sp | fast_cold | 1 | 0.04 | 0.0 |
+| perwake fault clamp_polarity | sp | fast_hot | 1 | 0.03 | 0.0 |
+| perwake fault clamp_polarity | sp | slow_cold | 1 | 0.03 | 0.0 |
+| perwake fault clamp_polarity | sp | slow_hot | 1 | 0.09 | 0.1 |
 | perwake fault clamp_polarity | sp | tt | 1 | 0.04 | 0.0 |
-| perwake_driver | driver_cell | fast_cold | 1 | 0.01 | 0.0 |
-| perwake_driver | driver_cell | fast_hot | 1 | 0.01 | 0.0 |
-| perwake_driver | driver_cell | slow_cold | 1 | 0.01 | 0.0 |
-| perwake_driver | driver_cell | slow_hot | 1 | 0.01 | 0.0 |
-| perwake_driver | driver_cell | tt | 1 | 0.00 | 0.0 |
+| perwake_driver | driver_cell | fast_cold | 1 | 0.02 | 0.0 |
+| perwake_driver | driver_cell | fast_hot | 1 | 0.02 | 0.0 |
+| perwake_driver | driver_cell | slow_cold | 1 | 0.02 | 0.0 |
+| perwake_driver | driver_cell | slow_hot | 1 | 0.02 | 0.0 |
+| perwake_driver | driver_cell | tt | 1 | 0.02 | 0.0 |
 | perwake_ps | ps_cell | fast_cold | 1 | 0.01 | 0.0 |
 | perwake_ps | ps_cell | fast_hot | 1 | 0.01 | 0.0 |
 | perwake_ps | ps_cell | slow_cold | 1 | 0.01 | 0.0 |
 | perwake_ps | ps_cell | slow_hot | 1 | 0.01 | 0.0 |
 | perwake_ps | ps_cell | tt | 1 | 0.01 | 0.0 |
-| all | | | 77 | | 189.6 |
+| all | | | 77 | | 195.2 |
 
 ## Assumptions and limits of the models
 - The coils are lumped models of the project's own (the kit has no inductor model): a series resistor
@@ -221,7 +222,7 @@ at fast_hot only (3.38).
   sign-off configuration; without it some cold mismatch samples of the pa bench settle on a false
   operating point (Perwake design failures, note 18). Listed in signoff/pending. With it, the kit's
   rppd model still prints "voltage is greater than specified by vmax" debug warnings during the
-  operating-point iterations of 15 of CI 25d51a9's 62 runs (the driver's extracted resistors); every
+  operating-point iterations of 15 of CI e258a9b's 62 runs (the driver's extracted resistors); every
   one of those runs then converged in DC.
 - ngspice's devices are silent in transient: the idle bench kicks the input with a real edge to show a
   slowly growing oscillation instead of waiting for noise.

@@ -143,8 +143,8 @@ off.
 Fix: the driver was re-fitted on the extracted core (note 17). The driver cell's bench first wrote its
 power-stage load again as kit devices, finger by finger; it now loads the driver with the drawn
 perwake_ps itself, extracted (its configuration lists the cell). With that load the cell's phase error
-fell from 1.1 to 4.4 deg to 0.2 to 1.7 deg over the five corners (signoff run of the driver's
-configuration, commit after 25d51a9), near the whole macro's pa figures (0.03 to 1.65 deg, CI 25d51a9).
+fell from 1.1 to 4.4 deg to 0.2 to 1.7 deg over the five corners (CI e258a9b), near the whole macro's
+pa figures (0.03 to 1.65 deg, same run).
 Which of the drawn stage's extracted capacitances the copy lacked was not separated.
 
 ## 17. Driver re-fitted on the extraction (design review L1; issue item 13)

@@ -3,7 +3,7 @@
 Each finding of the design review (Perwake design review: the plan, R1 to R12; the corners and layout
 plan, L1 to L5; the first landing, W1 to W5, M1 and M2) and each case of the second review (cases 1
 and 2), with the test or run that answers it now, or the part of later work that will. Unless a row
-says otherwise, figures are from the CI run that the README's results name (CI 25d51a9: `.ci/run` on a clean clone of commit 25d51a9), with the driver
+says otherwise, figures are from the CI run that the README's results name (CI e258a9b: `.ci/run` on a clean clone of commit e258a9b), with the driver
 and the power stage simulated as extracted layouts and the other blocks as schematics.
 
 | id | finding, in short | answered by | state |
@@ -19,12 +19,12 @@ and the power stage simulated as extracted layouts and the other blocks as schem
 | R9 | The power-down figure hid the clocked sequencer | Clock gated by sg13g2_lgcp_1 (rtl/perwake_seq.sv); pd bench simulates the synthesised sequencer as kit cells at transistor level (ip/perwake_gl.sp) at fast_hot | pd_current met: 1.05 uA at fast_hot; 0.74 uA of it is the sequencer's clock gate in the run of Perwake design failures, note 7 |
 | R10 | Stability benches could not see a slowly growing oscillation | idle bench kicks the terminated input with a 100 ps edge and reads 0.1 to 10 GHz 300 ns later (quiet row); K and \|Delta\| rows | quiet met at every corner (at most -206.9 dBm); K at least 140.6, \|Delta\| at most 0.915; the driver's own loop margin is not shown separately yet (issue 8) |
 | R11 | The level shifter was never tested at its hardest pairing | Own row wake_shifters_vdd_high: wake bench at slow_cold with vdd 3.6 V (VDDL 1.08 V) | met: 180.0 ns |
-| R12 | The CI budget was not added up | Runs x minutes table in the README from CI's run folders; the planted circuit fault aims at the gain row, whose sp runs take seconds (Perwake design failures, note 20) | README runs table: 77 runs, 189.6 minutes of simulation, 26.7 minutes of wall time on 8 cores |
+| R12 | The CI budget was not added up | Runs x minutes table in the README from CI's run folders; the planted circuit fault aims at the gain row, whose sp runs take seconds (Perwake design failures, note 20) | README runs table: 77 runs, 195.2 minutes of simulation, 27.9 minutes of wall time on 8 cores |
 | case 1 | The clamped gates drain VBP, and no fast charge is left to restore it | Fixed in the circuit and the logic: ip/perwake_ps.sp opens the gate-bias resistors from VBP while CLAMP (switch Msw and a local inverter); rtl/perwake_seq.sv keeps fc_en high in ON until READY, so VBP's fast-charge copy recharges the DC blocks. Own row vbp_after_out_en (wake bench, every corner since W3). A block run of the fast-charge block with FC_EN low when OUT_EN rose showed the case: VBP fell from 1.03 V to 0.66 V and took about 550 ns to return within 1% | met at every corner: worst 181.2 ns (slow_hot; limit 190 ns) |
 | case 2 | Wires between drawn cells and to the coils have no capacitance after layout | Estimated wire loads on GP, GN, LA, LB, DP, DN stand in ip/perwake_rf.sp, outside both cells, so they stay when the cells are extracted; the imbalance rows run with them | the rows now run on the extracted cells with these estimates between them |
 
 | L1 | Extraction detunes node A; the estimates sat on the wrong nodes | Estimates moved to the bottom-plate nets (Perwake design failures, note 10); the tank re-fitted on the extracted core (R_A, coil; Perwake design failures, note 17); every locked row runs on the extracted core (layout keys in signoff/perwake.toml) | imbalance rows on the extracted core: imbalance_amp met, worst 0.53 dB (fast_hot); imbalance_phase met, worst 1.65 deg (slow_hot) |
-| L2 | The drawn cells had no locked limits | signoff/perwake_driver.toml and perwake_ps.toml include the locked copies; `signoff lock` in the project | both configurations SIGNOFF PASS in CI 25d51a9; driver_phase worst 4.42 deg (fast_cold), ps_gain worst 4.03 dB (slow_hot) |
+| L2 | The drawn cells had no locked limits | signoff/perwake_driver.toml and perwake_ps.toml include the locked copies; `signoff lock` in the project | both configurations SIGNOFF PASS in CI e258a9b; driver_phase worst 1.65 deg (slow_hot; the driver loaded by the drawn power stage), ps_gain worst 4.03 dB (slow_hot) |
 | L3 | The 9.6 pF decoupling cannot be one MIM | XCvbd split into two 56.6u MIMs; every device drawn from its PCell | drc of perwake_driver: 0 errors |
 | L4 | The crossings never measured the balance | make crossings (crossings/perwake_crossings.toml): pa at nominal, sp and wake at four crossing corners | recorded in Perwake crossings |
 | L5 | Re-trimming resistors only re-centres the balance | Driver re-built for tracking: shunt on node A alone (AC-coupled R_A, sensitivity factor about 1.1 against 1.7), R_s and R_A rppd of one width with 1.9 to 2.6 squares; a grid of 18 cuts and heavier degeneration tried (Perwake design failures, note 11) | imbalance_amp_mismatch: met at every corner and sample, worst 0.59 dB (fast_hot sample 3); phase with mismatch worst 2.13 deg (fast_cold sample 6) |
@@ -33,9 +33,9 @@ and the power stage simulated as extracted layouts and the other blocks as schem
 | W3 | VBP recovers slowly after OUT_EN, only tt checked | VBP's fast-charge copy 20x with line-switch dummies, every floating node given a level (ip/perwake_fastcharge.sp); the own row vbp_after_out_en runs at every corner | vbp_after_out_en met at every corner: 165.0 to 181.2 ns (worst slow_hot; limit 190 ns) |
 | W4 | Little margin for extraction and the band | Budgets on the schematic first (scratch runs: S21 15.4 dB, function 14.8 dB, oP1dB 8.8 dBm at slow_hot), then on the extracted core; sp prints s21_min_band_db and s21_peak_ghz | on the extracted core at slow_hot: S21 15.43 dB (budget 14.3), function 14.99 dB (13.5), oP1dB 9.29 dBm (7.5); least S21 across 2.40 to 2.48 GHz 14.99 dB (fast_hot) |
 | W5 | Cascode stress | pa prints stress per device group; VCAS raised (Rb 32u); three recorded attempts (Perwake design failures, note 13) | open, in signoff/pending: 3.24 V (slow_hot) to 4.15 V (fast_cold), samples up to 4.21 V |
-| M1 | The wake measurement accepted a drifting envelope | Drift across the settled window bounded at a quarter of the tolerance (perwake/wake.py); test with the review's synthetic case, which failed before the fix | tests pass in CI 25d51a9 (378 tests) |
-| M2 | NaN handling | perwake.tone.check_finite in every path that reads samples; tests for NaN in time, samples and window means | tests pass in CI 25d51a9 (378 tests) |
-| item 6 | The operating point needed rshunt | Every node that floated between fast-charge pulses given a DC level (PF keeper, trickle copies, pull-downs; ip/perwake_fastcharge.sp); CI of a53300e without rshunt; the KLU solver and pivtol tried (Perwake design failures, note 18) | open, in signoff/pending: rshunt stays; with rshunt, every run of CI 25d51a9 converged in DC (no transient fallback; 39 of 62 needed gmin stepping, 3 source stepping) |
+| M1 | The wake measurement accepted a drifting envelope | Drift across the settled window bounded at a quarter of the tolerance (perwake/wake.py); test with the review's synthetic case, which failed before the fix | tests pass in CI e258a9b (378 tests) |
+| M2 | NaN handling | perwake.tone.check_finite in every path that reads samples; tests for NaN in time, samples and window means | tests pass in CI e258a9b (378 tests) |
+| item 6 | The operating point needed rshunt | Every node that floated between fast-charge pulses given a DC level (PF keeper, trickle copies, pull-downs; ip/perwake_fastcharge.sp); CI of a53300e without rshunt; the KLU solver and pivtol tried (Perwake design failures, note 18) | open, in signoff/pending: rshunt stays; with rshunt, every run of CI e258a9b converged in DC (no transient fallback; 39 of 62 needed gmin stepping, 3 source stepping) |
 
 The second review asked for its held cases in a review file of their own; the project keeps one
 review table, this one, and enters both cases here.
