@@ -1,15 +1,20 @@
 # Perwake: build, simulate and sign off.
-#   make         builds, then the whole macro's wake-up at typical, printing its figures
-#   make check   builds everything from source, runs the tests, signs off each configuration, prints pending
+#   make         installs the pinned Python packages, builds, then the whole macro's wake-up at typical
+#   make check   the same packages, builds everything from source, runs the tests, signs off each
+#                configuration, prints pending
 #   make layout  draws the core's cells (build/layout/*.gds, layout/*.png)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all build check test signoff pending clean crossings
+.PHONY: all deps build check test signoff pending clean crossings s2p
 
-all: build
+all: deps build
 	signoff sim signoff/perwake.toml wake --corner tt
+
+# The Python packages, pinned in requirements.txt (.ci/run installs from the same file).
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # --- sequencer build (rtl/, scripts/): begin ---
 # The sequencer for d_cosim (Icarus), its kit-cell synthesis and the SPICE netlist of those cells.
@@ -59,7 +64,7 @@ signoff: build layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: build layout test signoff pending
+check: deps build layout test signoff pending
 
 # The crossings (outside CI): sp, pa (nominal) and wake at the corners of crossings/perwake_crossings.toml.
 # Their figures, failures too, are recorded in "Perwake crossings" (docs/).
@@ -67,6 +72,12 @@ check: build layout test signoff pending
 crossings: build layout
 	@rc=0; for b in sp pa wake; do echo "== signoff sim crossings/perwake_crossings.toml $$b"; \
 	  signoff sim crossings/perwake_crossings.toml $$b || rc=1; done; exit $$rc
+
+# Touchstone files of the extracted core, one a corner (build/s2p/perwake_<corner>.s2p): the sp bench
+# at every corner, then scripts/s2p.py.
+s2p: deps layout
+	signoff sim signoff/perwake.toml sp
+	$(PYTHON) scripts/s2p.py build/signoff/perwake.sim.sp/spec build/s2p
 
 clean:
 	rm -rf build

@@ -1,13 +1,17 @@
 * Perwake idle bench: active DC power with no input, and a quiet output after a kick
 *
 * perwake (perwake_rf and the sequencer in d_cosim) wakes with its input terminated in the 50 ohm
-* source; at idle_tkick the source steps with a real 100 ps edge. python3 -m perwake.post idle reads
+* source and VDD fed through a bond wire; at idle_tkick the source steps with a real 100 ps edge. python3 -m perwake.post idle reads
 * idle.raw: DC power before the kick (READY must have risen first) and the late output power.
 .include $ROOT/benches/idle_plan.inc
 .include $ROOT/ip/perwake_rf.sp
 .include $ROOT/ip/perwake.sp
 
-Vdd vdd 0 {vdd}
+* VDD through a bond wire (1 nH, 0.3 ohm, design review R10): the macro's own decoupling must keep its
+* supply quiet. DC power is taken at the macro's pin, after the wire.
+Vdd vdds 0 {vdd}
+Lbw vdds vddw 1n
+Rbw vddw vdd 0.3
 Vddl vddl 0 {vddl}
 * Bench reference: 50 uA mirrored by hv PMOS on the bench's own supply.
 Vbench vbench 0 {vdd}

@@ -1,7 +1,7 @@
 * Perwake pa bench: compression, gate balance, PAE, AM-PM and device stress from a stepped tone
 *
 * perwake_rf with its controls tied on (BIAS_EN, OUT_EN at VDDL, FC_EN at VSS). A 2.44 GHz tone from a
-* 50 ohm source steps through the plan's eight available-power levels with raised-cosine transitions;
+* 50 ohm source steps through the plan's six available-power levels with raised-cosine transitions;
 * RFOUT drives a 50 ohm load. python3 -m perwake.post pa reads pa.raw: tone fits per level over whole
 * periods, the 1 dB compression point interpolated between levels (never extrapolated), balance of
 * GP/GN there, PAE, AM-PM, peak device voltages and the driver PMOS gate-drain margin.
@@ -30,8 +30,7 @@ Xdut rfin rfout vdd vddl 0 iref fc_en bias_en out_en perwake_rf
 .func stp(k) = {rc((time - pa_t0 - (k-1)*pa_tstep)/pa_tramp)}
 Bs vs 0 v = (emf(pa_lvl1)*stp(1) + (emf(pa_lvl2)-emf(pa_lvl1))*stp(2)
 + + (emf(pa_lvl3)-emf(pa_lvl2))*stp(3) + (emf(pa_lvl4)-emf(pa_lvl3))*stp(4)
-+ + (emf(pa_lvl5)-emf(pa_lvl4))*stp(5) + (emf(pa_lvl6)-emf(pa_lvl5))*stp(6)
-+ + (emf(pa_lvl7)-emf(pa_lvl6))*stp(7) + (emf(pa_lvl8)-emf(pa_lvl7))*stp(8)) * sin(2*pi*pa_f0*time)
++ + (emf(pa_lvl5)-emf(pa_lvl4))*stp(5) + (emf(pa_lvl6)-emf(pa_lvl5))*stp(6)) * sin(2*pi*pa_f0*time)
 Rs vs rfin {pa_rs}
 Rload rfout 0 50
 

@@ -1,9 +1,10 @@
 * Perwake wake bench: the whole macro with its sequencer wakes from power-down and amplifies a tone
 *
 * perwake (perwake_rf and the sequencer in d_cosim). 50 MHz clock and EN at VDDL level with 100 ps
-* edges; EN rises 2 ns after a clock edge. A -10 dBm tone from a 50 ohm source throughout, 50 ohm load.
-* python3 -m perwake.post wake reads wake.raw: settled gain, wake time from the envelope, READY and
-* each bias line's settling time, all from the EN edge.
+* edges; EN rises 2 ns after a clock edge (and, for the re-wake row, falls after READY and rises again).
+* A -10 dBm tone from a 50 ohm source throughout, 50 ohm load. python3 -m perwake.post wake reads
+* wake.raw: settled gain, wake time from the envelope, READY and each bias line's settling time, all
+* from EN's last rising edge.
 .include $ROOT/benches/wake_plan.inc
 .include $ROOT/ip/perwake_rf.sp
 .include $ROOT/ip/perwake.sp
@@ -16,9 +17,13 @@ Vbench vbench 0 {vdd}
 Iref0 nref 0 50u
 Xmr1 nref nref vbench vbench sg13_hv_pmos w=20u l=2u
 Xmr2 iref nref vbench vbench sg13_hv_pmos w=20u l=2u
-* Clock 50 MHz and EN, VDDL level, 100 ps edges.
+* Clock 50 MHz and EN, VDDL level, 100 ps edges. With wake_rewake = 1, EN falls at wake_tdrop and rises
+* again wake_tlow later; otherwise those two edges lie at 1 s, after the run's end.
 Vclk clk 0 pulse(0 {vddl} 0 100p 100p 9.9n 20n)
-Ven en 0 pwl(0 0 {wake_ten} 0 {wake_ten + 100p} {vddl})
+.param wake_tfall = {wake_rewake > 0.5 ? wake_tdrop : 1}
+.param wake_tlast = {wake_rewake > 0.5 ? wake_tdrop + wake_tlow : 1 + wake_tlow}
+Ven en 0 pwl(0 0 {wake_ten} 0 {wake_ten + 100p} {vddl} {wake_tfall} {vddl} {wake_tfall + 100p} 0
++ {wake_tlast} 0 {wake_tlast + 100p} {vddl})
 * Tone: EMF sqrt(8 rs P) for P available.
 Vs vs 0 sin(0 {sqrt(8*wake_rs*1e-3*pow(10, wake_lvl/10))} {wake_f0})
 Rs vs rfin {wake_rs}
@@ -26,7 +31,7 @@ Rload rfout 0 50
 
 Xdut rfin rfout vdd vddl 0 iref clk en ready perwake
 
-.csparam wake_tstop = {wake_tstop}
+.csparam wake_tstop = {wake_tstop + (wake_rewake > 0.5 ? wake_tlast - wake_ten : 0)}
 .csparam wake_tstep = {wake_tstep}
 .control
 save v(en) v(rfout) v(vs) v(ready) v(xdut.xrf.vbd) v(xdut.xrf.vbp) v(xdut.xrf.vcas) v(vddl)

@@ -25,10 +25,13 @@
 * balance there).
 .subckt perwake_driver RFIN LA LB GP GN VBD VDD VSS
 
-* Input: 2 pF block (|Z| = 33 ohm at 2.44 GHz); 50 ohm rppd termination to VBD, the RF ground of the
-* termination through Cvbd. Top plate (TopMetal1, first pin) on G, bottom plate (Metal5) on the 50 ohm
-* RFIN side, where its capacitance to substrate (about 17 fF) matters least.
-XCin  G RFIN cap_cmim w=36u l=36u
+* Input: 8.2 pF block, 74u square (5476 um2, under MIM.g's 5625 um2 per device): |Z| = 8 ohm at
+* 2.44 GHz. Behind it the 50 ohm rppd termination to VBD (the RF ground of the termination through
+* Cvbd) and the NMOS gate leave about 42 - j14 ohm at tt, so the input is 42 - j22 ohm: S11 near
+* -11 dB (a 2 pF block, -j33 ohm, gave -6.5 dB: the stretch row's first cut). Top plate (TopMetal1,
+* first pin) on G, bottom plate (Metal5) on the 50 ohm RFIN side, where its capacitance to substrate
+* (about 7 aF/um2 x 5476 + 53 aF/um x 296 = 54 fF, -j1.2 kohm) matters least.
+XCin  G RFIN cap_cmim w=74u l=74u
 XRterm G VBD VSS rppd w=10u l=1.6u
 * VBD decoupling 9.6 pF as two 56.6u squares (3204 um2 each; the kit allows 5625 um2 per MIM, MIM.g).
 XCvbd1 VBD VSS cap_cmim w=56.6u l=56.6u

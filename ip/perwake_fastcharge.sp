@@ -25,13 +25,13 @@
 * CHARGE BUDGET (slow_cold: ss, -40 C, VDD 3.0 V, cap_wcs +10%; 2x margin; CHARGE lasts 60 ns).
 * Line voltages at slow_cold (simulated): VBD 1.075 V, VBP 1.078 V, VCAS 2.42 V. The first
 * about 13 ns go to VREFN (IREF into its gates) and PF (from VDD); the copies charge after that.
-*   VBD  loads: driver NMOS gate 125u x 0.45u 0.5 pF; input DC block 2 pF (charged through the
-*        50 ohm termination); driver decoupling 9.6 pF (80u square MIM); own filter cap 1 pF.
-*        C = 0.5 + 1.1 x (2 + 9.6 + 1) = 14.4 pF; Q = 14.4 pF x 1.075 V = 15.5 pC; 2x = 31 pC.
-*        In the 47 ns left: 0.66 mA. Copy 15x: 1.5 mA (IREF-ratioed, about the same at every
+*   VBD  loads: driver NMOS gate 125u x 0.45u 0.5 pF; input DC block 8.2 pF (charged through the
+*        50 ohm termination); driver decoupling 9.6 pF (two 56.6u square MIMs); own filter cap 1 pF.
+*        C = 0.5 + 1.1 x (8.2 + 9.6 + 1) = 21.2 pF; Q = 21.2 pF x 1.075 V = 22.8 pC; 2x = 46 pC.
+*        In the 47 ns left: 0.97 mA. Copy 15x: 1.5 mA (IREF-ratioed, about the same at every
 *        corner); then the copy's diode (1/gm about 100 ohm) settles the rest in a few ns.
-*        Simulated (bench loads as listed, slow_cold): within 1% 36 ns after BIAS_EN/FC_EN rise;
-*        with every load doubled, 53 ns.
+*        Simulated with a 2 pF block (14.4 pF in all, slow_cold): within 1% 36 ns after BIAS_EN/FC_EN
+*        rise; with every load doubled (28.8 pF, more than the 21.2 pF here), 53 ns.
 *   VBP  loads during CHARGE and BIAS: own filter cap 5 pF plus the power stage's open switch
 *        (its resistors are disconnected from VBP while CLAMP is high, second review issue 4);
 *        C = 1.1 x 5 + 0.1 = 5.6 pF; Q = 6.0 pC; 2x = 12 pC: 0.26 mA. After OUT_EN: the two

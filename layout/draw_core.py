@@ -32,7 +32,7 @@ SIZES = {
     "XC1b":  ("cmim",     7.2,  7.2, 1),
     "XC2":   ("cmim",    31.4, 31.4, 1),
     # perwake_driver
-    "XCin":   ("cmim",   36.0, 36.0, 1),
+    "XCin":   ("cmim",   74.0, 74.0, 1),
     "XRterm": ("rppd",   10.0,  1.6, 1),
     "XCvbd1": ("cmim",   56.6, 56.6, 1),
     "XCvbd2": ("cmim",   56.6, 56.6, 1),

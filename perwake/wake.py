@@ -1,19 +1,21 @@
 """The wake bench: wake-up time, settled gain, READY and the settling of each bias line.
 
-Plan (benches/wake_plan.inc): wake_f0, wake_rs, wake_lvl (available dBm of the tone), wake_tstop,
-wake_tsettle (the final window that defines settled values), wake_tol_db, wake_bias_tol (relative).
-Vectors: time, ven, vout, vs, vready, vbd, vbp, vcas, vddl (constant).
+Plan (benches/wake_plan.inc): wake_f0, wake_rs, wake_lvl (available dBm of the tone), wake_tstop
+(the least length of a run), wake_tsettle (the final window that defines settled values),
+wake_tol_db, wake_bias_tol (relative). Vectors: time, ven, vout, vs, vready, vbd, vbp, vcas, vddl
+(constant). A re-wake run (EN high, low, high again; the deck's wake_rewake) is longer than
+wake_tstop and is read from EN's last rising edge in the same way.
 
-    EN edge       t_en: first rising crossing of vddl / 2 by ven
+    EN edge       t_en: last rising crossing of vddl / 2 by ven
     settled       tone phasors of vout and vs over the largest whole number of periods in the
-                  final wake_tsettle, ending at wake_tstop (tone.tone_phasor, Hann)
+                  final wake_tsettle, ending at the run's last time point (tone.tone_phasor, Hann)
     gain_db       20 log10(2 |Vout_settled| / |Vs_settled|)   (transducer gain, 50 ohm load and
                   source: |Vs| / 2 is the matched input voltage)
     envelope      |tone phasor of vout| on consecutive windows of ENVELOPE_PERIODS periods from
                   the first time point, each stamped at its end (tone.tone_envelope)
     t_wake_ns     (last time the envelope is outside |Vout_settled| 10^(+-tol_db / 20), taken
                   where it crosses back into the band) - t_en
-    t_ready_ns    first rising crossing of vddl / 2 by vready - t_en
+    t_ready_ns    first rising crossing of vddl / 2 by vready after t_en - t_en
     t_<line>_ns   for vbd, vbp, vcas, read by their means over the envelope's windows (whole
                   periods, which removes RF ripple; tone.period_means): (last window stamp at
                   which the mean is outside final (1 +- bias_tol), interpolated back into the
@@ -25,7 +27,8 @@ LEVEL_TOL_DB; the envelope, or a bias line, strays outside its band inside the f
 settled); the envelope drifts by more than DRIFT_FRACTION * wake_tol_db across the final window
 (slope of the least-squares line through its dB values, times the window's length; not settled
 either, though inside its band); it never was outside, or last was before the EN edge (nothing
-woke up); READY never rises or rises before EN; a NaN or an infinity in any vector.
+woke up); READY never rises after EN's last edge (in a re-wake run also when it stayed high
+through EN low); the run is shorter than wake_tstop; a NaN or an infinity in any vector.
 """
 
 from __future__ import annotations
@@ -39,7 +42,8 @@ from .tone import (check_covers, check_finite, clean_grid, period_means, tone_en
                    tone_phasor, whole_period_window, window_mean, window_samples)
 
 __all__ = ["ENVELOPE_PERIODS", "LEVEL_TOL_DB", "DRIFT_FRACTION", "WAKE_VECTORS", "BIAS_LINES",
-           "constant_value", "first_rising_crossing", "settling_time", "envelope_drift_db",
+           "constant_value", "first_rising_crossing", "last_rising_crossing", "settling_time",
+           "envelope_drift_db",
            "wake_figures", "wake_figures_from_plot"]
 
 #: Periods in each envelope window (Hann needs at least 2; 2 periods = 0.82 ns at 2.44 GHz).
@@ -80,6 +84,19 @@ def first_rising_crossing(t, x, level: float) -> float | None:
     if hit.size == 0:
         return None
     i = int(hit[0])
+    return float(t[i] + (level - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i]))
+
+
+def last_rising_crossing(t, x, level: float) -> float | None:
+    """Time of the last rising crossing of level (as first_rising_crossing, from the end)."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    check_finite(t, "time vector")
+    check_finite(x, "signal")
+    hit = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
+    if hit.size == 0:
+        return None
+    i = int(hit[-1])
     return float(t[i] + (level - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i]))
 
 
@@ -146,14 +163,15 @@ def wake_figures(t, v: dict[str, np.ndarray], plan: dict[str, float]) -> dict[st
     t, idx = clean_grid(t, np.arange(len(t)))
     v = {k: np.asarray(x, dtype=float)[idx] for k, x in v.items()}
     check_covers(t, t[0], tstop, "wake run")
+    t_end = float(t[-1])
     vddl = constant_value(v["vddl"], "vddl")
     if vddl <= 0:
         raise MeasurementError(f"vddl is {vddl:.6g} V: no logic threshold")
-    t_en = first_rising_crossing(t, v["ven"], vddl / 2)
+    t_en = last_rising_crossing(t, v["ven"], vddl / 2)
     if t_en is None:
         raise MeasurementError("EN never rises through vddl/2")
 
-    ts, n = whole_period_window(tstop, tsettle, f0)
+    ts, n = whole_period_window(t_end, tsettle, f0)
     vout_s = tone_phasor(t, v["vout"], f0, ts, n, what="settled window, vout")
     vs_s = tone_phasor(t, v["vs"], f0, ts, n, what="settled window, vs")
     pavs = dbm(available_power_w(vs_s, rs)) if abs(vs_s) > 0 else -np.inf
@@ -164,7 +182,7 @@ def wake_figures(t, v: dict[str, np.ndarray], plan: dict[str, float]) -> dict[st
         raise MeasurementError("no tone at vout in the settled window")
     gain_db = 20.0 * np.log10(2.0 * abs(vout_s) / abs(vs_s))
 
-    stamps, env = tone_envelope(t, v["vout"], f0, float(t[0]), tstop,
+    stamps, env = tone_envelope(t, v["vout"], f0, float(t[0]), t_end,
                                 periods=ENVELOPE_PERIODS, what="vout envelope")
     amp = np.abs(env)
     lo, hi = abs(vout_s) * 10 ** (-tol_db / 20), abs(vout_s) * 10 ** (tol_db / 20)
@@ -182,17 +200,16 @@ def wake_figures(t, v: dict[str, np.ndarray], plan: dict[str, float]) -> dict[st
                                f"{DRIFT_FRACTION:g} of wake_tol_db): not settled")
     t_wake = _after_en(settling_time(stamps, amp, lo, hi), t_en, "the vout envelope")
 
-    t_ready = first_rising_crossing(t, v["vready"], vddl / 2)
+    after = t >= t_en
+    t_ready = first_rising_crossing(t[after], v["vready"][after], vddl / 2)
     if t_ready is None:
-        raise MeasurementError("READY never rises through vddl/2")
-    if t_ready < t_en:
-        raise MeasurementError("READY rises before the EN edge")
+        raise MeasurementError("READY never rises through vddl/2 after EN's last rising edge")
 
     out = {"gain_db": float(gain_db), "t_wake_ns": 1e9 * t_wake, "t_ready_ns": 1e9 * (t_ready - t_en)}
     for line in BIAS_LINES:
         # A bias line carries RF ripple (VBD is the RF ground of the input termination): it is
         # read by its means over the envelope's windows of whole periods.
-        lstamps, lmeans = period_means(t, v[line], f0, float(t[0]), tstop,
+        lstamps, lmeans = period_means(t, v[line], f0, float(t[0]), t_end,
                                        periods=ENVELOPE_PERIODS, what=f"{line} period means")
         lfinal = lstamps - ENVELOPE_PERIODS / f0 >= ts - 1e-15
         vf = float(np.mean(lmeans[lfinal]))

@@ -1,8 +1,12 @@
 # Synthesis of the wake-up sequencer (rtl/perwake_seq.sv, default parameters) to the kit's
 # standard cells, for the power-down bench's transistor-level netlist.
 # Run from the project root: yosys -c scripts/synth_seq.tcl
-# Writes build/seq/perwake_seq_syn.v.
+# Writes build/seq/perwake_seq_syn.v, or the path in the environment variable PERWAKE_SEQ_SYN_V when set
+# (benches/logic.sh's reset test writes its netlist into its own run folder).
 yosys -import
+
+set out build/seq/perwake_seq_syn.v
+if {[info exists ::env(PERWAKE_SEQ_SYN_V)]} { set out $::env(PERWAKE_SEQ_SYN_V) }
 
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
@@ -22,4 +26,4 @@ splitnets -ports -format __
 opt_clean -purge
 check -assert
 stat -liberty $lib
-write_verilog -noattr -noexpr -nohex -nodec build/seq/perwake_seq_syn.v
+write_verilog -noattr -noexpr -nohex -nodec $out

@@ -225,7 +225,7 @@ def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp
 
 # --------------------------------------------------------------------------- wake
 def make_wake(run_dir: Path, *, tau=20e-9, gain_db=15.0, t_en=52e-9, t_ready=230e-9,
-              ready=True, en=True, tstop=400e-9, seed=5):
+              ready=True, en=True, tstop=400e-9, seed=5, rewake=None, ready_stuck=False):
     """Write run_dir/wake.raw and wake_plan.inc; return the plan path and the analytic answers.
 
     vs: a -10 dBm tone behind 50 ohm throughout. EN rises from 0 to vddl = 1.2 V in 100 ps
@@ -235,17 +235,36 @@ def make_wake(run_dir: Path, *, tau=20e-9, gain_db=15.0, t_en=52e-9, t_ready=230
     Bias lines (relative tolerance 0.02): vbd = 0.8 (1 - e^(-x/10n)) settles at 10n ln 50;
     vbp = 0.9 + 0.5 e^(-x/15n) (0 before EN) at 15n ln(0.5 / 0.018); vcas = 2.2 (1 - e^(-x/25n))
     at 25n ln 50. READY rises in 100 ps from t_en + t_ready (crossing 50 ps later).
+    rewake = (t_drop, t_low): EN falls at t_drop (100 ps) and rises again at t_en2 = t_drop + t_low;
+    while it is low every line is 0 (powered down) and READY falls with it (unless ready_stuck);
+    from t_en2 all of the above repeats from t_en2, and the run is longer than the plan's tstop by
+    t_en2 - t_en, as the deck makes it; the answers are the same, read from t_en2.
     """
     f0, rs = F0, 50.0
     es = float(emf_amplitude(-10.0, rs))
     a_s = 10 ** (gain_db / 20) * es / 2
-    t = nonuniform_grid(tstop, 1 / (40 * f0), 1 / (20 * f0), seed=seed)
+    edge = 100e-12
+    t_run = tstop
+    if rewake is not None:
+        t_drop, t_low = rewake
+        t_en2 = t_drop + t_low
+        t_run = tstop + (t_en2 - t_en)
+    t = nonuniform_grid(t_run, 1 / (40 * f0), 1 / (20 * f0), seed=seed)
     w = 2 * np.pi * f0
     x = np.maximum(t - t_en, 0.0)
     on = t > t_en
-    edge = 100e-12
     ven = 1.2 * np.clip((t - t_en) / edge, 0, 1) if en else np.zeros_like(t)
     vready = (1.2 * np.clip((t - t_en - t_ready) / edge, 0, 1)) if ready else np.zeros_like(t)
+    if rewake is not None:
+        second = t > t_en2
+        x = np.where(second, t - t_en2, x)
+        on = (on & (t < t_drop)) | second
+        ven = np.where(t < t_drop, ven, 1.2 * (1 - np.clip((t - t_drop) / edge, 0, 1)))
+        ven = np.where(t < t_en2, ven, 1.2 * np.clip((t - t_en2) / edge, 0, 1))
+        low = 1.2 * (1 - np.clip((t - t_drop) / edge, 0, 1))
+        again = 1.2 * np.clip((t - t_en2 - t_ready) / edge, 0, 1)
+        if not ready_stuck:
+            vready = np.where(t < t_drop, vready, np.where(t < t_en2, low, again))
     vs = es * np.cos(w * t + 0.3)
     vout = np.where(on, a_s * (1 - np.exp(-x / tau)), 0.0) * np.cos(w * t + 2.0)
     vbd = np.where(on, 0.8 * (1 - np.exp(-x / 10e-9)), 0.0)

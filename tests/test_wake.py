@@ -145,8 +145,30 @@ def test_wake_ready_problems(tmp_path):
     plan_path, _ = make_wake(tmp_path, ready=False)
     with pytest.raises(MeasurementError, match="READY never rises"):
         figures_of(tmp_path, plan_path)
+    # READY before the EN edge: there is no rising edge of READY after EN's.
     plan_path, _ = make_wake(tmp_path, t_ready=-30e-9)
-    with pytest.raises(MeasurementError, match="READY rises before"):
+    with pytest.raises(MeasurementError, match="READY never rises"):
+        figures_of(tmp_path, plan_path)
+
+
+def test_wake_rewake_read_from_the_last_edge(tmp_path):
+    """EN high, low for 100 ns after READY, high again: the figures are those of the second
+    wake, read from EN's second rising edge, over a run longer than the plan's tstop."""
+    (tmp_path / "once").mkdir()
+    (tmp_path / "again").mkdir()
+    plan_once, _ = make_wake(tmp_path / "once")
+    plan_again, _ = make_wake(tmp_path / "again", rewake=(300e-9, 100e-9))
+    once = figures_of(tmp_path / "once", plan_once)
+    again = figures_of(tmp_path / "again", plan_again)
+    assert again["t_ready_ns"] == pytest.approx(230.0, abs=1e-6)
+    for name, value in once.items():
+        assert again[name] == pytest.approx(value, abs=0.03 if name.startswith("t_") else 1e-3), name
+
+
+def test_wake_rewake_ready_stuck_high(tmp_path):
+    """READY that stays high through EN low never rises after the second edge: no figure."""
+    plan_path, _ = make_wake(tmp_path, rewake=(300e-9, 100e-9), ready_stuck=True)
+    with pytest.raises(MeasurementError, match="READY never rises"):
         figures_of(tmp_path, plan_path)
 
 
