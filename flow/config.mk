@@ -43,6 +43,24 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Fillers only: the platform's list adds decap cells, whose metal can break spacing to the wires
-# that the router has already drawn (filler_placement runs after detailed routing).
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Fill cells in the rows' empty sites, decap cells first: the core is 26% used, and the kit's Activ
+# fill can't go between its rows (rows 3.78 um high; its 3.4 um squares keep 1.0 um from NWell
+# edges), so the sites themselves must bring the Activ. The flow bench with sg13g2_fill_1 and _2
+# alone gave a global Activ density of 32.69%, under the kit's AFil.g minimum of 35%; as set here,
+# 38.02%. flow/fillers.tcl places them before detailed routing: placed after it, as the stock
+# step does, a decap cell's Metal1 can break spacing to wires already drawn.
+export FILL_CELLS = sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fillers.tcl
+
+# Metal fill over the whole die (flow/fill_die.tcl; the stock step fills only the core) by the
+# rules of flow/fill.json, which the platform's config.mk would replace with its own fill.json
+# unless overridden. The flow bench with the platform's file (2 x 5 um shapes, 1.2 um apart and
+# 1.0 um from other metal) over the die gave Metal1 to Metal4 28.20, 26.95, 30.62 and 32.84%, under
+# the kit's 35% minimum (Mn.j): Metal1 fill didn't fit between the rails, 3.78 um apart, that cross
+# the margin. flow/fill.json keeps its shapes and adds 2 x 2 um ones, 0.9 um apart and 0.6 um from
+# other metal (the kit's filler rules: width 1 to 5 um, 0.42 um to fill and to metal); as set here,
+# Metal1 to Metal5 49.56, 43.55, 45.05, 49.16 and 50.28%, inside the kit's 35 to 60%. TopMetal1
+# and TopMetal2 keep the platform's rules (41.32 and 40.46%).
+export USE_FILL = 1
+override export FILL_CONFIG = $(FLOW_DIR)/fill.json
+export PRE_DENSITY_FILL_TCL = $(FLOW_DIR)/fill_die.tcl

@@ -1,17 +1,27 @@
 #!/usr/bin/env bash
 # The wake-up sequencer (rtl/perwake_seq.sv) through the kit's stock OpenROAD flow ($FLOW_HOME,
 # platform ihp-sg13g2, flow/config.mk): synthesis, floorplan, placement, clock tree, routing and
-# finishing; then the kit's KLayout DRC deck on the final GDS, and flow/sta.tcl at the slow and the
-# fast corner. Run from the project root with SIGNOFF_DIR set (signoff's bench "flow"); everything
-# it writes goes under $SIGNOFF_DIR/orfs. Prints:
+# finishing with metal fill over the die; then the kit's Activ and GatPoly fill (flow/fill_feol.py)
+# on the final GDS, the kit's KLayout DRC deck on the filled GDS, and flow/sta.tcl at the slow and
+# the fast corner. Run from the project root with SIGNOFF_DIR set (signoff's bench "flow");
+# everything it writes goes under $SIGNOFF_DIR/orfs (the filled GDS: orfs/perwake_seq_filled.gds).
+# Prints:
 #   violations = route_drc_violations (the detailed router's markers at its end)
 #              + antenna_violations (nets that OpenROAD's check_antennas finds after routing)
-#              + klayout_drc_violations (markers of the kit's deck, run_drc.py: main and extra rules
-#                and its antenna rules). Its density rules are left out: they judge a filled chip,
-#                and on this unfilled block they gave only the nine minimum-density markers
-#                (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g).
+#              + klayout_drc_violations (markers of the kit's deck, run_drc.py on one thread: main
+#                and extra rules, its antenna rules and its density rules; the density deck's own
+#                share is printed too, as klayout_density_violations, with each layer's global
+#                density that its log gives, density_<layer>_pct).
+#     No density rule is left out of the count, but the deck's local ones (AFil.g2, AFil.g3,
+#     M1Fil.h to M5Fil.h, M1Fil.k to M5Fil.k: coverage in any 800 x 800 um window, stepped by
+#     400 um) can't mark this 88.32 x 94.5 um block: the deck keeps only windows that lie inside
+#     the layout's extent (unfilled, Metal2 at 1.91% gave no M2Fil.h marker). They stand or fall
+#     with the chip around the block. Over the block's own area, the global rules that it does
+#     judge (AFil.g/g1 35 to 55%, Mn.j/k 35 to 60%) lie inside those windows' limits (25 to 65% and
+#     25 to 75%).
 #   setup_slack_ns, hold_slack_ns: the worst of the two corners; each corner's own slack, and its
-#   count of max slew, capacitance and fanout violations, too.
+#   count of max slew, capacitance and fanout violations, too. The extracted parasitics
+#   (6_final.spef, OpenRCX) leave the floating fill out.
 # Any failed step, or a figure missing from its report, ends it with a non-zero exit.
 set -euo pipefail
 
@@ -44,17 +54,42 @@ drt=$(grep -o 'Number of violations = [0-9]*' "$logs/5_2_route.log" | tail -n 1 
 ant=$(grep -o 'ANT-0002\] Found [0-9]* net violations' "$logs/5_2_route.log" | tail -n 1 | grep -o '[0-9]* net' | grep -o '[0-9]*') ||
   fail "no antenna count in $logs/5_2_route.log"
 
-# 3. The kit's KLayout deck on the final GDS, one thread.
+# 3. The kit's Activ and GatPoly fill on the final GDS (the flow fills only the metals).
+filled=$work/perwake_seq_filled.gds
+(cd "$work" && klayout -zz -r "$root/flow/fill_feol.py" -rd out_gds="$filled" "$res/6_final.gds") \
+  > "$work/fill_feol.log" 2>&1 || { tail -n 20 "$work/fill_feol.log" >&2; fail "the Activ and GatPoly fill failed ($work/fill_feol.log)"; }
+[ -s "$filled" ] || fail "the Activ and GatPoly fill wrote no $filled"
+
+# 4. The kit's KLayout deck on the filled GDS, density rules included, one thread (run_drc.py's
+# --density_thr sets the thread count of every deck it runs; its default is all the machine's cores).
 drcdir=$work/klayout_drc
-python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" --path="$res/6_final.gds" \
-  --run_dir="$drcdir" --mp=1 --no_density --antenna > "$work/klayout_drc.log" 2>&1 || true
+python3 "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" --path="$filled" \
+  --run_dir="$drcdir" --mp=1 --density_thr=1 --antenna > "$work/klayout_drc.log" 2>&1 || true
 grep -q 'Total DRC Run time' "$work/klayout_drc.log" || fail "the KLayout deck did not finish ($work/klayout_drc.log)"
 shopt -s nullglob
+dlogs=("$drcdir"/*_density.log)
+[ ${#dlogs[@]} -eq 1 ] && grep -q 'DRC run for density table completed' "${dlogs[0]}" ||
+  fail "the KLayout deck's density rules did not run ($drcdir)"
 dbs=("$drcdir"/*.lyrdb)
 [ ${#dbs[@]} -eq 1 ] || fail "expected one KLayout report in $drcdir, found ${#dbs[@]}"
-klay=$( { grep -o '<item>' "${dbs[0]}" || true; } | wc -l)
+# Markers by rule; the density deck's rules are the categories that its log names ("Executing rule").
+counts=$(python3 - "${dbs[0]}" "${dlogs[0]}" <<'PY'
+import re, sys, xml.etree.ElementTree as ET
+items = ET.parse(sys.argv[1]).getroot().find("items")
+cats = [i.findtext("category", "").strip("'") for i in (items if items is not None else [])]
+log = open(sys.argv[2]).read()
+dens = set(re.findall(r"Executing rule (\S+)", log))
+pct = re.findall(r": (\w+) +Density % = +([0-9.]+)%", log)
+if not dens or len(pct) < 9:
+    sys.exit("no density rules or densities in " + sys.argv[2])
+print(len(cats), sum(c in dens for c in cats))
+for layer, v in pct:
+    print(f"density_{layer.lower()}_pct = {v}")
+PY
+) || fail "could not read ${dbs[0]} and ${dlogs[0]}"
+read -r klay kdens <<< "$(head -n 1 <<< "$counts")"
 
-# 4. Timing, each corner alone.
+# 5. Timing, each corner alone.
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 for corner in slow fast; do
   case $corner in
@@ -81,6 +116,8 @@ done
 echo "route_drc_violations = $drt"
 echo "antenna_violations = $ant"
 echo "klayout_drc_violations = $klay"
+echo "klayout_density_violations = $kdens"
+tail -n +2 <<< "$counts"
 echo "violations = $((drt + ant + klay))"
 for corner in slow fast; do
   echo "setup_slack_${corner}_ns = ${f[setup_$corner]}"
