@@ -7,7 +7,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps build check test signoff pending clean crossings s2p
+.PHONY: all deps build check test signoff pending clean crossings s2p datasheet
 
 all: deps build
 	signoff sim signoff/perwake.toml wake --corner tt
@@ -78,6 +78,13 @@ crossings: build layout
 s2p: deps layout
 	signoff sim signoff/perwake.toml sp
 	$(PYTHON) scripts/s2p.py build/signoff/perwake.sim.sp/spec build/s2p
+
+# The datasheet's plots (docs/ds_*.png) and its results table (printed) from the finished sign-off
+# run in build/signoff/perwake (make check); RUN names that run in the plots, e.g. RUN="CI 1a2b3c4".
+RUN ?= this tree's last make check
+datasheet: deps
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/perwake/spec docs "$(RUN)"
+	$(PYTHON) scripts/datasheet_table.py build/signoff/perwake/spec "$(RUN)"
 
 clean:
 	rm -rf build

@@ -164,6 +164,34 @@ def plot_loop(spec: Path, out: Path, run: str):
     save(fig, out, "ds_loop.png")
 
 
+def plot_model(spec: Path, out: Path, run: str):
+    fig, ax = plt.subplots(1, 3, figsize=(11, 3.4))
+    for c in CORNERS:
+        band = read_csv(spec / "model" / c / "model_band.csv")
+        ax[0].plot(band["f_ghz"], band["gain_ss_db"], color=COLOURS[c], lw=1, label=c)
+        ax[0].plot(band["f_ghz"], band["op1db_dbm"], color=COLOURS[c], ls="--", lw=1)
+        ch = read_csv(spec / "model" / c / "model_chain.csv")
+        f0 = ch["f_ghz"][np.argmin(np.abs(ch["f_ghz"] - F0 / 1e9))]
+        at = np.abs(ch["f_ghz"] - f0) < 1e-6
+        ax[1].plot(ch["pavs_dbm"][at], ch["gain_db"][at], color=COLOURS[c], lw=1)
+        ax[1].plot(ch["pavs_dbm"][at], ch["am_pm_deg"][at], color=COLOURS[c], ls="--", lw=1)
+        ax[2].plot(ch["pavs_dbm"][at], ch["imb_amp_db"][at], color=COLOURS[c], lw=1)
+        ax[2].plot(ch["pavs_dbm"][at], ch["imb_phase_deg"][at] / 8, color=COLOURS[c], ls="--",
+                   lw=0.8)
+    ax[0].set(xlabel="frequency (GHz)", ylabel="gain (dB); oP1dB (dBm), dashed",
+              title="gain and oP1dB across the band")
+    ax[1].set(xlabel="available input power (dBm)", ylabel="gain (dB); AM-PM (deg), dashed",
+              title="AM-AM and AM-PM at 2.44 GHz")
+    ax[2].set(xlabel="available input power (dBm)",
+              ylabel="amplitude (dB); phase/8 (deg), dashed", title="GP/GN imbalance")
+    for a in ax:
+        a.grid(True, lw=0.3)
+    ax[0].legend(fontsize=7)
+    fig.suptitle(f"the model (perwake/model.py), fitted at each corner by the model bench, {run}",
+                 fontsize=9)
+    save(fig, out, "ds_model.png")
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 3:
         print(__doc__.splitlines()[0], file=sys.stderr)
@@ -175,6 +203,7 @@ def main(argv: list[str]) -> int:
     plot_ampm(spec, out, run)
     plot_wake(spec, out, run)
     plot_loop(spec, out, run)
+    plot_model(spec, out, run)
     return 0
 
 

@@ -47,14 +47,17 @@ SystemVerilog sequencer give it a defined wake-up from power-down.
 | ip/perwake.sp | whole macro: perwake_rf and the sequencer in ngspice's d_cosim (Icarus) |
 | ip/perwake_gl.sp | whole macro with the sequencer synthesised to kit cells, for power-down current |
 | rtl/perwake_seq.sv | wake-up sequencer: OFF, CHARGE (fast charge and bias), BIAS, ON (output; fast charge on again until READY, second review case 1), READY |
-| perwake/ | measurements (product code): tone fits, compression, imbalance, K and Delta, wake time, PAE |
-| benches/ | ngspice decks sp, pa, wake, idle, pd and their plans; driver_cell and ps_cell, each drawn cell alone with its next stage as load |
+| perwake/ | measurements (product code): tone fits, compression, imbalance, K and Delta, wake time, PAE; the model (perwake/model.py) and its bench; the driver's loop probe (perwake/loop.py) |
+| benches/ | ngspice decks sp, pa, wake, idle, pd and their plans; the model bench's decks (model_*.sp); driver_cell and ps_cell, each drawn cell alone with its next stage as load; the sequencer's bench (perwake_seq_tb.sv around its reference model perwake_seq_ref.sv), its reset test (perwake_seq_reset_tb.sv) and their script logic.sh |
+| flow/ | the sequencer through the kit's stock OpenROAD flow, fill, the kit's KLayout deck and timing at the slow and fast corners (run.sh, the signoff bench flow) |
+| scripts/ | the sequencer's synthesis and SPICE generator; s2p.py (Touchstone files); datasheet_plots.py and datasheet_table.py (the datasheet's plots and table) |
+| requirements.txt | the pinned Python packages that make and .ci/run install |
 | layout/draw_core.py | draws perwake_driver and perwake_ps from the kit's KLayout PCells (`make layout`: build/layout/*.gds, layout/*.png) |
 | signoff/perwake.toml | the macro's sign-off configuration: every locked row, the drawn core simulated from its C-only extraction |
 | signoff/perwake_driver.toml, signoff/perwake_ps.toml | each drawn cell's own configuration: DRC, LVS, and one row on the cell alone, extracted (the driver's loaded by the drawn power stage) |
 | crossings/perwake_crossings.toml | the crossing corners, run outside CI by `make crossings` (record: docs/crossings.md) |
-| tests/faults/ | planted faults: fc_clamp_polarity.patch (circuit), ps_vcas_via_missing.patch (layout) |
-| docs/ | failures.md (design failures), review.md (review table), crossings.md (crossings record) |
+| tests/faults/ | planted faults: fc_clamp_polarity.patch and the model's (circuit), ps_vcas_via_missing.patch (layout), seq_settle_count.patch (logic) |
+| docs/ | datasheet.md (the datasheet and its plots ds_*.png), failures.md (design failures), review.md (review table), crossings.md (crossings record) |
 
 The drawn core (layout/perwake_ps.png, layout/perwake_driver.png; `make layout` of this commit):
 
@@ -143,15 +146,21 @@ stepping); the rshunt aid is itself open in signoff/pending (Perwake design fail
 
 ## Commands
 
-    make          # builds the sequencer (Icarus, yosys, its SPICE), then the whole macro's wake-up at typical
-    make check    # builds everything, runs the measurement tests, signs off signoff/*.toml, prints signoff/pending
+    make          # installs the pinned Python packages, builds the sequencer (Icarus, yosys, its SPICE),
+                  # then the whole macro's wake-up at typical
+    make check    # the same packages, builds everything, runs the tests, signs off signoff/*.toml,
+                  # prints signoff/pending
     make layout   # draws the core's two cells (KLayout, the kit's PCells)
+    make s2p      # Touchstone files of the extracted core, one a corner, into build/s2p/
+    make datasheet RUN="CI 1a2b3c4"   # the datasheet's plots and table from the last make check
     make crossings  # the crossing corners, outside CI (about 13 minutes on 8 cores)
 
 `make check` is what CI runs (`.ci/run`, which installs what it uses first).
 
 The project needs `signoff`, its sign-off tool (`signoff help`), with ngspice 45, Icarus Verilog,
-Yosys, KLayout, Python 3 with numpy, scipy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line
+Yosys, KLayout, OpenROAD with the kit's stock flow under `$FLOW_HOME`, Python 3 with the packages
+pinned in requirements.txt (numpy, scipy, pytest, matplotlib; `make deps` installs them), and the
+IHP SG13G2 kit under `$PDK_ROOT`. The last line
 of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. While rows or parts stand in
 signoff/pending the verdict is `SIGNOFF OPEN`: the macro is not signed off.
 

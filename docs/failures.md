@@ -196,3 +196,51 @@ Fix: the fault aims at the gain row instead. The sp bench holds OUT_EN high, so 
 the wrong polarity grounds the power-stage gates in its operating point, and the fault's five sp runs
 take seconds (a signoff sim of the patched copy at tt: S21 -44.1 dB). CI of 25d51a9: 26.7 minutes,
 the fault caught by the gain row in 7 s (S21 -45.6 to -43.5 dB).
+
+## 21. Input match: the stretch row S11 missed by 3 to 4 dB (issue 8, item 13)
+Runs: CI e258a9b (sp bench, extracted core): S11 -7.17 to -5.70 dB across 2.40 to 2.48 GHz against
+the stretch limit of -10 dB; scratch sp runs of a copy of the tree with the input block redrawn.
+Cause: the 2 pF series block (36u square MIM) is -j33 ohm at the carrier, in series with what the
+50 ohm termination and the NMOS gate leave at node G (about 42 - j14 ohm at tt): 42 - j48 ohm in all.
+Fix: the block at 74u square, 8.2 pF (5476 um2, under MIM.g's 5625 um2 for one device): -j8 ohm.
+Scratch sp runs of the extracted core at the five corners: S11 -11.9 to -10.5 dB (worst fast_cold),
+S21 up by 0.6 to 0.8 dB (tt 18.29 dB, which meets the plan's 18 dB typical), |Delta| at most 0.891
+(was 0.915). The larger block adds 6.2 pF to VBD's charge: the charge budget in
+ip/perwake_fastcharge.sp was re-derived (0.97 mA needed in CHARGE, the copy gives 1.5 mA), and a
+scratch wake run at slow_cold woke in 185.0 ns (VBD within 1% 179.8 ns after EN, VBP after OUT_EN
+172.0 ns). The driver's own configuration passed DRC, LVS and its row with the new block. The CI run
+that the README names holds the figures of record.
+
+## 22. CI time with the model, logic, flow, loop and re-wake benches (design review R12)
+Runs: scratch pa runs at tt, one at a time on a loaded machine (wall times: 193 s for the eight-level
+plan; 166 s for six levels).
+Cause: issue 8 adds five command benches, a re-wake run of about five minutes and a second planted
+fault, to a CI of 27.9 minutes whose 45 pa runs were 160 of its 195 core-minutes.
+Fix: the pa plan steps through six levels, not eight: the two above -1 dBm came after every corner's
+compression point (at tt the gain at -1 dBm is already 3.2 dB down), and at tt every pa figure was the
+same to the last printed digit. Two other cuts were tried at tt and dropped: a 20 ps time-step limit
+(1.8x faster) moved the phase imbalance by 0.83 deg and the amplitude imbalance by 0.09 dB; 40 ns
+steps (1.5x faster) moved oP1dB by 0.07 dB, not yet settled.
+
+## 23. Flow: the platform's power grid stops on a small core
+Runs: the flow bench (flow/run.sh) while it was written.
+Cause: the ihp-sg13g2 platform's power grid places TopMetal1 and TopMetal2 straps 13.6 um in from the
+core's edge, as a pair 40 um across, so rows under 53.6 um in either direction stop it (PDN-0185).
+The floorplan also moves the core's corner to a whole row height from the die's origin: a core of
+exactly 15 rows starting at y = 17.22 um got 14.
+Fix: a core of 112 sites by 15 rows (53.76 x 56.70 um, 25% used by the 40 cells), its corner at a
+multiple of 3.78 um in y and of 0.48 um in x (flow/config.mk). The script's first cut also ended
+silently: under pipefail a grep that found no marker (a clean DRC) failed the count; fixed with
+`{ grep ... || true; } | wc -l`.
+
+## 24. Flow: the density rules were first left out of the count
+Runs: the flow bench while it was written.
+Cause: the unfilled block gave nine minimum-density markers (M1.j to M5.j, TM1.c, TM2.c, AFil.g,
+GFil.g). The stock fill step fills the core only (37% of the die); the platform's fill rules fit no
+Metal1 fill between rails 3.78 um apart and left Metal1 to Metal4 at 27 to 33% even over the whole
+die; the kit's Activ fill cannot go into the rows, and with filler cells alone Activ reached 32.7%.
+Fix: metal fill over the whole die (flow/fill_die.tcl) with the project's fill rules (flow/fill.json:
+an added 2 x 2 um shape and tighter spacing, inside the kit's filler rules), decap cells placed before
+detailed routing (flow/fillers.tcl), and the kit's Activ and GatPoly filler run on the final GDS
+(flow/fill_feol.py). The deck's density rules are counted: 0 markers (Activ 38.0%, GatPoly 25.9%,
+Metal1 to Metal5 43.6 to 50.3%). The KLayout deck had also run on all eight cores; it runs on one.
