@@ -1,7 +1,7 @@
 * Perwake model bench, run (b): the driver loaded by the power stage
 *
 * The drawn driver (extracted) with its tank coil and the wire loads of ip/perwake_rf.sp, loaded at
-* GP and GN by the drawn power stage (extracted), whose drains are held at VDD; VBD, VBP and VCAS
+* GP and GN by the drawn power stage (extracted) on its transformer into 50 ohm; VBD, VBP and VCAS
 * are held by ideal sources at run (a)'s operating point (model_vbd, model_vbp, model_vcas, written
 * by python3 -m perwake.model with the corner's header and cells before this body).
 * Four AC runs give the node equations' parameters (perwake/model.py):
@@ -51,10 +51,16 @@ XwLA la 0 cparasitic c=30f
 XwLB lb 0 cparasitic c=30f
 XwGP gp 0 cparasitic c=25f
 XwGN gn 0 cparasitic c=25f
-* The power stage as the driver's load; its drains at VDD, CLAMP low (OUT_EN on), RFOUT (only its
-* tuning cap here) into 50 ohm.
-Xps gp gn vdd vdd rfo vbp vcas 0 vdd 0 perwake_ps
-Rrfo rfo 0 50
+* The power stage as the driver's load, on its transformer into 50 ohm as in the chain, CLAMP low
+* (OUT_EN on). Its drains swing, so its gates load the driver as they do in use: with the drains
+* held at VDD instead, the gates loaded the driver less near compression and the model's oP1dB read
+* 0.37 to 0.57 dB above the RF chain's; loaded so, 0.04 to 0.17 dB (model bench at the five corners,
+* scratch runs of the tree with the 8.2 pF input block; Perwake design failures, note 25).
+Xps gp gn dp dn rfout vbp vcas 0 vdd 0 perwake_ps
+Xxfmr dp dn vdd rfout 0 coil_xfmr
+XwDP dp 0 cparasitic c=30f
+XwDN dn 0 cparasitic c=30f
+Rload rfout 0 50
 
 .csparam model_drv_tstop = {model_drv_t0 + 8*model_drv_tstep}
 .csparam model_ac_n = {model_ac_n}

@@ -46,7 +46,8 @@ Physical forms, fitted over the AC band by least squares:
 
 Large signal, from stepped-level transients at f0 (the curves are taken to hold across the band):
     driver, per side     c_P(P), c_N(P): (v_GP / v_s) at available input power P over its value at
-                         the lowest level; the same for GN (the PMOS leaving saturation, W1)
+                         the lowest level; the same for GN (the PMOS leaving saturation, W1, and the
+                         power stage's gates loading the driver as they compress)
     power stage          c_S(|v_d|): (v_RFOUT / v_d) over its value at the lowest level, against the
                          differential gate amplitude |v_d| = |v_GP - v_GN| (AM-AM and AM-PM)
 
@@ -67,7 +68,7 @@ perwake.rf.imbalance(v_GP, v_GN), both read at the pa bench's levels.
 
 The bench (main) simulates at the run's corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
     (a) benches/model_op.sp   perwake_rf at rest, controls on: VBD, VBP, VCAS
-    (b) benches/model_drv.sp  the driver loaded by the power stage (drains at VDD): four AC runs
+    (b) benches/model_drv.sp  the driver loaded by the power stage on its transformer: four AC runs
                               (the node equations) and a stepped transient (c_P, c_N)
     (c) benches/model_ps.sp   the power stage with its transformer, gates driven through the
                               driver's output resistance: an AC run (H_S) and a stepped

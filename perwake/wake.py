@@ -72,32 +72,28 @@ def constant_value(x, name: str = "vector") -> float:
     return v
 
 
+def _rising_crossing(t, x, level: float, which: int) -> float | None:
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    check_finite(t, "time vector")
+    check_finite(x, "signal")
+    hit = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
+    if hit.size == 0:
+        return None
+    i = int(hit[which])
+    return float(t[i] + (level - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i]))
+
+
 def first_rising_crossing(t, x, level: float) -> float | None:
     """Time of the first rising crossing of level: the first i with x[i-1] < level <= x[i],
     interpolated linearly between the two samples. None if x never rises through level
     (a signal that starts at or above level has not crossed it)."""
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    check_finite(t, "time vector")
-    check_finite(x, "signal")
-    hit = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
-    if hit.size == 0:
-        return None
-    i = int(hit[0])
-    return float(t[i] + (level - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i]))
+    return _rising_crossing(t, x, level, 0)
 
 
 def last_rising_crossing(t, x, level: float) -> float | None:
     """Time of the last rising crossing of level (as first_rising_crossing, from the end)."""
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    check_finite(t, "time vector")
-    check_finite(x, "signal")
-    hit = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
-    if hit.size == 0:
-        return None
-    i = int(hit[-1])
-    return float(t[i] + (level - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i]))
+    return _rising_crossing(t, x, level, -1)
 
 
 def settling_time(t, x, lo: float, hi: float) -> float | None:

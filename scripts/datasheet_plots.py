@@ -3,8 +3,9 @@
 SPEC_DIR is the spec folder of one `signoff run signoff/perwake.toml` (build/signoff/perwake/spec of
 the CI run the datasheet names); RUN_NAME (for example "CI 1a2b3c4") goes into every plot's title.
 Reads, per corner, the benches' own outputs in their run folders: sp/<corner>/sp.raw,
-pa/<corner>/pa_levels.csv, wake/tt/wake.raw and wake/tt_wake_rewake_1/wake.raw, loop/<corner>/loop_gain.csv and
-the model's records model/<corner>/model_*.csv; writes small PNGs into OUT_DIR (docs/):
+pa/<corner>/pa_levels.csv, wake/tt/wake.raw and wake/tt_wake_rewake_1/wake.raw,
+loop/<corner>/loop_gain.csv and the model's records model/<corner>/model_*.csv; writes small PNGs
+into OUT_DIR (docs/):
 
     ds_sparams.png   S21 and S11 against frequency, every corner (extracted core, sp bench)
     ds_power.png     output power, gain and PAE against available input power, and DC power
@@ -59,6 +60,15 @@ def db20(x):
     return 20 * np.log10(np.abs(x))
 
 
+def finish(fig, ax, out: Path, name: str, title: str):
+    """Grid on every axis, the corners' legend on the first, the run in the title; save."""
+    for a in ax:
+        a.grid(True, lw=0.3)
+    ax[0].legend(fontsize=7)
+    fig.suptitle(title, fontsize=9)
+    save(fig, out, name)
+
+
 def save(fig, out: Path, name: str):
     fig.tight_layout()
     fig.savefig(out / name, dpi=80)
@@ -80,11 +90,7 @@ def plot_sparams(spec: Path, out: Path, run: str):
     ax[1].axvspan(2.40, 2.48, color="0.9")
     ax[1].axhline(-10, color="0.5", ls=":", lw=1)
     ax[0].axhline(12, color="0.5", ls=":", lw=1)
-    for a in ax:
-        a.grid(True, lw=0.3)
-    ax[0].legend(fontsize=7)
-    fig.suptitle(f"sp bench, {run}", fontsize=9)
-    save(fig, out, "ds_sparams.png")
+    finish(fig, ax, out, "ds_sparams.png", f"sp bench, {run}")
 
 
 def plot_power(spec: Path, out: Path, run: str):
@@ -95,15 +101,13 @@ def plot_power(spec: Path, out: Path, run: str):
         ax[1].plot(t["pavs_dbm"], t["gain_db"], color=COLOURS[c], marker=".", lw=1)
         ax[1].plot(t["pavs_dbm"], t["pae_pct"] / 2, color=COLOURS[c], ls="--", lw=0.8)
         ax[2].plot(t["pout_dbm"], 1e3 * t["pdc_w"], color=COLOURS[c], marker=".", lw=1)
-    ax[0].set(xlabel="available input power (dBm)", ylabel="output power (dBm)", title="output power")
+    ax[0].set(xlabel="available input power (dBm)", ylabel="output power (dBm)",
+              title="output power")
     ax[1].set(xlabel="available input power (dBm)", ylabel="gain (dB); PAE/2 (%), dashed",
               title="transducer gain and PAE")
     ax[2].set(xlabel="output power (dBm)", ylabel="DC power (mW)", title="DC power")
-    for a in ax:
-        a.grid(True, lw=0.3)
-    ax[0].legend(fontsize=7)
-    fig.suptitle(f"pa bench (six levels, each read after 60 ns), extracted core, {run}", fontsize=9)
-    save(fig, out, "ds_power.png")
+    finish(fig, ax, out, "ds_power.png",
+           f"pa bench (six levels, each read after 60 ns), extracted core, {run}")
 
 
 def plot_ampm(spec: Path, out: Path, run: str):
@@ -118,11 +122,7 @@ def plot_ampm(spec: Path, out: Path, run: str):
               title="AM-PM")
     ax[1].set(xlabel="available input power (dBm)",
               ylabel="|amplitude| (dB); |phase|/8 (deg), dashed", title="GP/GN imbalance")
-    for a in ax:
-        a.grid(True, lw=0.3)
-    ax[0].legend(fontsize=7)
-    fig.suptitle(f"pa bench, extracted core, {run}", fontsize=9)
-    save(fig, out, "ds_ampm.png")
+    finish(fig, ax, out, "ds_ampm.png", f"pa bench, extracted core, {run}")
 
 
 def plot_wake(spec: Path, out: Path, run: str):
@@ -157,11 +157,8 @@ def plot_loop(spec: Path, out: Path, run: str):
     ax[0].axhline(0, color="0.5", ls=":", lw=1)
     ax[0].set(xlabel="frequency (GHz)", ylabel="|T| (dB)", title="driver loop gain")
     ax[1].set(xlabel="frequency (GHz)", ylabel="arg T (deg)", title="phase")
-    for a in ax:
-        a.grid(True, lw=0.3)
-    ax[0].legend(fontsize=7)
-    fig.suptitle(f"loop bench: broken at the PMOS gate, extracted driver, {run}", fontsize=9)
-    save(fig, out, "ds_loop.png")
+    finish(fig, ax, out, "ds_loop.png",
+           f"loop bench: broken at the PMOS gate, extracted driver, {run}")
 
 
 def plot_model(spec: Path, out: Path, run: str):
@@ -184,12 +181,8 @@ def plot_model(spec: Path, out: Path, run: str):
               title="AM-AM and AM-PM at 2.44 GHz")
     ax[2].set(xlabel="available input power (dBm)",
               ylabel="amplitude (dB); phase/8 (deg), dashed", title="GP/GN imbalance")
-    for a in ax:
-        a.grid(True, lw=0.3)
-    ax[0].legend(fontsize=7)
-    fig.suptitle(f"the model (perwake/model.py), fitted at each corner by the model bench, {run}",
-                 fontsize=9)
-    save(fig, out, "ds_model.png")
+    finish(fig, ax, out, "ds_model.png",
+           f"the model (perwake/model.py), fitted at each corner by the model bench, {run}")
 
 
 def main(argv: list[str]) -> int:

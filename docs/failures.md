@@ -244,3 +244,28 @@ an added 2 x 2 um shape and tighter spacing, inside the kit's filler rules), dec
 detailed routing (flow/fillers.tcl), and the kit's Activ and GatPoly filler run on the final GDS
 (flow/fill_feol.py). The deck's density rules are counted: 0 markers (Activ 38.0%, GatPoly 25.9%,
 Metal1 to Metal5 43.6 to 50.3%). The KLayout deck had also run on all eight cores; it runs on one.
+
+## 25. Model agreement above its 0.5 dB aim (issue 8, item 2)
+Runs: the model bench (`signoff sim signoff/perwake.toml model`) at the five corners while it was
+written, on scratch copies of the tree with the 8.2 pF input block.
+(1) The first cut compared the model with the pa deck itself, run inside the model bench: 0.60 to
+    0.75 dB (tt, slow_hot, fast_cold), and 3.4 minutes a corner, with the planted fault's rerun as
+    much again. The reference is now the RF chain with the bias lines held at the operating point
+    (benches/model_chain.sp, 16 ns steps; 40 ns steps gave the same oP1dB to 0.01 dB at tt): about a
+    minute a corner for the whole bench. Its oP1dB lies 0.14 dB above the pa bench's at tt, which
+    is what the pa bench's filtered VBP costs under the gates' rectified current.
+(2) With the power stage's drains held at VDD in the driver fixture (the plan's fixture), the gates
+    loaded the driver less near compression than in the chain: the model read 0.37 to 0.57 dB high
+    (worst fast_cold). With the power stage on its transformer into 50 ohm, as in use: 0.04 to
+    0.17 dB.
+(3) An ideal source on VBD shorted the driver's own 9.6 pF decoupling, through which the input
+    termination returns: the gates read 0.17 dB high. VBD is held behind 10 kohm.
+(4) 6 ns steps in the driver fixture read the top levels 0.05 to 0.1 dB high (the DC blocks into the
+    gates recharge through 2.5 kohm); the steps are 16 ns.
+(5) Between the pa plan's levels 2 to 3 dB apart the gain's chord lies below its curve: the 1 dB
+    point read on the plan's levels falls 0.26 dB (tt) short of the model's fine grid. The model is
+    compared at the plan's own levels, as the transistors are read; the fine grid's figure is printed
+    beside it (op1db_model_fine_dbm).
+No honest circuit fault moved model_agree at every corner: the model follows a bias fault through
+its own operating point (VCAS tapped below its diodes: 0.11 to 0.49 dB). The planted fault is caught
+by the model's own compression row, model_op1db (-2.66 dBm at tt with the fault).
