@@ -57,9 +57,16 @@ $(LAYOUT_GDS) &: layout/draw_core.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The three configurations run side by side (the drawn cells' own are short, and fill the cores that
+# the macro's last long runs leave idle); each one's output is printed whole, in turn, and the target
+# fails if any of them did.
 signoff: build layout
-	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/logs; rm -f build/logs/signoff_*; for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/logs/signoff_$$n.log 2>&1; echo $$? > build/logs/signoff_$$n.rc ) & \
+	done; wait; rc=0; for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/logs/signoff_$$n.log; \
+	  [ "$$(cat build/logs/signoff_$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -31,7 +31,7 @@ Rload rfout 0 50
 
 Xdut rfin rfout vdd vddl 0 iref clk en ready perwake
 
-.csparam wake_tstop = {wake_tstop + (wake_rewake > 0.5 ? wake_tlast - wake_ten : 0)}
+.csparam wake_tstop = {wake_rewake > 0.5 ? wake_tlast + wake_trewake : wake_tstop}
 .csparam wake_tstep = {wake_tstep}
 .control
 save v(en) v(rfout) v(vs) v(ready) v(xdut.xrf.vbd) v(xdut.xrf.vbp) v(xdut.xrf.vcas) v(vddl)

@@ -7,6 +7,8 @@
 .param wake_ten=22e-9 wake_tstep=40e-12
 * Re-wake (an own row sets wake_rewake = 1): EN falls at wake_tdrop, 2 ns after a clock edge and 22 ns
 * after READY at tt (READY comes 200 ns after the clock edge before EN: 60 + 20 N_FC + 20 N_BIAS +
-* 20 N_SETTLE), stays low wake_tlow, and rises again 2 ns after a clock edge as at wake_ten; the run is
-* longer by the second edge's delay, so the settled window lies as long after it as after the first.
-.param wake_rewake=0 wake_tdrop=242e-9 wake_tlow=100e-9
+* 20 N_SETTLE), stays low wake_tlow, and rises again 2 ns after a clock edge as at wake_ten; the run
+* ends wake_trewake after that edge (842 ns), so its settled window lies 400 to 500 ns after it: twice
+* the 190 ns wake budget, and 2.2 times the last bias line's settling in the first re-wake run (VBD,
+* 180 ns). The envelope's drift bound still judges that window.
+.param wake_rewake=0 wake_tdrop=242e-9 wake_tlow=100e-9 wake_trewake=500e-9

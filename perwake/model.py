@@ -81,7 +81,10 @@ and prints op1db_model_dbm, op1db_tran_dbm (the chain's), op1db_err_db = |model 
 small-signal gains (the model's from its linear equations, the chain's at its lowest level), AM-PM
 and gate imbalance at compression, and the grid's oP1dB at f0 and its least
 across the band; it writes the model's records (CSV) into $SIGNOFF_DIR. Any failed
-simulation, fit or measurement prints an error on stderr, no figure at all, and exits 1.
+simulation, fit or measurement prints an error on stderr, no figure at all, and exits 1, with one
+exception: a chain (the model's or the transistors') that does not compress within the pa bench's
+levels gives no compression figure and no record, but the two gains are printed, with the error
+on stderr; the rows of the missing figures then have no value at that corner, which fails them.
 """
 
 from __future__ import annotations
@@ -878,11 +881,10 @@ def _env_path(name: str) -> Path:
     return p
 
 
-def chain_figures(run_dir: Path, mp: ModelPlan, levels_dbm) -> dict[str, float]:
-    """The RF chain's compression from its stepped transient (chain_tran.raw), by the pa
-    measurement's definitions (perwake/pa.py): available power from the source's tone, output
-    power into R_LOAD, transducer gain per level, compression_point between levels, AM-PM as the
-    phase of v_out / v_s at compression less that of the lowest level."""
+def chain_levels(run_dir: Path, mp: ModelPlan, levels_dbm) -> dict[str, np.ndarray]:
+    """The RF chain's stepped transient (chain_tran.raw) read by the pa measurement's definitions
+    (perwake/pa.py): {pavs_dbm, gain_db, phase_deg} per level, the available power from the
+    source's tone, the transducer gain into R_LOAD, the phase of v_out / v_s."""
     steps = Steps(f0=mp.f0, t0=mp.chain[0], tstep=mp.chain[1], tramp=mp.chain[2],
                   twin=mp.chain[3], levels=tuple(float(x) for x in levels_dbm))
     plot = read_plot(run_dir / "chain_tran.raw", scale="time")
@@ -894,16 +896,25 @@ def chain_figures(run_dir: Path, mp: ModelPlan, levels_dbm) -> dict[str, float]:
         raise MeasurementError(f"RF chain step {k + 1}: measured {pavs[k]:.3f} dBm, plan "
                                f"{steps.levels[k]:.3f} dBm (deck and plan disagree?)")
     pout = dbm(np.abs(ph["rfout"]) ** 2 / (2 * R_LOAD))
-    gain = pout - pavs
-    cp = compression_point(pavs, gain)
-    phase = np.degrees(np.unwrap(np.angle(ph["rfout"] / ph["vs"])))
-    return {"op1db_dbm": cp.pout_dbm, "gain_db": float(gain[0]),
+    return {"pavs_dbm": pavs, "gain_db": pout - pavs,
+            "phase_deg": np.degrees(np.unwrap(np.angle(ph["rfout"] / ph["vs"])))}
+
+
+def chain_figures(run_dir: Path, mp: ModelPlan, levels_dbm) -> dict[str, float]:
+    """The RF chain's compression (chain_levels): compression_point between levels, the lowest
+    level's gain, and AM-PM as the phase at compression less that of the lowest level.
+    MeasurementError if the chain does not compress within the levels."""
+    lv = chain_levels(run_dir, mp, levels_dbm)
+    cp = compression_point(lv["pavs_dbm"], lv["gain_db"])
+    phase = lv["phase_deg"]
+    return {"op1db_dbm": cp.pout_dbm, "gain_db": float(lv["gain_db"][0]),
             "am_pm_deg": at_compression(phase - phase[0], cp)}
 
 
 def run_bench(run_dir: Path, header: Path, netlist: Path, corner: str,
               root: Path = PROJECT_ROOT, simulate: bool = True) -> dict[str, float]:
-    """Simulate (a) to (d) in run_dir, fit, compose, and return the figures (FIGURES)."""
+    """Simulate (a) to (d) in run_dir, fit, compose, and return the figures (FIGURES); where a
+    chain does not compress within the levels, only the gains, and the reason under "missing"."""
     benches = root / "benches"
     mp = model_plan(read_plan(benches / "model_plan.inc"))
     walls: dict[str, float] = {}
@@ -931,36 +942,41 @@ def run_bench(run_dir: Path, header: Path, netlist: Path, corner: str,
     ps, ps_res, ps_ph = fit_power_stage(run_dir / "ps", mp)
     chain = Chain(rs=mp.rs, inp=fits["inp"], drv=fits["drv"], t_p=fits["t_p"], t_n=fits["t_n"],
                   c_p=c_p, c_n=c_n, ps=ps)
-    fine, _ = chain.compression(mp.f0, mp.grid_db)
-    band = [chain.compression(f, mp.grid_db)[0].pout_dbm for f in mp.band_freqs()]
-    # the model read at the pa bench's own levels, as the pa measurement reads the transistors
     pa_levels = pa_plan(read_plan(benches / "pa_plan.inc")).levels_dbm
-    cp, cc = chain.compression_at(mp.f0, pa_levels)
     # (d) the transistors: the RF chain with the bias lines held, at the pa bench's levels
     sim("chain", benches / "model_chain.sp", bias)
-    pa = chain_figures(run_dir / "chain", mp, pa_levels)
-    gain_tran = pa["gain_db"]
-    note = (f"perwake.model: the model's record, fitted at corner {corner} from the block "
-            f"simulations in {run_dir} (op, drv, ps: benches/model_op.sp, model_drv.sp, "
-            f"model_ps.sp); transistors: the RF chain run in {run_dir / 'chain'} "
-            f"(benches/model_chain.sp)")
-    write_records(run_dir, note, chain, mp, fits, ps_res, c_p, c_n, drv_ph, ps_ph, walls)
-    phase = cc.phase_deg - cc.phase_deg[0]
-    figs = {
-        "op1db_err_db": abs(cp.pout_dbm - pa["op1db_dbm"]),
-        "op1db_model_dbm": cp.pout_dbm,
-        "op1db_tran_dbm": pa["op1db_dbm"],
-        "gain_model_db": float(chain.small_signal_gain_db(mp.f0)),
-        "gain_tran_db": gain_tran,
-        "am_pm_model_deg": at_compression(phase, cp),
-        "am_pm_tran_deg": pa["am_pm_deg"],
-        "imb_amp_model_db": abs(at_compression(cc.imb_amp_db, cp)),
-        "imb_phase_model_deg": abs(at_compression(cc.imb_phase_deg, cp)),
-        "op1db_model_fine_dbm": fine.pout_dbm,
-        "op1db_model_band_min_dbm": float(min(band)),
-    }
+    figs = {"gain_model_db": float(chain.small_signal_gain_db(mp.f0)),
+            "gain_tran_db": float(chain_levels(run_dir / "chain", mp, pa_levels)["gain_db"][0])}
+    # Compression, read by the model at the pa bench's own levels as the pa measurement reads the
+    # transistors, and on its fine grid. A chain that does not compress within the levels gives
+    # none of these figures (never an extrapolation); the gains above are still printed.
+    try:
+        fine, _ = chain.compression(mp.f0, mp.grid_db)
+        band = [chain.compression(f, mp.grid_db)[0].pout_dbm for f in mp.band_freqs()]
+        cp, cc = chain.compression_at(mp.f0, pa_levels)
+        pa = chain_figures(run_dir / "chain", mp, pa_levels)
+    except MeasurementError as exc:
+        figs["missing"] = f"no compression figure: {exc}"
+    else:
+        note = (f"perwake.model: the model's record, fitted at corner {corner} from the block "
+                f"simulations in {run_dir} (op, drv, ps: benches/model_op.sp, model_drv.sp, "
+                f"model_ps.sp); transistors: the RF chain run in {run_dir / 'chain'} "
+                f"(benches/model_chain.sp)")
+        write_records(run_dir, note, chain, mp, fits, ps_res, c_p, c_n, drv_ph, ps_ph, walls)
+        phase = cc.phase_deg - cc.phase_deg[0]
+        figs.update({
+            "op1db_err_db": abs(cp.pout_dbm - pa["op1db_dbm"]),
+            "op1db_model_dbm": cp.pout_dbm,
+            "op1db_tran_dbm": pa["op1db_dbm"],
+            "am_pm_model_deg": at_compression(phase, cp),
+            "am_pm_tran_deg": pa["am_pm_deg"],
+            "imb_amp_model_db": abs(at_compression(cc.imb_amp_db, cp)),
+            "imb_phase_model_deg": abs(at_compression(cc.imb_phase_deg, cp)),
+            "op1db_model_fine_dbm": fine.pout_dbm,
+            "op1db_model_band_min_dbm": float(min(band)),
+        })
     for name in FIGURES:
-        if not math.isfinite(figs[name]):
+        if name in figs and not math.isfinite(figs[name]):
             raise MeasurementError(f"figure {name} is not finite ({figs[name]})")
     if walls:
         print("perwake.model: wall times " + ", ".join(f"{k} {v:.1f} s" for k, v in walls.items()),
@@ -992,7 +1008,10 @@ def main(argv: list[str] | None = None) -> int:
         print(f"{trace}perwake.model: error: unexpected {type(exc).__name__}: "
               f"{str(exc).replace(' = ', '=')}", file=sys.stderr)
         return 1
-    sys.stdout.write("".join(f"{name} = {figs[name]:.6g}\n" for name in FIGURES))
+    if "missing" in figs:
+        # Its rows then have no value at this corner, which fails them: never a pass.
+        print(f"perwake.model: error: {figs['missing'].replace(' = ', '=')}", file=sys.stderr)
+    sys.stdout.write("".join(f"{name} = {figs[name]:.6g}\n" for name in FIGURES if name in figs))
     return 0
 
 
