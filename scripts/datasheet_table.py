@@ -71,8 +71,10 @@ def main(argv: list[str]) -> int:
             extra = w[len(c):].strip()
             at = f" ({extra})" if extra and "sample" not in extra else ""
             cells.append(f"{v:.4g}{mark}{at}")
-        print(f"| {name} ({row['figure']}) | {limit_text(row)} | {' | '.join(cells)} | "
-              f"{SOURCE.get(bench, bench)} |")
+        source = SOURCE.get(bench, bench)
+        if bench == "model" and not row["figure"].endswith("_err_db"):
+            source = "model, fitted to the extracted cells"
+        print(f"| {name} ({row['figure']}) | {limit_text(row)} | {' | '.join(cells)} | {source} |")
     return 0
 
 

@@ -208,8 +208,10 @@ S21 up by 0.6 to 0.8 dB (tt 18.29 dB, which meets the plan's 18 dB typical), |De
 (was 0.915). The larger block adds 6.2 pF to VBD's charge: the charge budget in
 ip/perwake_fastcharge.sp was re-derived (0.97 mA needed in CHARGE, the copy gives 1.5 mA), and a
 scratch wake run at slow_cold woke in 185.0 ns (VBD within 1% 179.8 ns after EN, VBP after OUT_EN
-172.0 ns). The driver's own configuration passed DRC, LVS and its row with the new block. The CI run
-that the README names holds the figures of record.
+172.0 ns). The driver's own configuration passed DRC, LVS and its row with the new block. CI 4cce48f
+(extracted core): S11 -11.95 to -10.53 dB, S21 16.06 to 19.60 dB, wake_time worst 188.9 ns; the
+larger input drive at compression moved the two open budgets by 0.07 V (cascode stress, 4.22 V at
+fast_cold) and 0.08 V (PMOS margin, -0.59 V at fast_hot).
 
 ## 22. CI time with the model, logic, flow, loop and re-wake benches (design review R12)
 Runs: scratch pa runs at tt, one at a time on a loaded machine (wall times: 193 s for the eight-level
@@ -220,7 +222,11 @@ Fix: the pa plan steps through six levels, not eight: the two above -1 dBm came 
 compression point (at tt the gain at -1 dBm is already 3.2 dB down), and at tt every pa figure was the
 same to the last printed digit. Two other cuts were tried at tt and dropped: a 20 ps time-step limit
 (1.8x faster) moved the phase imbalance by 0.83 deg and the amplitude imbalance by 0.09 dB; 40 ns
-steps (1.5x faster) moved oP1dB by 0.07 dB, not yet settled.
+steps (1.5x faster) moved oP1dB by 0.07 dB, not yet settled. CI e6f7e01 then took 29.6 minutes up to
+the macro's sign-off alone (and failed on the model's fault, note 25): the re-wake run, dispatched
+among the last, ran 5.3 minutes on its own at the end. Its run now ends 500 ns after the second EN
+edge (3.7 minutes), and make runs the two drawn cells' configurations beside the macro's: CI 4cce48f
+took 25.8 minutes.
 
 ## 23. Flow: the platform's power grid stops on a small core
 Runs: the flow bench (flow/run.sh) while it was written.
@@ -246,6 +252,7 @@ detailed routing (flow/fillers.tcl), and the kit's Activ and GatPoly filler run 
 Metal1 to Metal5 43.6 to 50.3%). The KLayout deck had also run on all eight cores; it runs on one.
 
 ## 25. Model agreement above its 0.5 dB aim (issue 8, item 2)
+Result of record: CI 4cce48f, model bench, 0.04 (fast_cold) to 0.17 dB (slow_hot).
 Runs: the model bench (`signoff sim signoff/perwake.toml model`) at the five corners while it was
 written, on scratch copies of the tree with the 8.2 pF input block.
 (1) The first cut compared the model with the pa deck itself, run inside the model bench: 0.60 to
@@ -268,4 +275,9 @@ written, on scratch copies of the tree with the 8.2 pF input block.
     beside it (op1db_model_fine_dbm).
 No honest circuit fault moved model_agree at every corner: the model follows a bias fault through
 its own operating point (VCAS tapped below its diodes: 0.11 to 0.49 dB). The planted fault is caught
-by the model's own compression row, model_op1db (-2.66 dBm at tt with the fault).
+by the model's own gain row, model_gain (-6.5 to 9.1 dB over the five corners in CI 4cce48f). Aimed
+first at the model's compression row, it was not caught in CI e6f7e01: at slow_hot the faulty chain
+does not compress within the pa bench's levels, the bench printed no figure at all, and a row with
+no value at one corner does not count as a caught fault. The bench now prints the two gains where a
+chain does not compress (its compression rows then have no value there, which fails them), and the
+fault aims at model_gain, which has a value at every corner.
