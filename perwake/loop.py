@@ -41,6 +41,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError
+from .model import check_log
 from .raw import read_raw
 
 __all__ = ["double_injection", "margins", "probe_netlist", "probe_top", "main"]
@@ -236,9 +237,9 @@ def run(run_dir: Path) -> dict[str, float]:
     with open(log, "w") as fh:
         rc = subprocess.run(["ngspice", "-b", str(run_dir / "loop.sp")], cwd=run_dir,
                             stdout=fh, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if rc != 0 or "Transient op" in text or re.search(r"^\s*Error", text, re.MULTILINE):
-        raise MeasurementError(f"ngspice failed on the loop deck (status {rc}); see {log}")
+    if rc != 0:
+        raise MeasurementError(f"ngspice exited with {rc} on the loop deck; see {log}")
+    check_log(log)   # the model bench's list of ngspice failures (perwake.model.LOG_FAILURES)
     f, vx = _vector(run_dir / "loop_v.raw", "v(lb)")
     _, vy = _vector(run_dir / "loop_v.raw", "v(lbg)")
     f2, ip = _vector(run_dir / "loop_i.raw", "i(vprobe)")
