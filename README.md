@@ -79,7 +79,9 @@ compares it with the transistors of the same cells on the RF chain. Worst, least
 over the row's corners (and the eight fixed-seed mismatch samples at each corner). The verdict was
 SIGNOFF PASS for all three configurations; the project's own open items stand in signoff/pending
 (below). The datasheet (docs/datasheet.md) gives the same run's figures corner by corner, with its
-plots.
+plots. CI of e1576d5 (the last change to code: the loop bench's log check; 26.2 minutes, the same
+three SIGNOFF PASS verdicts, faults caught) wrote a values.csv identical to CI 4cce48f's, figure for
+figure.
 
 | Row | Figure (bench) | Limit | Worst, where | Least to greatest | Status | Run | Source |
 |---|---|---|---|---|---|---|---|
