@@ -26,8 +26,8 @@
 * in the project's benches. Kit sg13g2_buf_1 cells on VDDL then drive FC_EN, BIAS_EN, OUT_EN
 * into the level shifters and READY to its port, so the loads see a real kit cell's edges and
 * output resistance rather than the bridge's ideal source.
-.subckt perwake RFIN RFOUT VDD VDDL VSS IREF CLK EN READY
-Xrf RFIN RFOUT VDD VDDL VSS IREF FC_EN BIAS_EN OUT_EN perwake_rf
+.subckt perwake RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF CLK EN READY
+Xrf RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN perwake_rf
 
 Ain [CLK EN] [d_clk d_en] perwake_seq_adc
 .model perwake_seq_adc adc_bridge in_low={vddl/2} in_high={vddl/2}

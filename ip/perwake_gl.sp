@@ -15,8 +15,8 @@
 * $ROOT by the project root.
 .include $ROOT/build/seq/perwake_seq_cells.sp
 
-.subckt perwake_gl RFIN RFOUT VDD VDDL VSS IREF CLK EN READY
-Xrf RFIN RFOUT VDD VDDL VSS IREF FC_EN BIAS_EN OUT_EN perwake_rf
+.subckt perwake_gl RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF CLK EN READY
+Xrf RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN perwake_rf
 Xseq CLK EN fc_q bias_q out_q ready_q VDDL VSS perwake_seq_cells
 
 * Kit output buffers on VDDL (pins X A VDD VSS), as in perwake.

@@ -1,6 +1,6 @@
 * perwake_rf: Perwake's analog top: the five leaf blocks and the two lumped coils.
 *
-* Ports: RFIN RFOUT VDD VDDL VSS IREF FC_EN BIAS_EN OUT_EN
+* Ports: RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN
 *   FC_EN, BIAS_EN, OUT_EN are VDDL-level controls from the sequencer (through kit sg13g2 buffers);
 *   IREF takes the 50 uA bench reference. Not a listed cell: the leaves and coils are supplied by
 *   the sign-off tool's cell netlist and spice.include.
@@ -10,14 +10,15 @@
 * leads to the transformer are in neither cell's extraction, so their estimates stay here after layout.
 * About 150 um of Metal5 beside the core at about 0.17 fF/um: 25 fF (GP, GN), 30 fF with the coil's pad
 * (LA, LB, DP, DN). LA and GP are drawn as mirrors of LB and GN, so the estimates are equal.
-.subckt perwake_rf RFIN RFOUT VDD VDDL VSS IREF FC_EN BIAS_EN OUT_EN
+.subckt perwake_rf RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN
 Xbias IREF BIAS_ENH BIAS_ENB VREFN VBD_RAW VBP_RAW VCAS_RAW VDD VSS perwake_bias
 Xfc FC_EN BIAS_EN OUT_EN VREFN VBD_RAW VBP_RAW VCAS_RAW VBD VBP VCAS CLAMP BIAS_ENH BIAS_ENB VDD VDDL VSS
 + perwake_fastcharge
 Xdrv RFIN LA LB GP GN VBD VDD VSS perwake_driver
-Xtank LA LB coil_tank
-Xps GP GN DP DN RFOUT VBP VCAS CLAMP VDD VSS perwake_ps
-Xxfmr DP DN VDD RFOUT VSS coil_xfmr
+Xtank LA LB VSS coil_tank
+Xps GP GN DP DN RFOUT VBP VCAS CLAMP VDD VSS VSSPA RFGND perwake_ps
+Xxfmr DP DN VDD RFOUT RFGND VSS coil_xfmr
+Xdec VDD VSS VSSPA perwake_decap
 XwLA LA VSS cparasitic c=30f
 XwLB LB VSS cparasitic c=30f
 XwGP GP VSS cparasitic c=25f
