@@ -1,8 +1,9 @@
 * Perwake model bench, run (b): the driver loaded by the power stage
 *
 * The drawn driver (extracted) with its tank coil and the wire loads of ip/perwake_rf.sp, loaded at
-* GP and GN by the drawn power stage (extracted) on its transformer into 50 ohm; VBD, VBP and VCAS
-* are held by ideal sources at run (a)'s operating point (model_vbd, model_vbp, model_vcas, written
+* GP and GN by the drawn power stage (extracted) on its transformer into 50 ohm, with the decoupling
+* cell, in the package (benches/package.inc) as in the pa bench; VBD, VBP and VCAS are held by ideal
+* sources against the die's VSS at run (a)'s operating point (model_vbd, model_vbp, model_vcas, written
 * by python3 -m perwake.model with the corner's header and cells before this body).
 * Four AC runs give the node equations' parameters (perwake/model.py):
 *   drv_ac_in.raw  the 50 ohm source drives RFIN (EMF 1 V): v_A, v_B, v_GP, v_GN
@@ -14,17 +15,17 @@
 *                  network in place), so that gm_n and the gate's admittance are G + j w C
 * A stepped-level transient (drv_tran.raw) gives the driver's own compression per side at GP, GN.
 .include $ROOT/benches/model_plan.inc
+.include $ROOT/benches/package.inc
 
-Vdd vdd 0 {vdd}
 * VBD behind 10 kohm (as the line's filter resistor in the fast-charge block): at RF the line is held
 * by the driver's own 9.6 pF decoupling, through which the 50 ohm input termination returns. A
 * source directly on VBD shorted it and read the gates 0.17 dB (GP) and 0.14 dB (GN) above an AC run
 * of the whole perwake_rf (tt, scratch runs of the cut with a 2 pF input block); no DC flows into
 * VBD, so its level is the operating point's.
-Vbd vbdx 0 {model_vbd}
+Vbd vbdx vss {model_vbd}
 Rbd vbdx vbd 10k
-Vbp vbp 0 {model_vbp}
-Vcas vcas 0 {model_vcas}
+Vbp vbp vss {model_vbp}
+Vcas vcas vss {model_vcas}
 
 * Stepped tone: EMF amplitude of level k is sqrt(8 rs P_k); each step rises by a raised cosine
 * (the pa deck's source). Vac carries the AC runs' excitation in series with it.
@@ -38,28 +39,29 @@ Bs vs1 0 v = (emf(model_drv_lvl1)*stp(1) + (emf(model_drv_lvl2)-emf(model_drv_lv
 + * sin(2*pi*model_f0*time)
 Vac vs vs1 dc 0 ac 1
 Rs vs rfin {model_rs}
-* Current injection for the admittance matrix (zero but in its own AC run).
-Ia 0 la dc 0 ac 0
-Ib 0 lb dc 0 ac 0
+* Current injection for the admittance matrix, against the die's VSS (zero but in its own AC run).
+Ia vss la dc 0 ac 0
+Ib vss lb dc 0 ac 0
 * LB to AC ground in the last AC run only (1 Tohm before it; open at DC).
 Rsh lb nsh 1e12
-Csh nsh 0 1u
+Csh nsh vss 1u
 
-Xdrv rfin la lb gp gn vbd vdd 0 perwake_driver
-Xtank la lb coil_tank
-XwLA la 0 cparasitic c=30f
-XwLB lb 0 cparasitic c=30f
-XwGP gp 0 cparasitic c=25f
-XwGN gn 0 cparasitic c=25f
+Xdrv rfin la lb gp gn vbd vdd vss perwake_driver
+Xtank la lb vss coil_tank
+XwLA la vss cparasitic c=30f
+XwLB lb vss cparasitic c=30f
+XwGP gp vss cparasitic c=25f
+XwGN gn vss cparasitic c=25f
 * The power stage as the driver's load, on its transformer into 50 ohm as in the chain, CLAMP low
 * (OUT_EN on). Its drains swing, so its gates load the driver as they do in use: with the drains
 * held at VDD instead, the gates loaded the driver less near compression and the model's oP1dB read
 * 0.37 to 0.57 dB above the RF chain's; loaded so, 0.04 to 0.17 dB (model bench at the five corners,
 * scratch runs of the tree with the 8.2 pF input block; Perwake design failures, note 25).
-Xps gp gn dp dn rfout vbp vcas 0 vdd 0 perwake_ps
-Xxfmr dp dn vdd rfout 0 coil_xfmr
-XwDP dp 0 cparasitic c=30f
-XwDN dn 0 cparasitic c=30f
+Xps gp gn dp dn rfout vbp vcas vss vdd vss vsspa rfgnd perwake_ps
+Xxfmr dp dn vdd rfout rfgnd vss coil_xfmr
+Xdec vdd vss vsspa perwake_decap
+XwDP dp vss cparasitic c=30f
+XwDN dn vss cparasitic c=30f
 Rload rfout 0 50
 
 .csparam model_drv_tstop = {model_drv_t0 + 8*model_drv_tstep}

@@ -1,20 +1,20 @@
 * Perwake wake bench: the whole macro with its sequencer wakes from power-down and amplifies a tone
 *
-* perwake (perwake_rf and the sequencer in d_cosim). 50 MHz clock and EN at VDDL level with 100 ps
-* edges; EN rises 2 ns after a clock edge (and, for the re-wake row, falls after READY and rises again).
-* A -10 dBm tone from a 50 ohm source throughout, 50 ohm load. python3 -m perwake.post wake reads
+* perwake (perwake_rf and the sequencer in d_cosim) in its package (benches/package.inc). 50 MHz clock
+* and EN at VDDL level with 100 ps edges, from the board; EN rises 2 ns after a clock edge (and, for the
+* re-wake row, falls after READY and rises again). A -10 dBm tone from a 50 ohm source throughout,
+* 50 ohm load, both on the board. python3 -m perwake.post wake reads
 * wake.raw: settled gain, wake time from the envelope, READY and each bias line's settling time, all
 * from EN's last rising edge.
 .include $ROOT/benches/wake_plan.inc
+.include $ROOT/benches/package.inc
 .include $ROOT/ip/perwake_rf.sp
 .include $ROOT/ip/perwake.sp
 
-Vdd vdd 0 {vdd}
-Vddl vddl 0 {vddl}
-* Bench reference: 50 uA mirrored by hv PMOS on the bench's own supply, so that the macro opening
+* Bench reference: 50 uA (iref_scale) mirrored by hv PMOS on the bench's own supply, so that the macro opening
 * IREF in power-down collapses it as a real source would.
 Vbench vbench 0 {vdd}
-Iref0 nref 0 50u
+Iref0 nref 0 {50u*iref_scale}
 Xmr1 nref nref vbench vbench sg13_hv_pmos w=20u l=2u
 Xmr2 iref nref vbench vbench sg13_hv_pmos w=20u l=2u
 * Clock 50 MHz and EN, VDDL level, 100 ps edges. With wake_rewake = 1, EN falls at wake_tdrop and rises
@@ -29,7 +29,7 @@ Vs vs 0 sin(0 {sqrt(8*wake_rs*1e-3*pow(10, wake_lvl/10))} {wake_f0})
 Rs vs rfin {wake_rs}
 Rload rfout 0 50
 
-Xdut rfin rfout vdd vddl 0 iref clk en ready perwake
+Xdut rfin rfout vdd vddl vss vsspa rfgnd iref clk en ready perwake
 
 .csparam wake_tstop = {wake_rewake > 0.5 ? wake_tlast + wake_trewake : wake_tstop}
 .csparam wake_tstep = {wake_tstep}

@@ -21,9 +21,9 @@ inner loop (design review R10), so its loop gain is measured directly:
 - Phase margin: 180 deg + arg T at each frequency where |T| falls through 1, the least of them.
   Gain margin: -20 log10 |T| where arg T passes through +-180 deg, the least of them.
 
-The bias, the power stage, the coils and the wire loads are those of the pa and sp benches
-(controls tied on through 1 kohm, the 50 uA bench mirror), the input terminated in 50 ohm and the
-output in 50 ohm.
+The bias, the power stage, the coils, the decoupling and the wire loads are those of the pa and sp
+benches, in the same package (benches/package.inc: bond wires to the board; controls tied on through
+1 kohm, the 50 uA bench mirror), the input terminated in 50 ohm and the output in 50 ohm on the board.
 
 Figures: t_dc_db (|T| at the lowest frequency), pm_deg, f_unity_ghz (the unity crossing that sets
 pm_deg), gm_db (only where arg T reaches 180 deg; otherwise none is printed and the phase's
@@ -176,20 +176,19 @@ def probe_top(rf_text: str) -> str:
     return "\n".join(out) + "\n"
 
 
-DECK = """* Perwake loop bench: the driver's loop broken at the PMOS gate (perwake.loop)
+DECK = """* Perwake loop bench: the driver's loop broken at the PMOS gate (perwake.loop), in the package
 .include {header}
+.include {package}
 .include {cells}
 .include {top}
-Vdd vdd 0 {{vdd}}
-Vddl vddl 0 {{vddl}}
 Vbench vbench 0 {{vdd}}
-Iref0 nref 0 50u
+Iref0 nref 0 {{50u*iref_scale}}
 Xmr1 nref nref vbench vbench sg13_hv_pmos w=20u l=2u
 Xmr2 iref nref vbench vbench sg13_hv_pmos w=20u l=2u
 Rben bias_en vddl 1k
 Roen out_en vddl 1k
-Rfc fc_en 0 1k
-Xdut rfin rfout vdd vddl 0 iref fc_en bias_en out_en lb lbg perwake_rf_lp
+Rfc fc_en vss 1k
+Xdut rfin rfout vdd vddl vss vsspa rfgnd iref fc_en bias_en out_en lb lbg perwake_rf_lp
 Rsrc rfin 0 50
 Rload rfout 0 50
 Vprobe lbg lb dc 0 ac 1
@@ -227,7 +226,8 @@ def run(run_dir: Path) -> dict[str, float]:
     cells_lp, moved = probe_netlist(Path(cells).read_text())
     (run_dir / "loop_cells.spice").write_text(cells_lp)
     (run_dir / "loop_top.spice").write_text(probe_top((ROOT / "ip" / "perwake_rf.sp").read_text()))
-    deck = DECK.format(header=header, cells=run_dir / "loop_cells.spice",
+    deck = DECK.format(header=header, package=ROOT / "benches" / "package.inc",
+                       cells=run_dir / "loop_cells.spice",
                        top=run_dir / "loop_top.spice", dir=run_dir, per_decade=PER_DECADE,
                        f_start=F_START, f_stop=F_STOP)
     (run_dir / "loop.sp").write_text(deck)
