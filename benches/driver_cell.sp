@@ -5,7 +5,8 @@
 * coil_xfmr and 50 ohm: its gates biased from VBP through its own rppd, CLAMP low (output enabled), VCAS
 * from a source that follows VDD as the bias generator's leg does (2.51 V at 3.3 V, 0.5 V/V) through
 * 1 kohm. VBP and VBD come from diode-connected replicas of the bias generator's sizes (3.55u/0.45u and
-* 3.65u/0.45u) at 100 uA, each through 1 kohm. A 50 ohm source at RFIN.
+* 3.65u/0.45u) at 100 uA, each through 1 kohm. A 50 ohm source at RFIN. The power stage's three grounds
+* (VSS, VSSPA, RFGND), the secondary's cold end and the coils' substrate terminals are all tied to 0.
 * Figures: imb_phase_deg = |180 - |arg(v(GP) / v(GN))|| in degrees (the row), imb_amp_db =
 * |20 log10 |v(GP) / v(GN)||, gain_db = 20 log10 |v(GP) / v(RFIN)|, idd_ma the driver's DC current from VDD.
 
@@ -22,16 +23,16 @@ Vin src 0 dc 0 ac 1
 Rsrc src rfin 50
 
 Xdut rfin la lb gp gn vbd vdd 0 perwake_driver
-Xtank la lb coil_tank
+Xtank la lb 0 coil_tank
 * The wire loads between the cells and to the coil, as perwake_rf keeps them after layout.
 XwLA la 0 cparasitic c=30f
 XwLB lb 0 cparasitic c=30f
 XwGP gp 0 cparasitic c=25f
 XwGN gn 0 cparasitic c=25f
-Xps gp gn dp dn rfout vbp vcas 0 vdd 0 perwake_ps
+Xps gp gn dp dn rfout vbp vcas 0 vdd 0 0 0 perwake_ps
 Vcas ncas 0 {2.51 + 0.5 * (vdd - 3.3)}
 Rcas ncas vcas 1k
-Xxfmr dp dn vdd2 rfout 0 coil_xfmr
+Xxfmr dp dn vdd2 rfout 0 0 coil_xfmr
 Rload rfout 0 50
 
 .control

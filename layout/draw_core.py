@@ -259,7 +259,10 @@ def save(c, name):
 
 
 # ====================================================================================================
-# perwake_ps: GP GN DP DN RFOUT VBP VCAS CLAMP VDD VSS
+# perwake_ps: GP GN DP DN RFOUT VBP VCAS CLAMP VDD VSS VSSPA RFGND
+# Three grounds: VSS is the substrate (guard ring, middle bar, the dummies, the local inverter's
+# source); VSSPA the pair's and the clamps' sources and XCcas's bottom plate; RFGND XC2's bottom
+# plate. Only VSS touches a ptap: Magic's extraction joins every net that taps the substrate.
 # ====================================================================================================
 def draw_ps(ly):
     c = Cell(ly, "perwake_ps")
@@ -300,14 +303,15 @@ def draw_ps(ly):
     assert abs((xm - xring_l) - (dr_cs.x1 + 2.4 + 1.0 - xm)) < 1e-6
 
     # rows of rails (y) under and over the array
-    y_vss = (-2.8, -1.0)                # Metal2: the pair's sources
+    y_vss = (-2.8, -1.0)                # the pair's sources: VSSPA rail (Metal2 to TopMetal1), and at
+                                        # each end under the dummies a Metal2 piece of VSS
     y_gp = (-5.0, -3.6)                 # Metal3 gate rails
     y_gn = (-7.0, -5.6)
     y_dp = (top + 1.0, top + 3.0)       # Metal3 drain rails, 2 um wide (2 x 7 mA, 3 V swing)
     y_dn = (top + 3.6, top + 5.6)
     y_ringtop = top + 6.6
 
-    # columns: pair sources down to the VSS rail, pair drains and cascode sources on one bar,
+    # columns: pair sources down to the VSSPA rail, pair drains and cascode sources on one bar,
     # cascode drains up to their rail; gates: pair below (strap to its rail), cascodes above (VCAS bar)
     vcas_bars = []
     for p, cs, cc in cols:
@@ -338,7 +342,7 @@ def draw_ps(ly):
     vb = vcas_bars[0]
     c.box("M1", dl_cc.x0 - 1.6, vb[1], vcas_bars[-1][2], vb[3])
     c.via("M1", "M2", dl_cc.x0 - 1.6, vb[1] - 0.4, dl_cc.x0 - 0.4, vb[3] + 0.4)
-    # dummies: all strips on Metal2 down to the VSS rail, gate bars out to the guard ring
+    # dummies: all strips on Metal2 down to their VSS pieces, gate bars out to the guard ring
     for dcs, dcc in dummies:
         for k in range(3):
             dcs.strip(k, "M2", y_vss[0] + 0.2, dcs.y1)
@@ -374,14 +378,28 @@ def draw_ps(ly):
     y_mid = (-9.0, -8.0)                # middle bar: every N+ Activ within 20 um of a tie (LU.b)
     c.ptap(5.4, y_mid[0], mx(5.4), y_mid[1])
     c.box("M1", 5.48, y_mid[0] + 0.08, mx(5.48), y_mid[1] - 0.08)
-    # VSS: the array's source rail onto the side bars, the middle bar up to it on the axis,
-    # a Metal2 strip along the bottom bar for the bias row's sources
-    c.box("M2", 0.1, y_vss[0], mx(0.1), y_vss[1])
+    # VSS: the dummies' Metal2 pieces onto the side bars; a Metal2 strip along the middle bar out to
+    # both side bars; a Metal2 strip along the bottom bar for the local inverter's source
+    xdv = dl_cs.xc(2) + 0.13            # right end of the left dummies' piece (the right one mirrored)
+    c.box("M2", 0.1, y_vss[0], xdv, y_vss[1])
+    c.box("M2", mx(xdv), y_vss[0], mx(0.1), y_vss[1])
     c.via("M1", "M2", 0.1, y_vss[0], 0.9, y_vss[1])
     c.via("M1", "M2", mx(0.9), y_vss[0], mx(0.1), y_vss[1])
-    c.box("M2", xm - 0.3, y_mid[0] + 0.1, xm + 0.3, y_vss[1])
-    c.via("M1", "M2", xm - 0.3, y_mid[0] + 0.1, xm + 0.3, y_mid[1] - 0.1)
+    c.box("M2", 0.1, y_mid[0] + 0.1, mx(0.1), y_mid[1] - 0.1)
+    c.via("M1", "M2", 0.1, y_mid[0] + 0.1, 0.9, y_mid[1] - 0.1)
+    c.via("M1", "M2", mx(0.9), y_mid[0] + 0.1, mx(0.1), y_mid[1] - 0.1)
+    c.via("M1", "M2", 5.5, y_mid[0] + 0.1, mx(5.5), y_mid[1] - 0.1)
     c.via("M1", "M2", 0.1, y_rb[0] + 0.1, xr1 - 0.1, y_rb[1] - 0.1)
+    # VSSPA, touching no tap: the pair's source rail from the first column's outer strip to the last
+    # one's, 1.24 um clear of the dummies' pieces, stacked Metal2 to TopMetal1 over its whole length
+    # (14 mA gathered along 51 um: each half carries 7 mA to the trunk); the trunk, Metal5 and
+    # TopMetal1 6 um wide on the axis, from the rail down over the bias row and the bottom bar to the
+    # port under the ring and on into XCcas's bottom plate
+    xsa = cols[0][1].xc(0) - 0.13       # left end of the VSSPA rail (the right end mirrored)
+    c.via("M2", "TM1", xsa, y_vss[0], mx(xsa), y_vss[1])
+    y_pa = (-31.0, -29.0)               # the VSSPA port on the trunk, under the ring's bottom bar
+    c.via("M5", "TM1", xm - 3.0, y_pa[0], xm + 3.0, y_vss[0])
+    c.label("TM1", "VSSPA", xm - 3.0, y_pa[0], xm + 3.0, y_pa[1])
 
     # --- bias row: gate resistors, clamps (mirrored), switch and inverter (on the axis) ------------
     y_gph = (-10.8, -9.8)               # Metal3: each clamp's drain to its gate strap
@@ -401,11 +419,12 @@ def draw_ps(ly):
         c.box("M3", rx, y_gph[0], rx + rw, y_gp[1] if side == "L" else y_gn[1])
         m = Mos(c, mname, 6.0 if side == "L" else mx(6.0), ycl, anchor="right" if side == "R" else "left")
         clamps.append(m)
-        # drain (middle strip) up on Metal3 to the strap; sources down to the bottom VSS strip;
-        # gate bar below, its CLAMP strap up beside the device on the axis side to the CLAMP bus
+        # drain (middle strip) up on Metal3 to the strap; sources up to Metal5 in their own height,
+        # onto the clamps' VSSPA bus; gate bar below, its CLAMP strap up beside the device on the axis
+        # side to the CLAMP bus
         m.strip(1, "M3", m.y0, y_gph[1])
         for k in (0, 2):
-            m.strip(k, "M2", y_rb[0] + 0.1, m.y1)
+            m.strip(k, "M5", m.y0, m.y1)
         c.box("M3", min(rx, m.xc(1)), y_gph[0], max(rx + rw, m.xc(1)), y_gph[1])
         g = m.gate_bar("s")
         xs = m.x1 + 0.6 if side == "L" else m.x0 - 1.6
@@ -414,6 +433,9 @@ def draw_ps(ly):
         c.via("M1", "M4", xs, y_clamp[0], xs + 1.0, y_clamp[1])
         m.tgo()
     c.box("M4", 6.0, y_clamp[0], mx(6.0), y_clamp[1])
+    # the clamps' VSSPA bus: Metal5 across the bias row over both clamps' sources, through the trunk
+    y_cls = (-19.4, -17.4)
+    c.box("M5", clamps[0].xc(0) - 0.13, y_cls[0], clamps[1].xc(2) + 0.13, y_cls[1])
     c.box("M4", 2.2, y_vbs[0], mx(2.2), y_vbs[1])
 
     # switch XMsw on the axis: VBS on its middle strip down to the VBS bus, VBP on its outer strips
@@ -455,12 +477,18 @@ def draw_ps(ly):
     wcas, wc2 = SIZES["XCcas"][1], SIZES["XC2"][1]
     cmim(c, "XCcas", xm - 4.0 - wcas, y_cap - SIZES["XCcas"][2])
     cmim(c, "XC2", xm + 10.0, y_cap - SIZES["XC2"][2])
-    for x0 in (xm - 20.0, xm + 14.0):   # bottom plates to the ring's bottom bar (VSS)
-        c.via("M2", "M5", x0, y_rb[0] + 0.1, x0 + 6.0, y_rb[1] - 0.1)
-        c.box("M5", x0, y_cap + 0.4, x0 + 6.0, y_rb[1] - 0.1)
+    # XCcas's bottom plate (VSSPA): the trunk's Metal5 on down over the plate's top right corner,
+    # so the cascodes' gate current returns to the pair's sources; the trunk's TopMetal1 stops 2 um
+    # above XCcas's MIM, 1.95 um above its top plate (TM1.b 1.64)
+    c.box("M5", xm - 5.0, y_cap - 2.0, xm + 3.0, y_pa[0])
     c.label("M2", "VSS", xm - 12.0, y_rb[0] + 0.1, xm - 10.0, y_rb[1] - 0.1)
     yc2 = y_cap - SIZES["XC2"][2] / 2
     c.label("TM1", "RFOUT", xm + 10.0 + wc2 / 2 - 1.0, yc2 - 1.0, xm + 10.0 + wc2 / 2 + 1.0, yc2 + 1.0)
+    # XC2's bottom plate (RFGND, the secondary's cold end): a Metal5 tab out of the plate's right
+    # edge at RFOUT's height, the port; it touches nothing else
+    xc2r = xm + 10.0 + wc2 + 0.6        # the plate's right edge
+    c.box("M5", xc2r - 0.4, yc2 - 1.0, xc2r + 2.0, yc2 + 1.0)
+    c.label("M5", "RFGND", xc2r, yc2 - 1.0, xc2r + 2.0, yc2 + 1.0)
     # VCAS: from the bar's via out over the left ring bar, down outside the ring to XCcas's top plate
     c.box("M2", -3.0, vb[1] - 0.4, dl_cc.x0 - 0.4, vb[3] + 0.4)
     c.box("M2", -3.0, y_cap + 3.4, -1.8, vb[3] + 0.4)
