@@ -1,5 +1,6 @@
 # Perwake: build, simulate and sign off.
-#   make         installs the pinned Python packages, builds, then the whole macro's wake-up at typical
+#   make         installs the pinned Python packages, builds the sequencer and draws the core, then the
+#                whole macro's wake-up at typical (the wake bench at tt, nominal: no mismatch samples)
 #   make check   the same packages, builds everything from source, runs the tests, signs off each
 #                configuration, prints pending
 #   make layout  draws the core's cells (build/layout/*.gds, layout/*.png)
@@ -9,8 +10,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all deps build check test signoff pending clean crossings s2p datasheet
 
-all: deps build
-	signoff sim signoff/perwake.toml wake --corner tt
+all: deps build layout
+	signoff sim signoff/perwake.toml wake --corner tt --samples 0
 
 # The Python packages, pinned in requirements.txt (.ci/run installs from the same file).
 deps:
