@@ -2,13 +2,15 @@
 
 Plan (benches/pa_plan.inc): pa_f0, pa_rs, pa_t0 (start of step 1), pa_tstep (length of a step),
 pa_tramp (raised-cosine transition at the start of each step), pa_twin (analysis window at the end
-of each step), pa_n, pa_lvl1 .. pa_lvl<n> (available source power, dBm, rising).
+of each step), pa_n, pa_lvl1 .. pa_lvl<n> (available source power, dBm, rising; any n >= 2 levels).
 
 Step k (1 .. n) spans [t0 + (k - 1) tstep, t0 + k tstep]. Its window ends at the step's end and
 holds the largest whole number of carrier periods N that fits in twin (tone.whole_period_window);
 twin must leave the transition out (twin <= tstep - tramp) and hold at least 2 periods.
 
-Per level, from tone phasors (tone.tone_phasor, Hann, whole periods):
+Per level, from tone phasors (tone.tone_phasor, Hann, whole periods, with its carrier check: a
+window whose tone drifts in phase between its halves, a run whose carrier is not pa_f0, gives no
+figure; design review D2):
     pavs  = 10 log10(|Vs|^2 / (8 rs) / 1 mW)          available input power, measured EMF
     pout  = 10 log10(|Vout|^2 / (2 * 50) / 1 mW)       into the 50 ohm load
     gain  = pout - pavs                                transducer gain
@@ -34,10 +36,24 @@ a per-level quantity at compression is q[lo] + frac (q[lo+1] - q[lo])):
     imb_phase_worst_deg  the same for the phase error
     vstress_<g>_v     for each device group g of STRESS_GROUPS, the greatest |st_*| sample of its
                       devices over the windows of levels lo and lo + 1, as vstress_max_v (W5)
+Figures over every level, 1 .. n (pa_lvl<n> the top one), not only up to compression:
+    v<k>_<g>_max_v    for each group g and kind k of STRESS_KINDS (vds_, vgs_, vgd_): the greatest
+                      |st_<d>_<k>| sample over every level's window, d the devices of g
+    vstress_top_v     the greatest of those: greatest |st_*| sample over every level's window
+    imb_amp_all_db    greatest |amplitude imbalance| over the levels 1 .. n
+    imb_phase_all_deg greatest |phase error from 180 deg| over the levels 1 .. n
+    pmos_vdg_margin_all_v  least vtp - (va - vb) sample over every level's window
+    pae_top_pct       PAE at the top level n
+    pout_top_dbm      output power at the top level
+    gain_top_db       transducer gain at the top level (pout - pavs)
+Samples between the windows (the transitions) are in none of these.
 
-Stress vectors are named st_<device>_<kind> by the deck (benches/pa.sp: st_m1_ds, st_mp_gd, ...);
-each device belongs to one group of STRESS_GROUPS, every group needs at least one vector, and a
-vector of no group (a device the measurement does not know) is an error, not left out.
+Stress vectors are named st_<device>_<kind> by the deck (benches/pa.sp: st_m1_ds, st_mp_gd, ...),
+each read between the device's own terminals: kind ds (drain-source), gs (gate-source) or gd
+(gate-drain). Each device belongs to one group of STRESS_GROUPS, and every device of every group
+needs each of the kinds STRESS_KINDS: a missing one would leave that device's stress unread while
+its group's figures are printed, so it is an error, as are a vector of no group (a device the
+measurement does not know) and a kind other than ds, gs, gd.
 """
 
 from __future__ import annotations
@@ -57,7 +73,7 @@ from .tone import clean_grid, tone_phasor, whole_period_window, window_mean, win
 
 __all__ = ["LEVEL_TOL_DB", "R_LOAD", "PaPlan", "pa_plan", "LevelTable", "analyse_levels",
            "pa_figures", "write_levels_csv", "pa_figures_from_plot", "PA_VECTORS",
-           "STRESS_GROUPS", "stress_groups"]
+           "STRESS_GROUPS", "STRESS_KINDS", "stress_groups"]
 
 #: Largest allowed difference between a level's measured available power and its planned value.
 LEVEL_TOL_DB = 0.25
@@ -65,18 +81,26 @@ LEVEL_TOL_DB = 0.25
 R_LOAD = 50.0
 #: Vectors the pa raw file must hold besides time and the st_* stress vectors.
 PA_VECTORS = ("vs", "vin", "vout", "vgp", "vgn", "va", "vb", "pdc", "vtp")
-#: Device groups of the stress figures (vstress_<group>_v) and the devices of each, as named in
-#: the deck's st_<device>_<kind> vectors: the driver's NMOS and PMOS, the power stage's
-#: common-source pair M1/M2 and its cascodes M3/M4.
-STRESS_GROUPS = {"mn": ("mn",), "mp": ("mp",), "m12": ("m1", "m2"), "m34": ("m3", "m4")}
+#: Device groups of the stress figures (vstress_<group>_v, v<kind>_<group>_max_v) and the devices
+#: of each, as named in the deck's st_<device>_<kind> vectors: the driver's NMOS and PMOS, the
+#: power stage's common-source pair M1/M2, its cascodes M3/M4 and the gate clamps MCP/MCN.
+STRESS_GROUPS = {"mn": ("mn",), "mp": ("mp",), "m12": ("m1", "m2"), "m34": ("m3", "m4"),
+                 "mcl": ("mcp", "mcn")}
+#: Kinds of stress vector each device needs: drain-source, gate-source, gate-drain.
+STRESS_KINDS = ("ds", "gs", "gd")
 _STRESS_NAME = re.compile(r"^st_([a-z0-9]+)_([a-z]+)$")
 
 
-def stress_groups(names) -> dict[str, list[str]]:
-    """{group: [st_* names]} for STRESS_GROUPS; MeasurementError for a name that is not
-    st_<device>_<kind> with a device of some group, or a group with no vector."""
+def stress_groups(names) -> dict[str, dict[str, list[str]]]:
+    """{group: {kind: [st_* names]}} for STRESS_GROUPS and STRESS_KINDS.
+
+    MeasurementError for a name that is not st_<device>_<kind> with a device of some group, for a
+    kind not in STRESS_KINDS, and for a device of STRESS_GROUPS that lacks one of the kinds.
+    """
+    names = list(names)
     device_group = {dev: g for g, devs in STRESS_GROUPS.items() for dev in devs}
-    out: dict[str, list[str]] = {g: [] for g in STRESS_GROUPS}
+    out: dict[str, dict[str, list[str]]] = {g: {k: [] for k in STRESS_KINDS}
+                                            for g in STRESS_GROUPS}
     for name in names:
         m = _STRESS_NAME.match(name)
         if not m or m.group(1) not in device_group:
@@ -84,11 +108,20 @@ def stress_groups(names) -> dict[str, list[str]]:
                 f"stress vector {name!r} is not st_<device>_<kind> with a device of "
                 f"{', '.join(d for devs in STRESS_GROUPS.values() for d in devs)}: its group "
                 f"(perwake.pa.STRESS_GROUPS) is unknown")
-        out[device_group[m.group(1)]].append(name)
-    empty = [g for g, v in out.items() if not v]
-    if empty:
-        raise MeasurementError(f"no st_* stress vector of device group(s) {', '.join(empty)}: "
-                               f"{', '.join(f'vstress_{g}_v' for g in empty)} have no input")
+        if m.group(2) not in STRESS_KINDS:
+            raise MeasurementError(f"stress vector {name!r} is of kind {m.group(2)!r}, none of "
+                                   f"{', '.join(STRESS_KINDS)} (perwake.pa.STRESS_KINDS)")
+        out[device_group[m.group(1)]][m.group(2)].append(name)
+    missing = [(g, f"st_{dev}_{k}") for g, devs in STRESS_GROUPS.items() for dev in devs
+               for k in STRESS_KINDS if f"st_{dev}_{k}" not in names]
+    if missing:
+        short = sorted({g for g, _ in missing}, key=list(STRESS_GROUPS).index)
+        figs = [f for g in short for f in (f"vstress_{g}_v", *(f"v{k}_{g}_max_v"
+                                                                for k in STRESS_KINDS))]
+        raise MeasurementError(
+            f"no stress vector {', '.join(n for _, n in missing)} (every device of "
+            f"perwake.pa.STRESS_GROUPS needs st_<device>_ds, _gs and _gd): {', '.join(figs)} "
+            f"have no full input")
     return out
 
 
@@ -199,32 +232,61 @@ def analyse_levels(t, v: dict[str, np.ndarray], pp: PaPlan) -> LevelTable:
     return LevelTable(**cols)
 
 
+def _peaks(t, stress: dict[str, np.ndarray], windows) -> dict[str, float]:
+    """{name: greatest |sample| of the vector over the windows [(a, b), ...]}."""
+    return {name: max(float(np.max(np.abs(window_samples(t, x, a, b)[1]))) for a, b in windows)
+            for name, x in stress.items()}
+
+
+def _least(t, x, windows) -> float:
+    """Least sample of x over the windows [(a, b), ...]."""
+    return min(float(np.min(window_samples(t, x, a, b)[1])) for a, b in windows)
+
+
+def _worst_abs(values, what: str) -> float:
+    """Greatest |q| over all levels; MeasurementError if a value is not finite."""
+    q = np.asarray(values, dtype=float)
+    if q.size == 0 or not np.all(np.isfinite(q)):
+        raise MeasurementError(f"{what}: a level's value is not finite: {q}")
+    return float(np.max(np.abs(q)))
+
+
 def pa_figures(table: LevelTable, t, va, vb, vtp, stress: dict[str, np.ndarray]) -> dict[str, float]:
-    """The pa figures from the level table and the sample vectors over the bracketing windows
-    (module docstring). MeasurementError if compression is not bracketed or no st_* vector."""
+    """The pa figures from the level table and the sample vectors over the windows (module
+    docstring). MeasurementError if compression is not bracketed, or a st_* vector is missing,
+    of no group or of no kind (stress_groups)."""
     cp = compression_point(table.pavs_dbm, table.gain_db)
     if not stress:
         raise MeasurementError("no st_* stress vectors in the raw file: vstress_max_v has no input")
     groups = stress_groups(stress)
     amp = interp_at(table.imb_amp_db, cp)
     phase = interp_at(table.imb_phase_deg, cp)
-    windows = [(table.t_start[i], table.t_stop[i]) for i in (cp.lo, cp.lo + 1)]
-    peak = {name: max(float(np.max(np.abs(window_samples(t, x, a, b)[1]))) for a, b in windows)
-            for name, x in stress.items()}
-    vmax = max(peak.values())
-    margin = min(float(np.min(window_samples(t, np.asarray(vtp) - (np.asarray(va) - np.asarray(vb)),
-                                             a, b)[1])) for a, b in windows)
+    bracket = [(table.t_start[i], table.t_stop[i]) for i in (cp.lo, cp.lo + 1)]
+    every = list(zip(table.t_start, table.t_stop))
+    peak = _peaks(t, stress, bracket)
+    peak_all = _peaks(t, stress, every)
+    vdg_margin = np.asarray(vtp) - (np.asarray(va) - np.asarray(vb))
     return {
         "op1db_dbm": cp.pout_dbm,
         "imb_amp_db": abs(amp),
         "imb_phase_deg": abs(phase),
         "pae_pct": interp_at(table.pae_pct, cp),
         "am_pm_deg": interp_at(table.phase_out_deg, cp) - float(table.phase_out_deg[0]),
-        "vstress_max_v": vmax,
-        "pmos_vdg_margin_v": margin,
+        "vstress_max_v": max(peak.values()),
+        "pmos_vdg_margin_v": _least(t, vdg_margin, bracket),
         "imb_amp_worst_db": worst_abs_up_to(table.imb_amp_db, cp),
         "imb_phase_worst_deg": worst_abs_up_to(table.imb_phase_deg, cp),
-        **{f"vstress_{g}_v": max(peak[name] for name in names) for g, names in groups.items()},
+        **{f"vstress_{g}_v": max(peak[n] for names in kinds.values() for n in names)
+           for g, kinds in groups.items()},
+        **{f"v{k}_{g}_max_v": max(peak_all[n] for n in names)
+           for g, kinds in groups.items() for k, names in kinds.items()},
+        "vstress_top_v": max(peak_all.values()),
+        "imb_amp_all_db": _worst_abs(table.imb_amp_db, "imb_amp_all_db"),
+        "imb_phase_all_deg": _worst_abs(table.imb_phase_deg, "imb_phase_all_deg"),
+        "pmos_vdg_margin_all_v": _least(t, vdg_margin, every),
+        "pae_top_pct": float(table.pae_pct[-1]),
+        "pout_top_dbm": float(table.pout_dbm[-1]),
+        "gain_top_db": float(table.gain_db[-1]),
     }
 
 

@@ -23,6 +23,49 @@ rectangular window (window='rect') is exact for N >= 1 and is kept for one-perio
 The cubic spline (error O(h^4)) is used rather than linear interpolation (O(h^2), which also
 shrinks the amplitude) because ngspice's time step is a sizeable part of the period.
 
+Carrier check (tone_phasor, design review D2). A tone at f = f0 + df read at f0 is a phasor that
+turns at df. Over the window's first and last h = floor(N/2) periods (each Hann-windowed as above,
+on the same resample), whose centres lie D = (N - h) / f0 apart, the phasors A1 and A2 of such a
+tone differ in phase by
+
+    drift = angle(A2 / A1) = 360 deg * df * D
+
+while the whole window reads its amplitude low by the Hann response W(nu) = sinc(nu) / (1 - nu^2),
+nu = df N / f0 (10 MHz over 20 ns: nu = 0.2, W = 0.974, the 0.2 dB that a 2.45 GHz plan read from a
+2.44 GHz run). tone_phasor refuses the window (MeasurementError) when
+
+    |drift| > CARRIER_DRIFT_DEG = 1 deg,   or   |A - (A1 + A2) / 2| > CARRIER_CLOSURE |A| = 0.01 |A|
+
+The bound on the drift: a steady tone at f0 gives A1 = A2 = A; a step still settling moves the
+phasor a little. The pa bench's transistor runs (8 levels, 45 ns steps, 20 ns windows of 48
+periods from 17 ns after each raised-cosine transition; tt and eight mismatch samples) drift at
+most 0.09 deg and 0.022 dB between halves on vs, vin, vout, vgp and vgn; the spline's error at the
+coarsest step allowed (1/8 period) adds at most 0.2 deg (tests/test_tone.py). On the pa window
+(D = 9.8 ns) an offset of 2 MHz drifts 7.1 deg and 10 MHz 35 deg: 1 deg refuses them by factors
+of 7 and 35 and passes the real runs by a factor of 11. The least offset refused is
+1 deg / (360 deg D): 0.28 MHz on the pa window (where W reads the amplitude 0.0002 dB low),
+0.06 MHz on the wake bench's 100 ns settled window; a 2 MHz offset is refused by windows of at
+least 7 periods (D >= 1.4 ns).
+
+The bound on the closure: the drift wraps round at whole turns (df D = 1, 2, ...; 102 MHz on the pa
+window), where it reads near zero. There the whole window, twice as long as its halves, sits near
+a zero of its Hann response while the halves read about half the amplitude (df D = 1: W = 0.5 for
+the halves, 0 for the whole window at even N, 0.013 at N = 29), so A is far from (A1 + A2) / 2.
+For a steady tone at f0 the three agree exactly; a settling tail parts them only in second order
+(the real runs above: at most 2.5e-5), a small offset by about 3 (df D)^2 (1.2e-3 at 2 MHz,
+0.03 at 10 MHz over the pa window), the spline's error at the coarsest step by at most 2e-3.
+0.01 is five times that error. What neither test is sure to see is a tone in a null of all three
+windows (df D = 2, 3, ... at even N: 203 MHz and more off the pa window's carrier): then next to
+nothing of it is read at f0, and the benches refuse the near-zero phasor by their level checks on
+vs.
+
+The amplitude drift between the halves is not bounded here: an offset carrier leaves it unchanged,
+and how settled a step must be is each bench's own test (pa and wake: LEVEL_TOL_DB on vs; wake:
+the envelope's drift). A window of fewer than CARRIER_MIN_PERIODS = 4 periods (tone_envelope's
+2-period windows, which follow a changing amplitude on purpose; one-period rect windows) is not
+checked: its halves would hold fewer than the 2 periods a Hann window needs. Neither is a window
+whose three phasors are all below 1e-9 of its largest sample (no tone: the caller judges that).
+
 A window needs the data to cover it, and ngspice's largest step inside it must be at most
 1/8 of a period (MAX_STEP_PER_PERIOD), otherwise MeasurementError. A NaN or an infinity anywhere
 in the time vector or the signal given is a MeasurementError too (clean_grid, check_finite).
@@ -37,10 +80,10 @@ from scipy.interpolate import CubicSpline
 
 from .errors import MeasurementError
 
-__all__ = ["MAX_STEP_PER_PERIOD", "BAND_MAX_STEP_PER_PERIOD", "TIME_TOL", "check_finite",
-           "clean_grid", "check_covers", "max_step", "whole_period_window", "resample_uniform",
-           "tone_phasor", "tone_envelope", "window_mean", "window_samples", "band_power",
-           "period_means"]
+__all__ = ["MAX_STEP_PER_PERIOD", "BAND_MAX_STEP_PER_PERIOD", "TIME_TOL", "CARRIER_DRIFT_DEG",
+           "CARRIER_CLOSURE", "CARRIER_MIN_PERIODS", "check_finite", "clean_grid", "check_covers",
+           "max_step", "whole_period_window", "resample_uniform", "tone_phasor", "carrier_drift",
+           "tone_envelope", "window_mean", "window_samples", "band_power", "period_means"]
 
 #: Largest ngspice time step allowed inside a tone window, as a fraction of the carrier period.
 MAX_STEP_PER_PERIOD = 1.0 / 8.0
@@ -51,6 +94,15 @@ MAX_STEP_PER_PERIOD = 1.0 / 8.0
 BAND_MAX_STEP_PER_PERIOD = 1.0 / 4.0
 #: Absolute tolerance (s) on window edges against the first and last time points.
 TIME_TOL = 1e-15
+#: Largest phase drift (deg) between the tone phasors of a window's two halves (carrier check,
+#: module docstring).
+CARRIER_DRIFT_DEG = 1.0
+#: Largest |A - (A1 + A2) / 2| / |A| of a window's phasor A and its halves' A1, A2 (carrier check).
+CARRIER_CLOSURE = 0.01
+#: Fewest whole periods in a window for the carrier check: two Hann halves of 2 periods each.
+CARRIER_MIN_PERIODS = 4
+#: Phasors below this fraction of the window's largest |sample| are no tone: not checked.
+_NO_TONE = 1e-9
 
 
 def check_finite(x, what: str) -> None:
@@ -169,24 +221,96 @@ def _check_step(t, t_start, t_stop, f0, what):
             f"{MAX_STEP_PER_PERIOD / f0:.3g} s")
 
 
-def tone_phasor(t, x, f0: float, t_start: float, n_periods: int, *, window: str = "hann",
-                samples_per_period: int = 64, what: str = "tone window") -> complex:
-    """Complex peak amplitude A of the tone at f0 over [t_start, t_start + n_periods / f0].
+def _hann_bin(tu, xu, f0):
+    """2 / sum(w) * sum x_n w_n exp(-j 2 pi f0 t_n), periodic Hann w over the points given."""
+    w = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(tu.size) / tu.size)
+    return complex(2.0 / np.sum(w) * np.sum(xu * w * np.exp(-2j * np.pi * f0 * tu)))
 
-    A = 2 / sum(w) * sum x(t_n) w_n exp(-j 2 pi f0 t_n) on the uniform, spline-resampled grid t_n
-    (module docstring); x(t) ~ Re(A exp(j 2 pi f0 t)).
-    """
+
+def _resample_window(t, x, f0, t_start, n_periods, samples_per_period, what):
     if f0 <= 0 or n_periods < 1:
         raise MeasurementError(f"{what}: need f0 > 0 and at least one period")
     t, x = clean_grid(t, x)
     t_stop = t_start + n_periods / f0
     check_covers(t, t_start, t_stop, what)
     _check_step(t, t_start, t_stop, f0, what)
-    m = n_periods * samples_per_period
-    w = _window(window, m, n_periods)
-    tu = t_start + np.arange(m) / (f0 * samples_per_period)
-    xu = _spline(t, np.asarray(x, dtype=float), t_start, t_stop)(tu)
-    return complex(2.0 / np.sum(w) * np.sum(xu * w * np.exp(-2j * np.pi * f0 * tu)))
+    tu = t_start + np.arange(n_periods * samples_per_period) / (f0 * samples_per_period)
+    xu = np.asarray(_spline(t, np.asarray(x, dtype=float), t_start, t_stop)(tu), dtype=float)
+    return tu, xu
+
+
+def _carrier_phasors(tu, xu, f0, n_periods, samples_per_period):
+    """(A, A1, A2, D): Hann phasors of the whole window and of its first and last floor(N/2)
+    periods, and D, the time between the halves' centres."""
+    h = n_periods // 2
+    m = h * samples_per_period
+    return (_hann_bin(tu, xu, f0), _hann_bin(tu[:m], xu[:m], f0), _hann_bin(tu[-m:], xu[-m:], f0),
+            (n_periods - h) / f0)
+
+
+def _drift_and_closure(a, a1, a2):
+    drift = float(np.degrees(np.angle(a2 / a1))) if a1 != 0 and a2 != 0 else math.nan
+    closure = abs(a - (a1 + a2) / 2) / abs(a) if a != 0 else math.inf
+    return drift, float(closure)
+
+
+def carrier_drift(t, x, f0: float, t_start: float, n_periods: int, *,
+                  samples_per_period: int = 64, what: str = "tone window") -> tuple[float, float]:
+    """(drift_deg, closure) of the window [t_start, t_start + n_periods / f0] (module docstring):
+
+        drift_deg = angle(A2 / A1) in degrees, -180 to 180   (a tone at f0 + df: 360 df D)
+        closure   = |A - (A1 + A2) / 2| / |A|
+
+    A the window's Hann phasor at f0, A1 and A2 those of its first and last floor(N/2) periods,
+    D = (N - floor(N/2)) / f0 apart. drift_deg is NaN if A1 or A2 is zero, closure infinite if A is.
+    MeasurementError for fewer than CARRIER_MIN_PERIODS periods, and as tone_phasor.
+    """
+    if n_periods < CARRIER_MIN_PERIODS:
+        raise MeasurementError(f"{what}: the carrier check needs at least {CARRIER_MIN_PERIODS} "
+                               f"periods ({n_periods} given)")
+    tu, xu = _resample_window(t, x, f0, t_start, n_periods, samples_per_period, what)
+    a, a1, a2, _ = _carrier_phasors(tu, xu, f0, n_periods, samples_per_period)
+    return _drift_and_closure(a, a1, a2)
+
+
+def _check_carrier(tu, xu, f0, n_periods, samples_per_period, what):
+    """MeasurementError if the window's halves show a carrier other than f0 (module docstring)."""
+    a, a1, a2, d = _carrier_phasors(tu, xu, f0, n_periods, samples_per_period)
+    if max(abs(a), abs(a1), abs(a2)) <= _NO_TONE * float(np.max(np.abs(xu))):
+        return
+    drift, closure = _drift_and_closure(a, a1, a2)
+    if math.isnan(drift):
+        raise MeasurementError(f"{what}: a tone at {f0:.6g} Hz in one half of the window only")
+    if abs(drift) > CARRIER_DRIFT_DEG:
+        raise MeasurementError(
+            f"{what}: the tone's phase drifts {drift:+.3g} deg between the window's halves "
+            f"({1e9 * d:.4g} ns apart; at most {CARRIER_DRIFT_DEG:g} deg): its carrier is about "
+            f"{drift / 360 / d / 1e6:+.3g} MHz from f0 = {f0:.6g} Hz (plan and run disagree?)")
+    if closure > CARRIER_CLOSURE:
+        raise MeasurementError(
+            f"{what}: the window's tone phasor differs from the mean of its halves' by "
+            f"{closure:.3g} of its amplitude (at most {CARRIER_CLOSURE:g}): its carrier is not "
+            f"f0 = {f0:.6g} Hz (plan and run disagree?), or the tone is not steady")
+
+
+def tone_phasor(t, x, f0: float, t_start: float, n_periods: int, *, window: str = "hann",
+                samples_per_period: int = 64, check_carrier: bool = True,
+                what: str = "tone window") -> complex:
+    """Complex peak amplitude A of the tone at f0 over [t_start, t_start + n_periods / f0].
+
+    A = 2 / sum(w) * sum x(t_n) w_n exp(-j 2 pi f0 t_n) on the uniform, spline-resampled grid t_n
+    (module docstring); x(t) ~ Re(A exp(j 2 pi f0 t)). With check_carrier (the default) and at
+    least CARRIER_MIN_PERIODS periods, MeasurementError if the tone's phase drifts more than
+    CARRIER_DRIFT_DEG between the window's halves, or the window's Hann phasor is more than
+    CARRIER_CLOSURE of its amplitude from the mean of theirs: the signal's carrier is not f0
+    (carrier_drift gives both numbers). The check uses Hann windows whatever `window` is.
+    """
+    tu, xu = _resample_window(t, x, f0, t_start, n_periods, samples_per_period, what)
+    w = _window(window, tu.size, n_periods)
+    a = complex(2.0 / np.sum(w) * np.sum(xu * w * np.exp(-2j * np.pi * f0 * tu)))
+    if check_carrier and n_periods >= CARRIER_MIN_PERIODS:
+        _check_carrier(tu, xu, f0, n_periods, samples_per_period, what)
+    return a
 
 
 def _period_windows(t, x, f0: float, t_begin: float, t_end: float, periods: int,

@@ -123,18 +123,31 @@ def raised_cosine_envelope(t, t0, tstep, tramp, amps):
 #: make_pa's stress vectors: name -> (offset, amplitude, phase in rad); the vector is
 #: offset + amplitude (A_out / A_out,c) cos(w t + phase), whose greatest |sample| over a settled
 #: step is |offset| + |amplitude| A_out / A_out,c (the cosine reaches both -1 and +1). Device
-#: groups: mn (st_mn_*), mp (st_mp_*), m12 (st_m1_*, st_m2_*), m34 (st_m3_*, st_m4_*); besides
-#: these, st_m3_ds is 5 V during the last step only (outside the bracketing levels).
-PA_STRESS = {"st_mn_ds": (1.5, 0.5, 0.3), "st_mn_gd": (-0.4, -0.6, 1.2),
-             "st_mp_sd": (-0.8, -0.9, 0.0), "st_mp_gd": (0.3, 0.2, 2.0),
-             "st_m1_ds": (2.0, 1.2, 0.0), "st_m2_gd": (-1.0, -1.5, 1.0),
-             "st_m4_ds": (2.5, 0.8, 0.4)}
-PA_GROUPS = {"mn": ("mn",), "mp": ("mp",), "m12": ("m1", "m2"), "m34": ("m3", "m4")}
+#: groups (PA_GROUPS): mn (st_mn_*), mp (st_mp_*), m12 (st_m1_*, st_m2_*), m34 (st_m3_*, st_m4_*),
+#: mcl (st_mcp_*, st_mcn_*), each device with the kinds ds, gs, gd (PA_KINDS); besides these,
+#: st_m3_ds is 5 V during the last step only (outside the bracketing levels, inside the top one).
+PA_STRESS = {"st_mn_ds": (1.5, 0.5, 0.3), "st_mn_gs": (0.6, 0.35, 0.1),
+             "st_mn_gd": (-0.4, -0.6, 1.2),
+             "st_mp_ds": (-0.8, -0.9, 0.0), "st_mp_gs": (-0.5, 0.3, 0.7),
+             "st_mp_gd": (0.3, 0.2, 2.0),
+             "st_m1_ds": (2.0, 1.2, 0.0), "st_m1_gs": (0.5, 0.4, 0.2), "st_m1_gd": (-0.7, 0.6, 0.9),
+             "st_m2_ds": (0.8, 0.5, 3.0), "st_m2_gs": (0.45, 0.55, 1.4),
+             "st_m2_gd": (-1.0, -1.5, 1.0),
+             "st_m3_gs": (0.9, 0.15, 0.4), "st_m3_gd": (-1.1, 0.7, 2.2),
+             "st_m4_ds": (2.5, 0.8, 0.4), "st_m4_gs": (0.85, 0.1, 0.0),
+             "st_m4_gd": (-1.2, 0.5, 1.7),
+             "st_mcp_ds": (0.5, 0.4, 0.1), "st_mcp_gs": (0.7, 0.05, 0.0),
+             "st_mcp_gd": (0.2, 0.45, 2.5),
+             "st_mcn_ds": (0.5, 0.3, 3.3), "st_mcn_gs": (0.7, 0.1, 0.5),
+             "st_mcn_gd": (0.25, 0.5, 0.8)}
+PA_GROUPS = {"mn": ("mn",), "mp": ("mp",), "m12": ("m1", "m2"), "m34": ("m3", "m4"),
+             "mcl": ("mcp", "mcn")}
+PA_KINDS = ("ds", "gs", "gd")
 
 
 def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp_db=0.5,
             imb_amp_slope=0.1, imb_phase_deg=5.0, imb_phase_slope=1.0, zin=100.0,
-            pdc0=0.030, pdc_beta=0.8, binary=True, seed=3, stress=None):
+            pdc0=0.030, pdc_beta=0.8, binary=True, seed=3, stress=None, vtp_levels=None):
     """Write run_dir/pa.raw and run_dir/pa_plan.inc for a Rapp amplifier; return the plan path and
     the analytic answers.
 
@@ -145,8 +158,13 @@ def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp
     their values at compression are imb_amp_db and imb_phase_deg. pdc = pdc0 + beta Pout plus a
     ripple at 2 f0 that averages out. Stress: the vectors of `stress` (default PA_STRESS), with
     A / A_c the output amplitude over that at compression, and st_m3_ds = 5 V during the last
-    step only (outside the bracket). va - vb = 0.1 + 0.2 (a / a_c) cos(w t) with vtp = 0.45.
-    expect["vstress"] holds each device group's greatest |st_*| over the bracketing levels.
+    step only (outside the bracket). va - vb = 0.1 + 0.2 (a / a_c) cos(w t) with vtp = 0.45, or
+    vtp_levels[k] through step k + 1 (a plain step at the step's start) if given.
+    expect["vstress"] holds each device group's greatest |st_*| over the bracketing levels,
+    expect["vstress_all"] each vector's over every level's window (the top level's, where the
+    output is largest, and 5 V for st_m3_ds), expect["v<kind>_<group>_max_v"] and
+    expect["vstress_top_v"] the figures of those, expect["pmos_vdg_margin_all_v"] the least
+    vtp_k - (0.1 + 0.2 a_k / a_c) over every level k.
     """
     f0, rs = F0, 50.0
     t0, tstep, tramp, twin = 10e-9, 20e-9, 5e-9, 12e-9
@@ -186,7 +204,9 @@ def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp
     vgn = g_amp * 10 ** (-ratio_db / 40) * np.cos(w * t + np.radians(20.0 + 180.0 + perr))
     pout_inst = aout ** 2 / 100.0
     pdc = pdc0 + pdc_beta * pout_inst + 0.002 * np.cos(2 * w * t)
-    vtp = np.full_like(t, 0.45)
+    vtp_lv = np.full(n, 0.45) if vtp_levels is None else np.asarray(vtp_levels, dtype=float)
+    step_of = np.clip(np.floor((t - t0) / tstep).astype(int), 0, n - 1)
+    vtp = vtp_lv[step_of]
     vb = 1.0 + 0.3 * a * np.cos(w * t)
     va = vb + 0.1 + 0.2 * (a / a_c) * np.cos(w * t)
     stress = PA_STRESS if stress is None else stress
@@ -209,7 +229,8 @@ def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp
     drop = 20 * np.log10(c_lv / c1)
     hi = int(np.nonzero(drop <= -1.0)[0][0]) if np.any(drop <= -1.0) else None
     expect = dict(op1db_dbm=op1db, pavs_c=pavs_c, imb_amp_db=abs(imb_amp_db),
-                  imb_phase_deg=abs(imb_phase_deg), pae_pct=pae_c, am_pm_deg=ampm_c, hi=hi)
+                  imb_phase_deg=abs(imb_phase_deg), pae_pct=pae_c, am_pm_deg=ampm_c, hi=hi,
+                  a_c=a_c)
     if hi is not None:
         aout_hi = float(amp.out_amp(div * e_levels[hi]))
         a_hi = div * e_levels[hi]
@@ -219,7 +240,20 @@ def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp
         expect["vstress"] = {g: max((v for k, v in peak.items() if k.split("_")[1] in devs),
                                     default=None) for g, devs in PA_GROUPS.items()}
         expect["vstress_max_v"] = max(peak.values())
-        expect["pmos_vdg_margin_v"] = 0.45 - (0.1 + 0.2 * a_hi / a_c)
+        a_lv = div * e_levels
+        margin = vtp_lv - (0.1 + 0.2 * a_lv / a_c)
+        expect["pmos_vdg_margin_v"] = float(min(margin[hi - 1], margin[hi]))
+        expect["pmos_vdg_margin_all_v"] = float(np.min(margin))
+    # every level's window: the top level's output is the largest
+    r_top = float(amp.out_amp(div * e_levels[-1])) / aout_c
+    peak_all = {name: abs(off) + abs(amp_) * r_top for name, (off, amp_, _) in stress.items()}
+    peak_all["st_m3_ds"] = 5.0
+    expect["vstress_all"] = peak_all
+    for g, devs in PA_GROUPS.items():
+        for kind in PA_KINDS:
+            expect[f"v{kind}_{g}_max_v"] = max((peak_all[f"st_{d}_{kind}"] for d in devs
+                                                if f"st_{d}_{kind}" in peak_all), default=None)
+    expect["vstress_top_v"] = max(peak_all.values())
     return plan_path, expect
 
 

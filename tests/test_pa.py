@@ -15,12 +15,13 @@ import numpy as np
 import pytest
 
 from perwake.errors import MeasurementError
-from perwake.pa import LEVEL_TOL_DB, PA_VECTORS, pa_figures_from_plot, pa_plan
+from perwake.pa import (LEVEL_TOL_DB, PA_VECTORS, STRESS_GROUPS, STRESS_KINDS,
+                        pa_figures_from_plot, pa_plan)
 from perwake.plan import PlanError, read_plan
 from perwake.raw import RawError, read_plot, write_raw
 from perwake.rf import emf_amplitude
 
-from conftest import PA_GROUPS, PA_STRESS, Rapp, make_pa
+from conftest import PA_GROUPS, PA_KINDS, PA_STRESS, Rapp, make_pa
 
 LEVELS = (-24, -12, -8, -6, -5, -4, -3, -1)
 
@@ -61,7 +62,11 @@ def per_level_expectation(levels=LEVELS, imb_amp_db=0.5, imb_amp_slope=0.1, imb_
                 imb_phase_deg=abs(at(imb_p)), pae_pct=at(pae), am_pm_deg=at(ampm),
                 imb_amp_worst_db=max(np.max(np.abs(imb_a[:k])), abs(at(imb_a))),
                 imb_phase_worst_deg=max(np.max(np.abs(imb_p[:k])), abs(at(imb_p))),
-                imb_amp_levels=imb_a, imb_phase_levels=imb_p)
+                imb_amp_levels=imb_a, imb_phase_levels=imb_p,
+                imb_amp_all_db=float(np.max(np.abs(imb_a))),
+                imb_phase_all_deg=float(np.max(np.abs(imb_p))),
+                pae_top_pct=float(pae[-1]), pout_top_dbm=float(10 * np.log10(pout_w[-1] / 1e-3)),
+                gain_top_db=float(gain[-1]), gain_levels=gain)
 
 
 def figures_of(run_dir, plan_path, **kw):
@@ -355,4 +360,209 @@ def test_pa_stress_vector_of_no_group(tmp_path, name):
         return names + [name], types + ["notype"], np.vstack([data, data[names.index("st_m1_ds")]])
     rewrite(tmp_path, add)
     with pytest.raises(MeasurementError, match=name):
+        figures_of(tmp_path, plan_path)
+
+
+# ------------------------------------------------------ figures over every level (8-level plan)
+#: The eight levels the pa plan steps through (pa_n = 8, up to 0 dBm available).
+PLAN_LEVELS = (-20, -12, -10, -8, -6, -4, -2, 0)
+
+
+def test_pa_stress_groups_and_kinds_of_the_deck():
+    """The deck's stress vectors: 8 devices in 5 groups, each with ds, gs and gd (24 vectors, as
+    conftest's synthetic run writes them)."""
+    assert STRESS_GROUPS == PA_GROUPS
+    assert STRESS_KINDS == PA_KINDS == ("ds", "gs", "gd")
+    assert sorted(f"st_{d}_{k}" for devs in PA_GROUPS.values() for d in devs for k in PA_KINDS) \
+        == sorted(set(PA_STRESS) | {"st_m3_ds"})
+
+
+@pytest.mark.parametrize("levels", [PLAN_LEVELS, LEVELS,
+                                    (-24, -16, -12, -10, -8, -6, -5, -4, -3, -2, -1, 0)],
+                         ids=["plan8", "default8", "twelve"])
+def test_pa_top_and_all_level_figures(tmp_path, levels):
+    """Eight levels up to 0 dBm (the plan), or twelve: nothing assumes six. The top figures are
+    the model's values at the last level; the all-level figures read every level's window, so
+    st_m3_ds's 5 V in the last step is in vds_m34_max_v and vstress_top_v (and in no figure read
+    over the bracketing levels), and each stress vector's peak is that of the top level."""
+    plan_path, expect = make_pa(tmp_path, levels=levels)
+    figs = figures_of(tmp_path, plan_path)
+    h = per_level_expectation(levels=levels)
+    assert figs["pae_top_pct"] == pytest.approx(h["pae_top_pct"], abs=0.01)
+    assert figs["pout_top_dbm"] == pytest.approx(h["pout_top_dbm"], abs=2e-3)
+    assert figs["gain_top_db"] == pytest.approx(h["gain_top_db"], abs=2e-3)
+    assert figs["gain_top_db"] == pytest.approx(figs["pout_top_dbm"] - levels[-1], abs=0.01)
+    # the top level lies past compression: its gain is more than 1 dB down, its output higher
+    assert figs["gain_top_db"] < h["gain_levels"][0] - 1.0
+    assert figs["pout_top_dbm"] > figs["op1db_dbm"] + 0.5
+    for g in PA_GROUPS:
+        for k in PA_KINDS:
+            assert figs[f"v{k}_{g}_max_v"] == pytest.approx(expect[f"v{k}_{g}_max_v"], abs=2e-3)
+    assert figs["vds_m34_max_v"] == pytest.approx(5.0, abs=1e-12)
+    assert figs["vstress_top_v"] == pytest.approx(5.0, abs=1e-12)
+    assert figs["vstress_max_v"] < 5.0 and figs["vstress_m34_v"] < 5.0
+    # every per-kind figure over every level is at least the bracket's figure of its group
+    for g in PA_GROUPS:
+        assert max(figs[f"v{k}_{g}_max_v"] for k in PA_KINDS) >= figs[f"vstress_{g}_v"] - 1e-12
+    assert figs["pmos_vdg_margin_all_v"] == pytest.approx(expect["pmos_vdg_margin_all_v"],
+                                                          abs=2e-3)
+    assert figs["imb_amp_all_db"] == pytest.approx(h["imb_amp_all_db"], abs=2e-3)
+    assert figs["imb_phase_all_deg"] == pytest.approx(h["imb_phase_all_deg"], abs=5e-3)
+
+
+def test_pa_top_figures_by_hand(tmp_path):
+    """The plan's top level, 0 dBm available, through conftest's model by hand: EMF
+    sqrt(8 * 50 ohm * 1 mW) = 0.63246 V, vin = 2/3 of it (100 ohm input) = 0.42164 V, x = 4 vin /
+    1.2 V = 1.40546, c = (1 + x^4)^(-1/4) = 0.67206, vout = 4 vin c = 1.13347 V: 12.847 mW =
+    11.088 dBm out, 11.088 dB gain; Pin = vin^2 / 200 ohm = 0.889 mW, Pdc = 30 mW + 0.8 Pout
+    = 40.28 mW, PAE = 100 (12.847 - 0.889) / 40.28 = 29.69 %."""
+    plan_path, _ = make_pa(tmp_path, levels=PLAN_LEVELS)
+    figs = figures_of(tmp_path, plan_path)
+    assert per_level_expectation(levels=PLAN_LEVELS)["lo"] == 4       # between -6 and -4 dBm
+    assert figs["pout_top_dbm"] == pytest.approx(11.088, abs=2e-3)
+    assert figs["gain_top_db"] == pytest.approx(11.088, abs=2e-3)
+    assert figs["pae_top_pct"] == pytest.approx(29.69, abs=0.01)
+
+
+@pytest.mark.parametrize("amp_db, amp_slope, phase_deg, phase_slope, worst_at", [
+    (0.5, 0.1, 5.0, 1.0, "lowest"),           # both cross zero: worst at -24 dBm, other sign
+    (-0.5, -0.1, -5.0, -1.0, "lowest"),
+    (2.0, 0.15, 8.0, 0.6, "top"),             # growing with level: worst at the top level
+    (-2.0, -0.15, -8.0, -0.6, "top"),
+    (2.0, 0.15, -8.0, -0.6, "top"),
+])
+def test_pa_imbalance_over_every_level(tmp_path, amp_db, amp_slope, phase_deg, phase_slope,
+                                       worst_at):
+    """imb_amp_all_db, imb_phase_all_deg: the greatest |imbalance| over levels 1 .. n, at the
+    lowest level or at the top one, of either sign. At the top it exceeds imb_*_worst_db, which
+    stops at compression; at the lowest level the two agree."""
+    plan_path, _ = make_pa(tmp_path, imb_amp_db=amp_db, imb_amp_slope=amp_slope,
+                           imb_phase_deg=phase_deg, imb_phase_slope=phase_slope)
+    figs = figures_of(tmp_path, plan_path)
+    h = per_level_expectation(imb_amp_db=amp_db, imb_amp_slope=amp_slope, imb_phase_deg=phase_deg,
+                              imb_phase_slope=phase_slope)
+    a, p = h["imb_amp_levels"], h["imb_phase_levels"]
+    assert figs["imb_amp_all_db"] == pytest.approx(h["imb_amp_all_db"], abs=2e-3)
+    assert figs["imb_phase_all_deg"] == pytest.approx(h["imb_phase_all_deg"], abs=5e-3)
+    if worst_at == "lowest":
+        assert figs["imb_amp_all_db"] == pytest.approx(abs(a[0]), abs=2e-3)
+        assert figs["imb_phase_all_deg"] == pytest.approx(abs(p[0]), abs=5e-3)
+        assert figs["imb_amp_all_db"] == pytest.approx(figs["imb_amp_worst_db"], abs=1e-9)
+        assert abs(a[0]) > abs(a[-1]) + 0.5
+    else:
+        assert figs["imb_amp_all_db"] == pytest.approx(abs(a[-1]), abs=2e-3)
+        assert figs["imb_phase_all_deg"] == pytest.approx(abs(p[-1]), abs=5e-3)
+        # the top level (-1 dBm) lies 3.1 dB above compression (-4.12 dBm): 0.47 dB, 1.9 deg more
+        assert figs["imb_amp_all_db"] > figs["imb_amp_worst_db"] + 0.3
+        assert figs["imb_phase_all_deg"] > figs["imb_phase_worst_deg"] + 1.5
+        assert abs(a[-1]) > abs(a[0]) + 0.5
+
+
+@pytest.mark.parametrize("vtp_levels, least_at", [
+    (None, 7),                                                 # 0.45 V: least at the top level
+    ((0.45, 0.20, 0.45, 0.45, 0.45, 0.45, 0.45, 0.45), 1),     # a dip at level 2 (-12 dBm)
+])
+def test_pmos_margin_over_every_level(tmp_path, vtp_levels, least_at):
+    """pmos_vdg_margin_all_v: least vtp - (va - vb) over every level's window, where
+    va - vb = 0.1 + 0.2 (a_k / a_c) cos(w t) (conftest.make_pa): at the top level (-1 dBm, where it
+    swings most) or at level 2 (vtp dipping to 0.2 V there), while pmos_vdg_margin_v keeps the
+    bracketing levels' 0.45 - 0.1 - 0.2 a_hi / a_c either way."""
+    plan_path, expect = make_pa(tmp_path, vtp_levels=vtp_levels)
+    figs = figures_of(tmp_path, plan_path)
+    a_k = (100 / 150) * emf_amplitude(LEVELS[least_at])           # vin amplitude at that level
+    vtp = 0.45 if vtp_levels is None else vtp_levels[least_at]
+    assert figs["pmos_vdg_margin_all_v"] == pytest.approx(vtp - 0.1 - 0.2 * a_k / expect["a_c"],
+                                                          abs=2e-3)
+    assert figs["pmos_vdg_margin_all_v"] == pytest.approx(expect["pmos_vdg_margin_all_v"],
+                                                          abs=2e-3)
+    assert figs["pmos_vdg_margin_v"] == pytest.approx(expect["pmos_vdg_margin_v"], abs=2e-3)
+    assert figs["pmos_vdg_margin_all_v"] < figs["pmos_vdg_margin_v"] - 0.02
+
+
+@pytest.mark.parametrize("change, winner", [
+    ({}, {"vds_m12_max_v": "st_m1_ds", "vgd_mcl_max_v": "st_mcn_gd", "vstress_top_v": "st_m3_ds"}),
+    ({"st_m2_ds": (2.5, 1.5, 0.3), "st_mcp_gd": (0.3, 0.7, 0.1), "st_mcn_gs": (1.0, 4.5, 0.0)},
+     {"vds_m12_max_v": "st_m2_ds", "vgd_mcl_max_v": "st_mcp_gd", "vstress_top_v": "st_mcn_gs"}),
+])
+def test_pa_stress_kinds_both_orders(tmp_path, change, winner):
+    """Within a group and kind the worst device wins, whichever it is (m1 or m2, mcn or mcp); the
+    top figure goes to whichever group holds the greatest peak (m34's 5 V spike, or a clamp's
+    larger swing), and the kinds do not trade values."""
+    stress = dict(PA_STRESS, **change)
+    plan_path, expect = make_pa(tmp_path, stress=stress)
+    figs = figures_of(tmp_path, plan_path)
+    for fig, name in winner.items():
+        assert figs[fig] == pytest.approx(expect["vstress_all"][name], abs=2e-3)
+    for g in PA_GROUPS:
+        for k in PA_KINDS:
+            assert figs[f"v{k}_{g}_max_v"] == pytest.approx(expect[f"v{k}_{g}_max_v"], abs=2e-3)
+    assert figs["vstress_top_v"] == pytest.approx(expect["vstress_top_v"], abs=2e-3)
+    assert figs["vstress_max_v"] == pytest.approx(expect["vstress_max_v"], abs=2e-3)
+    # the per-kind figures of a group differ: gs and gd are not read as ds
+    assert len({round(figs[f"v{k}_m12_max_v"], 3) for k in PA_KINDS}) == 3
+
+
+def remove_vectors(run_dir, drop):
+    def remove(names, types, data):
+        keep = [i for i, n in enumerate(names) if n not in drop]
+        return [names[i] for i in keep], [types[i] for i in keep], data[keep]
+    rewrite(run_dir, remove)
+
+
+@pytest.mark.parametrize("drop, match", [
+    (("st_m2_gs",), "no stress vector st_m2_gs .*vgs_m12_max_v"),           # one device's kind
+    (("st_m3_gd", "st_m4_gd"), "st_m3_gd, st_m4_gd .*vgd_m34_max_v"),        # a group's kind
+    (("st_mcp_ds", "st_mcp_gs", "st_mcp_gd", "st_mcn_ds", "st_mcn_gs", "st_mcn_gd"),
+     "vstress_mcl_v"),                                                       # the clamps
+])
+def test_pa_missing_stress_kind(tmp_path, drop, match):
+    """A device without one of the kinds ds, gs, gd: no figure (never its group's figure from
+    the other device alone)."""
+    plan_path, _ = make_pa(tmp_path)
+    remove_vectors(tmp_path, drop)
+    with pytest.raises(MeasurementError, match=match):
+        figures_of(tmp_path, plan_path)
+
+
+@pytest.mark.parametrize("name, match", [
+    ("st_mp_sd", "kind 'sd'"),            # the former deck's PMOS source-drain vector
+    ("st_m1_db", "kind 'db'"),
+    ("st_mc_ds", "st_mc_ds"),             # no device mc
+    ("st_m5_gs", "st_m5_gs"),
+])
+def test_pa_unknown_stress_kind_or_device(tmp_path, name, match):
+    plan_path, _ = make_pa(tmp_path)
+
+    def add(names, types, data):
+        return names + [name], types + ["notype"], np.vstack([data, data[names.index("st_m1_ds")]])
+    rewrite(tmp_path, add)
+    with pytest.raises(MeasurementError, match=match):
+        figures_of(tmp_path, plan_path)
+
+
+def test_pa_garbled_stress_vector(tmp_path):
+    """A NaN in a stress vector, inside the top level's window only (outside the bracket): the
+    all-level figures read it, so there is no figure."""
+    plan_path, _ = make_pa(tmp_path)
+
+    def garble(names, types, data):
+        t = data[0].real
+        i = int(np.searchsorted(t, t[-1] - 2e-9))
+        data[names.index("st_mcn_gd"), i] = np.nan
+        return names, types, data
+    rewrite(tmp_path, garble)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        figures_of(tmp_path, plan_path)
+
+
+# ------------------------------------------------------- carrier not the plan's (design review D2)
+@pytest.mark.parametrize("f0, sign", [("2.45g", "-"), ("2.43g", "+"), ("2.442g", "-"),
+                                      ("2.438g", "+")])
+def test_pa_plan_carrier_not_the_runs(tmp_path, f0, sign):
+    """pa_f0 10 MHz or 2 MHz off the run's 2.44 GHz: refused (it read op1db 0.2 dB low at
+    2.45 GHz and exited 0), the message naming the level, the vector and the offset's sign."""
+    plan_path, _ = make_pa(tmp_path)
+    plan_path.write_text(plan_path.read_text().replace("pa_f0=2.44g", f"pa_f0={f0}"))
+    with pytest.raises(MeasurementError, match=rf"pa level 1 .*vs: .*drifts \{sign}.*carrier is "
+                                               rf"about \{sign}"):
         figures_of(tmp_path, plan_path)

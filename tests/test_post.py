@@ -126,6 +126,11 @@ def runs(tmp_path_factory):
     d = base / "pa_unbracketed"
     plan, _ = build("pa", d, levels=(-24, -12, -8, -6))
     jobs[("unbracketed", "pa")] = ("pa", d, plan, {})
+    # pa planned at 2.45 GHz against a 2.44 GHz run (design review D2: it exited 0, op1db low)
+    d = base / "pa_off_carrier"
+    plan, _ = build("pa", d)
+    plan.write_text(plan.read_text().replace("pa_f0=2.44g", "pa_f0=2.45g"))
+    jobs[("off_carrier", "pa")] = ("pa", d, plan, {})
     # no run folder at all; a missing plan file; an unknown bench
     jobs[("no_dir", "idle")] = ("idle", None, built["idle"][1], {})
     jobs[("no_plan", "idle")] = ("idle", built["idle"][0], base / "nothing.inc", {})
@@ -184,7 +189,24 @@ def test_cli_pa(runs):
     assert figs["imb_phase_worst_deg"] == pytest.approx(h["imb_phase_worst_deg"], abs=5e-3)
     for group in PA_GROUPS:
         assert figs[f"vstress_{group}_v"] == pytest.approx(expect["vstress"][group], abs=2e-3)
+        for kind in ("ds", "gs", "gd"):
+            assert figs[f"v{kind}_{group}_max_v"] == pytest.approx(
+                expect[f"v{kind}_{group}_max_v"], abs=2e-3)
+    assert figs["vstress_top_v"] == pytest.approx(5.0, abs=1e-5)
+    assert figs["imb_amp_all_db"] == pytest.approx(h["imb_amp_all_db"], abs=2e-3)
+    assert figs["imb_phase_all_deg"] == pytest.approx(h["imb_phase_all_deg"], abs=5e-3)
+    assert figs["pmos_vdg_margin_all_v"] == pytest.approx(expect["pmos_vdg_margin_all_v"],
+                                                          abs=2e-3)
+    assert figs["pae_top_pct"] == pytest.approx(h["pae_top_pct"], abs=0.01)
+    assert figs["pout_top_dbm"] == pytest.approx(h["pout_top_dbm"], abs=2e-3)
+    assert figs["gain_top_db"] == pytest.approx(h["gain_top_db"], abs=2e-3)
     assert (built["pa"][0] / "pa_levels.csv").is_file()
+
+
+def test_cli_pa_carrier_not_the_plans(runs):
+    """pa_f0 = 2.45 GHz against a 2.44 GHz run: exit 1, no figure, the drift named (D2)."""
+    results, _ = runs
+    assert_failed_cleanly(results[("off_carrier", "pa")], "pa", "carrier is about -10 MHz")
 
 
 def test_cli_wake(runs):
@@ -381,7 +403,14 @@ def test_bench_names():
         "sp": ("s21_db", "k_min", "delta_max", "s11_max_db", "s21_min_band_db", "s21_peak_ghz"),
         "pa": ("op1db_dbm", "imb_amp_db", "imb_phase_deg", "pae_pct", "am_pm_deg",
                "vstress_max_v", "pmos_vdg_margin_v", "imb_amp_worst_db", "imb_phase_worst_deg",
-               "vstress_mn_v", "vstress_mp_v", "vstress_m12_v", "vstress_m34_v"),
+               "vstress_mn_v", "vstress_mp_v", "vstress_m12_v", "vstress_m34_v",
+               "vstress_mcl_v",
+               "vds_mn_max_v", "vgs_mn_max_v", "vgd_mn_max_v", "vds_mp_max_v", "vgs_mp_max_v",
+               "vgd_mp_max_v", "vds_m12_max_v", "vgs_m12_max_v", "vgd_m12_max_v",
+               "vds_m34_max_v", "vgs_m34_max_v", "vgd_m34_max_v", "vds_mcl_max_v",
+               "vgs_mcl_max_v", "vgd_mcl_max_v",
+               "vstress_top_v", "imb_amp_all_db", "imb_phase_all_deg", "pmos_vdg_margin_all_v",
+               "pae_top_pct", "pout_top_dbm", "gain_top_db"),
         "wake": ("gain_db", "t_wake_ns", "t_ready_ns", "t_vbd_ns", "t_vbp_ns", "t_vcas_ns"),
         "idle": ("p_dc_mw", "out_dbm"),
         "pd": ("i_pd_ua",),

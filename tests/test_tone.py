@@ -6,11 +6,14 @@ Tolerances are stated beside each test and come from the interpolation error of 
 at the given step (runs of this file with 20 seeds gave at most a third of each).
 """
 
+import re
+
 import numpy as np
 import pytest
 
 from perwake.errors import MeasurementError
-from perwake.tone import (BAND_MAX_STEP_PER_PERIOD, MAX_STEP_PER_PERIOD, band_power,
+from perwake.tone import (BAND_MAX_STEP_PER_PERIOD, CARRIER_CLOSURE, CARRIER_DRIFT_DEG,
+                          CARRIER_MIN_PERIODS, MAX_STEP_PER_PERIOD, band_power, carrier_drift,
                           check_covers, clean_grid, max_step, resample_uniform, tone_envelope,
                           period_means, tone_phasor, whole_period_window, window_mean,
                           window_samples)
@@ -300,3 +303,151 @@ def test_window_mean_and_samples_refuse_nan():
         window_samples(t, x, 0.5, 3.0)
     with pytest.raises(MeasurementError, match="non-finite"):
         window_samples(np.array([0.0, np.nan, 2.0, 4.0]), np.zeros(4), 0.5, 3.0)
+
+
+# ------------------------------------------------- carrier check (design review D2)
+def settling_tone(t, df=0.0):
+    """A 0.5 V tone at F0 + df (phase 0.4 rad at t = 0) on 0.9 V DC, with 2nd and 3rd harmonics
+    and the tails of a step still settling with 10 ns from t = 0: DC +30 mV, amplitude +2.5 %,
+    phase +2 deg, each times e^(-t / 10 ns). Over the window of 48 periods from 8 ns (as the pa
+    bench's, 17 ns after a transition) the halves then differ by about 0.03 dB and 0.3 deg, the
+    size of the transistor runs' drift (perwake.tone's docstring)."""
+    tail = np.exp(-t / 10e-9)
+    w = 2 * np.pi * (F0 + df)
+    return (0.9 + 0.030 * tail
+            + 0.5 * (1 + 0.025 * tail) * np.cos(w * t + 0.4 + np.radians(2.0) * tail)
+            + 0.1 * np.cos(2 * w * t + 0.3) + 0.03 * np.cos(3 * w * t - 2.0))
+
+
+N_PA = 48                        # the pa bench's window: 20 ns holds 48 periods
+D_PA = (N_PA - N_PA // 2) * T    # 9.84 ns between the centres of its halves
+
+
+def hann_response(nu):
+    """Amplitude a Hann-windowed DFT bin reads of a unit tone nu bins off it: sinc(nu) / (1 - nu^2)
+    (0.5 at nu = 1)."""
+    nu = np.asarray(nu, dtype=float)
+    near = np.isclose(np.abs(nu), 1.0)
+    return np.where(near, 0.5, np.sinc(nu) / np.where(near, 1.0, 1 - nu ** 2))
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_a_settling_tone_at_f0_passes_the_carrier_check(seed):
+    """A tone at F0 with DC, harmonics and a settling tail of realistic size: read as before
+    (amplitude and phase near those at the window's centre), with a drift well inside the bound
+    but not zero (the tail is really there)."""
+    t = nonuniform_grid(40e-9, T / 40, T / 20, seed=seed)
+    x = settling_tone(t)
+    drift, closure = carrier_drift(t, x, F0, 8e-9, N_PA)
+    assert 0.1 < abs(drift) < 0.5 * CARRIER_DRIFT_DEG
+    assert closure < 0.1 * CARRIER_CLOSURE
+    a = tone_phasor(t, x, F0, 8e-9, N_PA)
+    tail_c = np.exp(-(8e-9 + N_PA * T / 2) / 10e-9)
+    assert abs(a) == pytest.approx(0.5 * (1 + 0.025 * tail_c), rel=1e-3)
+    assert np.degrees(np.angle(a)) == pytest.approx(np.degrees(0.4) + 2.0 * tail_c, abs=0.05)
+    # the drift's sign follows the tail's: a phase that settles downwards drifts negative
+    assert drift < 0
+
+
+@pytest.mark.parametrize("df", [10e6, -10e6, 2e6, -2e6])
+@pytest.mark.parametrize("seed", [1, 2])
+def test_a_carrier_off_f0_is_refused(df, seed):
+    """Tones at F0 +- 10 MHz and +- 2 MHz (with the same DC, harmonics and tail): the halves'
+    phase drifts 360 df D (+-35.4 deg, +-7.08 deg over the pa window; the sign is the offset's),
+    and tone_phasor refuses the window, naming the offset. Without the check the phasor would
+    read low by the Hann response (10 MHz: 0.22 dB, the D2 case)."""
+    t = nonuniform_grid(40e-9, T / 40, T / 20, seed=seed)
+    x = settling_tone(t, df)
+    drift, _ = carrier_drift(t, x, F0, 8e-9, N_PA)
+    tail_drift = carrier_drift(t, settling_tone(t), F0, 8e-9, N_PA)[0]
+    assert drift == pytest.approx(360 * df * D_PA + tail_drift, abs=0.02 * abs(360 * df * D_PA))
+    assert abs(drift) > 5 * CARRIER_DRIFT_DEG
+    sign = re.escape("+" if df > 0 else "-")
+    with pytest.raises(MeasurementError, match=f"vout: .* drifts {sign}.* carrier is about {sign}"):
+        tone_phasor(t, x, F0, 8e-9, N_PA, what="vout")
+    a = tone_phasor(t, x, F0, 8e-9, N_PA, check_carrier=False)
+    a_on = tone_phasor(t, settling_tone(t), F0, 8e-9, N_PA)
+    nu = df * N_PA * T
+    assert 20 * np.log10(abs(a / a_on)) == pytest.approx(20 * np.log10(hann_response(nu)),
+                                                         abs=0.01)
+
+
+def test_carrier_closure_of_a_small_offset():
+    """For a small offset the whole window and the mean of its halves part by
+    |W(nu_h) cos(pi nu_h) - W(2 nu_h)| / W(2 nu_h), nu_h = df D (even N): about 3 nu_h^2,
+    1.2e-3 at 2 MHz and 0.029 at 10 MHz over the pa window."""
+    t = nonuniform_grid(40e-9, T / 40, T / 20, seed=5)
+    for df in (2e6, 10e6, -10e6):
+        x = 0.5 * np.cos(2 * np.pi * (F0 + df) * t + 0.4)
+        nu = df * D_PA
+        expect = abs(hann_response(nu) * np.cos(np.pi * nu) - hann_response(2 * nu)) \
+            / hann_response(2 * nu)
+        _, closure = carrier_drift(t, x, F0, 8e-9, N_PA)
+        assert closure == pytest.approx(expect, rel=0.03)
+    assert 3 * (2e6 * D_PA) ** 2 == pytest.approx(1.16e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("n_periods", [48, 29])
+def test_a_carrier_one_turn_off_is_refused_by_the_closure(n_periods):
+    """df = 1 / D: the halves' drift has wrapped round to 0 deg, but the whole window reads next to
+    nothing of the tone while each half reads about half of it: refused by the closure."""
+    d = (n_periods - n_periods // 2) * T
+    df = 1 / d                                   # 101.7 MHz (N = 48), 162.7 MHz (N = 29)
+    t = nonuniform_grid(40e-9, T / 40, T / 20, seed=6)
+    x = 0.9 + 0.5 * np.cos(2 * np.pi * (F0 + df) * t + 0.4)
+    drift, closure = carrier_drift(t, x, F0, 8e-9, n_periods)
+    assert abs(drift) < 0.05
+    assert closure > 30
+    with pytest.raises(MeasurementError, match="mean of its halves"):
+        tone_phasor(t, x, F0, 8e-9, n_periods)
+
+
+def test_carrier_bound_is_tight():
+    """0.5 MHz over the pa window drifts 1.77 deg: refused; 0.2 MHz drifts 0.71 deg: passes.
+    The bound is 1 deg, not 2 (which 0.5 MHz would pass) nor 0.5 (which 0.2 MHz would fail)."""
+    assert CARRIER_DRIFT_DEG == 1.0 and CARRIER_CLOSURE == 0.01 and CARRIER_MIN_PERIODS == 4
+    t = nonuniform_grid(40e-9, T / 40, T / 20, seed=7)
+    x = 0.5 * np.cos(2 * np.pi * (F0 + 0.5e6) * t)
+    assert carrier_drift(t, x, F0, 8e-9, N_PA)[0] == pytest.approx(1.77, abs=0.02)
+    with pytest.raises(MeasurementError, match="drifts"):
+        tone_phasor(t, x, F0, 8e-9, N_PA)
+    x = 0.5 * np.cos(2 * np.pi * (F0 - 0.2e6) * t)
+    assert carrier_drift(t, x, F0, 8e-9, N_PA)[0] == pytest.approx(-0.708, abs=0.02)
+    tone_phasor(t, x, F0, 8e-9, N_PA)
+
+
+@pytest.mark.parametrize("n_periods", [4, 5, 7, 29])
+def test_carrier_check_on_short_and_odd_windows(n_periods):
+    """Odd and short windows: halves of floor(N/2) periods, D = ceil(N/2) periods apart; a steady
+    tone at F0 on the coarsest grid allowed passes, 10 MHz off drifts 360 df D."""
+    t = nonuniform_grid(40e-9, T / 16, T / 8, seed=8)
+    x = multitone(t)
+    drift, closure = carrier_drift(t, x, F0, 3.3 * T, n_periods)
+    assert abs(drift) < 0.25 and closure < 3e-3
+    tone_phasor(t, x, F0, 3.3 * T, n_periods)
+    x = 0.37 * np.cos(2 * np.pi * (F0 + 10e6) * t)
+    d = (n_periods - n_periods // 2) * T
+    assert carrier_drift(t, x, F0, 3.3 * T, n_periods)[0] == pytest.approx(360 * 10e6 * d,
+                                                                           rel=0.03)
+
+
+def test_carrier_check_needs_four_periods_and_a_tone():
+    """carrier_drift refuses a window of fewer than 4 periods; tone_phasor reads such a window
+    unchecked (tone_envelope's 2-period windows follow a changing amplitude on purpose). A window
+    with no tone at all (zero, or DC only) is not refused by the check: the caller judges it."""
+    t = nonuniform_grid(10 * T, T / 40, T / 20, seed=9)
+    x = np.cos(2 * np.pi * (F0 + 50e6) * t)
+    with pytest.raises(MeasurementError, match="at least 4 periods"):
+        carrier_drift(t, x, F0, T, 3)
+    tone_phasor(t, x, F0, T, 3)
+    assert tone_phasor(t, np.zeros_like(t), F0, T, 8) == 0
+    assert abs(tone_phasor(t, np.full_like(t, 1.2), F0, T, 8)) < 1e-12
+
+
+def test_carrier_drift_refuses_garbled_input():
+    t = nonuniform_grid(10 * T, T / 40, T / 20, seed=10)
+    x = np.cos(W * t)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        carrier_drift(t, _nan_at(x, 50), F0, T, 8)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        carrier_drift(t, x, F0, 4 * T, 8)

@@ -410,3 +410,27 @@ def test_helpers_refuse_nan():
         settling_time(t, [0.0, 0.5, np.nan, 1.0, 1.0], 0.97, 1.03)
     with pytest.raises(MeasurementError, match="non-finite"):
         settling_time(t, [0.0, 0.5, 1.0, 1.0, np.nan], 0.97, 1.03)
+
+
+# ------------------------------------------------ carrier not the plan's (design review D2)
+@pytest.mark.parametrize("f0, sign", [("2.45g", "-"), ("2.438g", "+"), ("2.4402g", "-")])
+def test_wake_plan_carrier_not_the_runs(tmp_path, f0, sign):
+    """wake_f0 10 MHz, 2 MHz or 0.2 MHz off the run's 2.44 GHz: the settled window (100 ns, its
+    halves 50 ns apart) drifts 360 df 50 ns (180, 36, 3.6 deg; wrapped): no figure. The message
+    names the window and vector and the sign of the offset."""
+    plan_path, _ = make_wake(tmp_path)
+    plan_path.write_text(plan_path.read_text().replace("wake_f0=2.44g", f"wake_f0={f0}"))
+    with pytest.raises(MeasurementError, match=r"settled window, vout: .*(drifts|halves)"):
+        figures_of(tmp_path, plan_path)
+    if f0 != "2.45g":            # 180 deg: the sign of a half turn is not defined
+        with pytest.raises(MeasurementError, match=rf"carrier is about \{sign}"):
+            figures_of(tmp_path, plan_path)
+
+
+def test_wake_plan_carrier_within_the_resolution(tmp_path):
+    """20 kHz off (0.36 deg over the settled window's halves, under the 1 deg bound): read, with
+    the gain unchanged (the Hann response at 0.002 bins is 1 - 3e-6)."""
+    plan_path, expect = make_wake(tmp_path)
+    plan_path.write_text(plan_path.read_text().replace("wake_f0=2.44g", "wake_f0=2.44002g"))
+    figs = figures_of(tmp_path, plan_path)
+    assert figs["gain_db"] == pytest.approx(expect["gain_db"], abs=1e-3)
