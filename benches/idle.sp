@@ -28,11 +28,12 @@ Xdut rfin rfout vdd vddl vss vsspa rfgnd iref clk en ready perwake
 .csparam idle_tstop = {idle_tlate_b}
 .csparam idle_tstep = {idle_tstep}
 .control
-save v(rfout) v(ready) v(vdd_b) v(vddl_b) v(vddl) i(vdd) i(vddl) i(viref) v(iref)
+save v(rfout) v(ready) v(vdd_b) v(vddl_b) i(vdd) i(vddl) i(viref) v(iref)
 tran $&idle_tstep $&idle_tstop 0 $&idle_tstep
 let vout = v(rfout)
 let vready = v(ready)
-let vddl = v(vddl)
+* the logic level of the board (READY is read against it)
+let vddl = v(vddl_b)
 * DC power from the board's sources (the bond wires' loss included).
 let pdc = -v(vdd_b)*i(vdd) - v(vddl_b)*i(vddl) + v(iref)*i(viref)
 write idle.raw vout pdc vready vddl

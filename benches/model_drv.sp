@@ -14,6 +14,8 @@
 *                  capacitance's feedback from B (that feedback is in Y, measured with the input
 *                  network in place), so that gm_n and the gate's admittance are G + j w C
 * A stepped-level transient (drv_tran.raw) gives the driver's own compression per side at GP, GN.
+* Each run also writes the die's VSS pin, against which the model reads the driver's node voltages
+* (the source and RFIN are on the board, at node 0).
 .include $ROOT/benches/model_plan.inc
 .include $ROOT/benches/package.inc
 
@@ -71,25 +73,25 @@ Rload rfout 0 50
 .csparam model_dt = {model_dt}
 .control
 set num_threads=1
-save v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn)
+save v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn) v(vss)
 op
 ac lin $&model_ac_n $&model_ac_f1 $&model_ac_f2
-write drv_ac_in.raw v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn)
+write drv_ac_in.raw v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn) v(vss)
 alter @vac[acmag] = 0
 alter @ia[acmag] = 1
 ac lin $&model_ac_n $&model_ac_f1 $&model_ac_f2
-write drv_ac_a.raw v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn)
+write drv_ac_a.raw v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn) v(vss)
 alter @ia[acmag] = 0
 alter @ib[acmag] = 1
 ac lin $&model_ac_n $&model_ac_f1 $&model_ac_f2
-write drv_ac_b.raw v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn)
+write drv_ac_b.raw v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn) v(vss)
 alter @ib[acmag] = 0
 alter @vac[acmag] = 1
 alter rsh = 1e-3
 ac lin $&model_ac_n $&model_ac_f1 $&model_ac_f2
-write drv_ac_g.raw v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn)
+write drv_ac_g.raw v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn) v(vss)
 alter rsh = 1e12
 tran $&model_dt $&model_drv_tstop 0 $&model_dt
-write drv_tran.raw v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn)
+write drv_tran.raw v(vs) v(rfin) v(xdrv.g) v(la) v(lb) v(gp) v(gn) v(vss)
 .endc
 .end

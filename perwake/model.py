@@ -17,15 +17,19 @@ is measured with the input network in place); gm_n is then the transconductance 
 
 Driver. A is the PMOS drain (LA), B the NMOS drain and PMOS gate (LB), Y_t the tank between them
 (coil and capacitance), Y_A and Y_B the rest of each node (shunts, devices, wires and the power
-stage's gate load through the DC blocks). KCL with currents i_A, i_B injected into the nodes:
+stage's gate load through the DC blocks); v_A and v_B are read against the die's VSS pin. KCL with
+currents i_A, i_B injected into the nodes:
 
-    at A:  (Y_A + Y_t) v_A + (gm_p - Y_t) v_B = i_A
+    at A:  (Y_A + Y_t) v_A + (gm_p - Y_t) v_B = i_A + gm_x v_g
     at B:      -Y_t v_A + (Y_B + Y_t) v_B = i_B - gm_n v_g
 
-so that, with i_A = i_B = 0 and det = (Y_A + Y_t)(Y_B + Y_t) + Y_t (gm_p - Y_t),
+gm_x is the input's reach into node A by any path but the NMOS: in the package the input's return
+current crosses the ground and supply wires that node A's shunt and the PMOS source share (zero with
+ideal grounds). With i_A = i_B = 0 and det = (Y_A + Y_t)(Y_B + Y_t) + Y_t (gm_p - Y_t),
 
-    v_A / v_g = gm_n (gm_p - Y_t) / det,      v_B / v_g = -gm_n (Y_A + Y_t) / det,
-    v_A / v_B = -(gm_p - Y_t) / (Y_A + Y_t)                             (the balance)
+    v_A / v_g = (gm_n (gm_p - Y_t) + gm_x (Y_B + Y_t)) / det,
+    v_B / v_g = (gm_x Y_t - gm_n (Y_A + Y_t)) / det,
+    v_A / v_B = -(gm_p - Y_t) / (Y_A + Y_t)       (the balance of node A alone, gm_x = 0)
 
 At balance (gm_p = G_A + 2 G_t and 2 B_t = -w C_A) v_A = -v_B and v_B / v_g = -gm_n / (Y_B + 2 Y_t).
 The node pair's admittance matrix, [i_A, i_B] = Y [v_A, v_B] with the source's EMF at zero, is
@@ -33,10 +37,11 @@ The node pair's admittance matrix, [i_A, i_B] = Y [v_A, v_B] with the source's E
     Y = [[Y_A + Y_t, gm_p - Y_t], [-Y_t, Y_B + Y_t]]
 
 so Y_t = -Y21, Y_A = Y11 - Y_t, gm_p = Y12 + Y_t, Y_B = Y22 - Y_t, and the input run (i_A = i_B =
-0) gives gm_n = -(Y21 v_A + Y22 v_B) / v_g; its first row, Y11 v_A + Y12 v_B = 0, is a check.
+0) gives gm_n = -(Y21 v_A + Y22 v_B) / v_g and gm_x = (Y11 v_A + Y12 v_B) / v_g.
 
 Physical forms, fitted over the AC band by least squares:
-    Y_A, Y_B, gm_p, gm_n, Y_g, Y_in    G + j w C                      (Shunt)
+    Y_A, Y_B, gm_p, gm_n, gm_x,        G + j w C                      (Shunt)
+    Y_g, Y_in
     Y_t                               1 / (R + j w L) + G + j w C      (Tank: coil and capacitance)
     v_GP / v_A, v_GN / v_B            1 / (1 + a - j b / w)            (Divider: the DC block C_b
                                       into the gate load G_g + j w C_g, a = C_g / C_b,
@@ -304,6 +309,7 @@ class Driver:
     y_t: Tank
     gm_p: Shunt
     gm_n: Shunt
+    gm_x: Shunt = Shunt(0.0, 0.0)
 
     def matrix(self, w):
         """Y = [[Y_A + Y_t, gm_p - Y_t], [-Y_t, Y_B + Y_t]], shape (..., 2, 2)."""
@@ -311,9 +317,9 @@ class Driver:
         return np.moveaxis(np.array([[ya + yt, gp - yt], [-yt, yb + yt]]), (0, 1), (-2, -1))
 
     def nodes(self, w, v_g, i_a=0.0, i_b=0.0):
-        """(v_A, v_B) from Y [v_A, v_B] = [i_A, i_B - gm_n v_g]."""
+        """(v_A, v_B) from Y [v_A, v_B] = [i_A + gm_x v_g, i_B - gm_n v_g]."""
         m = self.matrix(w)
-        rhs = np.stack(np.broadcast_arrays(np.asarray(i_a, dtype=complex),
+        rhs = np.stack(np.broadcast_arrays(np.asarray(i_a + self.gm_x(w) * v_g, dtype=complex),
                                            np.asarray(i_b - self.gm_n(w) * v_g, dtype=complex)),
                        axis=-1)
         v = np.linalg.solve(m, rhs[..., None])[..., 0]
@@ -325,10 +331,12 @@ class Driver:
         return -(self.gm_p(w) - yt) / (self.y_a(w) + yt)
 
     def gain_per_side(self, w):
-        """(v_A / v_g, v_B / v_g) = (gm_n (gm_p - Y_t) / det, -gm_n (Y_A + Y_t) / det)."""
+        """(v_A / v_g, v_B / v_g) = ((gm_n (gm_p - Y_t) + gm_x (Y_B + Y_t)) / det,
+        (gm_x Y_t - gm_n (Y_A + Y_t)) / det)."""
         yt, ya, yb, gp, gn = self.y_t(w), self.y_a(w), self.y_b(w), self.gm_p(w), self.gm_n(w)
+        gx = self.gm_x(w)
         det = (ya + yt) * (yb + yt) + yt * (gp - yt)
-        return gn * (gp - yt) / det, -gn * (ya + yt) / det
+        return (gn * (gp - yt) + gx * (yb + yt)) / det, (gx * yt - gn * (ya + yt)) / det
 
     def conductances(self, w):
         """(Re(Y_A + Y_t), Re(Y_B + Y_t)): each node's own conductance (its output resistance's
@@ -358,8 +366,8 @@ def node_parameters(y):
 
 
 def gm_n_from_input(y, v_a, v_b, v_g):
-    """(gm_n, check): gm_n = -(Y21 v_A + Y22 v_B) / v_g from the input run's node voltages and the
-    gate voltage v_g; check = (Y11 v_A + Y12 v_B) / v_g, zero when the input reaches the node pair
+    """(gm_n, gm_x): gm_n = -(Y21 v_A + Y22 v_B) / v_g from the input run's node voltages and the
+    gate voltage v_g; gm_x = (Y11 v_A + Y12 v_B) / v_g, zero when the input reaches the node pair
     only as a current at B."""
     y = np.asarray(y)
     v_g = np.asarray(v_g)
@@ -656,6 +664,11 @@ def _ac_plot(path, n_points: int):
 #: The driver fixture's AC runs (benches/model_drv.sp) and the vectors each holds.
 DRV_AC_RUNS = ("drv_ac_in", "drv_ac_a", "drv_ac_b", "drv_ac_g")
 DRV_AC_VECTORS = ("vs", "rfin", "xdrv.g", "la", "lb", "gp", "gn")
+#: Of those, the node pair and the gates, read against the die's VSS pin, so that the ground wire's
+#: drop that they share drops out of the node equations; vs, RFIN and the NMOS gate stay against the
+#: board (node 0), so that the input network's series chain (source, DC block, gate, return) and
+#: gm_n refer to one voltage.
+DRV_DIE_NODES = ("la", "lb", "gp", "gn")
 
 
 def fit_driver(run_dir: Path, mp: ModelPlan) -> dict:
@@ -671,6 +684,10 @@ def fit_driver(run_dir: Path, mp: ModelPlan) -> dict:
     for name in DRV_AC_RUNS:
         f_run, plot = _ac_plot(run_dir / f"{name}.raw", n)
         runs[name] = {k: plot.vector(k, kind="complex") for k in DRV_AC_VECTORS}
+        # the driver's nodes against the die's VSS pin (the fixture is in the package)
+        vss = plot.vector("vss", kind="complex")
+        for k in DRV_DIE_NODES:
+            runs[name][k] = runs[name][k] - vss
         if name == DRV_AC_RUNS[0]:
             f = f_run
         elif not np.allclose(f, f_run):
@@ -679,24 +696,26 @@ def fit_driver(run_dir: Path, mp: ModelPlan) -> dict:
     v, va, vb, vg = (runs[k] for k in DRV_AC_RUNS)
     y = admittance_matrix((va["la"], va["lb"]), (vb["la"], vb["lb"]))
     par = node_parameters(y)
-    gm_n, check = gm_n_from_input(y, v["la"], v["lb"], vg["xdrv.g"])
+    gm_n, gm_x = gm_n_from_input(y, v["la"], v["lb"], vg["xdrv.g"])
     i_s = (vg["vs"] - vg["rfin"]) / mp.rs
     fits, res = {}, {}
     for name, data in (("y_a", par["y_a"]), ("y_b", par["y_b"]), ("gm_p", par["gm_p"]),
                        ("gm_n", gm_n), ("y_in", i_s / (vg["rfin"] - vg["xdrv.g"])),
                        ("y_g", i_s / vg["xdrv.g"])):
         fits[name], res[name] = fit_shunt(w, data, what=name)
+    # gm_x is small beside gm_n (a few %): its fit is judged by its error against gm_n's size
+    fits["gm_x"], _ = fit_shunt(w, gm_x, what="gm_x")
+    res["gm_x"] = float(np.max(np.abs(fits["gm_x"](w) - gm_x)) / np.max(np.abs(gm_n)))
     fits["y_t"], res["y_t"] = fit_tank(w, par["y_t"], what="y_t")
     fits["t_p"], res["t_p"] = fit_divider(w, v["gp"] / v["la"], what="v_GP / v_A")
     fits["t_n"], res["t_n"] = fit_divider(w, v["gn"] / v["lb"], what="v_GN / v_B")
-    res["input_check"] = float(np.max(np.abs(check)) / np.max(np.abs(gm_n)))
     bad = {k: r for k, r in res.items() if not r <= FIT_TOL}
     if bad:
         raise MeasurementError("driver fit residual(s) above " + f"{FIT_TOL:g}: " +
                                ", ".join(f"{k} {r:.4g}" for k, r in bad.items()))
     inp = InputNetwork(rs=mp.rs, y_in=fits["y_in"], y_g=fits["y_g"])
     drv = Driver(y_a=fits["y_a"], y_b=fits["y_b"], y_t=fits["y_t"], gm_p=fits["gm_p"],
-                 gm_n=fits["gm_n"])
+                 gm_n=fits["gm_n"], gm_x=fits["gm_x"])
     # the composed small-signal transfer to the gates against the AC run itself
     v_a, v_b = drv.nodes(w, inp.transfer(w) * v["vs"])
     res["gp_composed"] = _residual(v["gp"], fits["t_p"](w) * v_a)
@@ -849,6 +868,7 @@ def write_records(run_dir: Path, note: str, chain: Chain, mp: ModelPlan, fits: d
             ("C_B", d.y_b.c, "F"), ("tank_R", d.y_t.r, "ohm"), ("tank_L", d.y_t.l, "H"),
             ("tank_G", d.y_t.g, "S"), ("tank_C", d.y_t.c, "F"), ("gm_p_G", d.gm_p.g, "S"),
             ("gm_p_C", d.gm_p.c, "F"), ("gm_n_G", d.gm_n.g, "S"), ("gm_n_C", d.gm_n.c, "F"),
+             ("gm_x_G", d.gm_x.g, "S"), ("gm_x_C", d.gm_x.c, "F"),
             ("Y_in_G", inp.y_in.g, "S"), ("Y_in_C", inp.y_in.c, "F"), ("Y_g_G", inp.y_g.g, "S"),
             ("Y_g_C", inp.y_g.c, "F"), ("T_P_a", chain.t_p.a, "1"), ("T_P_b", chain.t_p.b, "1/s"),
             ("T_N_a", chain.t_n.a, "1"), ("T_N_b", chain.t_n.b, "1/s")]

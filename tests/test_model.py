@@ -137,6 +137,32 @@ def test_nodes_satisfy_kcl_with_injection():
     np.testing.assert_allclose(-yt * v_a + (yb + yt) * v_b, i_b - gn * v_g, rtol=1e-12, atol=1e-18)
 
 
+def test_nodes_with_the_input_reaching_node_a():
+    """gm_x: the input's injection at A (the package's shared wires) enters the first row of the
+    node equations; gain_per_side agrees with the nodes, and gm_x = 0 is the driver without it."""
+    base = m.Driver(m.Shunt(4.3e-3, 0.52e-12), m.Shunt(3.8e-3, 0.72e-12),
+                    m.Tank(16.9, 12.37e-9, -4.7e-5, 47e-15), m.Shunt(5.25e-3, -64e-15),
+                    m.Shunt(15.3e-3, -108e-15))
+    drv = m.Driver(base.y_a, base.y_b, base.y_t, base.gm_p, base.gm_n, m.Shunt(0.6e-3, 20e-15))
+    v_g = 0.07 * np.exp(0.4j)
+    v_a, v_b = drv.nodes(W, v_g)
+    yt, ya, yb, gp, gn = drv.y_t(W), drv.y_a(W), drv.y_b(W), drv.gm_p(W), drv.gm_n(W)
+    gx = drv.gm_x(W)
+    np.testing.assert_allclose((ya + yt) * v_a + (gp - yt) * v_b, gx * v_g, rtol=1e-12, atol=1e-18)
+    np.testing.assert_allclose(-yt * v_a + (yb + yt) * v_b, -gn * v_g, rtol=1e-12, atol=1e-18)
+    ga, gb = drv.gain_per_side(W)
+    np.testing.assert_allclose(ga * v_g, v_a, rtol=1e-12)
+    np.testing.assert_allclose(gb * v_g, v_b, rtol=1e-12)
+    # gm_x moves the nodes: neither is the driver's without it
+    v_a0, v_b0 = base.nodes(W, v_g)
+    assert np.min(np.abs(v_a - v_a0)) > 1e-3 * np.max(np.abs(v_a0))
+    # the input run's first row gives gm_x back
+    y = drv.matrix(W)
+    gm_n, gm_x = m.gm_n_from_input(y, v_a, v_b, v_g)
+    np.testing.assert_allclose(gm_n, gn, rtol=1e-10)
+    np.testing.assert_allclose(gm_x, gx, rtol=1e-10)
+
+
 def test_node_parameters_from_admittance_matrix():
     """Y = [[Y_A + Y_t, gm_p - Y_t], [-Y_t, Y_B + Y_t]] taken apart again, and Z = Y^-1 from the
     injection runs' columns inverted back."""
