@@ -42,7 +42,7 @@ SystemVerilog sequencer give it a defined wake-up from power-down.
 | ip/perwake_bias.sp | bias generator (replicas of the driver and power-stage devices, cascode voltage) |
 | ip/perwake_fastcharge.sp | level shifters, bias-line filters, fast-charge copies, pull-downs, CLAMP |
 | ip/perwake_lvlshift.sp | VDDL to VDD level shifter |
-| ip/coils.lib | lumped tank coil (Q 12) and output transformer (Q 10, k 0.75, an assumption) |
+| ip/coils.lib | the tank coil (Q 12) and the output transformer (Q 10, k 0.75, an assumption) as physical pi models computed from their spiral geometry (no EM solver here); their bench benches/coils.sp and test tests/test_coils.py |
 | ip/perwake_rf.sp | analog top with the wire loads between the cells and to the coils |
 | ip/perwake.sp | whole macro: perwake_rf and the sequencer in ngspice's d_cosim (Icarus) |
 | ip/perwake_gl.sp | whole macro with the sequencer synthesised to kit cells, for power-down current |
