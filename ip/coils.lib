@@ -140,31 +140,37 @@
 * coil_tank LA LB VSS: the driver's tank coil between the PMOS drain (LA) and the NMOS drain (LB), Q 12
 * at 2.44 GHz; VSS is the substrate. The kit's inductor2 PCell on TopMetal2. Instance parameters: nt
 * (whole rings), dout, w, s re-size it (`Xt LA LB VSS coil_tank nt=4 dout=250u`), cw_scale scales the
-* winding capacitance, q the Q at f0. Default geometry: 6 rings, 290 um, 8 um wide, 2.1 um apart (the
-* PCell's default space), which gives today's 12.4 nH. Its capacitances now count in the tank: the main
-* team re-fits the tank (lower L, C_t within R1's detuning rule). The PCell enlarges an inner diameter
-* below its minimum (inductor_minD of the kit's PCell code; for w 8 um, s 2.1 um: 75.3 um for 2 rings,
-* 124.0 um for 3 or more), so a re-size must keep din = dout - 2 nt w - 2 (nt - 1) s above it.
-.subckt coil_tank LA LB VSS nt=6 dout=290u w=8u s=2.1u cw_scale=1 q=12
-* din = dout - 2 nt w - 2 (nt - 1) s = 173.0 um; rho = 0.2527; davg = 231.5 um
+* winding capacitance, q the Q at f0. The PCell enlarges an inner diameter below its minimum
+* (inductor_minD of the kit's PCell code: 75.3 um for 2 rings, 124.0 um for 3 or more at w 8 um,
+* s 2.1 um), so a re-size keeps din = dout - 2 nt w - 2 (nt - 1) s above it.
+* Default geometry, the tank's re-fit: 5 rings, 328 um, 8 um wide, 4 um apart. Its own capacitance
+* counts in the tank: 11.05 nH resonates at 2.44 GHz with 0.385 pF, which the winding's 30.3 fF, C_t
+* (18 fF), half of node A's and B's loads and the end branches make up (the balance's phase fitted on
+* the extracted core at tt, scratch .ac runs: -0.9 deg small-signal). 4 um of space instead of the
+* PCell's 2.1 um halves the sidewall capacitance per nH, and with it the detuning that the winding
+* capacitance's uncertainty brings: at 0.7 and 1.3 of the model, +2.8 and -2.8 deg (the same runs;
+* 6 rings 300 um at 2.1 um gave +4.8 and -4.8 deg). din 216 um, above the PCell's 124 um.
+.subckt coil_tank LA LB VSS nt=5 dout=328u w=8u s=4u cw_scale=1 q=12
+* din = dout - 2 nt w - 2 (nt - 1) s = 216.0 um; rho = 0.2059; davg = 272.0 um
 .param din = {coil_din(nt, dout, w, s)}
-* L = mu0 nt^2 davg 1.07/2 (ln(2.29/rho) + 0.19 rho^2) = 12.42 nH
+* L = mu0 nt^2 davg 1.07/2 (ln(2.29/rho) + 0.19 rho^2) = 11.05 nH
 .param lt = {coil_lcs(nt, dout, w, s)}
-* C_w = C_side + C_cross + C_lead: eps 3u/2.1u 3.3137 ((dout + s) 55 - 2 (w + s) 225)/36 = 54.99 fF;
-*   eps (8u)^2/2.8u = 0.830 fF an overlap, x 55/36 crossings = 1.27 fF, x 2 x 1.528 leads = 2.54 fF;
-*   C_w = 58.80 fF (x cw_scale)
+* C_w = C_side + C_cross + C_lead: eps 3u/4u 3.3137 ((dout + s) 30 - 2 (w + s) 100)/25 = 27.28 fF;
+*   eps (8u)^2/2.8u = 0.830 fF an overlap, x 30/25 crossings = 1.00 fF, leads 1.99 fF;
+*   C_w = 30.27 fF (x cw_scale)
 .param cw = {cw_scale*(coil_cside(nt, dout, w, s, coil_t_tm2) + coil_cover(nt, w, coil_h_tm21))}
-* metal length 3.3137 nt davg = 4.603 mm; area x w = 36820 um2; C_ox = eps_ox area / 11.23 um
-*   = 119.0 fF, 59.5 fF at each end
+* metal length 3.3137 nt davg = 4.507 mm; area x w = 36053 um2; C_ox = eps_ox area / 11.23 um
+*   = 116.5 fF, 58.3 fF at each end
 .param coxe = {coil_eox*coil_len(nt, dout, w, s)*w/coil_h_tm2/2}
-* disc radius a = 0.5135 dout = 148.9 um: R_sub = rho/(4 a) = 839 ohm, C_sub = 4 eps_si a = 62.8 fF;
-*   each end 2 R_sub = 1679 ohm, C_sub/2 = 31.4 fF
+* disc radius a = 0.5135 dout = 168.4 um: R_sub = rho/(4 a) = 742 ohm, C_sub = 4 eps_si a = 71.0 fF;
+*   each end 2 R_sub = 1484 ohm, C_sub/2 = 35.5 fF
 .param rse = {2*coil_rsub(dout)}
 .param cse = {coil_csub(dout)/2}
 * Differential port: the two end branches in series, G + j B = half of one end's admittance,
-*   0.108 mS + j 0.204 mS; R for Q 12 = 8.60 ohm (w L / Q alone would be 15.86 ohm). Metal estimate:
-*   R_dc = 11 mohm x 4.603 mm / 8 um = 6.33 ohm, R_ac = 12.79 ohm (above R: with R_ac in its place
-*   this model gives Q 9.0, with R_dc 14.7).
+*   0.107 mS + j 0.219 mS; R for Q 12 = 9.41 ohm (w L / Q alone would be 14.12 ohm). Metal estimate:
+*   R_dc = 11 mohm x 4.507 mm / 8 um = 6.20 ohm, R_ac = 12.52 ohm (above R: with R_ac in its place
+*   this model gives Q 9.6, with R_dc 16.2). Self-resonance 7.41 GHz (8.39 and 6.71 GHz at 0.7 and
+*   1.3 of C_w).
 .param rt = {coil_rq(q, lt, cw, coil_gend(coxe, rse, cse)/2, coil_bend(coxe, rse, cse)/2)}
 L1 LA 1 {lt}
 R1 1 LB {rt}

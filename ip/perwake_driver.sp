@@ -67,8 +67,8 @@ XCt  LA LB cap_cmim w=3.5u l=3.5u
 * 1.9 squares each, contacts 3.5%), AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier;
 * top plate on RAX, bottom on VDD). R_A is the balance's trim: its length was fitted on the extracted
 * core (tt) for +0.15 dB at -20 dBm.
-XRa0 LA RAX VSS rppd w=4u l=7.5u
-XRa1 LA RAX VSS rppd w=4u l=7.5u
+XRa0 LA RAX VSS rppd w=4u l=8.3u
+XRa1 LA RAX VSS rppd w=4u l=8.3u
 XCa  RAX VDD cap_cmim w=40u l=40u
 * Node B's shunt R_B, the mirror of R_A's construction: two rppd 4u x 10.5u (350 ohm) AC-coupled to
 * VDD by 2.4 pF. Node B does not enter the balance; G_B sets the gain per side, gm_n/(G_B + 2 G_t):

@@ -48,9 +48,9 @@ XMcn GN CLAMP VSSPA VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XCcas VCAS VSSPA cap_cmim w=58u l=58u
 * Primary tuning cap DP-DN, 156 fF (with the cascodes' drain capacitance it resonates the primary),
 * as two 7.2u squares (78 fF each) in opposite orientation, so that DP and DN carry one bottom plate each.
-XC1a DP DN cap_cmim w=7.2u l=7.2u
-XC1b DN DP cap_cmim w=7.2u l=7.2u
+XC1a DP DN cap_cmim w=6u l=6u
+XC1b DN DP cap_cmim w=6u l=6u
 * Secondary tuning cap RFOUT to RFGND (the secondary's cold end), 1.48 pF.
-XC2 RFOUT RFGND cap_cmim w=31.4u l=31.4u
+XC2 RFOUT RFGND cap_cmim w=26u l=26u
 
 .ends perwake_ps

@@ -28,9 +28,9 @@ SIZES = {
     "XMcp":  ("nmosHV",  20.0, 0.45, 2),
     "XMcn":  ("nmosHV",  20.0, 0.45, 2),
     "XCcas": ("cmim",    58.0, 58.0, 1),
-    "XC1a":  ("cmim",     7.2,  7.2, 1),
-    "XC1b":  ("cmim",     7.2,  7.2, 1),
-    "XC2":   ("cmim",    31.4, 31.4, 1),
+    "XC1a":  ("cmim",     6.0,  6.0, 1),
+    "XC1b":  ("cmim",     6.0,  6.0, 1),
+    "XC2":   ("cmim",    26.0, 26.0, 1),
     # perwake_driver
     "XCin":   ("cmim",   74.0, 74.0, 1),
     "XRterm": ("rppd",   10.0,  1.6, 1),
@@ -43,8 +43,8 @@ SIZES = {
     **{"XRs%d" % i: ("rppd", 4.0, 10.0, 1) for i in range(9)},
     "XCt":    ("cmim",    3.5,  3.5, 1),
     # node A's shunt R_A (the balance's trim, fitted on the extraction) and node B's R_B (the gain)
-    "XRa0":   ("rppd",    4.0,  7.5, 1),
-    "XRa1":   ("rppd",    4.0,  7.5, 1),
+    "XRa0":   ("rppd",    4.0,  8.3, 1),
+    "XRa1":   ("rppd",    4.0,  8.3, 1),
     "XCa":    ("cmim",   40.0, 40.0, 1),
     "XRb0":   ("rppd",    4.0, 10.5, 1),
     "XRb1":   ("rppd",    4.0, 10.5, 1),
