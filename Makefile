@@ -8,7 +8,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps build check test signoff pending clean crossings s2p datasheet
+.PHONY: all deps build check test signoff pending clean crossings iref coilcap s2p datasheet
 
 all: deps build layout
 	signoff sim signoff/perwake.toml wake --corner tt --samples 0
@@ -80,6 +80,18 @@ check: deps build layout test signoff pending
 crossings: build layout
 	@rc=0; for b in sp pa wake; do echo "== signoff sim crossings/perwake_crossings.toml $$b"; \
 	  signoff sim crossings/perwake_crossings.toml $$b || rc=1; done; exit $$rc
+
+# The IREF sweep (outside CI): sp, pa (nominal) and wake at 45 and 55 uA at the five corners of
+# sweeps/perwake_iref.toml; recorded in "Perwake IREF sweep" (docs/). About 15 minutes on 8 cores.
+iref: build layout
+	@rc=0; for b in sp pa wake; do echo "== signoff sim sweeps/perwake_iref.toml $$b"; \
+	  signoff sim sweeps/perwake_iref.toml $$b --samples 0 || rc=1; done; exit $$rc
+
+# The winding-capacitance sweep (outside CI): pa (nominal) with every coil's winding capacitance at
+# 0.7 and 1.3 of its model, at the corners of sweeps/perwake_coilcap.toml; recorded in "Perwake
+# winding-capacitance sweep" (docs/). About 6 minutes on 8 cores.
+coilcap: build layout
+	signoff sim sweeps/perwake_coilcap.toml pa --samples 0
 
 # Touchstone files of the extracted core, one a corner (build/s2p/perwake_<corner>.s2p): the sp bench
 # at every corner, then scripts/s2p.py.

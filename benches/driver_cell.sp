@@ -6,7 +6,8 @@
 * from a source that follows VDD as the bias generator's leg does (2.51 V at 3.3 V, 0.5 V/V) through
 * 1 kohm. VBP and VBD come from diode-connected replicas of the bias generator's sizes (3.55u/0.45u and
 * 3.65u/0.45u) at 100 uA, each through 1 kohm. A 50 ohm source at RFIN. The power stage's three grounds
-* (VSS, VSSPA, RFGND), the secondary's cold end and the coils' substrate terminals are all tied to 0.
+* (VSS, VSSPA, RFGND), the secondary's cold end and the coils' substrate terminals are all tied to 0:
+* a cell bench judges the drawn cell with ideal supplies; the macro's rows judge it in its package.
 * Figures: imb_phase_deg = |180 - |arg(v(GP) / v(GN))|| in degrees (the row), imb_amp_db =
 * |20 log10 |v(GP) / v(GN)||, gain_db = 20 log10 |v(GP) / v(RFIN)|, idd_ma the driver's DC current from VDD.
 

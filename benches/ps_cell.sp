@@ -1,7 +1,8 @@
 * perwake_ps cell bench: small-signal gain from a differential gate drive to RFOUT at 2.44 GHz
 *
 * The power stage alone, loaded as in the macro: coil_xfmr (centre tap at VDD) and 50 ohm at RFOUT.
-* Its three grounds (VSS, VSSPA, RFGND) and the secondary's cold end are all tied to 0 here.
+* Its three grounds (VSS, VSSPA, RFGND) and the secondary's cold end are all tied to 0 here: a cell
+* bench judges the drawn cell with ideal supplies; the macro's rows judge it in its package.
 * Its gates are driven antiphase from two sources through 200 ohm each (about the driver's output
 * resistance) and 1.5 pF MIM DC blocks of the driver's size (XCgp, XCgn), so that VBP sets their bias.
 * VBP comes from a diode-connected replica at 100 uA, the size of the bias generator's (3.55u/0.45u),

@@ -32,9 +32,9 @@
 *        corner); then the copy's diode (1/gm about 100 ohm) settles the rest in a few ns.
 *        Simulated with a 2 pF block (14.4 pF in all, slow_cold): within 1% 36 ns after BIAS_EN/FC_EN
 *        rise; with every load doubled (28.8 pF, more than the 21.2 pF here), 53 ns.
-*   VBP  loads during CHARGE and BIAS: own filter cap 2 pF plus the power stage's open switch
+*   VBP  loads during CHARGE and BIAS: own filter cap 5 pF plus the power stage's open switch
 *        (its resistors are disconnected from VBP while CLAMP is high, second review issue 4);
-*        C = 1.1 x 2 + 0.1 = 2.3 pF; Q = 2.5 pC; 2x = 5 pC: 0.11 mA. After OUT_EN: the two
+*        C = 1.1 x 5 + 0.1 = 5.6 pF; Q = 6.0 pC; 2x = 12 pC: 0.26 mA. After OUT_EN: the two
 *        2.5 kohm gate resistors with 1.5 pF DC block + 0.7 pF gate each (240u x 0.45u), 4.4 pC at
 *        1.0 V (4.8 pC at 1.08 V); 2x = 9 pC within the about 40 ns that FC_EN stays high after OUT_EN: 0.23 mA.
 *        The 40 ns are not the limit: the own row wants VBP within 1% of final 190 ns after EN,
@@ -57,10 +57,7 @@
 *
 * Filters (rppd from RAW to the line, cap_cmim on the line): VBD 10 kohm, 1 pF own + 12 pF in the
 * driver (corner 1.2 MHz; the 9.6 pF in the driver makes VBD the RF ground of the termination);
-* VBP about 250 ohm, 2 pF (33 ohm at 2.44 GHz against the 2.5 kohm gate resistors): a stiff line,
-* not a filter, so that the gates' DC level, which each pa level's step pulls through the DC blocks,
-* is restored by the replica (its 1/gm, about 1.25 kohm, sets the line's resistance) in about 15 ns
-* rather than through 10 kohm in about 90 ns (Perwake design failures, note 26); VCAS
+* VBP 10 kohm, 5 pF (3.2 MHz; 21 ohm at 2.44 GHz against the 2.5 kohm gate resistors); VCAS
 * 20 kohm, 1 pF + 6 pF in the power stage (1.1 MHz; VCAS_RAW follows a third of VDD by design, this
 * removes the faster supply noise). The filters only hold the lines; the copies charge them.
 *
@@ -246,10 +243,9 @@ XScab CBOTC N1I VSS VSS sg13_hv_nmos w=80u l=0.45u ng=20
 * VBD: 10 kohm (1u x 38u), 1 pF (25.8u square); the driver's 9.6 pF decoupling is the main C.
 XRfbd VBD_RAW VBD VSS rppd w=1u l=38u
 XCfbd VBD VSS cap_cmim w=25.8u l=25.8u
-* VBP: about 250 ohm (2u x 1.6u: 208 ohm of body, 35 ohm of contacts; it only separates the
-* replica from the copy's line switch), 2 pF (36.5u square).
-XRfbp VBP_RAW VBP VSS rppd w=2u l=1.6u
-XCfbp VBP VSS cap_cmim w=36.5u l=36.5u
+* VBP: 10 kohm (1u x 38u), 5 pF (57.7u square).
+XRfbp VBP_RAW VBP VSS rppd w=1u l=38u
+XCfbp VBP VSS cap_cmim w=57.7u l=57.7u
 * VCAS: 20 kohm (1u x 77u), 1 pF (25.8u square); the power stage's 5 pF decoupling is the main C.
 XRfca VCAS_RAW VCAS VSS rppd w=1u l=77u
 XCfca VCAS VSS cap_cmim w=25.8u l=25.8u

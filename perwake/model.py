@@ -40,8 +40,8 @@ so Y_t = -Y21, Y_A = Y11 - Y_t, gm_p = Y12 + Y_t, Y_B = Y22 - Y_t, and the input
 0) gives gm_n = -(Y21 v_A + Y22 v_B) / v_g and gm_x = (Y11 v_A + Y12 v_B) / v_g.
 
 Physical forms, fitted over the AC band by least squares:
-    Y_A, Y_B, gm_p, gm_n, gm_x,        G + j w C                      (Shunt)
-    Y_g, Y_in
+    Y_A, Y_B, gm_p, gm_n, gm_x,        G + G1 x + j w C, x = f/f0 - 1  (Shunt: a conductance that
+    Y_g, Y_in                         may move across the band, and a capacitance)
     Y_t                               1 / (R + j w L) + G + j w C      (Tank: coil and capacitance)
     v_GP / v_A, v_GN / v_B            1 / (1 + a - j b / w)            (Divider: the DC block C_b
                                       into the gate load G_g + j w C_g, a = C_g / C_b,
@@ -151,15 +151,23 @@ LOG_FAILURES = (
 
 
 # ============================================================================ physical forms
+#: The carrier about which a Shunt's conductance may move (rad/s): 2 pi 2.44 GHz.
+W_REF = 2 * np.pi * 2.44e9
+
+
 @dataclass(frozen=True)
 class Shunt:
-    """An admittance (or transconductance) G + j w C."""
+    """An admittance (or transconductance) G + G1 x + j w C, x = w / W_REF - 1: a conductance that
+    may move linearly across the band about the carrier (an AC-coupled shunt's, or a coil end's
+    substrate branch, moves with frequency), and a capacitance."""
 
     g: float
     c: float
+    g1: float = 0.0
 
     def __call__(self, w):
-        return self.g + 1j * np.asarray(w) * self.c
+        w = np.asarray(w)
+        return self.g + self.g1 * (w / W_REF - 1.0) + 1j * w * self.c
 
 
 @dataclass(frozen=True)
@@ -223,10 +231,12 @@ def _check_band(w, y, what: str):
 
 
 def fit_shunt(w, y, what: str = "shunt") -> tuple[Shunt, float]:
-    """(Shunt, residual): least squares of |y - (G + j w C)|^2 over the band:
-    G = mean(Re y), C = sum(w Im y) / sum(w^2)."""
+    """(Shunt, residual): least squares of |y - (G + G1 x + j w C)|^2 over the band, x = w / W_REF
+    - 1: G and G1 the straight line through Re y against x, C = sum(w Im y) / sum(w^2)."""
     w, y = _check_band(w, y, what)
-    s = Shunt(g=float(np.mean(y.real)), c=float(np.sum(w * y.imag) / np.sum(w ** 2)))
+    x = w / W_REF - 1.0
+    g1, g0 = np.polyfit(x, y.real, 1)
+    s = Shunt(g=float(g0), c=float(np.sum(w * y.imag) / np.sum(w ** 2)), g1=float(g1))
     return s, _residual(y, s(w))
 
 

@@ -576,3 +576,17 @@ def test_chain_figures_from_a_synthetic_transient(tmp_path):
     # a deck whose source disagrees with the pa plan fails
     with pytest.raises(MeasurementError, match="plan"):
         m.chain_figures(tmp_path, mp, lv + 1.0)
+
+
+def test_shunt_conductance_slope_recovered():
+    """A conductance that moves across the band (G0 + G1 x, x = w / W_REF - 1) and a capacitance
+    are fitted back exactly; a constant G gives G1 = 0; a slope of the other sign too."""
+    for g1 in (2.5e-4, -2.5e-4, 0.0):
+        y = 4.1e-3 + g1 * (W / m.W_REF - 1.0) + 1j * W * 0.61e-12
+        s, res = m.fit_shunt(W, y)
+        assert (s.g, s.g1, s.c) == (pytest.approx(4.1e-3, rel=1e-9), pytest.approx(g1, abs=1e-12),
+                                    pytest.approx(0.61e-12, rel=1e-9))
+        assert res < 1e-9
+    # a factor of 2 in the slope is not fitted as the same shunt
+    y2 = 4.1e-3 + 5e-4 * (W / m.W_REF - 1.0)
+    assert m.fit_shunt(W, y2)[0].g1 == pytest.approx(5e-4, rel=1e-9)
