@@ -24,8 +24,10 @@
 * 33 mS); ng 24 (10 um fingers, as the replica's density assumes).
 XM1 SP GP VSSPA VSS sg13_hv_nmos w=240u l=0.45u ng=24
 XM2 SN GN VSSPA VSS sg13_hv_nmos w=240u l=0.45u ng=24
-* Cascodes: same size; at VCAS 2.3 V the CS drains sit about 1.3 V, leaving the cascode 0.4 V
-* at the bottom of a 1.56 V swing and each device under 3.6 V at the top.
+* Cascodes: same size, gates on one shared VCAS (2.51 V at tt, 3.3 V; 2.36 to 2.66 V over 3.0 to
+* 3.6 V), which puts the common-source drains about 1.4 V above VSSPA at rest. The drains swing
+* above VDD, and the cascodes' drain-source voltage passes the plan's 3.6 V at the compression level
+* at the fast corners (the pa bench's vds_m34_max_v and vstress_max_v; listed in signoff/pending).
 XM3 DP VCAS SP VSS sg13_hv_nmos w=240u l=0.45u ng=24
 XM4 DN VCAS SN VSS sg13_hv_nmos w=240u l=0.45u ng=24
 

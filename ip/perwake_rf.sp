@@ -10,14 +10,16 @@
 * leads to the transformer are in neither cell's extraction, so their estimates stay here after layout.
 * About 150 um of Metal5 beside the core at about 0.17 fF/um: 25 fF (GP, GN), 30 fF with the coil's pad
 * (LA, LB, DP, DN). LA and GP are drawn as mirrors of LB and GN, so the estimates are equal.
+* The coils take their winding capacitances' scale from coil_cw_scale (ip/coils.lib: 1; the
+* recorded sweep make coilcap runs 0.7 and 1.3).
 .subckt perwake_rf RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN
 Xbias IREF BIAS_ENH BIAS_ENB VREFN VBD_RAW VBP_RAW VCAS_RAW VDD VSS perwake_bias
 Xfc FC_EN BIAS_EN OUT_EN VREFN VBD_RAW VBP_RAW VCAS_RAW VBD VBP VCAS CLAMP BIAS_ENH BIAS_ENB VDD VDDL VSS
 + perwake_fastcharge
 Xdrv RFIN LA LB GP GN VBD VDD VSS perwake_driver
-Xtank LA LB VSS coil_tank
+Xtank LA LB VSS coil_tank cw_scale={coil_cw_scale}
 Xps GP GN DP DN RFOUT VBP VCAS CLAMP VDD VSS VSSPA RFGND perwake_ps
-Xxfmr DP DN VDD RFOUT RFGND VSS coil_xfmr
+Xxfmr DP DN VDD RFOUT RFGND VSS coil_xfmr cw_scale={coil_cw_scale}
 Xdec VDD VSS VSSPA perwake_decap
 XwLA LA VSS cparasitic c=30f
 XwLB LB VSS cparasitic c=30f

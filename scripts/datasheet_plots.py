@@ -107,7 +107,7 @@ def plot_power(spec: Path, out: Path, run: str):
               title="transducer gain and PAE")
     ax[2].set(xlabel="output power (dBm)", ylabel="DC power (mW)", title="DC power")
     finish(fig, ax, out, "ds_power.png",
-           f"pa bench (six levels, each read after 60 ns), extracted core, {run}")
+           f"pa bench (eight levels, each read after 25 ns), extracted core in the package, {run}")
 
 
 def plot_ampm(spec: Path, out: Path, run: str):
@@ -121,8 +121,8 @@ def plot_ampm(spec: Path, out: Path, run: str):
     ax[0].set(xlabel="available input power (dBm)", ylabel="output phase change (deg)",
               title="AM-PM")
     ax[1].set(xlabel="available input power (dBm)",
-              ylabel="|amplitude| (dB); |phase|/8 (deg), dashed", title="GP/GN imbalance")
-    finish(fig, ax, out, "ds_ampm.png", f"pa bench, extracted core, {run}")
+              ylabel="amplitude (dB); phase/8 (deg), dashed; signed", title="GP/GN imbalance")
+    finish(fig, ax, out, "ds_ampm.png", f"pa bench, extracted core in the package, {run}")
 
 
 def plot_wake(spec: Path, out: Path, run: str):

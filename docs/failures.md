@@ -281,3 +281,68 @@ does not compress within the pa bench's levels, the bench printed no figure at a
 no value at one corner does not count as a caught fault. The bench now prints the two gains where a
 chain does not compress (its compression rows then have no value there, which fails them), and the
 fault aims at model_gain, which has a value at every corner.
+
+## 26. The pa plan's steps did not settle, and a stiff VBP broke VBP's recovery after OUT_EN (issue 12, item 9)
+Runs: scratch pa runs at tt (schematic, then the extracted core in the package), the eight-level plan
+at 45 ns a level against 150 ns a level; scratch wake runs at slow_hot with the bias nodes saved.
+Cause: each step of the input moves the driver's DC level (node A falls 73 mV from -20 to 0 dBm at
+tt), and the DC blocks pass it to the power-stage gates: their bias recovers through the 2.5 kohm gate
+resistors and, in common mode, through VBP, whose 10 kohm filter and 5 pF left VBP 10 mV low at the
+top level and still recovering (about 90 ns). On the schematic the 45 ns plan read oP1dB 0.40 dB
+below the 150 ns plan at tt.
+Attempts, each recorded: (1) VBP a stiff line, 250 ohm and 2 pF, the replica's 1/gm setting it: on
+the extracted core at tt the 45 ns plan read oP1dB 0.05 dB below 150 ns steps (the gates' own
+common-mode tail, about 15 ns, remained); but in the wake bench at slow_hot VBP then followed the
+reference's dip when FC_EN fell at READY (VREFN 1.46 to 1.37 V as PF collapses; VBP_RAW 1.5% low,
+recovering in about 40 ns): t_vbp_ns 230.5 ns against the own row's 190 ns; (2) the replica at 300 uA
+with 250 ohm and 2 pF (schematic, tt): the gate tail unchanged, 0.2 mA over the plan's bias budget;
+(3) 10 kohm with 14.7 pF: the pa error 0.05 dB, t_vbp_ns 187.5 ns at slow_hot (VBP 0.5 to 0.7% low
+for 100 ns after FC_EN falls). The filter stays at 10 kohm and 5 pF (the design of record): on the
+extracted core at tt the 45 ns plan reads oP1dB 0.11 dB low against 150 ns steps, the balance at
+compression 0.02 dB and 0.1 deg low, PAE 0.3 points low. The pa plan's comments state that error;
+a longer plan does not fit CI's 180 core-minutes (design review Q5).
+
+## 27. On-die decoupling: an antiresonance at the carrier, and the input match (issue 12, item 3)
+Runs: scratch .ac runs of the decoupling cell in benches/package.inc (typical); scratch sp runs of
+the extracted core in the package at tt and fast_cold with the coils' earlier series-R models.
+Cause: the two banks (VDD-VSSPA, VDD-VSS) in series through the two ground pairs resonate at
+2.27 GHz: undamped, 245 ohm between VDD and VSS at 2.29 GHz, and 148 ohm VDD-VSSPA at 0.95 GHz. The
+VDD-VSS bank also lowers VSS's impedance to the board at the carrier (about j3 ohm instead of the
+ground pair's j7.7 ohm), which the input match had used: S11 -21 dB without the bank, -10 dB with it.
+Fix: an R-C damper in parallel with each bank (7.4 pF and 11.6 ohm of rsil): at most 31 ohm, at
+0.76 GHz; least K at fast_cold 72 with the dampers, 40 without, 25 with no decoupling. The input
+match is the stretch row's, left as it is (see signoff/pending where it misses).
+
+## 28. The model's input check failed in the package, then its composed driver (issue 12, item 1)
+Run: the model bench at tt (signoff sim, extracted core in the package).
+Cause: (1) the model assumed that the input reaches the driver's node pair only as the NMOS's
+current at B; in the package the input's return current crosses the ground and supply wires that
+node A's shunt and the PMOS source share: the first row's residual (the input check) read 0.056,
+0.040 with the nodes read against the die's VSS, over its 0.03 bound. (2) With the coils' pi models
+the fits' errors added up to 0.034 on the composed v_A (its bound 0.03), mostly node A's conductance,
+which moves across the band (the AC-coupled shunt and the coil's substrate branch).
+Fix: the node equations carry the input's reach into node A as a fitted transconductance gm_x
+(3.6% of gm_n at tt), the driver's nodes are read against the die's VSS pin, and a shunt's
+conductance may move linearly across the band (G + G1 x). model_agree at tt: 0.020 dB.
+
+## 29. The coils' own capacitance detuned the tank and the transformer (issue 12, items 5 and 6)
+Runs: scratch sp runs (extracted core in the package, tt) with the coils' pi models, then the re-fit
+on scratch .ac, sp and pa runs at the five corners.
+Cause: the tank coil of 12.4 nH as a PCell spiral (6 rings, 290 um) brings 59 fF across its winding
+and 60 fF of oxide at each end; the stacked transformer 360 fF between its windings. With the tank,
+C_t and the tuning caps unchanged: S21 15.0 dB at tt with its peak at 2.22 GHz, the small-signal
+gate balance -2.5 dB and -22 deg, and the least K 1.7, at 10 GHz, where the output reaches the input
+through the secondary's substrate branch and the die's VSS (S12 -10 dB).
+Fix: the trim from the coil's geometry, C_t kept at 18 fF (design review Q3): 5 rings, 328 um, 8 um
+wide at 4 um space (11.05 nH, 30 fF across the winding); R_A 8.3u; the primary's tuning cap 2 x 6u
+squares (2 x 54 fF), the secondary's 26u square (1.0 pF). The wider space halves the detuning that
+the winding capacitance's uncertainty brings: +-2.8 deg at 0.7 and 1.3 of the model against +-4.8
+deg for 6 rings at 2.1 um (scratch .ac runs, tt). At compression (scratch pa runs) the gate
+imbalance is 0.03 to 0.48 dB and 0.1 to 3.6 deg over the five corners, oP1dB 9.7 to 11.9 dBm.
+
+## 30. The wake and idle measurements refused the package's VDDL (issue 12, item 1)
+Run: the wake bench at slow_hot in the package (signoff sim).
+Cause: the measurement reads READY against VDDL and requires VDDL constant; behind its bond wire the
+die's VDDL moved by 13 mV as the sequencer and the shifters switched.
+Fix: READY is read against the board's VDDL (the logic level the board sees), and the bias lines
+against the die's VSS pin.
