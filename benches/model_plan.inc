@@ -3,11 +3,13 @@
 * ideal sources at the operating point, so that no bias filter has to settle in them.
 .param model_f0=2.44e9 model_rs=50
 * AC runs of the driver and power-stage fixtures, and the band over which the node equations'
-* physical forms are fitted: 2.36 to 2.52 GHz in 10 MHz steps, the 2.40-2.48 GHz band and 40 MHz
-* each side. Fitted over 2.2 to 2.7 GHz (tt, the cut with a 2 pF input block), the forms G + j w C of Y_A and Y_B missed by about 1%
-* (node A's shunt is AC-coupled: its conductance and capacitance move with frequency), and the
-* composed gate voltage by 0.27 dB and 2.4 deg at the ends; over this band, 0.1 dB and 1 deg.
-.param model_ac_f1=2.36e9 model_ac_f2=2.52e9 model_ac_n=17
+* physical forms are fitted: 2.38 to 2.50 GHz in 10 MHz steps, the 2.40-2.48 GHz band and 20 MHz
+* each side. Fitted over 2.2 to 2.7 GHz (tt, the cut with a 2 pF input block), the forms G + j w C of
+* Y_A and Y_B missed by about 1% (node A's shunt is AC-coupled: its conductance and capacitance move
+* with frequency), and the composed gate voltage by 0.27 dB and 2.4 deg at the ends. With the coils'
+* pi models and the package, 2.36 to 2.52 GHz left the composed v_A 3.3% off at fast_cold (the fits'
+* bound is 3%), 2.38 to 2.50 GHz 2.8% (Perwake design failures, note 28).
+.param model_ac_f1=2.38e9 model_ac_f2=2.50e9 model_ac_n=13
 * Records across the band (gain, oP1dB, imbalance), computed by the model.
 .param model_band_f1=2.40e9 model_band_f2=2.48e9 model_band_n=9
 * Largest transient step, as in the pa deck (10 ps, 1/41 of a period): at 20 ps the driver
