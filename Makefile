@@ -1,6 +1,6 @@
 # Perwake: build, simulate and sign off.
 #   make         installs the pinned Python packages, builds the sequencer and draws the core, then the
-#                whole macro's wake-up at typical (the wake bench at tt, nominal: no mismatch samples)
+#                whole macro's wake-up at typical, in its package (one wake run: quick/perwake_quick.toml)
 #   make check   the same packages, builds everything from source, runs the tests, signs off each
 #                configuration, prints pending
 #   make layout  draws the core's cells (build/layout/*.gds, layout/*.png)
@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 .PHONY: all deps build check test signoff pending clean crossings iref coilcap s2p datasheet
 
 all: deps build layout
-	signoff sim signoff/perwake.toml wake --corner tt --samples 0
+	signoff sim quick/perwake_quick.toml wake
 
 # The Python packages, pinned in requirements.txt (.ci/run installs from the same file).
 deps:

@@ -61,7 +61,7 @@ XwGN gn vss cparasitic c=25f
 * scratch runs of the tree with the 8.2 pF input block; Perwake design failures, note 25).
 Xps gp gn dp dn rfout vbp vcas vss vdd vss vsspa rfgnd perwake_ps
 Xxfmr dp dn vdd rfout rfgnd vss coil_xfmr
-Xdec vdd vss vsspa perwake_decap
+Xdec vdd vddl vss vsspa perwake_decap
 XwDP dp vss cparasitic c=30f
 XwDN dn vss cparasitic c=30f
 Rload rfout 0 50

@@ -14,6 +14,6 @@
 *   150 ns steps at tt the 45 ns plan reads oP1dB 0.11 dB low, the balance at compression 0.02 dB
 *   and 0.1 deg lower and PAE 0.3 points lower: that is the tail's error within the window.
 .param pa_f0=2.44e9 pa_rs=50
-.param pa_t0=20e-9 pa_tstep=45e-9 pa_tramp=8e-9 pa_twin=20e-9
+.param pa_t0=5e-9 pa_tstep=45e-9 pa_tramp=8e-9 pa_twin=20e-9
 .param pa_n=8
 .param pa_lvl1=-20 pa_lvl2=-12 pa_lvl3=-10 pa_lvl4=-8 pa_lvl5=-6 pa_lvl6=-4 pa_lvl7=-2 pa_lvl8=0

@@ -1,7 +1,8 @@
-* perwake_decap: on-die supply decoupling, each bank with an R-C damper in parallel.
+* perwake_decap: on-die supply decoupling, each bank with its damper.
 *
-* Ports: VDD VSS VSSPA
+* Ports: VDD VDDL VSS VSSPA
 *   VDD    the supply pin (1 nH, 0.3 ohm of bond wire in the package)
+*   VDDL   the logic supply pin (1 nH, 0.3 ohm): the sequencer, its buffers and the shifters' inputs
 *   VSSPA  the power stage's return (its two ground wires, 0.5 nH together): the bank at the
 *          primary's centre tap returns the stage's even-order and common-mode current there
 *   VSS    the die's ground (driver, input termination, bias): the bank at the driver
@@ -24,7 +25,7 @@
 * (with the coils' earlier series-R models): least K 72 with the dampers, 40 without, 25 with no
 * decoupling at all (Perwake design failures, note 27).
 * Each MIM 70u square: 4900 um2 (MIM.g allows 5625 um2 a device), about 7.4 pF at 1.5 fF/um2.
-.subckt perwake_decap VDD VSS VSSPA
+.subckt perwake_decap VDD VDDL VSS VSSPA
 * VDD-VSSPA at the primary's centre tap: two 7.4 pF MIMs, 14.7 pF (6.5 ohm at 1.64 GHz, 4.4 ohm at
 * the carrier), and their damper.
 XCpa1 VDD VSSPA cap_cmim w=70u l=70u
@@ -35,7 +36,15 @@ XRpad DPA VSSPA VSS rsil w=5u l=7u
 XCd1 VDD VSS cap_cmim w=70u l=70u
 XCdd VDD DD cap_cmim w=70u l=70u
 XRdd DD VSS VSS rsil w=5u l=7u
+* VDDL-VSS: 2 pF (36.5u square) in series with rsil 1u x 3u (21 ohm of body, 9 ohm of contacts):
+* VDDL carries logic edges only, no carrier, so its bank may be damped in series. Its bond wire
+* (1 nH) and the die's few hundred fF of logic rang undamped at each clock edge: the die's VDDL moved
+* by 13 mV, and the wake bench took about 20% more time points (Perwake design failures, note 32).
+* Z0 = sqrt(1 nH / 2 pF) = 22 ohm, so 30 ohm damps the wire's resonance (3.6 GHz) in about a period.
+XCl VDDL DL cap_cmim w=36.5u l=36.5u
+XRl DL VSS VSS rsil w=1u l=3u
 * Estimated wire loads: the dampers' middle nodes, short local routes.
 XwPA DPA VSS cparasitic c=5f
 XwDD DD VSS cparasitic c=5f
+XwDL DL VSS cparasitic c=5f
 .ends perwake_decap

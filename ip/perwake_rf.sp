@@ -20,7 +20,7 @@ Xdrv RFIN LA LB GP GN VBD VDD VSS perwake_driver
 Xtank LA LB VSS coil_tank cw_scale={coil_cw_scale}
 Xps GP GN DP DN RFOUT VBP VCAS CLAMP VDD VSS VSSPA RFGND perwake_ps
 Xxfmr DP DN VDD RFOUT RFGND VSS coil_xfmr cw_scale={coil_cw_scale}
-Xdec VDD VSS VSSPA perwake_decap
+Xdec VDD VDDL VSS VSSPA perwake_decap
 XwLA LA VSS cparasitic c=30f
 XwLB LB VSS cparasitic c=30f
 XwGP GP VSS cparasitic c=25f

@@ -346,3 +346,18 @@ Cause: the measurement reads READY against VDDL and requires VDDL constant; behi
 die's VDDL moved by 13 mV as the sequencer and the shifters switched.
 Fix: READY is read against the board's VDDL (the logic level the board sees), and the bias lines
 against the die's VSS pin.
+
+## 31. VBP settles late after OUT_EN at slow_hot with IREF 10% high: open
+Run: make iref of bdccfe0 (docs: "Perwake IREF sweep"): wake.t_vbp_ns 237.9 ns at slow_hot with
+55 uA, against the own row vbp_after_out_en's 190 ns (a row at the nominal 50 uA, where slow_hot
+gives 181.0 ns in a scratch run of the same tree).
+Cause: when FC_EN falls at READY, the fast-charge block's PF collapses (1.54 to 0.71 V) and dips the
+reference: VREFN 1.46 to 1.37 V, VBP_RAW 1.5% low, recovering in about 40 ns, with PF's keeper
+bringing PF back over about 150 ns. VBP, behind its 10 kohm and 5 pF, sat 0.5% below its final value
+before OUT_EN (the copy's voltage against the replica's at slow_hot) and then goes 1.2% low.
+Attempts, each recorded (scratch wake runs at slow_hot, 55 uA): (1) VBP's filter cap 14.7 pF:
+188.2 ns, but 187.5 ns at the nominal reference (181.0 ns with 5 pF), and more MIM; (2) the
+16-unit mirror's gate resistor from VREFN 5 to 20 kohm: 186.8 ns, but VBD's settling went from 175
+to 203 ns; (3) 2 pF on VREFN: the reference itself slowed, wake time 344.7 ns. None adopted; it
+stands in signoff/pending. The cure belongs in the fast-charge block: PF's collapse at FC_EN's fall,
+and the copy's offset against the replica at slow_hot.
