@@ -9,7 +9,7 @@
 * raised-cosine source, each held model_chain_tstep: with the bias lines held, the slowest settling
 * is the DC blocks into the power-stage gates recharging through their 2.5 kohm bias resistors,
 * within 0.01 dB 12 ns after a step in the driver fixture (benches/model_plan.inc). The pa bench's
-* 60 ns steps are for its filtered bias lines, which this run holds.
+* 45 ns steps are for its filtered bias lines, which this run holds.
 .include $ROOT/benches/model_plan.inc
 .include $ROOT/benches/pa_plan.inc
 .include $ROOT/benches/package.inc

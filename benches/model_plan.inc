@@ -40,5 +40,5 @@
 * RF chain, run (d): the pa bench's levels (benches/pa_plan.inc), each held model_chain_tstep after a
 * raised-cosine transition of model_chain_tramp and read over the last model_chain_twin, as the
 * driver fixture (the same DC blocks recharge through the same 2.5 kohm: within 0.01 dB 12 ns after
-* a step). Six levels take 97 ns, against the pa deck's 380 ns for its filtered bias lines.
+* a step). Eight levels take 129 ns, against the pa deck's 365 ns for its filtered bias lines.
 .param model_chain_t0=1e-9 model_chain_tstep=16e-9 model_chain_tramp=1e-9 model_chain_twin=4e-9

@@ -2,12 +2,13 @@
 * Eight available-power levels of a 2.44 GHz tone from a 50 ohm source (the specification's method),
 * up to the rated maximum input of 0 dBm; each held pa_tstep after a raised-cosine transition of
 * pa_tramp and read over the last pa_twin (48 whole periods) of its step.
-* What the scratch pa runs of the re-fitted core showed (extracted core in the package, nominal, the
-* five corners; Perwake design failures, note 26):
-* - Brackets: the input 1 dB point lies at -8.3 (slow_cold) to -4.1 dBm (fast_hot), between levels
-*   2 dB apart at every corner; the top level is 4.1 to 8.3 dB past it, where the gain is 3.1 to
-*   6.4 dB compressed.
-* - Settling within the window: each step moves the driver's DC level, and the DC blocks pass it to
+* What the runs showed (extracted core in the package, nominal, the five corners; Perwake design
+* failures, note 26):
+* - Brackets (CI 3169d70): the input 1 dB point lies at -8.5 (slow_cold) to -4.3 dBm (fast_hot),
+*   between levels 2 dB apart at every corner; the top level is 4.3 to 8.5 dB past it, where the
+*   gain is 3.2 to 6.5 dB compressed.
+* - Settling (scratch runs of the re-fitted core, first step at 20 ns):
+*   each step moves the driver's DC level, and the DC blocks pass it to
 *   the power-stage gates, whose bias recovers through the gate resistors and VBP's filter (10 kohm,
 *   tens of ns): across the 20 ns window the gain still rises by 0.001 dB at the lowest level and
 *   0.017 dB at the top one at tt, the gate balance moves by at most 0.014 dB and 0.13 deg. Against

@@ -17,12 +17,14 @@
 * is about a tenth of G_A; a shunt across the tank would make it about 1.7, Perwake design failures,
 * note 11), and the part of the node conductance that follows no rppd corner is the coil's 0.88 mS
 * (2 G_t).
-* Balance terms are rppd of one width (4u) and 7.5u to 10.5u long (1.9 to 2.6 squares; the contacts,
-* 2 x 35 ohm um / w, are 2.6 to 3.5% of each), so R_s and R_A follow the res corner and each other (design review L5).
-* Fitted on the extracted core (both cells drawn; scratch .ac runs of perwake_rf with its bias blocks):
-* gate imbalance at -20 dBm -0.13 to +0.34 dB and -1.6 to +1.6 deg over the five corners, centred
-* +0.15 dB at tt because the PMOS's compression at high level pulls GP down (the pa bench reads the
-* balance there).
+* Balance terms are rppd of one width (4u) and 8.3u to 10.5u long (2.1 to 2.6 squares; the contacts,
+* 2 x 35 ohm um / w, are 2.6 to 3.1% of each), so R_s and R_A follow the res corner and each other
+* (design review L5).
+* Fitted on the extracted core in the package with the coils' pi models (scratch .ac and pa runs of
+* perwake_rf with its bias blocks; Perwake design failures, note 29): the gate balance at -20 dBm sits
+* at -0.09 to +0.92 dB and -4.9 to -0.6 deg over the five corners (CI 3169d70, pa bench), centred
+* +0.45 dB at tt because the PMOS's compression at high level pulls GP down, so that the balance at
+* the compression level, which the pa bench reads, lies near zero (0.02 dB at tt).
 .subckt perwake_driver RFIN LA LB GP GN VBD VDD VSS
 
 * Input: 8.2 pF block, 74u square (5476 um2, under MIM.g's 5625 um2 per device): |Z| = 8 ohm at
@@ -57,16 +59,18 @@ XRs6 VDD S VSS rppd w=4u l=10u
 XRs7 VDD S VSS rppd w=4u l=10u
 XRs8 VDD S VSS rppd w=4u l=10u
 
-* Tank: coil 12.4 nH (coil_tank) resonates at 2.44 GHz with 0.343 pF = C_t + C_A/2, so
-* C_A = 2 x (0.343 - 0.018) = 0.65 pF: the power-stage gate through its DC block (0.51 pF of drawn
-* fingers in series with 1.5 pF: 0.38 pF), the PMOS drain and Cgd (about 0.2 pF), wires (47 fF
-* extracted in the cell, 30 fF estimated outside it).
+* Tank: coil 11.05 nH (coil_tank) resonates at 2.44 GHz with 0.385 pF = C_t + C_w + (C_A + C_end)/2,
+* with the coil's own winding capacitance C_w = 30 fF and its end branch C_end, about 29 fF at the
+* carrier (ip/coils.lib), so C_A = 2 x (0.385 - 0.018 - 0.030) - 0.029 = 0.65 pF: the power-stage
+* gate through its DC block (0.51 pF of drawn fingers in series with 1.5 pF: 0.38 pF), the PMOS drain
+* and Cgd (about 0.2 pF), wires (47 fF extracted in the cell, 30 fF estimated outside it). The coil's
+* geometry is the trim (design review Q3), C_t stays small.
 * C_t: 3.5u square, 18 fF; at the cap corners +-1.8 fF (C_A's MIM share moves +-10 fF).
 XCt  LA LB cap_cmim w=3.5u l=3.5u
-* Node A's shunt R_A: two rppd 4u x 7.5u in parallel, 2 x (488 + 17.5) ohm -> 253 ohm (3.96 mS;
-* 1.9 squares each, contacts 3.5%), AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier;
+* Node A's shunt R_A: two rppd 4u x 8.3u in parallel, 2 x (539 + 17.5) ohm -> 278 ohm (3.60 mS;
+* 2.1 squares each, contacts 3.1%), AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier;
 * top plate on RAX, bottom on VDD). R_A is the balance's trim: its length was fitted on the extracted
-* core (tt) for +0.15 dB at -20 dBm.
+* core in the package (scratch pa runs at the five corners) for the balance at compression.
 XRa0 LA RAX VSS rppd w=4u l=8.3u
 XRa1 LA RAX VSS rppd w=4u l=8.3u
 XCa  RAX VDD cap_cmim w=40u l=40u

@@ -639,7 +639,7 @@ def draw_driver(ly):
     # the NMOS being the narrower device). Top contacts (LA / LB): TopMetal1
     # straight up onto XCgp's / XCgn's top plate; bottom contacts (RAX / RBX): TopMetal1 out onto
     # XCa's / XCb's top plate. The top contacts' via stack ends 1.9 under the DC block's Metal5, so the
-    # bars hang down from there: R_A (7.5u) ends 3 um higher than R_B (10.5u), and XCa with it.
+    # bars hang down from there: R_A (8.3u) ends 2.2 um higher than R_B (10.5u), and XCa with it.
     wa = SIZES["XCa"][1]
     assert SIZES["XCb"][1:3] == SIZES["XCa"][1:3], "XCa and XCb: one size"
     xra = (-8.0 - 1.0 - rsw, -8.0)      # left side's bars; the right side's are their mirror images

@@ -121,7 +121,7 @@ def plot_ampm(spec: Path, out: Path, run: str):
     ax[0].set(xlabel="available input power (dBm)", ylabel="output phase change (deg)",
               title="AM-PM")
     ax[1].set(xlabel="available input power (dBm)",
-              ylabel="amplitude (dB); phase/8 (deg), dashed; signed", title="GP/GN imbalance")
+              ylabel="amplitude (dB); phase/8 (deg), dashed", title="GP/GN imbalance, signed")
     finish(fig, ax, out, "ds_ampm.png", f"pa bench, extracted core in the package, {run}")
 
 

@@ -7,7 +7,29 @@ its parallel MIM cap, and an sg13_hv NMOS are stacked across the supply, and the
 the NMOS drain, so the stage turns the single-ended input into a differential drive with no input
 transformer. A differential cascode power stage drives a lumped output transformer into 50 ohm. A bias
 generator mirrored from a bench reference current, a fast-charge path with power-down switches, and a
-SystemVerilog sequencer give it a defined wake-up from power-down.
+SystemVerilog sequencer give it a defined wake-up from power-down. It is judged in a package: bond
+wires to every supply and ground pin, three ground pins (VSS, VSSPA, RFGND), on-die decoupling, and
+coils modelled from their spiral geometry.
+
+## Quick start
+
+    make          # about 4 minutes after the installs: builds the sequencer, draws the core, then one
+                  # wake-up of the whole macro at typical, in its package
+    make check    # about 30 minutes on 8 cores: builds everything, runs the tests, signs off the three
+                  # configurations of signoff/ and prints signoff/pending
+
+`make` ends with what `signoff sim` prints for that run, for example (CI 3169d70):
+
+    wake tt: gain_db=18.203, t_wake_ns=178.89, t_ready_ns=198.48, t_vbd_ns=180.44, t_vbp_ns=168.81, t_vcas_ns=86.143
+    row q_function, met on the schematic: 18.2028 dB (at least 12) at tt
+    row q_wake_time, met on the schematic: 178.89 ns (at most 300) at tt
+
+("on the schematic" is signoff sim's wording for a run that is not a sign-off: the driver and the
+power stage are simulated from their drawn layouts' extraction, the rest from schematics.) The
+headline figures at typical (tt, 3.3 V, 27 C; CI 3169d70, extracted core in the package): S21 18.6 dB
+at 2.44 GHz, output 1 dB compression 10.9 dBm, gate balance at compression 0.02 dB and 2.8 deg, PAE
+20.1% at compression, wake-up 178.9 ns from EN, DC power 51.9 mW; over the five corners oP1dB 9.60 to
+11.79 dBm and S21 16.2 to 19.9 dB.
 
 ## Block diagram
 
@@ -17,12 +39,12 @@ SystemVerilog sequencer give it a defined wake-up from power-down.
                  rppd R_s                       DP -- L_p --+-- L_p -- DN      L_s (Q 10, k 0.75)
                     |                            |   coil_xfmr         |   RFOUT --+-- 50 ohm
                [PMOS_d] gate <--------+        [CAS]                 [CAS]         |
-                    |                 |          |                     |          VSS
+                    |                 |          |                     |         RFGND
                     A --||-- GP ------+-------> [CS]                 [CS] <----- GN
                     |                 |          |                     |          |
-          coil_tank || C_t || R_t     |         VSS                   VSS         |
+          coil_tank || C_t, R_A       |        VSSPA                 VSSPA        |
                     |                 |      gates biased from VBP through rppd,  |
-                    B --||-- GN ------+---   clamped to VSS until OUT_EN ---------+
+                    B --||-- GN ------+---   clamped to VSSPA until OUT_EN -------+
                     |
   RFIN --||--+--> [NMOS_d]        driver: active balun, PMOS gate fed from the NMOS drain (B)
              |      |
@@ -33,8 +55,10 @@ SystemVerilog sequencer give it a defined wake-up from power-down.
           fast-charge copies, power-down pull-downs, CLAMP) -> VBD, VBP, VCAS
   CLK, EN -> perwake_seq (SystemVerilog, VDDL, clock gated by sg13g2_lgcp_1) -> kit buffers ->
           level shifters -> FC_EN, BIAS_EN, OUT_EN; READY
+  perwake_decap: VDD-VSSPA at the centre tap, VDD-VSS at the driver (each damped), VDDL-VSS
+  grounds: VSS (driver, input, bias, logic; the only substrate tie), VSSPA (power stage), RFGND
+  (the secondary's cold end), each its own pin with two bond wires in benches/package.inc
 ```
-
 | file | block |
 |---|---|
 | ip/perwake_driver.sp | active-balun driver |
@@ -42,22 +66,25 @@ SystemVerilog sequencer give it a defined wake-up from power-down.
 | ip/perwake_bias.sp | bias generator (replicas of the driver and power-stage devices, cascode voltage) |
 | ip/perwake_fastcharge.sp | level shifters, bias-line filters, fast-charge copies, pull-downs, CLAMP |
 | ip/perwake_lvlshift.sp | VDDL to VDD level shifter |
+| ip/perwake_decap.sp | on-die decoupling: VDD-VSSPA and VDD-VSS banks of MIM, each with an R-C damper in parallel; VDDL-VSS damped in series |
 | ip/coils.lib | the tank coil (Q 12) and the output transformer (Q 10, k 0.75, an assumption) as physical pi models computed from their spiral geometry (no EM solver here); their bench benches/coils.sp and test tests/test_coils.py |
-| ip/perwake_rf.sp | analog top with the wire loads between the cells and to the coils |
+| ip/perwake_rf.sp | analog top: the six leaves, the two coils, the wire loads between the cells and to the coils |
 | ip/perwake.sp | whole macro: perwake_rf and the sequencer in ngspice's d_cosim (Icarus) |
 | ip/perwake_gl.sp | whole macro with the sequencer synthesised to kit cells, for power-down current |
 | rtl/perwake_seq.sv | wake-up sequencer: OFF, CHARGE (fast charge and bias), BIAS, ON (output; fast charge on again until READY, second review case 1), READY |
 | perwake/ | measurements (product code): tone fits, compression, imbalance, K and Delta, wake time, PAE; the model (perwake/model.py) and its bench; the driver's loop probe (perwake/loop.py) |
-| benches/ | ngspice decks sp, pa, wake, idle, pd and their plans; the model bench's decks (model_*.sp); driver_cell and ps_cell, each drawn cell alone with its next stage as load; the sequencer's bench (perwake_seq_tb.sv around its reference model perwake_seq_ref.sv), its reset test (perwake_seq_reset_tb.sv) and their script logic.sh |
+| benches/ | package.inc, the package every RF bench holds (bond wires, the board's ground at node 0); ngspice decks sp, pa (eight levels to 0 dBm), wake, idle, pd and their plans; the model bench's decks (model_*.sp); driver_cell and ps_cell, each drawn cell alone with its next stage as load; the sequencer's bench (perwake_seq_tb.sv around its reference model perwake_seq_ref.sv), its reset test (perwake_seq_reset_tb.sv) and their script logic.sh |
 | flow/ | the sequencer through the kit's stock OpenROAD flow, fill, the kit's KLayout deck and timing at the slow and fast corners (run.sh, the signoff bench flow) |
 | scripts/ | the sequencer's synthesis and SPICE generator; s2p.py (Touchstone files); datasheet_plots.py and datasheet_table.py (the datasheet's plots and table) |
 | requirements.txt | the pinned Python packages that make and .ci/run install |
 | layout/draw_core.py | draws perwake_driver and perwake_ps from the kit's KLayout PCells (`make layout`: build/layout/*.gds, layout/*.png) |
-| signoff/perwake.toml | the macro's sign-off configuration: every locked row, the drawn core simulated from its C-only extraction |
+| signoff/perwake.toml | the macro's sign-off configuration: every locked row and the project's own, the drawn core simulated from its C-only extraction, every RF bench in the package |
+| quick/perwake_quick.toml | `make`'s one wake run at typical (not a sign-off) |
+| sweeps/ | the IREF sweep (45 and 55 uA, `make iref`) and the winding-capacitance sweep (0.7 and 1.3 of the model, `make coilcap`), outside CI; records docs/iref.md, docs/coilcap.md |
 | signoff/perwake_driver.toml, signoff/perwake_ps.toml | each drawn cell's own configuration: DRC, LVS, and one row on the cell alone, extracted (the driver's loaded by the drawn power stage) |
-| crossings/perwake_crossings.toml | the crossing corners, run outside CI by `make crossings` (record: docs/crossings.md, of commit 7c702c5, before the 8.2 pF input block and the six-level pa plan; not re-run since) |
+| crossings/perwake_crossings.toml | the crossing corners, run outside CI by `make crossings` (record: docs/crossings.md, of commit 7c702c5, before the 8.2 pF input block, the package, the coils' pi models and the eight-level pa plan; not re-run since) |
 | tests/faults/ | planted faults: fc_clamp_polarity.patch and the model's (circuit), ps_vcas_via_missing.patch (layout), seq_settle_count.patch (logic) |
-| docs/ | datasheet.md (the datasheet and its plots ds_*.png), failures.md (design failures), review.md (review table), crossings.md (crossings record) |
+| docs/ | datasheet.md (the datasheet and its plots ds_*.png), failures.md (design failures), review.md (review table), crossings.md, iref.md and coilcap.md (the records of runs outside CI) |
 
 The drawn core (layout/perwake_ps.png, layout/perwake_driver.png; `make layout` of this commit):
 
@@ -66,215 +93,244 @@ The drawn core (layout/perwake_ps.png, layout/perwake_driver.png; `make layout` 
 
 ## Results
 
-Each figure names its run and its source. "CI 4cce48f" is CI's `make check` (`.ci/run` on a clean
-clone, empty HOME) of commit 4cce48f on 2026-12-23, whose `signoff run signoff/perwake.toml` wrote
-this table (build/signoff/perwake/spec/table.md); the bench is the deck or command that made the
-figure. Source "extracted core" means the whole macro with perwake_driver and perwake_ps simulated
-from their drawn layouts' C-only extraction (the layout keys of signoff/perwake.toml), and the bias
-generator, the fast-charge block, the level shifters, the sequencer's kit cells and the wires between
-the cells and to the coils as schematics and estimates (signoff's own table says "on the schematic"
-for these rows, since the macro's top is not drawn). Source "model" is perwake/model.py, fitted at
-that corner by the model bench to block simulations of the two drawn cells (extracted); model_agree
-compares it with the transistors of the same cells on the RF chain. Worst, least and greatest are
-over the row's corners (and the eight fixed-seed mismatch samples at each corner). The verdict was
-SIGNOFF PASS for all three configurations; the project's own open items stand in signoff/pending
-(below). The datasheet (docs/datasheet.md) gives the same run's figures corner by corner, with its
-plots. CI of e1576d5 (the last change to code: the loop bench's log check; 26.2 minutes, the same
-three SIGNOFF PASS verdicts, faults caught) wrote a values.csv identical to CI 4cce48f's, figure for
-figure.
+Each figure names its run and its source. "CI 3169d70" is CI's `make` and `make check` (`.ci/run` on a
+clean clone, empty HOME) of commit 3169d70 on 2026-12-23, whose `signoff run signoff/perwake.toml`
+wrote this table's figures (build/signoff/perwake/spec/values.csv); the bench is the deck or command
+that made the figure. Source "extracted core" means the whole macro with perwake_driver and perwake_ps
+simulated from their drawn layouts' C-only extraction (the layout keys of signoff/perwake.toml), and
+the bias generator, the fast-charge block, the level shifters, the decoupling cell, the sequencer's
+kit cells and the wires between the cells and to the coils as schematics and estimates (signoff's own
+table says "on the schematic" for these rows, since the macro's top is not drawn). "In the package":
+benches/package.inc, each supply pin behind a 1 nH, 0.3 ohm bond wire and each of the three ground
+pins behind two, the board's ground at node 0 (the pd bench keeps ideal supplies: its figure is a DC
+current). Source "model" is perwake/model.py, fitted at that corner by the model bench to block
+simulations of the two drawn cells (extracted, in the package). Worst, least and greatest are over
+the row's corners (and the eight fixed-seed mismatch samples at each corner). The verdict was SIGNOFF
+PASS for all three configurations; the project's own open items stand in signoff/pending (below).
+The datasheet (docs/datasheet.md) gives the same run's figures corner by corner, with its plots.
 
 | Row | Figure (bench) | Limit | Worst, where | Least to greatest | Status | Run | Source |
 |---|---|---|---|---|---|---|---|
-| function_tt | wake.gain_db | at least 12 dB | 17.851 dB, tt | 17.851 to 17.851 dB | met | CI 4cce48f, wake bench | extracted core |
-| function | wake.gain_db | at least 12 dB | 15.56 dB, slow_hot | 15.56 to 19.192 dB | met | CI 4cce48f, wake bench | extracted core |
-| gain | sp.s21_db | at least 12 dB | 16.056 dB, slow_hot | 16.056 to 19.603 dB | met | CI 4cce48f, sp bench | extracted core |
-| op1db | pa.op1db_dbm | at least 6 dBm | 9.1079 dBm, slow_hot | 9.1079 to 11.612 dBm | met | CI 4cce48f, pa bench | extracted core |
-| imbalance_amp | pa.imb_amp_db | at most 1 dB | 0.5232 dB, fast_hot | 0.089878 to 0.5232 dB | met | CI 4cce48f, pa bench | extracted core |
-| imbalance_phase | pa.imb_phase_deg | at most 8 deg | 1.6485 deg, slow_hot | 0.030596 to 1.6485 deg | met | CI 4cce48f, pa bench | extracted core |
-| imbalance_amp_mismatch | pa.imb_amp_db | at most 1 dB | 0.60323 dB, fast_hot sample 3 | 0.019196 to 0.60323 dB | met | CI 4cce48f, pa bench | extracted core |
-| imbalance_phase_mismatch | pa.imb_phase_deg | at most 8 deg | 2.0952 deg, fast_cold sample 6 | 0.0016995 to 2.0952 deg | met | CI 4cce48f, pa bench | extracted core |
-| rollett_k | sp.k_min | at least 1 | 140.47, slow_cold | 140.47 to 235.07 | met | CI 4cce48f, sp bench | extracted core |
-| rollett_delta | sp.delta_max | at most 1 | 0.8909, fast_hot | 0.87212 to 0.8909 | met | CI 4cce48f, sp bench | extracted core |
-| quiet | idle.out_dbm | at most -40 dBm | -208.49 dBm, fast_cold | -213.47 to -208.49 dBm | met | CI 4cce48f, idle bench | extracted core |
-| wake_time | wake.t_wake_ns | at most 300 ns | 188.9 ns, slow_hot | 173.97 to 188.9 ns | met | CI 4cce48f, wake bench | extracted core |
-| pd_current | pd.i_pd_ua | at most 2 uA | 1.0482 uA, fast_hot | 1.0482 to 1.0482 uA | met | CI 4cce48f, pd bench | extracted core, sequencer as kit cells |
-| dc_power | idle.p_dc_mw | at most 70 mW | 52.084 mW, tt | 52.084 to 52.084 mW | met | CI 4cce48f, idle bench | extracted core |
-| model_agree | model.op1db_err_db | at most 1 dB | 0.16791 dB, slow_hot | 0.043949 to 0.16791 dB | met | CI 4cce48f, model bench | model against the extracted RF chain |
-| logic_bench | logic.failures | at most 0 | 0, no corners | 0 to 0 | met | CI 4cce48f, logic bench | RTL and synthesised netlist (Icarus) |
-| logic_reset | logic.reset_unknowns | at most 0 | 0, no corners | 0 to 0 | met | CI 4cce48f, logic bench | RTL and synthesised netlist (Icarus) |
-| flow_violations | flow.violations | at most 0 | 0, no corners | 0 to 0 | met | CI 4cce48f, flow bench | stock OpenROAD flow |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 18.623 ns, no corners | 18.623 to 18.623 ns | met | CI 4cce48f, flow bench | stock OpenROAD flow |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1168 ns, no corners | 0.1168 to 0.1168 ns | met | CI 4cce48f, flow bench | stock OpenROAD flow |
-| s11 (stretch) | sp.s11_max_db | at most -10 dB | -10.525 dB, fast_cold | -11.946 to -10.525 dB | met (stretch) | CI 4cce48f, sp bench | extracted core |
-| pae (stretch) | pa.pae_pct | at least 8 % | 15.058 %, slow_hot | 15.058 to 21.422 % | met (stretch) | CI 4cce48f, pa bench | extracted core |
-| wake_shifters_vdd_high | wake.t_wake_ns | at most 300 ns | 180.47 ns, slow_cold vdd=3.6 | 180.47 to 180.47 ns | met | CI 4cce48f, wake bench | extracted core |
-| vbp_after_out_en | wake.t_vbp_ns | at most 190 ns | 180.29 ns, slow_hot | 165.03 to 180.29 ns | met | CI 4cce48f, wake bench | extracted core |
-| rewake | wake.t_wake_ns | at most 300 ns | 178.88 ns, tt wake_rewake=1 | 178.88 to 178.88 ns | met | CI 4cce48f, wake bench | extracted core |
-| model_gain | model.gain_model_db | at least 12 dB | 16.055 dB, slow_hot | 16.055 to 19.602 dB | met | CI 4cce48f, model bench | model, fitted to the extracted cells |
-| model_op1db | model.op1db_model_dbm | at least 6 dBm | 9.4098 dBm, slow_hot | 9.4098 to 11.839 dBm | met | CI 4cce48f, model bench | model, fitted to the extracted cells |
-| driver_loop_pm | loop.pm_deg | at least 45 deg | 119.6 deg, fast_hot | 119.6 to 123.61 deg | met | CI 4cce48f, loop bench | extracted driver and core |
-| driver_loop_gm | loop.gm_db | at least 6 dB | 7.608 dB, slow_cold | 7.608 to 8.1627 dB | met | CI 4cce48f, loop bench | extracted driver and core |
+| function_tt | wake.gain_db | at least 12 dB | 18.203 dB, tt | 18.203 to 18.203 dB | met | CI 3169d70, wake bench | extracted core, in the package |
+| function | wake.gain_db | at least 12 dB | 16.056 dB, fast_hot | 16.056 to 19.337 dB | met | CI 3169d70, wake bench | extracted core, in the package |
+| gain | sp.s21_db | at least 12 dB | 16.239 dB, fast_hot | 16.239 to 19.948 dB | met | CI 3169d70, sp bench | extracted core, in the package |
+| op1db | pa.op1db_dbm | at least 6 dBm | 9.6023 dBm, slow_hot | 9.6023 to 11.791 dBm | met | CI 3169d70, pa bench | extracted core, in the package |
+| imbalance_amp | pa.imb_amp_db | at most 1 dB | 0.40621 dB, slow_hot | 0.018468 to 0.40621 dB | met | CI 3169d70, pa bench | extracted core, in the package |
+| imbalance_phase | pa.imb_phase_deg | at most 8 deg | 4.3208 deg, slow_cold | 0.8781 to 4.3208 deg | met | CI 3169d70, pa bench | extracted core, in the package |
+| imbalance_amp_mismatch | pa.imb_amp_db | at most 1 dB | 0.63685 dB, fast_cold sample 6 | 0.006757 to 0.63685 dB | met | CI 3169d70, pa bench | extracted core, in the package |
+| imbalance_phase_mismatch | pa.imb_phase_deg | at most 8 deg | 4.9944 deg, slow_cold sample 6 | 0.34681 to 4.9944 deg | met | CI 3169d70, pa bench | extracted core, in the package |
+| rollett_k | sp.k_min | at least 1 | 2.4337, fast_cold | 2.4337 to 3.606 | met | CI 3169d70, sp bench | extracted core, in the package |
+| rollett_delta | sp.delta_max | at most 1 | 0.88923, fast_hot | 0.87037 to 0.88923 | met | CI 3169d70, sp bench | extracted core, in the package |
+| quiet | idle.out_dbm | at most -40 dBm | -207.73 dBm, fast_cold | -212.65 to -207.73 dBm | met | CI 3169d70, idle bench | extracted core, in the package |
+| wake_time | wake.t_wake_ns | at most 300 ns | 188.77 ns, slow_hot | 173.86 to 188.77 ns | met | CI 3169d70, wake bench | extracted core, in the package |
+| pd_current | pd.i_pd_ua | at most 2 uA | 1.0465 uA, fast_hot | 1.0465 to 1.0465 uA | met | CI 3169d70, pd bench | extracted core, sequencer as kit cells |
+| dc_power | idle.p_dc_mw | at most 70 mW | 51.883 mW, tt | 51.883 to 51.883 mW | met | CI 3169d70, idle bench | extracted core, in the package |
+| model_agree | model.op1db_err_db | at most 1 dB | 0.073216 dB, fast_cold | 0.0036973 to 0.073216 dB | met | CI 3169d70, model bench | model against the extracted RF chain, in the package |
+| logic_bench | logic.failures | at most 0 | 0, no corners | 0 to 0 | met | CI 3169d70, logic bench | RTL and synthesised netlist (Icarus) |
+| logic_reset | logic.reset_unknowns | at most 0 | 0, no corners | 0 to 0 | met | CI 3169d70, logic bench | RTL and synthesised netlist (Icarus) |
+| flow_violations | flow.violations | at most 0 | 0, no corners | 0 to 0 | met | CI 3169d70, flow bench | stock OpenROAD flow |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 18.623 ns, no corners | 18.623 to 18.623 ns | met | CI 3169d70, flow bench | stock OpenROAD flow |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1168 ns, no corners | 0.1168 to 0.1168 ns | met | CI 3169d70, flow bench | stock OpenROAD flow |
+| s11 (stretch) | sp.s11_max_db | at most -10 dB | -9.277 dB, fast_cold | -10.366 to -9.277 dB | missed (stretch) | CI 3169d70, sp bench | extracted core, in the package |
+| pae (stretch) | pa.pae_pct | at least 8 % | 16.807 %, slow_hot | 16.807 to 22.348 % | met (stretch) | CI 3169d70, pa bench | extracted core, in the package |
+| wake_shifters_vdd_high | wake.t_wake_ns | at most 300 ns | 180.38 ns, slow_cold vdd=3.6 | 180.38 to 180.38 ns | met | CI 3169d70, wake bench | extracted core, in the package |
+| vbp_after_out_en | wake.t_vbp_ns | at most 190 ns | 179.57 ns, slow_hot | 165.05 to 179.57 ns | met | CI 3169d70, wake bench | extracted core, in the package |
+| rewake | wake.t_wake_ns | at most 300 ns | 178.78 ns, tt wake_rewake=1 | 178.78 to 178.78 ns | met | CI 3169d70, wake bench | extracted core, in the package |
+| model_gain | model.gain_model_db | at least 12 dB | 16.44 dB, fast_hot | 16.44 to 20.115 dB | met | CI 3169d70, model bench | model, fitted to the extracted cells, in the package |
+| model_op1db | model.op1db_model_dbm | at least 6 dBm | 9.7464 dBm, slow_hot | 9.7464 to 11.814 dBm | met | CI 3169d70, model bench | model, fitted to the extracted cells, in the package |
+| driver_loop_pm | loop.pm_deg | at least 45 deg | 117.07 deg, fast_hot | 117.07 to 121.35 deg | met | CI 3169d70, loop bench | extracted driver and core, in the package |
+| driver_loop_gm | loop.gm_db | at least 6 dB | 7.2431 dB, slow_cold | 7.2431 to 8.0389 dB | met | CI 3169d70, loop bench | extracted driver and core, in the package |
+| rollett_k_ground_doubled | sp.k_min | at least 1 | 1.0406, fast_cold pkg_gscale=2 | 1.0406 to 1.0406 | met | CI 3169d70, sp bench | extracted core, in the package |
+| gain_iref_low | sp.s21_db | at least 12 dB | 15.265 dB, fast_hot iref_scale=0.9 | 15.265 to 15.265 dB | met | CI 3169d70, sp bench | extracted core, in the package |
+| imbalance_amp_iref | pa.imb_amp_db | at most 1 dB | 0.58637 dB, fast_hot iref_scale=0.9 | 0.58637 to 0.58637 dB | met | CI 3169d70, pa bench | extracted core, in the package |
+| wake_time_iref_low | wake.t_wake_ns | at most 300 ns | 188.53 ns, slow_hot iref_scale=0.9 | 188.53 to 188.53 ns | met | CI 3169d70, wake bench | extracted core, in the package |
 
 The rows from wake_shifters_vdd_high on are the project's own (design review R11; second review,
-case 1; W3; issue 8's re-wake, the model's gain and compression against the specification's limits,
-and the driver's loop, design review R10). The planted faults were caught in the same run:
+case 1; the re-wake; the model's gain and compression against the specification's limits; the
+driver's loop, design review R10; K with every ground wire's inductance doubled, design review P3;
+gain, amplitude imbalance and wake time at the worst end of IREF's 50 uA +-10%, design review P5,
+at the corners where the recorded sweep "Perwake IREF sweep" found each worst).
+The planted faults were caught in the same run:
 - circuit, tests/faults/fc_clamp_polarity.patch (the CLAMP inverter fed from the wrong side of its
-  level shifter): by the gain row, S21 -44.7 to -42.9 dB over the five corners;
+  level shifter): by the gain row, S21 -42.7 to -41.1 dB over the five corners;
 - circuit, tests/faults/bias_vcas_tap.patch (VCAS tapped below the cascode divider's diodes): by the
-  model's gain row, model_gain -6.5 to 9.1 dB over the five corners (model_agree held, as the model
-  follows the fault through its operating point);
+  model's gain row, model_gain -5.6 to 9.6 dB over the five corners;
 - logic, tests/faults/seq_settle_count.patch (ON's counter loaded one too high, READY a clock late):
   by logic_bench, 2465 failed checks.
 
-The drawn cells' own configurations, same run (CI 4cce48f), each cell extracted (C only) with its
-next stage as load (the driver's is the drawn power stage, extracted); both SIGNOFF PASS (KLayout DRC
-0 errors, LVS match):
+The drawn cells' own configurations, same run (CI 3169d70), each cell extracted (C only) with its
+next stage as load (the driver's is the drawn power stage, extracted); ideal supplies (a cell bench
+judges the cell; the macro's rows judge it in its package); both SIGNOFF PASS (KLayout DRC 0 errors,
+LVS match):
 
 | Configuration | Row | Limit | Worst, where | Least to greatest | Status |
 |---|---|---|---|---|---|
-| perwake_driver | driver_phase (driver_cell bench, loaded by the drawn power stage): phase error at GP, GN | at most 8 deg | 1.651 deg, slow_hot | 0.20411 to 1.651 deg | met |
-| perwake_ps | ps_gain (ps_cell bench): gate-to-RFOUT voltage gain | at least 3 dB | 4.0265 dB, slow_hot | 4.0265 to 6.0701 dB | met |
+| perwake_driver | driver_phase (driver_cell bench, loaded by the drawn power stage): phase error at GP, GN | at most 8 deg | 3.393 deg, fast_cold | 0.955 to 3.393 deg | met |
+| perwake_ps | ps_gain (ps_cell bench): gate-to-RFOUT voltage gain | at least 3 dB | 4.442 dB, slow_hot | 4.442 to 6.551 dB | met |
 
 The planted layout fault (tests/faults/ps_vcas_via_missing.patch: the via stack from the cascodes'
 VCAS gate bar to its route left out of layout/draw_core.py) was caught by lvs in the same run.
 
-Budget figures of the plan, printed by the benches and held by no row (CI 4cce48f, extracted core;
-the corners' figures, with the mismatch samples' worst where they are worse):
+Budget figures of the plan, printed by the benches and held by no row (CI 3169d70, extracted core in
+the package; the corners' figures, with the mismatch samples' worst where they are worse):
 
 | Figure (bench) | Budget | Least to greatest, where | State |
 |---|---|---|---|
-| S21 at tt (sp.s21_db) | 18 dB typical (the plan) | 18.28 dB | met |
-| S21 at slow_hot (sp.s21_db) | at least 14.3 dB (W4) | 16.06 dB | met |
-| least S21 across 2.40 to 2.48 GHz (sp.s21_min_band_db) | (W4, printed) | 15.71 dB (slow_hot) to 19.35 dB (fast_cold) | printed |
-| function at slow_hot (wake.gain_db) | at least 13.5 dB (W4) | 15.56 dB | met |
-| oP1dB at slow_hot (pa.op1db_dbm) | at least 7.5 dBm (W4) | 9.11 dBm; samples down to 9.01 dBm | met |
-| model agreement on oP1dB (model.op1db_err_db) | 0.5 dB (the plan) | 0.04 (fast_cold) to 0.17 dB (slow_hot) | met |
-| the model bench's RF chain against the pa bench (model.op1db_tran_dbm, pa.op1db_dbm) | (printed) | the chain 0.10 (slow_cold) to 0.21 dB (fast_hot) above the pa bench, whose filtered VBP sags under the gates' rectified current | printed |
-| worst amplitude imbalance over every level up to compression (pa.imb_amp_worst_db) | 0.8 dB worst sample (the plan) | 0.13 (slow_cold) to 0.52 dB (fast_hot); samples up to 0.60 dB (fast_hot sample 3) | met |
-| worst phase error over every level up to compression (pa.imb_phase_worst_deg) | 6.5 deg worst sample (the plan) | 0.23 (tt) to 1.85 deg (fast_cold); samples up to 2.34 deg (fast_cold sample 6) | met |
-| driver PMOS gate-drain margin at compression (pa.pmos_vdg_margin_v) | positive (R6, W1) | -0.59 V (fast_hot) to -0.31 V (slow_hot); samples down to -0.64 V | not met, in signoff/pending |
-| greatest hv drain-source voltage at compression (pa.vstress_max_v, the cascodes) | at most 3.6 V (W5) | 3.31 V (slow_hot) to 4.22 V (fast_cold); samples up to 4.27 V (fast_cold sample 6) | not met, in signoff/pending |
-| VCAS settled (wake.t_vcas_ns) | by the wake budget | 80.2 ns (fast_cold) to 163.5 ns (fast_hot) | met |
+| S21 at tt (sp.s21_db) | 18 dB typical (the plan) | 18.56 dB | met |
+| S21 at slow_hot (sp.s21_db) | at least 14.3 dB (W4) | 16.77 dB | met |
+| least S21 across 2.40 to 2.48 GHz (sp.s21_min_band_db) | (W4, printed) | 15.9 dB (fast_hot) to 19.7 dB (slow_cold) | printed |
+| function at slow_hot (wake.gain_db) | at least 13.5 dB (W4) | 16.34 dB | met |
+| oP1dB at slow_hot (pa.op1db_dbm) | at least 7.5 dBm (W4) | 9.60 dBm; samples down to 9.53 dBm | met |
+| K and \|Delta\| in the package (sp.k_min, sp.delta_max) | K at least 1.2, \|Delta\| at most 0.9 | K 2.43 (fast_cold) to 3.61; \|Delta\| 0.870 to 0.889 (fast_hot) | met |
+| K with the ground wires doubled (sp.k_min, pkg_gscale 2) | at least 1 | 1.04 (fast_cold) | met (row rollett_k_ground_doubled) |
+| model agreement on oP1dB (model.op1db_err_db) | 0.5 dB (the plan) | 0.004 (slow_cold) to 0.073 dB (fast_cold) | met |
+| worst amplitude imbalance over the levels up to compression (pa.imb_amp_worst_db) | 0.8 dB worst sample (the plan) | 0.35 (slow_cold) to 0.92 dB (fast_cold); samples up to 1.17 dB (fast_cold sample 6) | not met, in signoff/pending |
+| worst phase error over the levels up to compression (pa.imb_phase_worst_deg) | 6.5 deg worst sample (the plan) | 0.88 (fast_hot) to 4.93 deg (slow_cold); samples up to 5.57 deg (slow_cold sample 6) | met |
+| balance over every level up to 0 dBm (pa.imb_amp_all_db, pa.imb_phase_all_deg) | 1.0 dB, 8 deg (the next issue's) | 0.99 to 1.38 dB (fast_hot), samples up to 1.42 dB; 1.27 to 4.93 deg, samples up to 5.57 deg | amplitude not met, in signoff/pending |
+| driver PMOS gate-drain margin at compression (pa.pmos_vdg_margin_v) | positive (R6, W1) | -0.48 V (fast_hot) to -0.06 V (slow_cold); samples down to -0.62 V; over every level down to -0.96 V | not met, in signoff/pending |
+| greatest hv drain-source voltage at compression (pa.vstress_max_v, the cascodes) | at most 3.6 V (W5) | 3.36 V (slow_hot) to 4.04 V (fast_cold); samples up to 4.15 V | not met, in signoff/pending |
+| greatest hv device voltage up to 0 dBm (pa.vstress_top_v; the cascodes' Vds) | at most 3.6 V (the next issue's) | 3.79 V (slow_hot) to 4.74 V (fast_cold); samples up to 4.83 V; the cascodes' gate-drain up to 3.94 V, samples 4.03 V | not met, in signoff/pending |
+| VCAS settled (wake.t_vcas_ns) | by the wake budget | 79.6 ns (fast_cold) to 94.5 ns (slow_hot) | met |
 | READY after EN (wake.t_ready_ns) | 230 ns (the plan) | 198.5 ns at every corner | met |
+| DC power, no input (idle.p_dc_mw) | 41 mW typical (the plan; 70 mW the limit) | 51.9 mW at tt | over the plan's budget since the first cut; the limit met |
 
-The 8.2 pF input block of this run (Perwake design failures, note 21) raised S21 by 0.6 to 0.8 dB and
-met the stretch S11; with the larger input drive at compression, the two open budgets moved by 0.07 V
-(stress) and 0.08 V (PMOS margin) against CI e258a9b's 2 pF block.
+Each pa run also prints the greatest Vds, Vgs and Vgd of each device group (driver NMOS and PMOS, the
+common-source pair, the cascodes, the gate clamps) over every level up to 0 dBm, read between the
+device's own terminals (the power stage's sources at VSSPA); the datasheet gives them among its
+absolute maximum ratings. The pa plan's 45 ns steps read oP1dB about 0.1 dB below longer steps at tt
+(the bias lines' tail; benches/pa_plan.inc, Perwake design failures, note 26).
 
 Every operating point of the run converged in ngspice's DC analysis with rshunt in the options (no
-run fell back to the transient operating point; of the 63 deck runs 37 needed gmin stepping and 2
-source stepping; of the model bench's 20 runs, 3 gmin stepping); the rshunt aid is itself open in
+run fell back to the transient operating point; of the 67 deck runs 49 needed gmin stepping and none
+source stepping; of the model bench's 20 runs, 5 gmin stepping); the rshunt aid is itself open in
 signoff/pending (Perwake design failures, note 18).
 
 ## Commands
 
     make          # installs the pinned Python packages, builds the sequencer (Icarus, yosys, its SPICE),
-                  # then the whole macro's wake-up at typical
+                  # draws the core, then one wake-up of the whole macro at typical in its package
     make check    # the same packages, builds everything, runs the tests, signs off signoff/*.toml,
                   # prints signoff/pending
     make layout   # draws the core's two cells (KLayout, the kit's PCells)
-    make s2p      # Touchstone files of the extracted core, one a corner, into build/s2p/
+    make s2p      # Touchstone files of the extracted core in the package, one a corner, into build/s2p/
     make datasheet RUN="CI 1a2b3c4"   # the datasheet's plots and table from the last make check
+    make iref     # IREF at 45 and 55 uA, sp, pa and wake at the five corners, outside CI (18 minutes)
+    make coilcap  # the coils' winding capacitance at 0.7 and 1.3 of the model, pa, outside CI (4 minutes)
     make crossings  # the crossing corners, outside CI (about 13 minutes on 8 cores)
 
-`make check` is what CI runs (`.ci/run`, which installs what it uses first).
+CI runs `make` and then `make check` (`.ci/run`, which installs what it uses first).
 
 The project needs `signoff`, its sign-off tool (`signoff help`), with ngspice 45, Icarus Verilog,
 Yosys, KLayout, OpenROAD with the kit's stock flow under `$FLOW_HOME`, Python 3 with the packages
 pinned in requirements.txt (numpy, scipy, pytest, matplotlib; `make deps` installs them), and the
 IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. While a row of signoff's own stands in signoff/pending the verdict is
-`SIGNOFF OPEN`. In CI 4cce48f all three configurations gave SIGNOFF PASS; signoff/pending still holds
-the project's own open items (two budgets of the plan and the operating point's convergence aid),
-which signoff does not judge and which `make check` prints.
+`SIGNOFF OPEN`. In CI 3169d70 all three configurations gave SIGNOFF PASS; signoff/pending still holds
+the project's own open items (budgets of the plan, the IREF sweep's finding on VBP, the stretch S11
+and the operating point's convergence aid), which signoff does not judge and which `make check`
+prints.
 
 ## Runs and minutes
 
-Minutes per run measured in the same CI run (CI 4cce48f), from each run folder's file times (a
-command bench's folder with everything under it); runs side by side on 8 cores, one ngspice thread
-each, so a run's minutes include its share of the machine. The whole CI run (`.ci/run` from the
-package installs to signoff/pending) took 25.8 minutes (1547 s) of wall time; `signoff run
-signoff/perwake.toml` took 1316 s for the rows and 202 s for the three planted faults, with the two
-drawn cells' configurations beside it (make runs the three side by side); the run folders of all
-three configurations sum to 165.4 minutes of simulation. The pa bench runs six levels (note 22).
+Minutes per run measured in the same CI run (CI 3169d70), from each run folder's file times (a
+command bench's folder with everything under it; symbolic links not followed); runs side by side on
+8 cores, one ngspice thread each, so a run's minutes include its share of the machine. The whole CI
+run (`.ci/run` from the package installs to signoff/pending) took 29.8 minutes (1786 s) of wall time:
+`make`'s one wake run 3.8 minutes, then `signoff run signoff/perwake.toml` 1336 s for the rows and
+198 s for the three planted faults, with the two drawn cells' configurations beside it (make runs
+the three side by side). The run folders sum to 169.2 minutes of simulation (the plan's budget: 35
+minutes on 8 cores, 180 core-minutes; on 2 cores that is about 90 minutes, an estimate not run, within CI's
+120). In the package a wake run takes 5 to 8 minutes (Perwake design failures, note 32).
 
 | configuration | bench | corner | runs | minutes per run (longest) | core-minutes |
 |---|---|---|---|---|---|
-| perwake | flow | tt | 1 | 1.73 | 1.7 |
-| perwake | idle | fast_cold | 1 | 1.71 | 1.7 |
-| perwake | idle | fast_hot | 1 | 1.71 | 1.7 |
-| perwake | idle | slow_cold | 1 | 1.71 | 1.7 |
-| perwake | idle | slow_hot | 1 | 1.68 | 1.7 |
-| perwake | idle | tt | 1 | 1.69 | 1.7 |
+| perwake | flow | tt | 1 | 1.35 | 1.3 |
+| perwake | idle | fast_cold | 1 | 1.62 | 1.6 |
+| perwake | idle | fast_hot | 1 | 1.59 | 1.6 |
+| perwake | idle | slow_cold | 1 | 1.60 | 1.6 |
+| perwake | idle | slow_hot | 1 | 1.59 | 1.6 |
+| perwake | idle | tt | 1 | 1.59 | 1.6 |
 | perwake | logic | tt | 1 | 0.02 | 0.0 |
-| perwake | loop | fast_cold | 1 | 0.03 | 0.0 |
-| perwake | loop | fast_hot | 1 | 0.03 | 0.0 |
+| perwake | loop | fast_cold | 1 | 0.05 | 0.0 |
+| perwake | loop | fast_hot | 1 | 0.05 | 0.0 |
 | perwake | loop | slow_cold | 1 | 0.05 | 0.0 |
-| perwake | loop | slow_hot | 1 | 0.07 | 0.1 |
-| perwake | loop | tt | 1 | 0.05 | 0.1 |
-| perwake | model | fast_cold | 1 | 1.07 | 1.1 |
-| perwake | model | fast_hot | 1 | 0.96 | 1.0 |
-| perwake | model | slow_cold | 1 | 1.02 | 1.0 |
-| perwake | model | slow_hot | 1 | 0.98 | 1.0 |
-| perwake | model | tt | 1 | 1.00 | 1.0 |
-| perwake | pa | fast_cold | 1 | 2.60 | 2.6 |
-| perwake | pa | fast_cold (8 mismatch samples) | 8 | 2.86 | 21.6 |
-| perwake | pa | fast_hot | 1 | 2.49 | 2.5 |
-| perwake | pa | fast_hot (8 mismatch samples) | 8 | 2.59 | 19.8 |
-| perwake | pa | slow_cold | 1 | 2.68 | 2.7 |
-| perwake | pa | slow_cold (8 mismatch samples) | 8 | 2.69 | 20.6 |
-| perwake | pa | slow_hot | 1 | 2.45 | 2.5 |
-| perwake | pa | slow_hot (8 mismatch samples) | 8 | 2.59 | 19.2 |
-| perwake | pa | tt | 1 | 2.53 | 2.5 |
-| perwake | pa | tt (8 mismatch samples) | 8 | 2.46 | 19.1 |
-| perwake | pd | fast_hot | 1 | 3.65 | 3.6 |
-| perwake | sp | fast_cold | 1 | 0.05 | 0.1 |
-| perwake | sp | fast_hot | 1 | 0.06 | 0.1 |
-| perwake | sp | slow_cold | 1 | 0.06 | 0.1 |
+| perwake | loop | slow_hot | 1 | 0.05 | 0.0 |
+| perwake | loop | tt | 1 | 0.06 | 0.1 |
+| perwake | model | fast_cold | 1 | 1.17 | 1.2 |
+| perwake | model | fast_hot | 1 | 1.11 | 1.1 |
+| perwake | model | slow_cold | 1 | 1.15 | 1.1 |
+| perwake | model | slow_hot | 1 | 1.12 | 1.1 |
+| perwake | model | tt | 1 | 1.13 | 1.1 |
+| perwake | pa | fast_cold | 1 | 2.40 | 2.4 |
+| perwake | pa | fast_cold (8 mismatch samples) | 8 | 2.55 | 20.0 |
+| perwake | pa | fast_hot | 1 | 2.30 | 2.3 |
+| perwake | pa | fast_hot iref_scale=0.9 | 1 | 2.24 | 2.2 |
+| perwake | pa | fast_hot (8 mismatch samples) | 8 | 2.42 | 18.8 |
+| perwake | pa | slow_cold | 1 | 2.47 | 2.5 |
+| perwake | pa | slow_cold (8 mismatch samples) | 8 | 2.42 | 19.1 |
+| perwake | pa | slow_hot | 1 | 2.32 | 2.3 |
+| perwake | pa | slow_hot (8 mismatch samples) | 8 | 2.40 | 18.7 |
+| perwake | pa | tt | 1 | 2.38 | 2.4 |
+| perwake | pa | tt (8 mismatch samples) | 8 | 2.40 | 18.7 |
+| perwake | pd | fast_hot | 1 | 2.93 | 2.9 |
+| perwake | sp | fast_cold | 1 | 0.05 | 0.0 |
+| perwake | sp | fast_cold pkg_gscale=2 | 1 | 0.04 | 0.0 |
+| perwake | sp | fast_hot | 1 | 0.05 | 0.0 |
+| perwake | sp | fast_hot iref_scale=0.9 | 1 | 0.03 | 0.0 |
+| perwake | sp | slow_cold | 1 | 0.08 | 0.1 |
 | perwake | sp | slow_hot | 1 | 0.08 | 0.1 |
 | perwake | sp | tt | 1 | 0.08 | 0.1 |
-| perwake | wake | fast_cold | 1 | 4.28 | 4.3 |
-| perwake | wake | fast_hot | 1 | 3.66 | 3.7 |
-| perwake | wake | slow_cold | 1 | 3.89 | 3.9 |
-| perwake | wake | slow_cold_vdd_3.6 | 1 | 3.77 | 3.8 |
-| perwake | wake | slow_hot | 1 | 3.67 | 3.7 |
-| perwake | wake | tt | 1 | 3.80 | 3.8 |
-| perwake | wake | tt_wake_rewake_1 | 1 | 3.73 | 3.7 |
+| perwake | wake | fast_cold | 1 | 4.48 | 4.5 |
+| perwake | wake | fast_hot | 1 | 2.96 | 3.0 |
+| perwake | wake | slow_cold | 1 | 5.76 | 5.8 |
+| perwake | wake | slow_cold vdd=3.6 | 1 | 4.48 | 4.5 |
+| perwake | wake | slow_hot | 1 | 3.03 | 3.0 |
+| perwake | wake | slow_hot iref_scale=0.9 | 1 | 2.91 | 2.9 |
+| perwake | wake | tt | 1 | 3.84 | 3.8 |
+| perwake | wake | tt wake_rewake=1 | 1 | 4.06 | 4.1 |
 | perwake fault clamp_polarity | sp | fast_cold | 1 | 0.04 | 0.0 |
-| perwake fault clamp_polarity | sp | fast_hot | 1 | 0.05 | 0.0 |
-| perwake fault clamp_polarity | sp | slow_cold | 1 | 0.04 | 0.0 |
-| perwake fault clamp_polarity | sp | slow_hot | 1 | 0.05 | 0.0 |
+| perwake fault clamp_polarity | sp | fast_hot | 1 | 0.04 | 0.0 |
+| perwake fault clamp_polarity | sp | slow_cold | 1 | 0.05 | 0.0 |
+| perwake fault clamp_polarity | sp | slow_hot | 1 | 0.04 | 0.0 |
 | perwake fault clamp_polarity | sp | tt | 1 | 0.04 | 0.0 |
 | perwake fault seq_settle_count | logic | tt | 1 | 0.02 | 0.0 |
-| perwake fault vcas_tap | model | fast_cold | 1 | 1.25 | 1.2 |
-| perwake fault vcas_tap | model | fast_hot | 1 | 0.98 | 1.0 |
-| perwake fault vcas_tap | model | slow_cold | 1 | 1.12 | 1.1 |
-| perwake fault vcas_tap | model | slow_hot | 1 | 1.27 | 1.3 |
-| perwake fault vcas_tap | model | tt | 1 | 1.07 | 1.1 |
-| perwake_driver | driver_cell | fast_cold | 1 | 0.03 | 0.0 |
+| perwake fault vcas_tap | model | fast_cold | 1 | 1.10 | 1.1 |
+| perwake fault vcas_tap | model | fast_hot | 1 | 1.11 | 1.1 |
+| perwake fault vcas_tap | model | slow_cold | 1 | 1.11 | 1.1 |
+| perwake fault vcas_tap | model | slow_hot | 1 | 1.06 | 1.1 |
+| perwake fault vcas_tap | model | tt | 1 | 1.08 | 1.1 |
+| perwake_driver | driver_cell | fast_cold | 1 | 0.04 | 0.0 |
 | perwake_driver | driver_cell | fast_hot | 1 | 0.04 | 0.0 |
 | perwake_driver | driver_cell | slow_cold | 1 | 0.04 | 0.0 |
-| perwake_driver | driver_cell | slow_hot | 1 | 0.04 | 0.0 |
-| perwake_driver | driver_cell | tt | 1 | 0.03 | 0.0 |
+| perwake_driver | driver_cell | slow_hot | 1 | 0.03 | 0.0 |
+| perwake_driver | driver_cell | tt | 1 | 0.02 | 0.0 |
 | perwake_ps | ps_cell | fast_cold | 1 | 0.02 | 0.0 |
 | perwake_ps | ps_cell | fast_hot | 1 | 0.02 | 0.0 |
 | perwake_ps | ps_cell | slow_cold | 1 | 0.02 | 0.0 |
 | perwake_ps | ps_cell | slow_hot | 1 | 0.02 | 0.0 |
 | perwake_ps | ps_cell | tt | 1 | 0.02 | 0.0 |
-| all | | | 96 | | 165.4 |
+| quick (make) | wake | tt | 1 | 3.75 | 3.8 |
+| all | | | 101 | | 169.2 |
 
 ## Assumptions and limits of the models
-- The coils are lumped models of the project's own (the kit has no inductor model): a series resistor
-  sets Q at 2.44 GHz, and the transformer's coupling of 0.75 is an assumption.
+- The coils are the project's own physical pi models (the kit has no inductor model, and no EM solver
+  is on this machine): each winding's L from the current-sheet expression of a spiral that the kit's
+  PCell would draw, its winding, oxide and substrate capacitances from plate areas (no fringing), and
+  a series R sized so that Q at 2.44 GHz is the specification's 12 and 10. By the file's own estimate
+  the drawn metal would give Q of about 9 (tank) and 8.7 (primary). The transformer is a stacked
+  pair the project would draw itself; its coupling of 0.75 is the specification's assumption. The
+  winding capacitance's uncertainty is swept at 0.7 and 1.3 (docs/coilcap.md).
+- The package is a model of the project's (benches/package.inc): 1 nH and 0.3 ohm a bond wire, no
+  mutual inductance between wires, no wire on the RF or logic pins.
 - The driver and the power stage are drawn and simulated from their C-only extraction (no wire
   resistance); the wires between the cells and to the coils are estimates (the kit's cparasitic in
-  ip/perwake_rf.sp). The bias generator, the fast-charge block, the level shifters and the sequencer
-  are schematics.
+  ip/perwake_rf.sp). The bias generator, the fast-charge block, the level shifters, the decoupling
+  cell and the sequencer are schematics.
 - The operating points need a simulator aid: rshunt (1 Tohm from every node to ground) in the
   sign-off configuration; without it some cold mismatch samples of the pa bench settle on a false
   operating point (Perwake design failures, note 18). Listed in signoff/pending. With it, the kit's
   rppd model still prints "voltage is greater than specified by vmax" debug warnings during the
-  operating-point iterations of 16 of CI 4cce48f's 63 deck runs (the driver's extracted resistors);
+  operating-point iterations of 24 of CI 3169d70's 67 deck runs (the driver's extracted resistors);
   every one of those runs then converged in DC.
 - ngspice's devices are silent in transient: the idle bench kicks the input with a real edge to show a
   slowly growing oscillation instead of waiting for noise.

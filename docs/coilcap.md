@@ -10,8 +10,9 @@ re-fit). It runs outside CI, `make coilcap`, from sweeps/perwake_coilcap.toml, w
 specification's limits.
 
 Run: `make coilcap` of commit c6f16fb on 2026-12-23, 3.4 minutes of wall time on 8 cores (beside
-four scratch wake runs). Its circuits are those of the README's CI run (commit b2f93ac, which changed
-only the model bench's fit band after it). The drawn core from its C-only extraction, the other
+four scratch wake runs). The README's CI run (commit 3169d70) differs from it in the model bench's
+fit band, VDDL's decoupling (2 pF, damped in series), the wake runs' length and the pa plan's first
+step at 5 ns instead of 20 ns; the sweep was not run again on it. The drawn core from its C-only extraction, the other
 blocks as schematics ("met on the schematic" is signoff sim's wording); in the package; nominal, no
 mismatch samples. Every row met.
 

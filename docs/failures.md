@@ -337,8 +337,9 @@ Fix: the trim from the coil's geometry, C_t kept at 18 fF (design review Q3): 5 
 wide at 4 um space (11.05 nH, 30 fF across the winding); R_A 8.3u; the primary's tuning cap 2 x 6u
 squares (2 x 54 fF), the secondary's 26u square (1.0 pF). The wider space halves the detuning that
 the winding capacitance's uncertainty brings: +-2.8 deg at 0.7 and 1.3 of the model against +-4.8
-deg for 6 rings at 2.1 um (scratch .ac runs, tt). At compression (scratch pa runs) the gate
-imbalance is 0.03 to 0.48 dB and 0.1 to 3.6 deg over the five corners, oP1dB 9.7 to 11.9 dBm.
+deg for 6 rings at 2.1 um (scratch .ac runs, tt). CI 3169d70 (extracted core in the package): gate imbalance at
+compression 0.02 to 0.41 dB and 0.9 to 4.3 deg over the five corners, 0.64 dB and 5.0 deg over the
+mismatch samples; oP1dB 9.60 to 11.79 dBm; S21 16.24 to 19.95 dB; least K 2.43.
 
 ## 30. The wake and idle measurements refused the package's VDDL (issue 12, item 1)
 Run: the wake bench at slow_hot in the package (signoff sim).
@@ -361,3 +362,17 @@ Attempts, each recorded (scratch wake runs at slow_hot, 55 uA): (1) VBP's filter
 to 203 ns; (3) 2 pF on VREFN: the reference itself slowed, wake time 344.7 ns. None adopted; it
 stands in signoff/pending. The cure belongs in the fast-charge block: PF's collapse at FC_EN's fall,
 and the copy's offset against the replica at slow_hot.
+
+## 32. CI over its budget in the package (design review Q5)
+Run: CI of b2f93ac on a clean clone with an empty HOME: green (SIGNOFF PASS for all three
+configurations) but 42.0 minutes of wall time, against the plan's 35.
+Cause: (1) `make`, which CI now runs first, simulated the wake bench at tt through the macro's
+configuration, which runs every own row's variant at that corner: four wake runs, 9 minutes;
+(2) in the package a wake run took 5 to 10 minutes (3.7 to 4.3 before): the time step falls to about
+13 ps on average against the bench's 40 ps limit (80603 points for 800 ns at tt), and the die's
+VDDL, behind 1 nH with no decoupling, rang at each clock edge (a scratch 300 ns run: 23180 points,
+19164 with 2 pF and 30 ohm on VDDL, 17% less time).
+Fix: `make` runs one wake at tt (quick/perwake_quick.toml); the wake runs end at 600 ns (their
+settled window 280 ns after READY) and the re-wake 400 ns after its second edge; VDDL decoupled
+(perwake_decap); the pa plan's first step starts at 5 ns instead of 20 ns. CI 3169d70: 29.8
+minutes, 169.3 core-minutes of simulation (the README's runs table).

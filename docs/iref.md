@@ -8,10 +8,13 @@ rows hold the specification's limits; CI holds one own row per figure at the cor
 this sweep finds it worst (signoff/perwake.toml: gain_iref_low, imbalance_amp_iref,
 wake_time_iref_low).
 
-Run: `make iref` of commit bdccfe0 on 2026-12-23, 17.9 minutes of wall time on 8 cores. Its
-circuits are those of the README's CI run (commit b2f93ac): the commits between changed the model
-bench's fit band, passed the coils' winding-capacitance scale (1) explicitly at the analog top, and
-moved two own rows of the sign-off to this sweep's worst corners. The
+Run: `make iref` of commit bdccfe0 on 2026-12-23, 17.9 minutes of wall time on 8 cores. The
+README's CI run (commit 3169d70) differs from it in the model bench's fit band, the coils'
+winding-capacitance scale (1) passed explicitly at the analog top, VDDL's decoupling (2 pF, damped
+in series; Perwake design failures, note 32), wake runs ending at 600 ns instead of 800 ns, and the
+pa plan's first step at 5 ns instead of 20 ns; the sweep was not run again on it. Its own rows in CI
+3169d70 at the worst corners below: gain_iref_low 15.27 dB (fast_hot, 45 uA), imbalance_amp_iref
+0.59 dB (fast_hot, 45 uA), wake_time_iref_low 188.5 ns (slow_hot, 45 uA), all met. The
 drawn core (perwake_driver, perwake_ps) from its C-only extraction, the other blocks as schematics
 (signoff sim's footer says "Schematic of perwake_bias, perwake_fastcharge, perwake_decap"; its table
 says "met on the schematic" for every row, as a `signoff sim` run does); every bench in the package
