@@ -9,10 +9,9 @@
 * The RF pins RFIN and RFOUT and the logic pins carry no wire model here: their wires belong to the
 * board's match and are outside the macro's rows. The bench supplies are read at the board, so DC
 * power counts the wires' loss (about 0.1 mW at 17 mA).
-* iref_scale scales the bench's 50 uA reference (IREF is specified as 50 uA +-10%); coil_cw_scale
-* scales every coil's winding capacitance (ip/coils.lib reads it). Both are 1 unless an own row of
-* the sign-off (iref_scale) or a recorded sweep (make iref, make coilcap) sets them.
-.param pkg_gscale=1 iref_scale=1 coil_cw_scale=1
+* iref_scale scales the bench's 50 uA reference (IREF is specified as 50 uA +-10%): 1 unless an own
+* row of the sign-off or the recorded sweep (make iref) sets it.
+.param pkg_gscale=1 iref_scale=1
 
 Vdd vdd_b 0 {vdd}
 Lw_vdd vdd_b vdd_w 1n

@@ -86,8 +86,8 @@
 * give, by this estimate; the one-sided skin formula is the pessimistic end of the estimates.
 
 * Physical constants and the kit's stack (numbers and sources in the header).
-* The winding capacitances' scale, 1 in every sign-off run; the recorded sweep "make coilcap" sets it
-* to 0.7 and 1.3 (a bench parameter, as the instances' cw_scale default to it).
+* The winding capacitances' scale that the analog top (ip/perwake_rf.sp) passes to both coils: 1 in
+* every sign-off run; the recorded sweep "make coilcap" sets it to 0.7 and 1.3.
 .param coil_cw_scale = 1
 .param coil_mu0 = 1.25663706e-6                 $ H/m
 .param coil_eps0 = 8.8541878e-12                $ F/m
@@ -153,7 +153,7 @@
 * PCell's 2.1 um halves the sidewall capacitance per nH, and with it the detuning that the winding
 * capacitance's uncertainty brings: at 0.7 and 1.3 of the model, +2.8 and -2.8 deg (the same runs;
 * 6 rings 300 um at 2.1 um gave +4.8 and -4.8 deg). din 216 um, above the PCell's 124 um.
-.subckt coil_tank LA LB VSS nt=5 dout=328u w=8u s=4u cw_scale={coil_cw_scale} q=12
+.subckt coil_tank LA LB VSS nt=5 dout=328u w=8u s=4u cw_scale=1 q=12
 * din = dout - 2 nt w - 2 (nt - 1) s = 216.0 um; rho = 0.2059; davg = 272.0 um
 .param din = {coil_din(nt, dout, w, s)}
 * L = mu0 nt^2 davg 1.07/2 (ln(2.29/rho) + 0.19 rho^2) = 11.05 nH
@@ -212,7 +212,7 @@ Csb 3 VSS {cse}
 *   with the secondary near 0 this puts C_ps/8 across DP-DN, and C_ps/2 from RFOUT to the primary; a
 *   distributed estimate with uncorrelated linear potentials gives 2/3 of each (C_ps/12, C_ps/3), so
 *   the split errs towards more capacitance. cps_scale scales C_ps.
-.subckt coil_xfmr DP DN CT RFOUT RFGND VSS cw_scale={coil_cw_scale} cps_scale=1 q=10 k=0.75 kh=0.5
+.subckt coil_xfmr DP DN CT RFOUT RFGND VSS cw_scale=1 cps_scale=1 q=10 k=0.75 kh=0.5
 .param ntp = 6
 .param doutp = 294u
 .param wp = 6u

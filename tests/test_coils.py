@@ -54,7 +54,7 @@ def lib_geometry() -> dict[str, float]:
     text = LIB.read_text()
     sub = re.search(r"^\.subckt coil_tank LA LB VSS (.*)$", text, re.M)
     assert sub, "no .subckt coil_tank line with parameters"
-    g = {k: si(v) for k, v in re.findall(r"(\w+)=(\S+)", sub.group(1)) if not v.startswith("{")}
+    g = {k: si(v) for k, v in re.findall(r"(\w+)=(\S+)", sub.group(1))}
     for name in ("ntp", "doutp", "wp", "sp"):
         m = re.search(rf"^\.param {name} = (\S+)$", text, re.M)
         assert m, f"no .param {name} in coil_xfmr"
