@@ -26,8 +26,8 @@
 * decoupling at all (Perwake design failures, note 27).
 * Each MIM 70u square: 4900 um2 (MIM.g allows 5625 um2 a device), about 7.4 pF at 1.5 fF/um2.
 .subckt perwake_decap VDD VDDL VSS VSSPA
-* VDD-VSSPA at the primary's centre tap: two 7.4 pF MIMs, 14.7 pF (6.5 ohm at 1.64 GHz, 4.4 ohm at
-* the carrier), and their damper.
+* VDD-VSSPA at the primary's centre tap: two 7.4 pF MIMs, 14.7 pF (4.4 ohm at
+* the carrier, 2.2 ohm at its second harmonic), and their damper.
 XCpa1 VDD VSSPA cap_cmim w=70u l=70u
 XCpa2 VDD VSSPA cap_cmim w=70u l=70u
 XCpad VDD DPA cap_cmim w=70u l=70u
@@ -39,7 +39,7 @@ XRdd DD VSS VSS rsil w=5u l=7u
 * VDDL-VSS: 2 pF (36.5u square) in series with rsil 1u x 3u (21 ohm of body, 9 ohm of contacts):
 * VDDL carries logic edges only, no carrier, so its bank may be damped in series. Its bond wire
 * (1 nH) and the die's few hundred fF of logic rang undamped at each clock edge: the die's VDDL moved
-* by 13 mV, and the wake bench took about 20% more time points (Perwake design failures, note 32).
+* by 13 mV, and a 300 ns wake run took 21% more time points (Perwake design failures, note 32).
 * Z0 = sqrt(1 nH / 2 pF) = 22 ohm, so 30 ohm damps the wire's resonance (3.6 GHz) in about a period.
 XCl VDDL DL cap_cmim w=36.5u l=36.5u
 XRl DL VSS VSS rsil w=1u l=3u
