@@ -23,7 +23,7 @@ Vs vs 0 pwl(0 0 {idle_tkick} 0 {idle_tkick + 100p} {idle_vkick})
 Rs vs rfin 50
 Rload rfout 0 50
 
-Xdut rfin rfout vdd vddl vss vsspa rfgnd iref clk en ready perwake
+Xdut rfin rfout vdd vddpa vddl vss vsspa rfgnd iref clk en ready perwake
 
 .csparam idle_tstop = {idle_tlate_b}
 .csparam idle_tstep = {idle_tstep}

@@ -31,8 +31,8 @@ Rs vs rfin {model_rs}
 Xdrv rfin la lb gp gn vbd vdd vss perwake_driver
 Xtank la lb vss coil_tank
 Xps gp gn dp dn rfout vbp vcas vss vdd vss vsspa rfgnd perwake_ps
-Xxfmr dp dn vdd rfout rfgnd vss coil_xfmr
-Xdec vdd vddl vss vsspa perwake_decap
+Xxfmr dp dn vddpa rfout rfgnd vss coil_xfmr
+Xdec vdd vddpa vddl vss vsspa perwake_decap
 XwLA la vss cparasitic c=30f
 XwLB lb vss cparasitic c=30f
 XwGP gp vss cparasitic c=25f

@@ -60,8 +60,8 @@ XwGN gn vss cparasitic c=25f
 * 0.37 to 0.57 dB above the RF chain's; loaded so, 0.04 to 0.17 dB (model bench at the five corners,
 * scratch runs of the tree with the 8.2 pF input block; Perwake design failures, note 25).
 Xps gp gn dp dn rfout vbp vcas vss vdd vss vsspa rfgnd perwake_ps
-Xxfmr dp dn vdd rfout rfgnd vss coil_xfmr
-Xdec vdd vddl vss vsspa perwake_decap
+Xxfmr dp dn vddpa rfout rfgnd vss coil_xfmr
+Xdec vdd vddpa vddl vss vsspa perwake_decap
 XwDP dp vss cparasitic c=30f
 XwDN dn vss cparasitic c=30f
 Rload rfout 0 50

@@ -20,7 +20,7 @@ Rfc fc_en vss 1k
 Rs rfin 0 50
 Rload rfout 0 50
 
-Xdut rfin rfout vdd vddl vss vsspa rfgnd iref fc_en bias_en out_en perwake_rf
+Xdut rfin rfout vdd vddpa vddl vss vsspa rfgnd iref fc_en bias_en out_en perwake_rf
 
 .control
 set num_threads=1

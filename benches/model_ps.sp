@@ -33,8 +33,8 @@ Rop sp gp {model_rout_p}
 Ron sn gn {model_rout_n}
 
 Xps gp gn dp dn rfout vbp vcas vss vdd vss vsspa rfgnd perwake_ps
-Xxfmr dp dn vdd rfout rfgnd vss coil_xfmr
-Xdec vdd vddl vss vsspa perwake_decap
+Xxfmr dp dn vddpa rfout rfgnd vss coil_xfmr
+Xdec vdd vddpa vddl vss vsspa perwake_decap
 XwGP gp vss cparasitic c=25f
 XwGN gn vss cparasitic c=25f
 XwDP dp vss cparasitic c=30f

@@ -22,7 +22,7 @@ Rben bias_en vddl 1k
 Roen out_en vddl 1k
 Rfc fc_en vss 1k
 
-Xdut rfin rfout vdd vddl vss vsspa rfgnd iref fc_en bias_en out_en perwake_rf
+Xdut rfin rfout vdd vddpa vddl vss vsspa rfgnd iref fc_en bias_en out_en perwake_rf
 
 * Stepped tone: EMF amplitude of level k is sqrt(8 rs P_k); each step rises by a raised cosine.
 .func rc(x) = {x <= 0 ? 0 : (x >= 1 ? 1 : 0.5 - 0.5*cos(pi*x))}

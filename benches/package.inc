@@ -3,21 +3,28 @@
 * The board is node 0: the bench's sources, the RF ports' 50 ohm references and the bench reference
 * mirror sit there. The die's pins are the nodes that a bench connects to the macro:
 *   vdd, vddl           supply pins, each through one bond wire of 1 nH and 0.3 ohm
+*   vddpa               the power stage's supply pin (the primary's centre tap and its bank), through
+*                       two wires in parallel (0.5 nH, 0.15 ohm) from the board's VDD supply
 *   vss, vsspa, rfgnd   ground pins (die ground, power-stage return, the secondary's cold end), each
-*                       through two wires in parallel (0.5 nH, 0.15 ohm); pkg_gscale scales the
-*                       inductance of every ground wire (an own row doubles it)
+*                       through two wires in parallel (0.5 nH, 0.15 ohm)
+* pkg_gscale scales the inductance of every ground wire, pkg_sscale that of every supply wire (VDD,
+* VDDPA, VDDL); own rows double them.
 * The RF pins RFIN and RFOUT and the logic pins carry no wire model here: their wires belong to the
 * board's match and are outside the macro's rows. The bench supplies are read at the board, so DC
 * power counts the wires' loss (about 0.1 mW at 17 mA).
 * iref_scale scales the bench's 50 uA reference (IREF is specified as 50 uA +-10%): 1 unless an own
 * row of the sign-off or the recorded sweep (make iref) sets it.
-.param pkg_gscale=1 iref_scale=1
+.param pkg_gscale=1 pkg_sscale=1 iref_scale=1
 
 Vdd vdd_b 0 {vdd}
-Lw_vdd vdd_b vdd_w 1n
+Lw_vdd vdd_b vdd_w {pkg_sscale*1n}
 Rw_vdd vdd_w vdd 0.3
+Lw_vddpa1 vdd_b vddpa_w1 {pkg_sscale*1n}
+Rw_vddpa1 vddpa_w1 vddpa 0.3
+Lw_vddpa2 vdd_b vddpa_w2 {pkg_sscale*1n}
+Rw_vddpa2 vddpa_w2 vddpa 0.3
 Vddl vddl_b 0 {vddl}
-Lw_vddl vddl_b vddl_w 1n
+Lw_vddl vddl_b vddl_w {pkg_sscale*1n}
 Rw_vddl vddl_w vddl 0.3
 
 Lw_vss1 0 vss_w1 {pkg_gscale*1n}

@@ -5,6 +5,7 @@
 * converge (python3 -m perwake.post pd fails on ngspice's 'Transient op'); then 500 ns, and the current
 * into VDD, IREF and VDDL is averaged over the last 100 ns. Ideal supplies, and the three grounds
 * (VSS, VSSPA, RFGND) at node 0: the figure is a DC current, which the package's wires do not change.
+* VDDPA, the power stage's supply pin, sits on the VDD source with VDD, so that its current counts.
 .include $ROOT/benches/pd_plan.inc
 .include $ROOT/ip/perwake_rf.sp
 .include $ROOT/ip/perwake_gl.sp
@@ -22,7 +23,7 @@ Ven en 0 0
 Rs rfin 0 50
 Rload rfout 0 50
 
-Xdut rfin rfout vdd vddl 0 0 0 iref clk en ready perwake_gl
+Xdut rfin rfout vdd vdd vddl 0 0 0 iref clk en ready perwake_gl
 
 .csparam pd_tb = {pd_tb}
 .csparam pd_tstep = {pd_tstep}

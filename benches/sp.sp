@@ -17,7 +17,7 @@ Rben bias_en vddl 1k
 Roen out_en vddl 1k
 Rfc fc_en vss 1k
 
-Xdut rfin rfout vdd vddl vss vsspa rfgnd iref fc_en bias_en out_en perwake_rf
+Xdut rfin rfout vdd vddpa vddl vss vsspa rfgnd iref fc_en bias_en out_en perwake_rf
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 

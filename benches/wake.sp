@@ -29,7 +29,7 @@ Vs vs 0 sin(0 {sqrt(8*wake_rs*1e-3*pow(10, wake_lvl/10))} {wake_f0})
 Rs vs rfin {wake_rs}
 Rload rfout 0 50
 
-Xdut rfin rfout vdd vddl vss vsspa rfgnd iref clk en ready perwake
+Xdut rfin rfout vdd vddpa vddl vss vsspa rfgnd iref clk en ready perwake
 
 .csparam wake_tstop = {wake_rewake > 0.5 ? wake_tlast + wake_trewake : wake_tstop}
 .csparam wake_tstep = {wake_tstep}

@@ -1,8 +1,10 @@
 * perwake: the whole Perwake macro, a 2.44 GHz transmit driver with its wake-up sequencer.
 *
-* Ports: RFIN (50 ohm in), RFOUT (50 ohm out), VDD (3.0-3.6 V), VDDL (1.08-1.32 V, the
-* sequencer's supply), VSS, IREF (50 uA sunk from the bench), CLK (50 MHz, VDDL level),
-* EN (VDDL level; 0 = power-down), READY (VDDL level).
+* Ports: RFIN (50 ohm in), RFOUT (50 ohm out), VDD (3.0-3.6 V), VDDPA (the power stage's supply,
+* the same 3.0-3.6 V from the board on a pin pair of its own), VDDL (1.08-1.32 V, the sequencer's
+* supply), VSS (die ground), VSSPA (the power stage's return), RFGND (the secondary's cold end),
+* IREF (50 uA sunk from the bench), CLK (50 MHz, VDDL level), EN (VDDL level; 0 = power-down),
+* READY (VDDL level).
 *
 * Content: the analog top perwake_rf (ip/perwake_rf.sp) and the sequencer rtl/perwake_seq.sv
 * in an XSPICE d_cosim instance running Icarus (ivlng), compiled by `make seq` to
@@ -26,8 +28,8 @@
 * in the project's benches. Kit sg13g2_buf_1 cells on VDDL then drive FC_EN, BIAS_EN, OUT_EN
 * into the level shifters and READY to its port, so the loads see a real kit cell's edges and
 * output resistance rather than the bridge's ideal source.
-.subckt perwake RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF CLK EN READY
-Xrf RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN perwake_rf
+.subckt perwake RFIN RFOUT VDD VDDPA VDDL VSS VSSPA RFGND IREF CLK EN READY
+Xrf RFIN RFOUT VDD VDDPA VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN perwake_rf
 
 Ain [CLK EN] [d_clk d_en] perwake_seq_adc
 .model perwake_seq_adc adc_bridge in_low={vddl/2} in_high={vddl/2}

@@ -1,7 +1,8 @@
 * perwake_decap: on-die supply decoupling, each bank with its damper.
 *
-* Ports: VDD VDDL VSS VSSPA
-*   VDD    the supply pin (1 nH, 0.3 ohm of bond wire in the package)
+* Ports: VDD VDDPA VDDL VSS VSSPA
+*   VDD    the supply pin of the driver, bias and logic (1 nH, 0.3 ohm of bond wire in the package)
+*   VDDPA  the power stage's supply pin, the primary's centre tap (two wires, 0.5 nH together)
 *   VDDL   the logic supply pin (1 nH, 0.3 ohm): the sequencer, its buffers and the shifters' inputs
 *   VSSPA  the power stage's return (its two ground wires, 0.5 nH together): the bank at the
 *          primary's centre tap returns the stage's even-order and common-mode current there
@@ -25,12 +26,12 @@
 * (with the coils' earlier series-R models): least K 72 with the dampers, 40 without, 25 with no
 * decoupling at all (Perwake design failures, note 27).
 * Each MIM 70u square: 4900 um2 (MIM.g allows 5625 um2 a device), about 7.4 pF at 1.5 fF/um2.
-.subckt perwake_decap VDD VDDL VSS VSSPA
-* VDD-VSSPA at the primary's centre tap: two 7.4 pF MIMs, 14.7 pF (4.4 ohm at
+.subckt perwake_decap VDD VDDPA VDDL VSS VSSPA
+* VDDPA-VSSPA at the primary's centre tap: two 7.4 pF MIMs, 14.7 pF (4.4 ohm at
 * the carrier, 2.2 ohm at its second harmonic), and their damper.
-XCpa1 VDD VSSPA cap_cmim w=70u l=70u
-XCpa2 VDD VSSPA cap_cmim w=70u l=70u
-XCpad VDD DPA cap_cmim w=70u l=70u
+XCpa1 VDDPA VSSPA cap_cmim w=70u l=70u
+XCpa2 VDDPA VSSPA cap_cmim w=70u l=70u
+XCpad VDDPA DPA cap_cmim w=70u l=70u
 XRpad DPA VSSPA VSS rsil w=5u l=7u
 * VDD-VSS at the driver: one 7.4 pF MIM (8.8 ohm at the carrier) and its damper.
 XCd1 VDD VSS cap_cmim w=70u l=70u

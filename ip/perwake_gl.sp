@@ -1,8 +1,8 @@
 * perwake_gl: the whole Perwake macro with its sequencer at transistor level, for the
 * power-down bench (design review R9): the sequencer's clock and leakage current count there.
 *
-* Ports: as perwake (ip/perwake.sp): RFIN, RFOUT, VDD (3.0-3.6 V), VDDL (1.08-1.32 V), VSS,
-* IREF, CLK (VDDL level), EN (VDDL level; 0 = power-down), READY (VDDL level).
+* Ports: as perwake (ip/perwake.sp): RFIN, RFOUT, VDD and VDDPA (3.0-3.6 V), VDDL (1.08-1.32 V),
+* VSS, VSSPA, RFGND, IREF, CLK (VDDL level), EN (VDDL level; 0 = power-down), READY (VDDL level).
 *
 * Content: the analog top perwake_rf (ip/perwake_rf.sp) and perwake_seq_cells, the sequencer
 * rtl/perwake_seq.sv synthesised to the kit's standard cells (yosys, typical Liberty) and written
@@ -15,8 +15,8 @@
 * $ROOT by the project root.
 .include $ROOT/build/seq/perwake_seq_cells.sp
 
-.subckt perwake_gl RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF CLK EN READY
-Xrf RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN perwake_rf
+.subckt perwake_gl RFIN RFOUT VDD VDDPA VDDL VSS VSSPA RFGND IREF CLK EN READY
+Xrf RFIN RFOUT VDD VDDPA VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN perwake_rf
 Xseq CLK EN fc_q bias_q out_q ready_q VDDL VSS perwake_seq_cells
 
 * Kit output buffers on VDDL (pins X A VDD VSS), as in perwake.

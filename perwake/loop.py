@@ -188,7 +188,7 @@ Xmr2 iref nref vbench vbench sg13_hv_pmos w=20u l=2u
 Rben bias_en vddl 1k
 Roen out_en vddl 1k
 Rfc fc_en vss 1k
-Xdut rfin rfout vdd vddl vss vsspa rfgnd iref fc_en bias_en out_en lb lbg perwake_rf_lp
+Xdut rfin rfout vdd vddpa vddl vss vsspa rfgnd iref fc_en bias_en out_en lb lbg perwake_rf_lp
 Rsrc rfin 0 50
 Rload rfout 0 50
 Vprobe lbg lb dc 0 ac 1

@@ -38,7 +38,8 @@ PROJECT_ROOT = Path(__file__).resolve().parent.parent
 #: Figures each bench prints, in order (figures added later come after the first ones, so that
 #: earlier lines keep their places).
 BENCHES = {
-    "sp": ("s21_db", "k_min", "delta_max", "s11_max_db", "s21_min_band_db", "s21_peak_ghz"),
+    "sp": ("s21_db", "k_min", "delta_max", "s11_max_db", "s21_min_band_db", "s21_peak_ghz",
+           "k_min_ghz"),
     "pa": ("op1db_dbm", "imb_amp_db", "imb_phase_deg", "pae_pct", "am_pm_deg",
            "vstress_max_v", "pmos_vdg_margin_v", "imb_amp_worst_db", "imb_phase_worst_deg",
            "vstress_mn_v", "vstress_mp_v", "vstress_m12_v", "vstress_m34_v",

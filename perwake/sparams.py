@@ -141,6 +141,8 @@ def sp_figures(freq, s11, s21, s12, s22, *, f0: float, fmin: float, fmax: float,
                (min_db_in_band; design review W4)
     s21_peak_ghz     frequency of the greatest |S21| over the whole sweep, in GHz
                (peak_frequency; W4)
+    k_min_ghz  frequency of the swept point where K is least in [fmin, fmax], in GHz (the first
+               such point where two are equal): where the reverse path closes
     """
     f = check_sweep(freq, f0, fmin, fmax, s11_f1, s11_f2)
     m = band_mask(f, fmin, fmax)
@@ -149,6 +151,7 @@ def sp_figures(freq, s11, s21, s12, s22, *, f0: float, fmin: float, fmax: float,
         if s.shape != f.shape:
             raise MeasurementError(f"{name} has {s.size} points, the sweep {f.size}")
     k = rollett_k(s11[m], s21[m], s12[m], s22[m])
+    kmin_at = int(np.argmin(k))
     return {
         "s21_db": interp_db(f, s21, f0),
         "k_min": float(np.min(k)),
@@ -156,6 +159,7 @@ def sp_figures(freq, s11, s21, s12, s22, *, f0: float, fmin: float, fmax: float,
         "s11_max_db": max_db_in_band(f, s11, s11_f1, s11_f2),
         "s21_min_band_db": min_db_in_band(f, s21, s11_f1, s11_f2),
         "s21_peak_ghz": peak_frequency(f, s21) / 1e9,
+        "k_min_ghz": float(f[m][kmin_at]) / 1e9,
     }
 
 

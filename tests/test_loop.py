@@ -95,5 +95,5 @@ def test_probe_netlist_refuses():
 
 def test_probe_top_of_the_project():
     top = probe_top((ROOT / "ip" / "perwake_rf.sp").read_text())
-    assert ".subckt perwake_rf_lp RFIN RFOUT VDD VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN LB LBG" in top
+    assert ".subckt perwake_rf_lp RFIN RFOUT VDD VDDPA VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN LB LBG" in top
     assert "Xdrv RFIN LA LB GP GN VBD VDD VSS LBG perwake_driver_lp" in top

@@ -400,7 +400,8 @@ def test_format_figures():
 
 def test_bench_names():
     assert BENCHES == {
-        "sp": ("s21_db", "k_min", "delta_max", "s11_max_db", "s21_min_band_db", "s21_peak_ghz"),
+        "sp": ("s21_db", "k_min", "delta_max", "s11_max_db", "s21_min_band_db", "s21_peak_ghz",
+               "k_min_ghz"),
         "pa": ("op1db_dbm", "imb_amp_db", "imb_phase_deg", "pae_pct", "am_pm_deg",
                "vstress_max_v", "pmos_vdg_margin_v", "imb_amp_worst_db", "imb_phase_worst_deg",
                "vstress_mn_v", "vstress_mp_v", "vstress_m12_v", "vstress_m34_v",

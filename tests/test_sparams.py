@@ -110,6 +110,7 @@ def test_sp_figures_on_the_synthetic_two_port():
     ks = np.array([hand_k(*(s[i] for s in (s11, s21, s12, s22))) for i in np.nonzero(inband)[0]])
     ds = np.abs(s11 * s22 - s12 * s21)[inband]
     assert figs["k_min"] == pytest.approx(ks.min(), rel=1e-12)
+    assert figs["k_min_ghz"] == pytest.approx(f[inband][np.argmin(ks)] / 1e9, abs=1e-12)
     assert figs["delta_max"] == pytest.approx(ds.max(), rel=1e-12)
     # the band matters: over the whole sweep the bump at 11 GHz lowers K and raises |Delta|
     k_all = min(hand_k(*(s[i] for s in (s11, s21, s12, s22))) for i in range(f.size))
@@ -207,3 +208,20 @@ def test_sp_plan_problems(tmp_path):
     plan["sp_s11_f1"], plan["sp_s11_f2"] = 2.48e9, 2.40e9    # swapped edges
     with pytest.raises(MeasurementError, match="empty or reversed"):
         sp_figures_from_plot(plot, plan)
+
+
+@pytest.mark.parametrize("order", [(3.98, 6.98), (6.98, 3.98)])
+def test_k_min_ghz_at_the_deeper_of_two_dips(order):
+    """S12 with two narrow bumps (one sweep step wide), at 3.98 and 6.98 GHz (swept points); the
+    larger bump makes the deeper dip in K, whichever frequency carries it: k_min_ghz names that
+    swept point, not the other."""
+    f, s11, s21, s12, s22 = sp_data()
+    fg = f / 1e9
+    big, small = order
+    s12 = s12 * (1 + 4 * np.exp(-((fg - big) / 0.03) ** 2) + 2 * np.exp(-((fg - small) / 0.03) ** 2))
+    figs = sp_figures(f, s11, s21, s12, s22, f0=2.44e9, fmin=0.1e9, fmax=10e9,
+                      s11_f1=2.40e9, s11_f2=2.48e9)
+    assert figs["k_min_ghz"] == pytest.approx(big, abs=1e-9)
+    inband = (f >= 0.1e9) & (f <= 10e9)
+    ks = np.array([hand_k(*(s[i] for s in (s11, s21, s12, s22))) for i in np.nonzero(inband)[0]])
+    assert figs["k_min"] == pytest.approx(ks.min(), rel=1e-12)
