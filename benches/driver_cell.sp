@@ -2,10 +2,10 @@
 *
 * The driver alone with its next stage: coil_tank across LA-LB, and at GP and GN the power stage
 * perwake_ps itself (simulated from its drawn layout's extraction, as this configuration lists it) with
-* coil_xfmr and 50 ohm: its gates biased from VBP through its own rppd, CLAMP low (output enabled), VCAS
-* from a source that follows VDD as the bias generator's leg does (2.51 V at 3.3 V, 0.5 V/V) through
-* 1 kohm. VBP and VBD come from diode-connected replicas of the bias generator's sizes (3.55u/0.45u and
-* 3.65u/0.45u) at 100 uA, each through 1 kohm. A 50 ohm source at RFIN. The power stage's three grounds
+* coil_xfmr and 50 ohm: its gates biased from VBP through its own rppd, CLAMP low (output enabled), its
+* cascode gates at VDD through their own rppd. VBP and VBD come from diode-connected copies of one
+* finger of each device at the finger's own current (10u/0.6u at 194 uA: 6.2 mA over 32 fingers;
+* 17u/0.6u at 290 uA: 2.9 mA over 10), each through 1 kohm. A 50 ohm source at RFIN. The power stage's three grounds
 * (VSS, VSSPA, RFGND), the secondary's cold end and the coils' substrate terminals are all tied to 0:
 * a cell bench judges the drawn cell with ideal supplies; the macro's rows judge it in its package.
 * Figures: imb_phase_deg = |180 - |arg(v(GP) / v(GN))|| in degrees (the row), imb_amp_db =
@@ -13,11 +13,11 @@
 
 Vdd vdd 0 {vdd}
 Vdd2 vdd2 0 {vdd}
-Ibd vdd2 nbd 100u
-XMrbd nbd nbd 0 0 sg13_hv_nmos w=3.65u l=0.45u ng=1
+Ibd vdd2 nbd 290u
+XMrbd nbd nbd 0 0 sg13_hv_nmos w=17u l=0.6u ng=1
 Rbd nbd vbd 1k
-Ibp vdd2 nbp 100u
-XMrbp nbp nbp 0 0 sg13_hv_nmos w=3.55u l=0.45u ng=1
+Ibp vdd2 nbp 194u
+XMrbp nbp nbp 0 0 sg13_hv_nmos w=10u l=0.6u ng=1
 Rbp nbp vbp 1k
 
 Vin src 0 dc 0 ac 1
@@ -30,9 +30,7 @@ XwLA la 0 cparasitic c=30f
 XwLB lb 0 cparasitic c=30f
 XwGP gp 0 cparasitic c=25f
 XwGN gn 0 cparasitic c=25f
-Xps gp gn dp dn rfout vbp vcas 0 vdd 0 0 0 perwake_ps
-Vcas ncas 0 {2.51 + 0.5 * (vdd - 3.3)}
-Rcas ncas vcas 1k
+Xps gp gn dp dn rfout vbp 0 vdd 0 0 0 perwake_ps
 Xxfmr dp dn vdd2 rfout 0 0 coil_xfmr
 Rload rfout 0 50
 

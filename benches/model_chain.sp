@@ -2,9 +2,9 @@
 *
 * The RF chain of ip/perwake_rf.sp without its bias blocks, in the package (benches/package.inc):
 * the drawn driver and power stage (extracted), the tank coil, the output transformer into 50 ohm,
-* the decoupling cell and the wire loads. VBD (behind 10 kohm, as in run (b)), VBP and VCAS are held
-* against the die's VSS at run (a)'s operating point (model_vbd, model_vbp,
-* model_vcas, written by python3 -m perwake.model before this body), CLAMP low (OUT_EN on). The 50 ohm
+* the decoupling cell and the wire loads. VBD (behind 10 kohm, as in run (b)) and VBP are held
+* against the die's VSS at run (a)'s operating point (model_vbd, model_vbp, written by
+* python3 -m perwake.model before this body), CLAMP low (OUT_EN on). The 50 ohm
 * source steps through the pa bench's own levels (benches/pa_plan.inc) with the pa deck's
 * raised-cosine source, each held model_chain_tstep: with the bias lines held, the slowest settling
 * is the DC blocks into the power-stage gates recharging through their 2.5 kohm bias resistors,
@@ -17,7 +17,6 @@
 Vbd vbdx vss {model_vbd}
 Rbd vbdx vbd 10k
 Vbp vbp vss {model_vbp}
-Vcas vcas vss {model_vcas}
 
 .func rc(x) = {x <= 0 ? 0 : (x >= 1 ? 1 : 0.5 - 0.5*cos(pi*x))}
 .func emf(p) = {sqrt(8*model_rs*1e-3*pow(10, p/10))}
@@ -30,7 +29,7 @@ Rs vs rfin {model_rs}
 
 Xdrv rfin la lb gp gn vbd vdd vss perwake_driver
 Xtank la lb vss coil_tank
-Xps gp gn dp dn rfout vbp vcas vss vdd vss vsspa rfgnd perwake_ps
+Xps gp gn dp dn rfout vbp vss vdd vss vsspa rfgnd perwake_ps
 Xxfmr dp dn vddpa rfout rfgnd vss coil_xfmr
 Xdec vdd vddpa vddl vss vsspa perwake_decap
 XwLA la vss cparasitic c=30f

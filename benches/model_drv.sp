@@ -2,8 +2,8 @@
 *
 * The drawn driver (extracted) with its tank coil and the wire loads of ip/perwake_rf.sp, loaded at
 * GP and GN by the drawn power stage (extracted) on its transformer into 50 ohm, with the decoupling
-* cell, in the package (benches/package.inc) as in the pa bench; VBD, VBP and VCAS are held by ideal
-* sources against the die's VSS at run (a)'s operating point (model_vbd, model_vbp, model_vcas, written
+* cell, in the package (benches/package.inc) as in the pa bench; VBD and VBP are held by ideal
+* sources against the die's VSS at run (a)'s operating point (model_vbd, model_vbp, written
 * by python3 -m perwake.model with the corner's header and cells before this body).
 * Four AC runs give the node equations' parameters (perwake/model.py):
 *   drv_ac_in.raw  the 50 ohm source drives RFIN (EMF 1 V): v_A, v_B, v_GP, v_GN
@@ -27,7 +27,6 @@
 Vbd vbdx vss {model_vbd}
 Rbd vbdx vbd 10k
 Vbp vbp vss {model_vbp}
-Vcas vcas vss {model_vcas}
 
 * Stepped tone: EMF amplitude of level k is sqrt(8 rs P_k); each step rises by a raised cosine
 * (the pa deck's source). Vac carries the AC runs' excitation in series with it.
@@ -59,7 +58,7 @@ XwGN gn vss cparasitic c=25f
 * held at VDD instead, the gates loaded the driver less near compression and the model's oP1dB read
 * 0.37 to 0.57 dB above the RF chain's; loaded so, 0.04 to 0.17 dB (model bench at the five corners,
 * scratch runs of the tree with the 8.2 pF input block; Perwake design failures, note 25).
-Xps gp gn dp dn rfout vbp vcas vss vdd vss vsspa rfgnd perwake_ps
+Xps gp gn dp dn rfout vbp vss vdd vss vsspa rfgnd perwake_ps
 Xxfmr dp dn vddpa rfout rfgnd vss coil_xfmr
 Xdec vdd vddpa vddl vss vsspa perwake_decap
 XwDP dp vss cparasitic c=30f

@@ -1,7 +1,7 @@
 * Perwake model bench, run (a): the bias point
 *
 * perwake_rf in its package (benches/package.inc) with its controls tied on and the bench reference,
-* as the pa deck (benches/pa.sp) ties them, with the 50 ohm source and load at rest. The operating point gives VBD, VBP and VCAS, which
+* as the pa deck (benches/pa.sp) ties them, with the 50 ohm source and load at rest. The operating point gives VBD and VBP, which
 * the driver and power-stage fixtures then hold with ideal sources. python3 -m perwake.model
 * prepends the corner's header and cells and reads op.raw.
 .include $ROOT/benches/package.inc
@@ -25,6 +25,6 @@ Xdut rfin rfout vdd vddpa vddl vss vsspa rfgnd iref fc_en bias_en out_en perwake
 .control
 set num_threads=1
 op
-write op.raw v(xdut.vbd) v(xdut.vbp) v(xdut.vcas) v(vss)
+write op.raw v(xdut.vbd) v(xdut.vbp) v(vss)
 .endc
 .end

@@ -5,7 +5,7 @@
 * (benches/package.inc); its gates driven by two antiphase sources
 * at VBP through the driver's output resistance of each side (model_rout_p, model_rout_n: the inverse
 * of node A's and node B's conductance, 1/Re(Y_A + Y_t) and 1/Re(Y_B + Y_t), at the carrier from run
-* (b)); VBP and VCAS held at run (a)'s operating point. python3 -m perwake.model writes those
+* (b)); VBP held at run (a)'s operating point. python3 -m perwake.model writes those
 * parameters with the corner's header and cells before this body.
 *   ps_ac.raw    AC, 0.5 V on each source in antiphase: small-signal gain v_RFOUT / (v_GP - v_GN)
 *   ps_tran.raw  stepped EMF amplitudes: AM-AM and AM-PM against the differential gate amplitude
@@ -13,7 +13,6 @@
 .include $ROOT/benches/package.inc
 
 Vbp vbp vss {model_vbp}
-Vcas vcas vss {model_vcas}
 
 .func rc(x) = {x <= 0 ? 0 : (x >= 1 ? 1 : 0.5 - 0.5*cos(pi*x))}
 .func stp(k) = {rc((time - model_ps_t0 - (k-1)*model_ps_tstep)/model_ps_tramp)}
@@ -32,7 +31,7 @@ Vacn sn sn1 dc 0 ac 0.5 180
 Rop sp gp {model_rout_p}
 Ron sn gn {model_rout_n}
 
-Xps gp gn dp dn rfout vbp vcas vss vdd vss vsspa rfgnd perwake_ps
+Xps gp gn dp dn rfout vbp vss vdd vss vsspa rfgnd perwake_ps
 Xxfmr dp dn vddpa rfout rfgnd vss coil_xfmr
 Xdec vdd vddpa vddl vss vsspa perwake_decap
 XwGP gp vss cparasitic c=25f

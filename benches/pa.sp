@@ -35,16 +35,16 @@ Bs vs 0 v = (emf(pa_lvl1)*stp(1) + (emf(pa_lvl2)-emf(pa_lvl1))*stp(2)
 Rs vs rfin {pa_rs}
 Rload rfout 0 50
 
-* PMOS threshold for the gate-drain margin: a bench copy of one driver PMOS finger (14u/0.4u) at the
+* PMOS threshold for the gate-drain margin: a bench copy of one driver PMOS finger (10u/0.5u) at the
 * constant-current threshold, 100 nA x W/L, on the die's VDD; vtp = its source-gate voltage.
-Ith nth vss 3.5u
-Xmth nth nth vdd vdd sg13_hv_pmos w=14u l=0.4u
+Ith nth vss 2u
+Xmth nth nth vdd vdd sg13_hv_pmos w=10u l=0.5u
 
 .csparam pa_tstop = {pa_t0 + pa_n*pa_tstep}
 .control
 save v(vs) v(rfin) v(rfout) v(xdut.gp) v(xdut.gn) v(xdut.la) v(xdut.lb) v(nth) v(vdd) v(vdd_b) v(vss) v(vsspa)
 + i(vdd) i(vddl) i(viref) v(vddl_b) v(iref) v(xdut.xdrv.g) v(xdut.xdrv.s) v(xdut.xps.sp) v(xdut.xps.sn)
-+ v(xdut.dp) v(xdut.dn) v(xdut.vcas) v(xdut.clamp)
++ v(xdut.dp) v(xdut.dn) v(xdut.xps.cgp) v(xdut.xps.cgn) v(xdut.clamp)
 tran 10p $&pa_tstop 0 10p
 let vs = v(vs)
 let vin = v(rfin)
@@ -72,10 +72,10 @@ let st_m1_gd = v(xdut.gp) - v(xdut.xps.sp)
 let st_m2_gd = v(xdut.gn) - v(xdut.xps.sn)
 let st_m3_ds = v(xdut.dp) - v(xdut.xps.sp)
 let st_m4_ds = v(xdut.dn) - v(xdut.xps.sn)
-let st_m3_gs = v(xdut.vcas) - v(xdut.xps.sp)
-let st_m4_gs = v(xdut.vcas) - v(xdut.xps.sn)
-let st_m3_gd = v(xdut.vcas) - v(xdut.dp)
-let st_m4_gd = v(xdut.vcas) - v(xdut.dn)
+let st_m3_gs = v(xdut.xps.cgp) - v(xdut.xps.sp)
+let st_m4_gs = v(xdut.xps.cgn) - v(xdut.xps.sn)
+let st_m3_gd = v(xdut.xps.cgp) - v(xdut.dp)
+let st_m4_gd = v(xdut.xps.cgn) - v(xdut.dn)
 let st_mcp_ds = v(xdut.gp) - v(vsspa)
 let st_mcn_ds = v(xdut.gn) - v(vsspa)
 let st_mcp_gs = v(xdut.clamp) - v(vsspa)

@@ -4,29 +4,27 @@
 * Its three grounds (VSS, VSSPA, RFGND) and the secondary's cold end are all tied to 0 here: a cell
 * bench judges the drawn cell with ideal supplies; the macro's rows judge it in its package.
 * Its gates are driven antiphase from two sources through 200 ohm each (about the driver's output
-* resistance) and 1.5 pF MIM DC blocks of the driver's size (XCgp, XCgn), so that VBP sets their bias.
-* VBP comes from a diode-connected replica at 100 uA, the size of the bias generator's (3.55u/0.45u),
-* through 1 kohm; VCAS from a source that follows VDD as the bias generator's leg does (2.51 V at 3.3 V,
-* 0.5 V/V) through 1 kohm; CLAMP low through 1 kohm (output enabled).
+* resistance) and 2.6 pF MIM DC blocks of the driver's size (XCgp, XCgn), so that VBP sets their bias.
+* VBP comes from a diode-connected copy of one common-source finger (10u/0.6u) at its own current
+* (194 uA: 6.2 mA over 32 fingers), through 1 kohm; the cascode gates sit at VDD through the cell's own
+* rppd; CLAMP low through 1 kohm (output enabled).
 * Figures: gain_db = 20 log10 |v(RFOUT) / (v_srcp - v_srcn)| at 2.44 GHz (the row), gate_gain_db the
 * same from the gates themselves (v(GP) - v(GN)), idd_ma the stage's DC current from VDD.
 
 Vdd vdd 0 {vdd}
-Ibp vdd nbp 100u
-XMrbp nbp nbp 0 0 sg13_hv_nmos w=3.55u l=0.45u ng=1
+Ibp vdd nbp 194u
+XMrbp nbp nbp 0 0 sg13_hv_nmos w=10u l=0.6u ng=1
 Rbp nbp vbp 1k
-Vcas ncas 0 {2.51 + 0.5 * (vdd - 3.3)}
-Rcas ncas vcas 1k
 Rclamp clamp 0 1k
 
 Vsp sp 0 dc 0 ac 0.5 0
 Vsn sn 0 dc 0 ac 0.5 180
 Rsp sp ap 200
 Rsn sn an 200
-XCbp ap gp cap_cmim w=31.6u l=31.6u
-XCbn an gn cap_cmim w=31.6u l=31.6u
+XCbp ap gp cap_cmim w=41.6u l=41.6u
+XCbn an gn cap_cmim w=41.6u l=41.6u
 
-Xdut gp gn dp dn rfout vbp vcas clamp vdd 0 0 0 perwake_ps
+Xdut gp gn dp dn rfout vbp clamp vdd 0 0 0 perwake_ps
 Xxfmr dp dn vdd rfout 0 0 coil_xfmr
 Rload rfout 0 50
 

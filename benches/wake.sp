@@ -34,7 +34,7 @@ Xdut rfin rfout vdd vddpa vddl vss vsspa rfgnd iref clk en ready perwake
 .csparam wake_tstop = {wake_rewake > 0.5 ? wake_tlast + wake_trewake : wake_tstop}
 .csparam wake_tstep = {wake_tstep}
 .control
-save v(en) v(rfout) v(vs) v(ready) v(xdut.xrf.vbd) v(xdut.xrf.vbp) v(xdut.xrf.vcas) v(vss) v(vddl_b)
+save v(en) v(rfout) v(vs) v(ready) v(xdut.xrf.vbd) v(xdut.xrf.vbp) v(xdut.xrf.xps.cgp) v(vss) v(vddl_b)
 tran $&wake_tstep $&wake_tstop 0 $&wake_tstep
 let ven = v(en)
 let vout = v(rfout)
@@ -43,7 +43,8 @@ let vready = v(ready)
 * the bias lines against the die's VSS pin
 let vbd = v(xdut.xrf.vbd) - v(vss)
 let vbp = v(xdut.xrf.vbp) - v(vss)
-let vcas = v(xdut.xrf.vcas) - v(vss)
+* the cascode gate line (the P side's cascode gate, at VDD through its 10 kohm in every state)
+let vcas = v(xdut.xrf.xps.cgp) - v(vss)
 * the logic level of the board (READY is read against it)
 let vddl = v(vddl_b)
 write wake.raw ven vout vs vready vbd vbp vcas vddl

@@ -13,18 +13,14 @@
 * Node equations (Perwake architecture, Key equations): v_A/v_B = -(gm_p - Y_t)/(Y_A + Y_t); balance
 * needs gm_eff = G_A + 2 G_t and the coil resonant with C_t + C_A/2 at the carrier.
 * A gm_eff error e moves |v_A/v_B| by about e (G_A + 2 G_t)/(G_A + G_t). The shunt R_A sits on node A
-* alone, AC-coupled to VDD, so that G_t is the coil's loss only: the factor is about 1.1 (G_t, 0.44 mS,
-* is about a tenth of G_A; a shunt across the tank would make it about 1.7, Perwake design failures,
-* note 11), and the part of the node conductance that follows no rppd corner is the coil's 0.88 mS
-* (2 G_t).
-* Balance terms are rppd of one width (4u) and 8.3u to 10.5u long (2.1 to 2.6 squares; the contacts,
-* 2 x 35 ohm um / w, are 2.6 to 3.1% of each), so R_s and R_A follow the res corner and each other
+* alone, AC-coupled to VDD, so that G_t is the coil's loss only (Perwake design failures, note 11).
+* Balance terms are rppd of one width (4u) and 10u to 15.4u long (2.5 to 3.9 squares; the contacts,
+* 2 x 35 ohm um / w, are 2 to 3% of each), so R_s and R_A follow the res corner and each other
 * (design review L5).
-* Fitted on the extracted core in the package with the coils' pi models (scratch .ac and pa runs of
-* perwake_rf with its bias blocks; Perwake design failures, note 29): the gate balance at -20 dBm sits
-* at -0.09 to +0.92 dB and -4.9 to -0.6 deg over the five corners (CI 3169d70, pa bench), centred
-* +0.45 dB at tt because the PMOS's compression at high level pulls GP down, so that the balance at
-* the compression level, which the pa bench reads, lies near zero (0.02 dB at tt).
+* Every device at the length the kit rates for its 3.3 V gate (hv NMOS 0.6 um, hv PMOS 0.5 um).
+* Node B carries no shunt: its conductance is the power-stage gate's and the coil's, and the gain
+* per side, gm_n / (G_B + 2 G_t), is what the longer devices and the larger gate load left (an rppd
+* shunt of 4u x 10.5u on B cost 6 dB; Perwake design failures, note 33).
 .subckt perwake_driver RFIN LA LB GP GN VBD VDD VSS
 
 * Input: 8.2 pF block, 74u square (5476 um2, under MIM.g's 5625 um2 per device): |Z| = 8 ohm at
@@ -39,16 +35,16 @@ XRterm G VBD VSS rppd w=10u l=1.6u
 XCvbd1 VBD VSS cap_cmim w=56.6u l=56.6u
 XCvbd2 VBD VSS cap_cmim w=56.6u l=56.6u
 
-* NMOS: 125u/0.45u, 2.9 mA at VBD 1.03 V from its replica (23 uA/um, gm_n about 14 mS).
-* L 0.45u: hv minimum region with enough output resistance at 1.9 V Vds.
-XMn LB G VSS VSS sg13_hv_nmos w=125u l=0.45u ng=10
+* NMOS: 170u/0.6u ng=10 (125u/0.45u widened by 0.6/0.45: W/L and gm_n stay), 2.9 mA at VBD from its
+* replica (17 uA/um, gm_n about 13 mS).
+XMn LB G VSS VSS sg13_hv_nmos w=170u l=0.6u ng=10
 
-* PMOS: 280u/0.4u ng=20 (10 uA/um at 2.9 mA; gm_p 10.5 to 13.2 mS intrinsic over the corners).
+* PMOS: 200u/0.5u ng=20 (14.5 uA/um at 2.9 mA). Its gate is node B, so its gate area (100 um2, about
+* 0.26 pF) is node B's largest load after the power-stage gate; the balance needs gm_eff, not W.
 * R_s: nine rppd 4u x 10u in parallel, 9 x (650 + 17.5) ohm -> 74 ohm (0.21 V). gm_eff =
-* 1/(R_s + 1/gm_p) = 5.9 to 6.7 mS. R_s stays light: at 2.44 GHz the PMOS's Cgs bypasses a heavier
-* one (about 250 ohm, gm_p R_s near 3), which only widens the corner spread (Perwake design failures,
-* note 11).
-XMp LA LB S VDD sg13_hv_pmos w=280u l=0.4u ng=20
+* 1/(R_s + 1/gm_p). R_s stays light: at 2.44 GHz the PMOS's Cgs bypasses a heavier one (about
+* 250 ohm, gm_p R_s near 3), which only widens the corner spread (Perwake design failures, note 11).
+XMp LA LB S VDD sg13_hv_pmos w=200u l=0.5u ng=20
 XRs0 VDD S VSS rppd w=4u l=10u
 XRs1 VDD S VSS rppd w=4u l=10u
 XRs2 VDD S VSS rppd w=4u l=10u
@@ -59,31 +55,23 @@ XRs6 VDD S VSS rppd w=4u l=10u
 XRs7 VDD S VSS rppd w=4u l=10u
 XRs8 VDD S VSS rppd w=4u l=10u
 
-* Tank: coil 11.05 nH (coil_tank) resonates at 2.44 GHz with 0.385 pF = C_t + C_w + (C_A + C_end)/2,
-* with the coil's own winding capacitance C_w = 30 fF and its end branch C_end, about 29 fF at the
-* carrier (ip/coils.lib), so C_A = 2 x (0.385 - 0.018 - 0.030) - 0.029 = 0.65 pF: the power-stage
-* gate through its DC block (0.51 pF of drawn fingers in series with 1.5 pF: 0.38 pF), the PMOS drain
-* and Cgd (about 0.2 pF), wires (47 fF extracted in the cell, 30 fF estimated outside it). The coil's
-* geometry is the trim (design review Q3), C_t stays small.
-* C_t: 3.5u square, 18 fF; at the cap corners +-1.8 fF (C_A's MIM share moves +-10 fF).
+* Tank: coil 8.52 nH (coil_tank: 4 rings, 335 um) resonates at 2.44 GHz with 0.499 pF = C_t + C_w +
+* (C_A + C_end)/2, with the coil's own winding capacitance C_w = 24 fF and its end branch C_end,
+* about 30 fF at the carrier (ip/coils.lib), so C_A = 2 x (0.499 - 0.018 - 0.024) - 0.030 = 0.88 pF:
+* the power-stage gate through its DC block (about 0.8 pF in series with 2.6 pF: 0.61 pF), the PMOS
+* drain and Cgd, and wires. The coil's geometry is the trim (design review Q3), C_t stays small.
+* C_t: 3.5u square, 18 fF; at the cap corners +-1.8 fF.
 XCt  LA LB cap_cmim w=3.5u l=3.5u
-* Node A's shunt R_A: two rppd 4u x 8.3u in parallel, 2 x (539 + 17.5) ohm -> 278 ohm (3.60 mS;
-* 2.1 squares each, contacts 3.1%), AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier;
-* top plate on RAX, bottom on VDD). R_A is the balance's trim: its length was fitted on the extracted
-* core in the package (scratch pa runs at the five corners) for the balance at compression.
-XRa0 LA RAX VSS rppd w=4u l=8.3u
-XRa1 LA RAX VSS rppd w=4u l=8.3u
+* Node A's shunt R_A: two rppd 4u x 15.4u in parallel, 2 x (1001 + 17.5) ohm -> 509 ohm (1.96 mS;
+* 3.9 squares each), AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier; top plate on
+* RAX, bottom on VDD). R_A is the balance's trim: gm_eff = G_A + 2 G_t.
+XRa0 LA RAX VSS rppd w=4u l=15.4u
+XRa1 LA RAX VSS rppd w=4u l=15.4u
 XCa  RAX VDD cap_cmim w=40u l=40u
-* Node B's shunt R_B, the mirror of R_A's construction: two rppd 4u x 10.5u (350 ohm) AC-coupled to
-* VDD by 2.4 pF. Node B does not enter the balance; G_B sets the gain per side, gm_n/(G_B + 2 G_t):
-* without it the extracted driver gave 16 dB from RFIN to LA (the extracted devices, finger by finger,
-* load the nodes far less than the schematic's), with it 7 dB at tt.
-XRb0 LB RBX VSS rppd w=4u l=10.5u
-XRb1 LB RBX VSS rppd w=4u l=10.5u
-XCb  RBX VDD cap_cmim w=40u l=40u
 
-* Output DC blocks: 1.5 pF each (31.6u square) into the power-stage gates (about 0.55 pF each).
-XCgp LA GP cap_cmim w=31.6u l=31.6u
-XCgn LB GN cap_cmim w=31.6u l=31.6u
+* Output DC blocks: 2.6 pF each (41.6u square) into the power-stage gates (320u/0.6u, about 0.8 pF
+* each): 2.6 / (2.6 + 0.8) = 0.76 of node A's swing reaches the gate (design review V3: at least 0.75).
+XCgp LA GP cap_cmim w=41.6u l=41.6u
+XCgn LB GN cap_cmim w=41.6u l=41.6u
 
 .ends perwake_driver

@@ -19,7 +19,7 @@ Xfc FC_EN BIAS_EN OUT_EN VREFN VBD_RAW VBP_RAW VCAS_RAW VBD VBP VCAS CLAMP BIAS_
 + perwake_fastcharge
 Xdrv RFIN LA LB GP GN VBD VDD VSS perwake_driver
 Xtank LA LB VSS coil_tank cw_scale={coil_cw_scale}
-Xps GP GN DP DN RFOUT VBP VCAS CLAMP VDD VSS VSSPA RFGND perwake_ps
+Xps GP GN DP DN RFOUT VBP CLAMP VDD VSS VSSPA RFGND perwake_ps
 Xxfmr DP DN VDDPA RFOUT RFGND VSS coil_xfmr cw_scale={coil_cw_scale}
 Xdec VDD VDDPA VDDL VSS VSSPA perwake_decap
 XwLA LA VSS cparasitic c=30f

@@ -960,7 +960,7 @@ def run_bench(run_dir: Path, header: Path, netlist: Path, corner: str,
     op = read_plot(run_dir / "op" / "op.raw")
     # each line against the die's VSS pin, which sits behind the package's ground wires
     vss = float(op.vector("vss")[0])
-    bias = {f"model_{k}": float(op.vector(f"xdut.{k}")[0]) - vss for k in ("vbd", "vbp", "vcas")}
+    bias = {f"model_{k}": float(op.vector(f"xdut.{k}")[0]) - vss for k in ("vbd", "vbp")}
     # (b) the driver loaded by the power stage
     sim("drv", benches / "model_drv.sp", bias)
     fits = fit_driver(run_dir / "drv", mp)
