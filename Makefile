@@ -8,7 +8,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps build check test signoff pending clean crossings iref coilcap s2p datasheet
+.PHONY: all deps build check test signoff pending clean crossings iref coilcap wires wakestress s2p datasheet
 
 all: deps build layout
 	signoff sim quick/perwake_quick.toml wake
@@ -92,6 +92,18 @@ iref: build layout
 # winding-capacitance sweep" (docs/). About 6 minutes on 8 cores.
 coilcap: build layout
 	signoff sim sweeps/perwake_coilcap.toml pa --samples 0
+
+# The wire sweep (outside CI): sp with each pin's bond wires at half and twice their inductance, and
+# every wire doubled, at the five corners of sweeps/perwake_wires.toml; recorded in "Perwake wire
+# sweep" (docs/). A minute on 8 cores.
+wires: build layout
+	signoff sim sweeps/perwake_wires.toml sp --samples 0
+
+# The wake stress sweep (outside CI): a wake-up, EN low and a re-wake at 0 dBm, at the five corners and
+# their eight mismatch samples (sweeps/perwake_wakestress.toml); recorded in "Perwake wake stress
+# sweep" (docs/). About 35 minutes on 8 cores.
+wakestress: build layout
+	signoff sim sweeps/perwake_wakestress.toml wake
 
 # Touchstone files of the extracted core, one a corner (build/s2p/perwake_<corner>.s2p): the sp bench
 # at every corner, then scripts/s2p.py.

@@ -5,11 +5,13 @@
 * re-wake row, falls after READY and rises again). A -10 dBm tone from a 50 ohm source throughout,
 * 50 ohm load, both on the board. python3 -m perwake.post wake reads
 * wake.raw: settled gain, wake time from the envelope, READY and each bias line's settling time, all
-* from EN's last rising edge.
+* from EN's last rising edge, and every RF-path device's voltages over the whole run (power-down,
+* the EN and OUT_EN edges, the settled amplifier, and EN's fall and second rise in a re-wake run).
 .include $ROOT/benches/wake_plan.inc
 .include $ROOT/benches/package.inc
 .include $ROOT/ip/perwake_rf.sp
 .include $ROOT/ip/perwake.sp
+.include $ROOT/benches/stress_probes.inc
 
 * Bench reference: 50 uA (iref_scale) mirrored by hv PMOS on the bench's own supply, so that the macro opening
 * IREF in power-down collapses it as a real source would.
@@ -31,10 +33,20 @@ Rload rfout 0 50
 
 Xdut rfin rfout vdd vddpa vddl vss vsspa rfgnd iref clk en ready perwake
 
+* Device voltages between each device's own terminals, in every state (benches/stress_probes.inc).
+Xst vss vsspa xdut.xrf.xdrv.g xdut.xrf.lb xdut.xrf.la xdut.xrf.xdrv.s xdut.xrf.gp xdut.xrf.gn
++ xdut.xrf.xps.sp xdut.xrf.xps.sn xdut.xrf.dp xdut.xrf.dn xdut.xrf.xps.cgp xdut.xrf.xps.cgn xdut.xrf.clamp
++ st_mn_ds st_mn_gs st_mn_gd st_mp_ds st_mp_gs st_mp_gd st_m1_ds st_m2_ds st_m1_gs st_m2_gs st_m1_gd
++ st_m2_gd st_m3_ds st_m4_ds st_m3_gs st_m4_gs st_m3_gd st_m4_gd st_mcp_ds st_mcn_ds st_mcp_gs st_mcn_gs
++ st_mcp_gd st_mcn_gd stress_probes
+
 .csparam wake_tstop = {wake_rewake > 0.5 ? wake_tlast + wake_trewake : wake_tstop}
 .csparam wake_tstep = {wake_tstep}
 .control
 save v(en) v(rfout) v(vs) v(ready) v(xdut.xrf.vbd) v(xdut.xrf.vbp) v(xdut.xrf.xps.cgp) v(vss) v(vddl_b)
++ v(st_mn_ds) v(st_mn_gs) v(st_mn_gd) v(st_mp_ds) v(st_mp_gs) v(st_mp_gd) v(st_m1_ds) v(st_m2_ds)
++ v(st_m1_gs) v(st_m2_gs) v(st_m1_gd) v(st_m2_gd) v(st_m3_ds) v(st_m4_ds) v(st_m3_gs) v(st_m4_gs)
++ v(st_m3_gd) v(st_m4_gd) v(st_mcp_ds) v(st_mcn_ds) v(st_mcp_gs) v(st_mcn_gs) v(st_mcp_gd) v(st_mcn_gd)
 tran $&wake_tstep $&wake_tstop 0 $&wake_tstep
 let ven = v(en)
 let vout = v(rfout)
@@ -47,6 +59,9 @@ let vbp = v(xdut.xrf.vbp) - v(vss)
 let vcas = v(xdut.xrf.xps.cgp) - v(vss)
 * the logic level of the board (READY is read against it)
 let vddl = v(vddl_b)
-write wake.raw ven vout vs vready vbd vbp vcas vddl
+write wake.raw ven vout vs vready vbd vbp vcas vddl v(st_mn_ds) v(st_mn_gs) v(st_mn_gd) v(st_mp_ds)
++ v(st_mp_gs) v(st_mp_gd) v(st_m1_ds) v(st_m2_ds) v(st_m1_gs) v(st_m2_gs) v(st_m1_gd) v(st_m2_gd)
++ v(st_m3_ds) v(st_m4_ds) v(st_m3_gs) v(st_m4_gs) v(st_m3_gd) v(st_m4_gd) v(st_mcp_ds) v(st_mcn_ds)
++ v(st_mcp_gs) v(st_mcn_gs) v(st_mcp_gd) v(st_mcn_gd)
 .endc
 .end

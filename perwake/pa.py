@@ -73,7 +73,8 @@ from .tone import clean_grid, tone_phasor, whole_period_window, window_mean, win
 
 __all__ = ["LEVEL_TOL_DB", "R_LOAD", "PaPlan", "pa_plan", "LevelTable", "analyse_levels",
            "pa_figures", "write_levels_csv", "pa_figures_from_plot", "PA_VECTORS",
-           "STRESS_GROUPS", "STRESS_KINDS", "stress_groups"]
+           "STRESS_GROUPS", "STRESS_KINDS", "stress_groups", "top_figures",
+           "top_figures_from_plot"]
 
 #: Largest allowed difference between a level's measured available power and its planned value.
 LEVEL_TOL_DB = 0.25
@@ -290,6 +291,43 @@ def pa_figures(table: LevelTable, t, va, vb, vtp, stress: dict[str, np.ndarray])
     }
 
 
+def top_figures(table: LevelTable, t, stress: dict[str, np.ndarray]) -> dict[str, float]:
+    """The top bench's figures (benches/top.sp): over the window of the plan's last level alone,
+    vstress_max_v, the greatest |st_*| sample, and v<kind>_<group>_max_v, each device group's
+    greatest |st_<device>_<kind>| sample; pout_dbm, the output power at that level. No compression
+    point is read (the run holds the top of the range only). MeasurementError on missing, unknown
+    or incomplete stress vectors (stress_groups)."""
+    if not stress:
+        raise MeasurementError("no st_* stress vectors in the raw file: vstress_max_v has no input")
+    groups = stress_groups(stress)
+    peak = _peaks(t, stress, [(table.t_start[-1], table.t_stop[-1])])
+    return {
+        "vstress_max_v": max(peak.values()),
+        "pout_dbm": float(table.pout_dbm[-1]),
+        **{f"v{k}_{g}_max_v": max(peak[n] for n in names)
+           for g, kinds in groups.items() for k, names in kinds.items()},
+    }
+
+
+def _plot_vectors(plot):
+    """(t, PA_VECTORS, st_* vectors) of a pa raw plot on one clean time grid."""
+    t_raw = plot.vector("time")
+    vec = {name: plot.vector(name) for name in PA_VECTORS}
+    stress_names = sorted({b for b in plot.base_names() if b.startswith("st_")})
+    stress_raw = {name: plot.vector(name) for name in stress_names}
+    # one grid for all vectors: drop repeated time points once
+    t, idx = clean_grid(t_raw, np.arange(t_raw.size))
+    return t, {k: x[idx] for k, x in vec.items()}, {k: x[idx] for k, x in stress_raw.items()}
+
+
+def top_figures_from_plot(plot, plan: dict[str, float]) -> dict[str, float]:
+    """top figures from a raw plot of the pa deck and the top plan (a pa plan of at least two
+    levels; every level is fitted and checked against the plan as in the pa bench)."""
+    pp = pa_plan(plan)
+    t, vec, stress = _plot_vectors(plot)
+    return top_figures(analyse_levels(t, vec, pp), t, stress)
+
+
 def write_levels_csv(path: str | Path, table: LevelTable) -> None:
     """Write the per-level table (real columns, and magnitude / phase in degrees of each phasor)."""
     names = [f.name for f in fields(LevelTable)]
@@ -313,14 +351,7 @@ def pa_figures_from_plot(plot, plan: dict[str, float],
                          levels_csv: str | Path | None = None) -> dict[str, float]:
     """pa figures from a raw plot and the pa plan; writes the level table to levels_csv if given."""
     pp = pa_plan(plan)
-    t_raw = plot.vector("time")
-    vec = {name: plot.vector(name) for name in PA_VECTORS}
-    stress_names = sorted({b for b in plot.base_names() if b.startswith("st_")})
-    stress_raw = {name: plot.vector(name) for name in stress_names}
-    # one grid for all vectors: drop repeated time points once
-    t, idx = clean_grid(t_raw, np.arange(t_raw.size))
-    vec = {k: x[idx] for k, x in vec.items()}
-    stress = {k: x[idx] for k, x in stress_raw.items()}
+    t, vec, stress = _plot_vectors(plot)
     table = analyse_levels(t, vec, pp)
     if levels_csv is not None:
         write_levels_csv(levels_csv, table)

@@ -128,3 +128,20 @@ def require_int(plan: dict[str, float], name: str) -> int:
     if value != round(value):
         raise PlanError(f"plan parameter {name} must be a whole number, got {value!r}")
     return int(round(value))
+
+
+def run_overrides(plan: dict[str, float], environ) -> dict[str, float]:
+    """The plan as the run used it: a sign-off row may set a plan parameter for its runs (its
+    `at` values, which signoff passes to the deck and, as SIGNOFF_<NAME> in upper case, to the
+    post script). Each plan key with such a variable takes its value; a value that is no plain
+    SPICE number is a PlanError. Variables of no plan key are left alone."""
+    out = dict(plan)
+    for key in plan:
+        text = environ.get(f"SIGNOFF_{key.upper()}")
+        if text is not None:
+            try:
+                out[key] = parse_spice_number(text)
+            except PlanError:
+                raise PlanError(f"SIGNOFF_{key.upper()}={text!r} (the run's {key}) is not a "
+                                f"SPICE number") from None
+    return out

@@ -3,7 +3,8 @@
 Run by signoff after the bench's deck, from the project root, with SIGNOFF_DIR set to the run
 folder. Reads RUN/<bench>.raw and the plan benches/<bench>_plan.inc (beside the perwake package),
 and prints each figure as one line 'name = value'; nothing else it prints contains ' = '.
-The pa bench also writes its per-level table to RUN/pa_levels.csv. The pd bench first reads the
+The pa bench also writes its per-level table to RUN/pa_levels.csv. The top bench (the pa deck's
+body with benches/top_plan.inc) reads RUN/pa.raw. The pd bench first reads the
 deck's log RUN/run.log (perwake.pd.check_run_log): a missing log, a failed operating point or a
 d_cosim that could not load its .vvp gives no figure.
 
@@ -23,14 +24,14 @@ from pathlib import Path
 
 from .errors import MeasurementError
 from .idle import idle_figures_from_plot
-from .pa import pa_figures_from_plot
+from .pa import STRESS_GROUPS, STRESS_KINDS, pa_figures_from_plot, top_figures_from_plot
 from .pd import LOG_NAME, check_run_log, pd_figures_from_plot
-from .plan import read_plan
+from .plan import read_plan, run_overrides
 from .raw import read_plot
 from .sparams import sp_figures_from_plot
 from .wake import wake_figures_from_plot
 
-__all__ = ["BENCHES", "PROJECT_ROOT", "bench_figures", "format_figures", "main"]
+__all__ = ["BENCHES", "PROJECT_ROOT", "bench_figures", "format_figures", "main", "raw_file"]
 
 #: Project root: the folder that holds the perwake package and benches/.
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
@@ -49,25 +50,39 @@ BENCHES = {
            "vgs_m34_max_v", "vgd_m34_max_v", "vds_mcl_max_v", "vgs_mcl_max_v", "vgd_mcl_max_v",
            "vstress_top_v", "imb_amp_all_db", "imb_phase_all_deg", "pmos_vdg_margin_all_v",
            "pae_top_pct", "pout_top_dbm", "gain_top_db"),
-    "wake": ("gain_db", "t_wake_ns", "t_ready_ns", "t_vbd_ns", "t_vbp_ns", "t_vcas_ns"),
+    "top": ("vstress_max_v", "pout_dbm") + tuple(f"v{k}_{g}_max_v" for g in STRESS_GROUPS
+                                                  for k in STRESS_KINDS),
+    "wake": ("gain_db", "t_wake_ns", "t_ready_ns", "t_vbd_ns", "t_vbp_ns", "t_vcas_ns",
+             "vstress_max_v", "vstress_pd_v") + tuple(f"v{k}_{g}_max_v" for g in STRESS_GROUPS
+                                                      for k in STRESS_KINDS),
     "idle": ("p_dc_mw", "out_dbm"),
     "pd": ("i_pd_ua",),
 }
 
 
-def bench_figures(bench: str, run_dir: str | Path, plan_path: str | Path) -> dict[str, float]:
+def raw_file(bench: str) -> str:
+    """The raw file a bench's deck writes: <bench>.raw, but pa.raw for the top bench (the pa deck's
+    body with its own plan)."""
+    return "pa.raw" if bench == "top" else f"{bench}.raw"
+
+
+def bench_figures(bench: str, run_dir: str | Path, plan_path: str | Path,
+                  environ=None) -> dict[str, float]:
     """Figures of one bench from run_dir/<bench>.raw and the plan file, checked complete and
-    finite (MeasurementError otherwise)."""
+    finite (MeasurementError otherwise). environ: the run's SIGNOFF_* variables, whose values
+    replace the plan's where a row set a plan parameter (perwake.plan.run_overrides)."""
     if bench not in BENCHES:
         raise MeasurementError(f"unknown bench {bench!r} (one of {', '.join(BENCHES)})")
     run_dir = Path(run_dir)
-    plan = read_plan(plan_path)
-    raw = run_dir / f"{bench}.raw"
+    plan = run_overrides(read_plan(plan_path), environ or {})
+    raw = run_dir / raw_file(bench)
     if bench == "sp":
         figs = sp_figures_from_plot(read_plot(raw, scale="frequency"), plan)
     elif bench == "pa":
         figs = pa_figures_from_plot(read_plot(raw, scale="time"), plan,
                                     levels_csv=run_dir / "pa_levels.csv")
+    elif bench == "top":
+        figs = top_figures_from_plot(read_plot(raw, scale="time"), plan)
     elif bench == "wake":
         figs = wake_figures_from_plot(read_plot(raw, scale="time"), plan)
     elif bench == "idle":
@@ -101,7 +116,7 @@ def main(argv: list[str] | None = None) -> int:
         if not run_dir:
             raise MeasurementError("no run folder: SIGNOFF_DIR is not set and --dir not given")
         plan = args.plan or PROJECT_ROOT / "benches" / f"{args.bench}_plan.inc"
-        figs = bench_figures(args.bench, run_dir, plan)
+        figs = bench_figures(args.bench, run_dir, plan, os.environ)
     except MeasurementError as exc:
         # an echoed input line may hold ' = '; no line but a figure may, so it is closed up
         message = str(exc).replace(" = ", "=")

@@ -22,6 +22,14 @@ wake_tstop and is read from EN's last rising edge in the same way.
                   band, the final value being the mean of the windows in the final wake_tsettle)
                   - t_en
 
+Device voltages (the deck's st_<device>_<kind> vectors, benches/stress_probes.inc; every device of
+perwake.pa.STRESS_GROUPS with each kind of perwake.pa.STRESS_KINDS, as the pa bench has them), read
+sample by sample in every state the run passes through (power-down, the EN and OUT_EN edges, the
+settled amplifier; in a re-wake run also EN's fall and the second wake-up):
+    vstress_max_v      greatest |st_*| sample of the whole run
+    vstress_pd_v       greatest |st_*| sample before EN's first rise (power-down)
+    v<kind>_<group>_max_v  each device group's greatest |st_<device>_<kind>| of the whole run
+
 Errors (no figure): EN never rises; the measured tone disagrees with wake_lvl by more than
 LEVEL_TOL_DB; the envelope, or a bias line, strays outside its band inside the final window (not
 settled); the envelope drifts by more than DRIFT_FRACTION * wake_tol_db across the final window
@@ -36,6 +44,7 @@ from __future__ import annotations
 import numpy as np
 
 from .errors import MeasurementError
+from .pa import stress_groups
 from .plan import PlanError, require
 from .rf import available_power_w, dbm
 from .tone import (check_covers, check_finite, clean_grid, period_means, tone_envelope,
@@ -202,6 +211,7 @@ def wake_figures(t, v: dict[str, np.ndarray], plan: dict[str, float]) -> dict[st
         raise MeasurementError("READY never rises through vddl/2 after EN's last rising edge")
 
     out = {"gain_db": float(gain_db), "t_wake_ns": 1e9 * t_wake, "t_ready_ns": 1e9 * (t_ready - t_en)}
+    out.update(_stress_figures(t, v, vddl))
     for line in BIAS_LINES:
         # A bias line carries RF ripple (VBD is the RF ground of the input termination): it is
         # read by its means over the envelope's windows of whole periods.
@@ -221,7 +231,30 @@ def wake_figures(t, v: dict[str, np.ndarray], plan: dict[str, float]) -> dict[st
     return out
 
 
+def _stress_figures(t, v: dict[str, np.ndarray], vddl: float) -> dict[str, float]:
+    """vstress_max_v, vstress_pd_v and v<kind>_<group>_max_v (module docstring) from the st_*
+    vectors of v; MeasurementError if there are none, or a device lacks a kind (stress_groups)."""
+    stress = {k: x for k, x in v.items() if k.startswith("st_")}
+    if not stress:
+        raise MeasurementError("no st_* stress vectors in the raw file: vstress_max_v has no input")
+    groups = stress_groups(stress)
+    for name, x in stress.items():
+        check_finite(x, name)
+    peak = {k: float(np.max(np.abs(x))) for k, x in stress.items()}
+    t_first = first_rising_crossing(t, v["ven"], vddl / 2)
+    pd = t < t_first
+    if not np.any(pd):
+        raise MeasurementError("EN rises at the run's first point: no power-down samples")
+    return {
+        "vstress_max_v": max(peak.values()),
+        "vstress_pd_v": max(float(np.max(np.abs(x[pd]))) for x in stress.values()),
+        **{f"v{k}_{g}_max_v": max(peak[n] for n in names)
+           for g, kinds in groups.items() for k, names in kinds.items()},
+    }
+
+
 def wake_figures_from_plot(plot, plan: dict[str, float]) -> dict[str, float]:
-    """wake_figures from a raw plot holding time and WAKE_VECTORS."""
+    """wake_figures from a raw plot holding time, WAKE_VECTORS and the st_* stress vectors."""
     t = plot.vector("time")
-    return wake_figures(t, {name: plot.vector(name) for name in WAKE_VECTORS}, plan)
+    names = list(WAKE_VECTORS) + sorted({b for b in plot.base_names() if b.startswith("st_")})
+    return wake_figures(t, {name: plot.vector(name) for name in names}, plan)

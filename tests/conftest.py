@@ -258,8 +258,21 @@ def make_pa(run_dir: Path, *, levels=(-24, -12, -8, -6, -5, -4, -3, -1), imb_amp
 
 
 # --------------------------------------------------------------------------- wake
+#: make_wake's stress vectors: name -> (power-down value, on-state offset, on-state amplitude); on,
+#: the vector is offset + amplitude (1 - e^(-x/tau)) cos(w t + 0.7), x the time since EN's edge, so
+#: its greatest |sample| is |offset| + |amplitude| in the settled run. st_mcp_gs and st_mcn_gs hold
+#: the clamp gate at 3.5 V in power-down (the greatest power-down value), st_m3_gd carries a
+#: -4.4 V spike of 300 ps 5 ns after each EN rise (an edge: in the whole run, not in power-down).
+WAKE_STRESS = {f"st_{d}_{k}": (0.2 + 0.1 * i, 0.5 + 0.05 * i, 0.3 + 0.02 * i)
+               for i, (d, k) in enumerate((d, k) for devs in PA_GROUPS.values() for d in devs
+                                          for k in PA_KINDS)}
+WAKE_STRESS.update({"st_mcp_gs": (3.5, 0.0, 0.0), "st_mcn_gs": (3.5, 0.0, 0.0)})
+WAKE_SPIKE = ("st_m3_gd", -4.4, 5e-9, 300e-12)
+
+
 def make_wake(run_dir: Path, *, tau=20e-9, gain_db=15.0, t_en=52e-9, t_ready=230e-9,
-              ready=True, en=True, tstop=400e-9, seed=5, rewake=None, ready_stuck=False):
+              ready=True, en=True, tstop=400e-9, seed=5, rewake=None, ready_stuck=False,
+              stress=None):
     """Write run_dir/wake.raw and wake_plan.inc; return the plan path and the analytic answers.
 
     vs: a -10 dBm tone behind 50 ohm throughout. EN rises from 0 to vddl = 1.2 V in 100 ps
@@ -305,11 +318,19 @@ def make_wake(run_dir: Path, *, tau=20e-9, gain_db=15.0, t_en=52e-9, t_ready=230
     vbp = np.where(on, 0.9 + 0.5 * np.exp(-x / 15e-9), 0.0)
     vcas = np.where(on, 2.2 * (1 - np.exp(-x / 25e-9)), 0.0)
     vddl = np.full_like(t, 1.2)
+    stress = WAKE_STRESS if stress is None else stress
+    st = {name: np.where(on, off + amp_ * (1 - np.exp(-x / tau)) * np.cos(w * t + 0.7), pd_v)
+          for name, (pd_v, off, amp_) in stress.items()}
+    sname, sval, sdelay, swidth = WAKE_SPIKE
+    edges = [t_en] + ([t_en2] if rewake is not None else [])
+    if sname in st:
+        for e0 in edges:
+            st[sname] = np.where((t >= e0 + sdelay) & (t < e0 + sdelay + swidth), sval, st[sname])
     names = ["time", "v(ven)", "v(vout)", "v(vs)", "v(vready)", "v(vbd)", "v(vbp)", "v(vcas)",
-             "vddl"]
-    types = ["time"] + ["voltage"] * 7 + ["notype"]
+             "vddl"] + list(st)
+    types = ["time"] + ["voltage"] * 7 + ["notype"] * (1 + len(st))
     write_raw(run_dir / "wake.raw", names, types,
-              np.vstack([t, ven, vout, vs, vready, vbd, vbp, vcas, vddl]))
+              np.vstack([t, ven, vout, vs, vready, vbd, vbp, vcas, vddl] + list(st.values())))
     plan_path = write_plan(run_dir / "wake_plan.inc", {
         "wake_f0": "2.44g", "wake_rs": "50", "wake_lvl": "-10", "wake_tstop": f"{tstop:g}",
         "wake_tsettle": "100n", "wake_tol_db": "1", "wake_bias_tol": "0.02"})
@@ -319,6 +340,16 @@ def make_wake(run_dir: Path, *, tau=20e-9, gain_db=15.0, t_en=52e-9, t_ready=230
                   t_vbd_ns=1e9 * (10e-9 * np.log(50) - edge / 2),
                   t_vbp_ns=1e9 * (15e-9 * np.log(0.5 / 0.018) - edge / 2),
                   t_vcas_ns=1e9 * (25e-9 * np.log(50) - edge / 2))
+    # stress: power-down values before EN, settled peaks |off| + |amp|, the spike on its vector
+    peak = {name: max(abs(pd_v), abs(off) + abs(amp_)) for name, (pd_v, off, amp_) in stress.items()}
+    if sname in peak:
+        peak[sname] = max(peak[sname], abs(sval))
+    expect["vstress_max_v"] = max(peak.values())
+    expect["vstress_pd_v"] = max(abs(pd_v) for pd_v, _, _ in stress.values())
+    for g, devs in PA_GROUPS.items():
+        for kind in PA_KINDS:
+            expect[f"v{kind}_{g}_max_v"] = max((peak[f"st_{d}_{kind}"] for d in devs
+                                                if f"st_{d}_{kind}" in peak), default=None)
     return plan_path, expect
 
 

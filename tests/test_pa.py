@@ -10,13 +10,14 @@ Two kinds of expected value:
 """
 
 import csv
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from perwake.errors import MeasurementError
 from perwake.pa import (LEVEL_TOL_DB, PA_VECTORS, STRESS_GROUPS, STRESS_KINDS,
-                        pa_figures_from_plot, pa_plan)
+                        pa_figures_from_plot, pa_plan, top_figures_from_plot)
 from perwake.plan import PlanError, read_plan
 from perwake.raw import RawError, read_plot, write_raw
 from perwake.rf import emf_amplitude
@@ -566,3 +567,77 @@ def test_pa_plan_carrier_not_the_runs(tmp_path, f0, sign):
     with pytest.raises(MeasurementError, match=rf"pa level 1 .*vs: .*drifts \{sign}.*carrier is "
                                                rf"about \{sign}"):
         figures_of(tmp_path, plan_path)
+
+
+# ------------------------------------------------- the top bench (the pa deck at its top level alone)
+def top_of(run_dir, plan_path):
+    return top_figures_from_plot(read_plot(run_dir / "pa.raw", scale="time"), read_plan(plan_path))
+
+
+def test_top_bench_reads_the_last_level_alone(tmp_path):
+    """Two levels, -2 and 0 dBm (the top plan's): every stress figure is that level's peak
+    (conftest's vstress_all, the top level's, with st_m3_ds's 5 V in the last step), and the
+    output power is the model's at 0 dBm by hand (as test_pa_top_figures_by_hand: 11.088 dBm)."""
+    plan_path, expect = make_pa(tmp_path, levels=(-2, 0))
+    figs = top_of(tmp_path, plan_path)
+    assert figs["pout_dbm"] == pytest.approx(11.088, abs=2e-3)
+    for g in PA_GROUPS:
+        for k in PA_KINDS:
+            assert figs[f"v{k}_{g}_max_v"] == pytest.approx(expect[f"v{k}_{g}_max_v"], abs=2e-3)
+    assert figs["vds_m34_max_v"] == pytest.approx(5.0, abs=1e-12)
+    assert figs["vstress_max_v"] == pytest.approx(5.0, abs=1e-12)
+    assert set(figs) == {"vstress_max_v", "pout_dbm"} | {
+        f"v{k}_{g}_max_v" for g in PA_GROUPS for k in PA_KINDS}
+
+
+@pytest.mark.parametrize("spike_in, counted", [("first", False), ("last", True)])
+def test_top_bench_spike_in_either_level(tmp_path, spike_in, counted):
+    """A 7 V spike on one clamp's gate-drain vector, inside the first level's window or inside the
+    top level's: only the top level's window is read, so it counts in the second case alone
+    (and there it outranks st_m3_ds's 5 V)."""
+    plan_path, expect = make_pa(tmp_path, levels=(-2, 0))
+    pp = pa_plan(read_plan(plan_path))
+    (a1, b1, _), (a2, b2, _) = pp.windows()
+    lo, hi = (a1, b1) if spike_in == "first" else (a2, b2)
+
+    def spike(names, types, data):
+        t = data[0].real
+        i = int(np.searchsorted(t, 0.5 * (lo + hi)))
+        data[names.index("st_mcn_gd"), i] = 7.0
+        return names, types, data
+    rewrite(tmp_path, spike)
+    figs = top_of(tmp_path, plan_path)
+    if counted:
+        assert figs["vgd_mcl_max_v"] == pytest.approx(7.0, abs=1e-12)
+        assert figs["vstress_max_v"] == pytest.approx(7.0, abs=1e-12)
+    else:
+        assert figs["vgd_mcl_max_v"] == pytest.approx(expect["vgd_mcl_max_v"], abs=2e-3)
+        assert figs["vstress_max_v"] == pytest.approx(5.0, abs=1e-12)
+
+
+def test_top_bench_missing_or_garbled(tmp_path):
+    """A device without its gate-source vector, or a NaN in the top level's window: no figure."""
+    plan_path, _ = make_pa(tmp_path, levels=(-2, 0))
+    remove_vectors(tmp_path, ("st_m4_gs",))
+    with pytest.raises(MeasurementError, match="no stress vector st_m4_gs"):
+        top_of(tmp_path, plan_path)
+    plan_path, _ = make_pa(tmp_path, levels=(-2, 0))
+
+    def garble(names, types, data):
+        t = data[0].real
+        data[names.index("st_m1_ds"), int(np.searchsorted(t, t[-1] - 2e-9))] = np.nan
+        return names, types, data
+    rewrite(tmp_path, garble)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        top_of(tmp_path, plan_path)
+
+
+def test_top_plan_of_the_project():
+    """benches/top_plan.inc is a pa plan of two levels, -2 and 0 dBm, whose 0 dBm window holds
+    whole carrier periods after the transition; the deck's source levels 3 to 8 equal the top."""
+    plan = read_plan(Path(__file__).resolve().parent.parent / "benches" / "top_plan.inc")
+    pp = pa_plan(plan)
+    assert pp.levels_dbm == (-2.0, 0.0)
+    assert all(plan[f"pa_lvl{k}"] == 0.0 for k in range(3, 9))
+    (_, _, n1), (_, _, n2) = pp.windows()
+    assert n1 == n2 and n2 >= 40

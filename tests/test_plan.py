@@ -2,7 +2,8 @@
 
 import pytest
 
-from perwake.plan import PlanError, parse_plan, parse_spice_number, read_plan, require, require_int
+from perwake.plan import (PlanError, parse_plan, parse_spice_number, read_plan, require,
+                          require_int, run_overrides)
 
 
 @pytest.mark.parametrize("text, value", [
@@ -61,3 +62,18 @@ def test_missing_and_empty_plans(tmp_path):
         require({"a": 1.0}, "a", "b")
     with pytest.raises(PlanError, match="whole number"):
         require_int({"n": 7.5}, "n")
+
+
+def test_run_overrides():
+    """A row's `at` value for a plan parameter reaches the post as SIGNOFF_<NAME>: it replaces the
+    plan's value (both ways round: a lower and a higher level than the plan's), other variables
+    and other keys are left alone, and a garbled value is refused."""
+    plan = {"wake_lvl": -10.0, "wake_f0": 2.44e9}
+    assert run_overrides(plan, {}) == plan
+    assert run_overrides(plan, {"SIGNOFF_WAKE_LVL": "0"}) == {"wake_lvl": 0.0, "wake_f0": 2.44e9}
+    assert run_overrides(plan, {"SIGNOFF_WAKE_LVL": "-20"})["wake_lvl"] == -20.0
+    assert run_overrides(plan, {"SIGNOFF_VDD": "3.6", "SIGNOFF_WAKE_REWAKE": "1"}) == plan
+    assert run_overrides(plan, {"SIGNOFF_WAKE_F0": "2.45g"})["wake_f0"] == pytest.approx(2.45e9)
+    with pytest.raises(PlanError, match="SIGNOFF_WAKE_LVL"):
+        run_overrides(plan, {"SIGNOFF_WAKE_LVL": "0dbm"})
+    assert plan == {"wake_lvl": -10.0, "wake_f0": 2.44e9}          # the input is not changed

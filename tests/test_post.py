@@ -29,7 +29,7 @@ import pytest
 from perwake import post
 from perwake.errors import MeasurementError
 from perwake.plan import PlanError
-from perwake.post import BENCHES, bench_figures, format_figures, main
+from perwake.post import BENCHES, bench_figures, format_figures, main, raw_file
 from perwake.raw import RawError, read_plot, write_raw
 
 from conftest import (PA_GROUPS, PD_LOG, ROOT, SP_PEAK_GHZ, figures, make_idle, make_pa, make_pd,
@@ -38,7 +38,13 @@ from test_pa import per_level_expectation
 from test_sparams import hand_k
 from test_wake import HALF_WINDOW_NS, vcas_settle_ns
 
-MAKERS = {"sp": make_sp, "pa": make_pa, "wake": make_wake, "idle": make_idle, "pd": make_pd}
+def make_top(run_dir: Path, **kw):
+    """The top bench's run: make_pa at the top plan's two levels, -2 and 0 dBm (pa.raw)."""
+    return make_pa(run_dir, levels=(-2, 0), **kw)
+
+
+MAKERS = {"sp": make_sp, "pa": make_pa, "top": make_top, "wake": make_wake, "idle": make_idle,
+          "pd": make_pd}
 
 
 def build(bench: str, run_dir: Path, **kw) -> tuple[Path, dict | None]:
@@ -89,7 +95,8 @@ FAULTS = {
     "garbled_value": (_garble_value, "non-finite"),
 }
 # the fault each bench also meets as a separate process (every fault at least once)
-CLI_FAULTS = {"sp": ["missing", "garbled_value"], "pa": ["truncated"], "wake": ["empty"],
+CLI_FAULTS = {"sp": ["missing", "garbled_value"], "pa": ["truncated"], "top": ["missing"],
+              "wake": ["empty"],
               "idle": ["garbled_header"], "pd": ["empty", "truncated"]}
 # cases of the pd log and the idle READY guard: (bench, builder keywords, expected error text)
 GUARD_CASES = {
@@ -116,7 +123,7 @@ def runs(tmp_path_factory):
         for fault in CLI_FAULTS[bench]:
             fd = base / f"{bench}_{fault}"
             fplan, _ = build(bench, fd)
-            FAULTS[fault][0](fd / f"{bench}.raw")
+            FAULTS[fault][0](fd / raw_file(bench))
             jobs[(fault, bench)] = (bench, fd, fplan, {})
     for case, (bench, kw, _) in GUARD_CASES.items():
         d = base / case
@@ -224,6 +231,22 @@ def test_cli_wake(runs):
     assert figs["t_vcas_ns"] == pytest.approx(vcas_settle_ns() + HALF_WINDOW_NS, abs=0.03)
 
 
+def test_cli_top(runs):
+    """The top bench's figures, as test_pa.test_top_bench_reads_the_last_level_alone has them."""
+    results, built = runs
+    r = results[("good", "top")]
+    assert r.returncode == 0, r.stderr
+    figs = figures(r.stdout)
+    assert list(figs) == list(BENCHES["top"])
+    _, _, expect = built["top"]
+    assert figs["pout_dbm"] == pytest.approx(11.088, abs=2e-3)
+    assert figs["vstress_max_v"] == pytest.approx(5.0, abs=1e-5)
+    for group in PA_GROUPS:
+        for kind in ("ds", "gs", "gd"):
+            assert figs[f"v{kind}_{group}_max_v"] == pytest.approx(
+                expect[f"v{kind}_{group}_max_v"], abs=2e-3)
+
+
 def test_cli_idle(runs):
     results, _ = runs
     r = results[("good", "idle")]
@@ -294,7 +317,7 @@ def good_runs(tmp_path_factory):
 
 def _copy_case(good_plan: Path, bench: str, dest: Path) -> Path:
     dest.mkdir()
-    (dest / f"{bench}.raw").write_bytes((good_plan.parent / f"{bench}.raw").read_bytes())
+    (dest / raw_file(bench)).write_bytes((good_plan.parent / raw_file(bench)).read_bytes())
     plan = dest / good_plan.name
     plan.write_text(good_plan.read_text())
     log = good_plan.parent / "run.log"
@@ -308,7 +331,7 @@ def _copy_case(good_plan: Path, bench: str, dest: Path) -> Path:
 def test_broken_raw_matrix(good_runs, tmp_path, capsys, bench, fault):
     plan = _copy_case(good_runs[bench], bench, tmp_path / "run")
     damage, match = FAULTS[fault]
-    damage(tmp_path / "run" / f"{bench}.raw")
+    damage(tmp_path / "run" / raw_file(bench))
     with pytest.raises(RawError, match=match) as info:
         bench_figures(bench, tmp_path / "run", plan)
     assert isinstance(info.value, MeasurementError)
@@ -412,7 +435,15 @@ def test_bench_names():
                "vgs_mcl_max_v", "vgd_mcl_max_v",
                "vstress_top_v", "imb_amp_all_db", "imb_phase_all_deg", "pmos_vdg_margin_all_v",
                "pae_top_pct", "pout_top_dbm", "gain_top_db"),
-        "wake": ("gain_db", "t_wake_ns", "t_ready_ns", "t_vbd_ns", "t_vbp_ns", "t_vcas_ns"),
+        "top": ("vstress_max_v", "pout_dbm", "vds_mn_max_v", "vgs_mn_max_v", "vgd_mn_max_v",
+                "vds_mp_max_v", "vgs_mp_max_v", "vgd_mp_max_v", "vds_m12_max_v", "vgs_m12_max_v",
+                "vgd_m12_max_v", "vds_m34_max_v", "vgs_m34_max_v", "vgd_m34_max_v",
+                "vds_mcl_max_v", "vgs_mcl_max_v", "vgd_mcl_max_v"),
+        "wake": ("gain_db", "t_wake_ns", "t_ready_ns", "t_vbd_ns", "t_vbp_ns", "t_vcas_ns",
+                 "vstress_max_v", "vstress_pd_v", "vds_mn_max_v", "vgs_mn_max_v", "vgd_mn_max_v",
+                 "vds_mp_max_v", "vgs_mp_max_v", "vgd_mp_max_v", "vds_m12_max_v", "vgs_m12_max_v",
+                 "vgd_m12_max_v", "vds_m34_max_v", "vgs_m34_max_v", "vgd_m34_max_v",
+                 "vds_mcl_max_v", "vgs_mcl_max_v", "vgd_mcl_max_v"),
         "idle": ("p_dc_mw", "out_dbm"),
         "pd": ("i_pd_ua",),
     }

@@ -20,7 +20,7 @@ from perwake.wake import (BIAS_LINES, DRIFT_FRACTION, ENVELOPE_PERIODS, WAKE_VEC
                           constant_value, envelope_drift_db, first_rising_crossing, settling_time,
                           wake_figures_from_plot)
 
-from conftest import F0, make_wake
+from conftest import F0, PA_GROUPS, PA_KINDS, WAKE_STRESS, make_wake
 
 HALF_WINDOW_NS = 1e9 * ENVELOPE_PERIODS / (2 * F0)
 EDGE = 100e-12                      # EN and READY edges in make_wake; their crossings are 50 ps in
@@ -434,3 +434,55 @@ def test_wake_plan_carrier_within_the_resolution(tmp_path):
     plan_path.write_text(plan_path.read_text().replace("wake_f0=2.44g", "wake_f0=2.44002g"))
     figs = figures_of(tmp_path, plan_path)
     assert figs["gain_db"] == pytest.approx(expect["gain_db"], abs=1e-3)
+
+
+# --------------------------------------------------------------- device voltages in every state
+def test_wake_stress_whole_run_and_power_down(wake_run):
+    """conftest.WAKE_STRESS: the whole run's greatest sample is the -4.4 V spike on st_m3_gd 5 ns
+    after EN (an edge), power-down's the clamp gates' 3.5 V before EN; every group and kind as
+    the model has it."""
+    _, _, expect, figs = wake_run
+    assert expect["vstress_max_v"] == pytest.approx(4.4)
+    assert expect["vstress_pd_v"] == pytest.approx(3.5)
+    assert figs["vstress_max_v"] == pytest.approx(4.4, abs=1e-12)
+    assert figs["vstress_pd_v"] == pytest.approx(3.5, abs=1e-12)
+    assert figs["vgd_m34_max_v"] == pytest.approx(4.4, abs=1e-12)
+    assert figs["vgs_mcl_max_v"] == pytest.approx(3.5, abs=1e-12)
+    for g in PA_GROUPS:
+        for k in PA_KINDS:
+            assert figs[f"v{k}_{g}_max_v"] == pytest.approx(expect[f"v{k}_{g}_max_v"], abs=2e-3)
+
+
+@pytest.mark.parametrize("pd_value, on_peak", [(3.9, 1.0), (1.0, 3.9)])
+def test_wake_stress_power_down_against_the_settled_run(tmp_path, pd_value, on_peak):
+    """One vector (st_mn_ds) larger than all the others, either in power-down or in the settled
+    run: the whole-run figure takes it both ways, the power-down figure only in the first."""
+    stress = dict(WAKE_STRESS, st_mn_ds=(pd_value, 0.0, on_peak))
+    plan_path, expect = make_wake(tmp_path, stress=stress)
+    figs = figures_of(tmp_path, plan_path)
+    assert figs["vds_mn_max_v"] == pytest.approx(3.9, abs=2e-3)
+    assert figs["vstress_max_v"] == pytest.approx(4.4, abs=1e-12)       # the spike is larger
+    assert figs["vstress_pd_v"] == pytest.approx(max(pd_value, 3.5), abs=1e-12)
+
+
+def test_wake_stress_read_in_a_rewake_too(tmp_path):
+    """A re-wake run: the spike after the second EN edge counts, and power-down is read before
+    the first edge only."""
+    plan_path, _ = make_wake(tmp_path, rewake=(242e-9, 100e-9), tstop=600e-9,
+                             stress=dict(WAKE_STRESS, st_mp_gd=(0.2, 0.0, 0.1)))
+    figs = figures_of(tmp_path, plan_path)
+    assert figs["vstress_max_v"] == pytest.approx(4.4, abs=1e-12)
+    assert figs["vstress_pd_v"] == pytest.approx(3.5, abs=1e-12)
+
+
+def test_wake_stress_missing_or_garbled(tmp_path):
+    """A device without its gate-drain vector, or a NaN in a stress vector: no figure."""
+    plan_path, _ = make_wake(tmp_path, stress={k: v for k, v in WAKE_STRESS.items()
+                                               if k != "st_mcn_gd"})
+    with pytest.raises(MeasurementError, match="no stress vector st_mcn_gd"):
+        figures_of(tmp_path, plan_path)
+    plan_path, _ = make_wake(tmp_path)
+    set_vector(tmp_path, "st_m1_gs", lambda t, old: np.where(np.arange(t.size) == t.size // 2,
+                                                             np.nan, old))
+    with pytest.raises(MeasurementError, match="non-finite"):
+        figures_of(tmp_path, plan_path)
