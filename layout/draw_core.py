@@ -13,21 +13,24 @@ import pya
 
 # --- Device table: one line per device, mirroring ip/perwake_ps.sp and ip/perwake_driver.sp ------
 # name: (PCell, w um, l um, ng). The power stage's pair and cascodes are drawn as 4 units each
-# (ABBA BAAB columns), so their w and ng must divide by 4.
+# (ABBA BAAB columns), so their ng must divide by 4.
 SIZES = {
     # perwake_ps
-    "XM1":   ("nmosHV", 240.0, 0.45, 24),
-    "XM2":   ("nmosHV", 240.0, 0.45, 24),
-    "XM3":   ("nmosHV", 240.0, 0.45, 24),
-    "XM4":   ("nmosHV", 240.0, 0.45, 24),
+    "XM1":   ("nmosHV", 320.0, 0.6, 32),
+    "XM2":   ("nmosHV", 320.0, 0.6, 32),
+    "XM3":   ("nmosHV", 400.0, 0.6, 40),
+    "XM4":   ("nmosHV", 400.0, 0.6, 40),
+    "XCcp":  ("cmim",    14.1, 14.1, 1),
+    "XCcn":  ("cmim",    14.1, 14.1, 1),
+    "XRcp":  ("rppd",     1.0, 38.0, 1),
+    "XRcn":  ("rppd",     1.0, 38.0, 1),
     "XRbp":  ("rppd",     2.0, 19.0, 1),
     "XRbn":  ("rppd",     2.0, 19.0, 1),
-    "XMsw":  ("nmosHV",  10.0, 0.45, 2),
-    "XMip":  ("pmosHV",   4.0, 0.45, 1),
-    "XMin":  ("nmosHV",   2.0, 0.45, 1),
-    "XMcp":  ("nmosHV",  20.0, 0.45, 2),
-    "XMcn":  ("nmosHV",  20.0, 0.45, 2),
-    "XCcas": ("cmim",    58.0, 58.0, 1),
+    "XMsw":  ("nmosHV",  14.0, 0.6, 2),
+    "XMip":  ("pmosHV",   4.0, 0.5, 1),
+    "XMin":  ("nmosHV",   2.0, 0.6, 1),
+    "XMcp":  ("nmosHV",  27.0, 0.6, 2),
+    "XMcn":  ("nmosHV",  27.0, 0.6, 2),
     "XC1a":  ("cmim",     6.0,  6.0, 1),
     "XC1b":  ("cmim",     6.0,  6.0, 1),
     "XC2":   ("cmim",    26.0, 26.0, 1),
@@ -36,21 +39,19 @@ SIZES = {
     "XRterm": ("rppd",   10.0,  1.6, 1),
     "XCvbd1": ("cmim",   56.6, 56.6, 1),
     "XCvbd2": ("cmim",   56.6, 56.6, 1),
-    "XMn":    ("nmosHV", 125.0, 0.45, 10),
-    "XMp":    ("pmosHV", 280.0, 0.40, 20),
+    "XMn":    ("nmosHV", 170.0, 0.6, 10),
+    "XMp":    ("pmosHV", 200.0, 0.5, 20),
     # R_s: nine rppd 4u x 10u in parallel, drawn as one row of matched bars (same width and
     # orientation as R_A, so the two follow the res corner together)
     **{"XRs%d" % i: ("rppd", 4.0, 10.0, 1) for i in range(9)},
     "XCt":    ("cmim",    3.5,  3.5, 1),
-    # node A's shunt R_A (the balance's trim, fitted on the extraction) and node B's R_B (the gain)
-    "XRa0":   ("rppd",    4.0,  8.3, 1),
-    "XRa1":   ("rppd",    4.0,  8.3, 1),
+    # node A's shunt R_A (the balance's trim, fitted on the extraction: a new length only moves
+    # shapes, the bars' lower ends and XCa, and past 17.8 um the DC blocks and C_t up with them)
+    "XRa0":   ("rppd",    4.0, 15.4, 1),
+    "XRa1":   ("rppd",    4.0, 15.4, 1),
     "XCa":    ("cmim",   40.0, 40.0, 1),
-    "XRb0":   ("rppd",    4.0, 10.5, 1),
-    "XRb1":   ("rppd",    4.0, 10.5, 1),
-    "XCb":    ("cmim",   40.0, 40.0, 1),
-    "XCgp":   ("cmim",   31.6, 31.6, 1),
-    "XCgn":   ("cmim",   31.6, 31.6, 1),
+    "XCgp":   ("cmim",   41.6, 41.6, 1),
+    "XCgn":   ("cmim",   41.6, 41.6, 1),
 }
 # ----------------------------------------------------------------------------------------------------
 
@@ -224,6 +225,14 @@ class Mos:
         self.c.box("TGO", self.x0 - margin, self.y0 - 0.6 - margin, self.x1 + margin, self.y1 + 0.6 + margin)
 
 
+def activ_width(c, pcname, w, l, ng):
+    """Activ width of a MOS PCell, measured on a scratch copy."""
+    tmp = c.ly.create_cell(pcname, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "ng": ng})
+    b = tmp.dbbox_per_layer(c.ly.layer(*LAYERS["Activ"]))
+    c.ly.delete_cell(tmp.cell_index())
+    return snap(b.right - b.left)
+
+
 def rppd(c, name, x, y):
     """A placed rppd ('b' 0: one straight bar), its two Metal1 terminals in top-cell um (bottom, top)."""
     pcname, w, l, _ = SIZES[name]
@@ -259,119 +268,186 @@ def save(c, name):
 
 
 # ====================================================================================================
-# perwake_ps: GP GN DP DN RFOUT VBP VCAS CLAMP VDD VSS VSSPA RFGND
-# Three grounds: VSS is the substrate (guard ring, middle bar, the dummies, the local inverter's
-# source); VSSPA the pair's and the clamps' sources and XCcas's bottom plate; RFGND XC2's bottom
-# plate. Only VSS touches a ptap: Magic's extraction joins every net that taps the substrate.
+# perwake_ps: GP GN DP DN RFOUT VBP CLAMP VDD VSS VSSPA RFGND
+# Three grounds: VSS is the substrate (guard ring, middle bar, the tie between the rows, the dummies,
+# the local inverter's source); VSSPA the pair's and the clamps' sources and the cascode gate caps'
+# bottom plates; RFGND XC2's bottom plate. Only VSS touches a ptap: Magic's extraction joins every net
+# that taps the substrate.
 # ====================================================================================================
 def draw_ps(ly):
     c = Cell(ly, "perwake_ps")
     # Pair and cascodes as 4 units each, in columns ABBA BAAB (A = P side XM1 under XM3, B = N side
     # XM2 under XM4): common centroid, and the row maps onto itself under the mirror about its centre
-    # with P and N exchanged, so the two halves see the same neighbours.
+    # with P and N exchanged, so the two halves see the same neighbours. The two rows' units differ in
+    # width; each row's units sit centred on one column pitch, set by the wider unit.
     pattern = "ABBABAAB"
-    for n in ("XM2", "XM3", "XM4"):
-        assert SIZES[n][1:] == SIZES["XM1"][1:], "the pair and the cascodes share one unit size"
-    _, w, l, ng = SIZES["XM1"]
-    assert ng % 4 == 0, "XM1..XM4: ng must divide by 4 (four units each)"
-    wu, ngu = w / 4, ng // 4
-    wf = wu / ngu                       # finger width, also the dummies'
-    gap = 1.2                           # Activ to Activ between columns
-    yc = wf + 3.4                       # cascode row: its sources meet the pair's drains on a Metal2 bar
-    y_sp = (wf + 0.5, wf + 1.3)         # Metal3 rails joining the four units of each side: SP, SN
-    y_sn = (wf + 2.1, wf + 2.9)
-    top = yc + wf                       # top of the cascode Activ
+    assert SIZES["XM2"][1:] == SIZES["XM1"][1:] and SIZES["XM4"][1:] == SIZES["XM3"][1:], \
+        "the P and N halves share their sizes"
+    rows = {}
+    for role, n in (("cs", "XM1"), ("cc", "XM3")):
+        pc, w, l, ng = SIZES[n]
+        assert ng % 4 == 0, "%s: ng must divide by 4 (four units)" % n
+        wu, ngu = w / 4, ng // 4
+        rows[role] = {"name": n, "wu": wu, "ngu": ngu, "wf": wu / ngu,
+                      "W": activ_width(c, pc, wu, l, ngu), "Wd": activ_width(c, pc, 2 * wu / ngu, l, 2)}
+    rcs, rcc = rows["cs"], rows["cc"]
+    ngp, ngc = rcs["ngu"], rcc["ngu"]
+    gap = 1.2                           # Activ to Activ between the wider row's columns
+    pitch = max(rcs["W"], rcc["W"]) + gap
+    hcs, hcc = rcs["wf"], rcc["wf"]     # row heights (finger widths)
+    yc = hcs + 3.4                      # cascode row: its sources meet the pair's drains on a Metal2 bar
+    top = yc + hcc                      # top of the cascode Activ
+    # Metal3 rails joining the four units of each side, SP and SN: narrow and far apart (they carry
+    # only the units' differences; at 0.8 um wide and 0.8 um apart they added 4 fF across SP-SN)
+    y_sp = (hcs + 0.5, hcs + 0.9)
+    y_sn = (hcs + 2.5, hcs + 2.9)
+    y_tie = (hcs + 1.2, hcs + 2.2)      # VSS tie between the rows: every N+ Activ within 20 um (LU.b)
 
-    # dummies (ng 2, all terminals at VSS) and columns, left to right
-    xring_l = 0.0                       # left guard bar: x 0..1
-    xd = xring_l + 1.0 + 2.4
-    dummies, cols = [], []
-    dl_cs = Mos(c, "XM1", xd, 0.0, w=2 * wf, ng=2)
-    dl_cc = Mos(c, "XM1", xd, yc, w=2 * wf, ng=2)
-    dummies.append((dl_cs, dl_cc))
-    x = dl_cs.x1 + gap
+    # columns and dummies (ng 2, all terminals at VSS), each row's dummy as far from its end unit as
+    # that row's units are from each other; the leftmost dummy 2.4 um inside the guard bar (x 0..1)
+    x_c0 = snap(3.4 + max(r["Wd"] + pitch - r["W"] / 2 for r in rows.values()))   # first column's centre
+    cols = []
     for i, p in enumerate(pattern):
-        cs = Mos(c, "XM1" if p == "A" else "XM2", x, 0.0, w=wu, ng=ngu)
-        cc = Mos(c, "XM3" if p == "A" else "XM4", x, yc, w=wu, ng=ngu)
+        xcen = x_c0 + i * pitch
+        cs = Mos(c, "XM1" if p == "A" else "XM2", snap(xcen - rcs["W"] / 2), 0.0, w=rcs["wu"], ng=ngp)
+        cc = Mos(c, "XM3" if p == "A" else "XM4", snap(xcen - rcc["W"] / 2), yc, w=rcc["wu"], ng=ngc)
         cols.append((p, cs, cc))
-        x = cs.x1 + gap
-    dr_cs = Mos(c, "XM1", x, 0.0, w=2 * wf, ng=2)
-    dr_cc = Mos(c, "XM1", x, yc, w=2 * wf, ng=2)
-    dummies.append((dr_cs, dr_cc))
-    xring_r = dr_cs.x1 + 2.4            # right guard bar: xring_r..xring_r + 1
+    dummies = []
+    for x_end in (x_c0 - pitch, x_c0 + len(pattern) * pitch):    # the dummies' column centres
+        d = []
+        for r, y in ((rcs, 0.0), (rcc, yc)):
+            dx = r["W"] / 2 + (pitch - r["W"]) - pitch / 2      # unit edge to the dummy's inner edge
+            x0 = x_end + pitch / 2 - dx - r["Wd"] if x_end < x_c0 else x_end - pitch / 2 + dx
+            d.append(Mos(c, r["name"], snap(x0), y, w=2 * r["wf"], ng=2))
+        dummies.append(tuple(d))
+    (dl_cs, dl_cc), (dr_cs, dr_cc) = dummies
+    xring_l = 0.0                       # left guard bar: x 0..1
+    xring_r = max(dr_cs.x1, dr_cc.x1) + 2.4
     xm = (xring_l + xring_r + 1.0) / 2  # the mirror axis
-    assert abs((xm - xring_l) - (dr_cs.x1 + 2.4 + 1.0 - xm)) < 1e-6
+    assert abs(min(dl_cs.x0, dl_cc.x0) - 3.4) < 1e-6 and abs(x_c0 + 3.5 * pitch - xm) < 1e-6
+
+    def mx(x):                          # mirror of x about the axis
+        return 2 * xm - x
 
     # rows of rails (y) under and over the array
     y_vss = (-2.8, -1.0)                # the pair's sources: VSSPA rail (Metal2 to TopMetal1), and at
                                         # each end under the dummies a Metal2 piece of VSS
-    y_gp = (-5.0, -3.6)                 # Metal3 gate rails
-    y_gn = (-7.0, -5.6)
-    y_dp = (top + 1.0, top + 3.0)       # Metal3 drain rails, 2 um wide (2 x 7 mA, 3 V swing)
-    y_dn = (top + 3.6, top + 5.6)
-    y_ringtop = top + 6.6
+    # Metal3 gate rails between two VSS shields (the upper one also keeps GP off the VSSPA rail)
+    y_sgu = (-3.65, -3.25)
+    y_gp = (-5.5, -4.1)
+    y_gn = (-7.5, -6.1)
+    y_sgl = (-8.5, -7.95)
+    # Metal3 cascode gate rails under the drain rails, so that every drain finger crosses both and no
+    # drain strap crosses one; a VSS shield under and over the pair of them, so that each rail has the
+    # other on one side and a shield on the other (and neither lies beside a drain rail)
+    y_shl = (top + 1.45, top + 1.85)
+    y_cgp = (top + 2.3, top + 3.3)
+    y_cgn = (top + 3.9, top + 4.9)
+    y_shu = (top + 5.35, top + 5.75)
+    # Metal3 drain rails, 2 um wide (2 x 7 mA, 3 V swing), 2 um apart (at 0.6 um they added 3 fF
+    # across DP-DN); DP 0.7 um over the shield, so that it sees as much VSS as DN sees of the ring
+    y_dp = (top + 6.45, top + 8.45)
+    y_dn = (top + 10.45, top + 12.45)
+    y_ringtop = y_dn[1] + 1.0
 
     # columns: pair sources down to the VSSPA rail, pair drains and cascode sources on one bar,
-    # cascode drains up to their rail; gates: pair below (strap to its rail), cascodes above (VCAS bar)
-    vcas_bars = []
+    # cascode drains up to their rail (a via on each drain finger, so the gate risers pass between);
+    # gates: pair below (strap to its rail), cascodes above (a riser to their own side's rail)
+    risers = {"A": [], "B": []}
+    # the riser's source strip: the one nearest the middle, left of it on the P side, right on the N
+    # side (mirror images)
+    k_ra = ((ngc // 2 - 1) // 2) * 2
     for p, cs, cc in cols:
-        for k in range(ngu + 1):
+        for k in range(ngp + 1):
             if k % 2 == 0:
                 cs.strip(k, "M2", y_vss[0] + 0.2, cs.y1)
-                cc.strip(k, "M2", wf + 0.4, cc.y1)
             else:
-                cs.strip(k, "M2", cs.y0, wf + 3.0)
-                ytop = (y_dp if p == "A" else y_dn)[1]
-                cc.strip(k, "M2", cc.y0, ytop)
-        c.box("M2", cs.xc(0) - 0.13, wf + 0.4, cs.xc(ngu) + 0.13, wf + 3.0)
-        ys = y_sp if p == "A" else y_sn
-        c.via("M2", "M3", cs.xc(0) - 0.13, ys[0], cs.xc(ngu) + 0.13, ys[1])
+                cs.strip(k, "M2", cs.y0, hcs + 3.0)
         yr = y_dp if p == "A" else y_dn
-        c.via("M2", "M3", cc.xc(1) - 0.13, yr[0], cc.xc(ngu - 1) + 0.13, yr[1])
+        for k in range(ngc + 1):
+            if k % 2 == 0:
+                cc.strip(k, "M2", hcs + 0.4, cc.y1)
+            else:
+                cc.strip(k, "M2", cc.y0, yr[1])
+                c.via("M2", "M3", cc.xc(k) - 0.13, yr[0], cc.xc(k) + 0.13, yr[1])
+        xb0 = min(cs.xc(0), cc.xc(0)) - 0.13
+        xb1 = max(cs.xc(ngp), cc.xc(ngc)) + 0.13
+        c.box("M2", xb0, hcs + 0.4, xb1, hcs + 3.0)
+        ys = y_sp if p == "A" else y_sn
+        c.via("M2", "M3", xb0, ys[0], xb1, ys[1])
         gb = cs.gate_bar("s")
         xg = (cs.x0 + cs.x1) / 2
         yg = y_gp if p == "A" else y_gn
         c.box("M1", xg - 0.5, yg[0], xg + 0.5, gb[3])
         c.via("M1", "M3", xg - 0.5, yg[0], xg + 0.5, yg[1])
-        vcas_bars.append(cc.gate_bar("n"))
-    xa = [cs.x0 for p, cs, cc in cols]
-    xb = [cs.x1 for p, cs, cc in cols]
+        # cascode gate bar; its riser: a Metal1 pad over the bar, Metal2 up across both gate rails
+        # (every riser the same, P or N), a via onto its own
+        gb = cc.gate_bar("n")
+        xr = cc.xc(k_ra if p == "A" else ngc - k_ra)
+        yrl = y_cgp if p == "A" else y_cgn
+        c.box("M1", xr - 0.3, gb[1], xr + 0.3, cc.y1 + 1.05)
+        c.via("M1", "M2", xr - 0.3, cc.y1 + 0.45, xr + 0.3, cc.y1 + 1.05)
+        c.box("M2", xr - 0.3, cc.y1 + 0.45, xr + 0.3, y_cgn[1])
+        c.via("M2", "M3", xr - 0.3, yrl[0], xr + 0.3, yrl[1])
+        risers[p].append(xr)
+    xa = [cc.x0 for p, cs, cc in cols]
+    xb = [cc.x1 for p, cs, cc in cols]
+    ia = [i for i, p in enumerate(pattern) if p == "A"]
+    ib = [i for i, p in enumerate(pattern) if p == "B"]
     c.box("M3", xa[0], y_sp[0], xb[-1], y_sp[1])
     c.box("M3", xa[0], y_sn[0], xb[-1], y_sn[1])
-    # VCAS: one Metal1 bar over all cascode gate bars, out to the left between the dummy and the ring
-    vb = vcas_bars[0]
-    c.box("M1", dl_cc.x0 - 1.6, vb[1], vcas_bars[-1][2], vb[3])
-    c.via("M1", "M2", dl_cc.x0 - 1.6, vb[1] - 0.4, dl_cc.x0 - 0.4, vb[3] + 0.4)
-    # dummies: all strips on Metal2 down to their VSS pieces, gate bars out to the guard ring
+
+    # dummies: the pair row's strips on Metal2 down to their VSS pieces, the cascode row's onto the
+    # tie between the rows; gate bars out to the guard ring
     for dcs, dcc in dummies:
         for k in range(3):
             dcs.strip(k, "M2", y_vss[0] + 0.2, dcs.y1)
-            dcc.strip(k, "M2", dcs.y1, dcc.y1)
+            dcc.strip(k, "M2", y_tie[0] + 0.1, dcc.y1)
+            c.via("M1", "M2", dcc.xc(k) - 0.13, y_tie[0] + 0.1, dcc.xc(k) + 0.13, y_tie[1] - 0.1)
         for d in (dcs, dcc):
             g = d.gate_bar("s")
             if d.x0 < xm:
                 c.box("M1", xring_l + 0.5, g[1], g[2], g[3])
             else:
                 c.box("M1", g[0], g[1], xring_r + 0.5, g[3])
-    c.box("TGO", dl_cs.x0 - 0.6, -1.2, dr_cs.x1 + 0.6, top + 1.2)
+    x_tgo = min(dl_cs.x0, dl_cc.x0) - 0.6
+    c.box("TGO", x_tgo, -1.2, mx(x_tgo), top + 1.2)
+    c.ptap(x_tgo + 0.6, y_tie[0], mx(x_tgo + 0.6), y_tie[1])
     xr1 = xring_r + 1.0                 # the cell's ring spans x 0..xr1
+    c.box("M1", 0.08, y_tie[0] + 0.08, xr1 - 0.08, y_tie[1] - 0.08)
 
-    def mx(x):                          # mirror of x about the axis
-        return 2 * xm - x
-
-    # the array's rails: gate rails out to the resistor straps, drain rails up to the port straps
-    c.box("M3", 2.2, y_gp[0], max(x1 for (p, _, _), x1 in zip(cols, xb) if p == "A"), y_gp[1])
-    c.box("M3", min(x0 for (p, _, _), x0 in zip(cols, xa) if p == "B"), y_gn[0], mx(2.2), y_gn[1])
-    c.box("M3", xa[0], y_dp[0], max(x1 for (p, _, _), x1 in zip(cols, xb) if p == "A"), y_dp[1])
-    c.box("M3", min(x0 for (p, _, _), x0 in zip(cols, xa) if p == "B"), y_dn[0], xb[-1], y_dn[1])
+    # the array's rails: gate rails out to the resistor straps, drain rails up to the port straps,
+    # cascode gate rails out over the side bars to their feeds (mirror images)
+    c.box("M3", 2.2, y_gp[0], xb[ia[-1]], y_gp[1])
+    c.box("M3", xa[ib[0]], y_gn[0], mx(2.2), y_gn[1])
+    c.box("M3", xa[ia[0]], y_dp[0], xb[ia[-1]], y_dp[1])
+    c.box("M3", xa[ib[0]], y_dn[0], xb[ib[-1]], y_dn[1])
+    c.box("M3", -0.5, y_cgp[0], max(risers["A"]) + 0.3, y_cgp[1])
+    c.box("M3", min(risers["B"]) - 0.3, y_cgn[0], mx(-0.5), y_cgn[1])
+    # the shields (VSS): Metal3 from side bar to side bar, a via stack onto each bar's Metal1; the
+    # lower gate shield between the gate resistors' straps, on the middle bar's Metal2
+    for ysh in (y_shl, y_shu, y_sgu):
+        c.box("M3", 0.1, ysh[0], mx(0.1), ysh[1])
+        c.via("M1", "M3", 0.1, ysh[0], 0.9, ysh[1])
+        c.via("M1", "M3", mx(0.9), ysh[0], mx(0.1), ysh[1])
+    c.box("M3", 2.2 + SIZES["XRbp"][1] + 0.4, y_sgl[0], mx(2.2 + SIZES["XRbn"][1] + 0.4), y_sgl[1])
 
     # --- guard ring (VSS) round the array and the bias row, and a middle bar between them ---------
-    y_rb = (-28.0, -27.0)               # bottom bar
+    # bias row heights: the clamps' Activ tops 1 um under the CLAMP bus (Metal4), which must clear
+    # their sources' Metal4 fingers; the VBS bus and the bottom bar under the clamps' gate bars
+    y_gph = (-10.8, -9.8)               # Metal3: each clamp's drain to its gate strap
+    y_clamp = (-12.4, -11.4)            # Metal4 bus: CLAMP
+    ycl = y_clamp[0] - 1.0 - SIZES["XMcp"][1] / SIZES["XMcp"][3]     # clamp Activ bottom
+    y_vbs = (ycl - 2.66, ycl - 1.66)    # Metal4 bus: VBS (the resistors' far ends and the switch)
+    y_rb = (ycl - 4.6, ycl - 3.6)       # bottom bar
     y_rt = (y_ringtop, y_ringtop + 1.0)
     c.ptap(0.0, y_rb[0], xr1, y_rb[1])
     c.ptap(0.0, y_rt[0], xr1, y_rt[1])
-    c.ptap(0.0, y_rb[1], 1.0, y_rt[0])
-    c.ptap(xring_r, y_rb[1], xr1, y_rt[0])
+    # side bars 0.6 um short of the top and bottom bars: abutting ptap1s put their end contacts under
+    # Cnt.b (0.18) apart for some lengths, 0.3 um leaves pSD under pSD.b (0.31); the Metal1 boxes
+    # that follow join the four
+    c.ptap(0.0, y_rb[1] + 0.6, 1.0, y_rt[0] - 0.6)
+    c.ptap(xring_r, y_rb[1] + 0.6, xr1, y_rt[0] - 0.6)
     for b in ((0.08, y_rb[0] + 0.08, xr1 - 0.08, y_rb[1] - 0.08), (0.08, y_rt[0] + 0.08, xr1 - 0.08, y_rt[1] - 0.08),
               (0.08, y_rb[0] + 0.08, 0.92, y_rt[1] - 0.08), (xring_r + 0.08, y_rb[0] + 0.08, xr1 - 0.08, y_rt[1] - 0.08)):
         c.box("M1", *b)
@@ -389,34 +465,65 @@ def draw_ps(ly):
     c.via("M1", "M2", 0.1, y_mid[0] + 0.1, 0.9, y_mid[1] - 0.1)
     c.via("M1", "M2", mx(0.9), y_mid[0] + 0.1, mx(0.1), y_mid[1] - 0.1)
     c.via("M1", "M2", 5.5, y_mid[0] + 0.1, mx(5.5), y_mid[1] - 0.1)
+    c.via("M2", "M3", 5.5, y_sgl[0], mx(5.5), y_mid[1] - 0.1)
     c.via("M1", "M2", 0.1, y_rb[0] + 0.1, xr1 - 0.1, y_rb[1] - 0.1)
     # VSSPA, touching no tap: the pair's source rail from the first column's outer strip to the last
-    # one's, 1.24 um clear of the dummies' pieces, stacked Metal2 to TopMetal1 over its whole length
-    # (14 mA gathered along 51 um: each half carries 7 mA to the trunk); the trunk, Metal5 and
-    # TopMetal1 6 um wide on the axis, from the rail down over the bias row and the bottom bar to the
-    # port under the ring and on into XCcas's bottom plate
+    # one's, clear of the dummies' pieces, stacked Metal2 to TopMetal1 over its whole length (each
+    # half carries its side's current to the trunk); the trunk, Metal5 and TopMetal1 6 um wide on the axis, from the
+    # rail down over the bias row and the bottom bar to the port under the ring
     xsa = cols[0][1].xc(0) - 0.13       # left end of the VSSPA rail (the right end mirrored)
     c.via("M2", "TM1", xsa, y_vss[0], mx(xsa), y_vss[1])
-    y_pa = (-31.0, -29.0)               # the VSSPA port on the trunk, under the ring's bottom bar
+    y_pa = (y_rb[0] - 3.0, y_rb[0] - 1.0)   # the VSSPA port on the trunk, under the ring's bottom bar
     c.via("M5", "TM1", xm - 3.0, y_pa[0], xm + 3.0, y_vss[0])
     c.label("TM1", "VSSPA", xm - 3.0, y_pa[0], xm + 3.0, y_pa[1])
+    y_vb = (y_pa[0] - 1.5, y_pa[0] - 0.5)   # Metal2 VDD bus under the port, to both cascode gate feeds
+
+    # --- cascode gate feeds, mirror images outside the side bars: CGP (left) and CGN (right) -------
+    # Each rail leaves the ring onto a Metal3 pad as tall as both rails; on the pad the feed resistor's
+    # top contact (its bar hangs down beside the ring, its bottom contact on Metal2 down to the VDD
+    # bus) and a via stack to TopMetal1, which runs down onto the gate cap's top plate. The cap's
+    # bottom plate (VSSPA) takes a Metal5 strap from the VSSPA rail's end, out over the side bar.
+    rx = -3.4                           # left resistor bar's x (2.2 um outside the side bar's ptap)
+    x_st = (-7.2, -5.0)                 # left via stack; the cap's MIM right edge under its right edge
+    y_ex = (y_cgp[0] + y_cgn[1]) / 2
+    y_st = (y_ex - 1.1, y_ex + 1.1)
+    stacks = []
+    for rname, cname, side in (("XRcp", "XCcp", -1), ("XRcn", "XCcn", 1)):
+        def f(x):
+            return x if side < 0 else mx(x)
+        rw, rl = SIZES[rname][1], SIZES[rname][2]
+        wc = SIZES[cname][1]
+        c.box("M3", f(x_st[0]), y_cgp[0], f(-0.5), y_cgn[1])
+        xl = f(rx) if side < 0 else f(rx + rw)     # the bar's left edge
+        bot, topt = rppd(c, rname, xl, y_ex - (rl + 0.28))
+        c.via("M1", "M3", xl, topt[1] - 0.2, xl + rw, topt[3] + 0.2)
+        c.via("M1", "M2", xl, bot[1] - 0.2, xl + rw, bot[3] + 0.2)
+        c.box("M2", xl, y_vb[0], xl + rw, bot[3] + 0.2)
+        stacks.append((f(x_st[0]), y_st[0], f(x_st[1]), y_st[1]))
+        y_mt = y_st[0] - 1.4            # MIM top edge: its plate 0.8 under the stack's Metal5
+        cmim(c, cname, f(x_st[1] - wc) if side < 0 else f(x_st[1]), y_mt - SIZES[cname][2])
+        c.box("TM1", f(x_st[0]), y_mt - 1.5, f(x_st[1]), y_st[1])
+        y_pb = y_mt - SIZES[cname][2] - 0.6   # bottom plate's lower edge
+        c.box("M5", f(x_st[1] - 2.0), y_vss[0], f(x_st[1]), y_pb + 1.0)
+        c.box("M5", f(x_st[1] - 2.0), y_vss[0], f(xsa), y_vss[1])
+    # the via stacks from the rails' pads to TopMetal1 (cascode gates to their caps' top plates)
+    c.via("M3", "TM1", *stacks[0])
+    c.via("M3", "TM1", *stacks[1])
+    c.box("M2", rx, y_vb[0], mx(rx), y_vb[1])
 
     # --- bias row: gate resistors, clamps (mirrored), switch and inverter (on the axis) ------------
-    y_gph = (-10.8, -9.8)               # Metal3: each clamp's drain to its gate strap
-    y_clamp = (-12.4, -11.4)            # Metal4 bus: CLAMP
-    y_vbs = (-26.06, -25.06)            # Metal4 bus: VBS (the resistors' far ends and the switch)
-    yr0 = -6.0 - 19.28                  # resistor origin: its top contact at y -6 under the gate rail
-    ycl = -23.4                         # clamp Activ bottom (10 um fingers up to -13.4)
+    yr0 = -6.0 - (SIZES["XRbp"][2] + 0.28)   # resistor origin: its top contact at y -6 under the gate rail
     clamps = []
     for side in ("L", "R"):
         rname, mname = ("XRbp", "XMcp") if side == "L" else ("XRbn", "XMcn")
         rw = SIZES[rname][1]
-        rx = 2.2 if side == "L" else mx(2.2) - rw
-        bot, topt = rppd(c, rname, rx, yr0)
-        # top contact to the gate strap (Metal3), bottom contact to the VBS bus (Metal4)
-        c.via("M1", "M3", rx, topt[1] - 0.2, rx + rw, topt[3] + 0.2)
-        c.via("M1", "M4", rx, bot[1] - 0.2, rx + rw, bot[3] + 0.2)
-        c.box("M3", rx, y_gph[0], rx + rw, y_gp[1] if side == "L" else y_gn[1])
+        rxb = 2.2 if side == "L" else mx(2.2) - rw
+        bot, topt = rppd(c, rname, rxb, yr0)
+        # top contact to the gate strap (Metal3), bottom contact down to the VBS bus (Metal4)
+        c.via("M1", "M3", rxb, topt[1] - 0.2, rxb + rw, topt[3] + 0.2)
+        c.via("M1", "M4", rxb, bot[1] - 0.2, rxb + rw, bot[3] + 0.2)
+        c.box("M4", rxb, y_vbs[0], rxb + rw, bot[3] + 0.2)
+        c.box("M3", rxb, y_gph[0], rxb + rw, y_gp[1] if side == "L" else y_gn[1])
         m = Mos(c, mname, 6.0 if side == "L" else mx(6.0), ycl, anchor="right" if side == "R" else "left")
         clamps.append(m)
         # drain (middle strip) up on Metal3 to the strap; sources up to Metal5 in their own height,
@@ -425,7 +532,7 @@ def draw_ps(ly):
         m.strip(1, "M3", m.y0, y_gph[1])
         for k in (0, 2):
             m.strip(k, "M5", m.y0, m.y1)
-        c.box("M3", min(rx, m.xc(1)), y_gph[0], max(rx + rw, m.xc(1)), y_gph[1])
+        c.box("M3", min(rxb, m.xc(1)), y_gph[0], max(rxb + rw, m.xc(1)), y_gph[1])
         g = m.gate_bar("s")
         xs = m.x1 + 0.6 if side == "L" else m.x0 - 1.6
         c.box("M1", min(g[0], xs), g[1], max(g[2], xs + 1.0), g[3])
@@ -434,53 +541,52 @@ def draw_ps(ly):
         m.tgo()
     c.box("M4", 6.0, y_clamp[0], mx(6.0), y_clamp[1])
     # the clamps' VSSPA bus: Metal5 across the bias row over both clamps' sources, through the trunk
-    y_cls = (-19.4, -17.4)
+    y_cls = (ycl + 4.0, ycl + 6.0)
     c.box("M5", clamps[0].xc(0) - 0.13, y_cls[0], clamps[1].xc(2) + 0.13, y_cls[1])
     c.box("M4", 2.2, y_vbs[0], mx(2.2), y_vbs[1])
 
     # switch XMsw on the axis: VBS on its middle strip down to the VBS bus, VBP on its outer strips
     # down on Metal3 under the ring to the port; gate (CLAMPB) bar above
-    ysw = -23.4
+    ysw = ycl
     sw = Mos(c, "XMsw", xm, ysw, anchor="centre")
-    y_out = (-30.0, -29.2)              # Metal3 pads of VBP and VDD under the ring's bottom bar
+    y_out = (y_rb[0] - 2.0, y_rb[0] - 1.2)   # Metal3 pads of VBP and VDD under the ring's bottom bar
     sw.strip(1, "M2", y_vbs[0], sw.y1)
     c.via("M2", "M4", sw.xc(1) - 0.3, y_vbs[0], sw.xc(1) + 0.3, y_vbs[1])
     for k in (0, 2):
         sw.strip(k, "M3", y_out[0], sw.y1)
     c.label("M3", "VBP", sw.xc(0) - 0.13, y_out[0], sw.xc(2) + 0.13, y_out[1])
     g = sw.gate_bar("n")
-    c.box("M1", g[0], g[1], xm + 2.1, g[3])
-    c.via("M1", "M2", xm + 1.3, g[1] - 0.3, xm + 2.1, g[3] + 0.3)
-    # local inverter CLAMP -> CLAMPB: XMin, then XMip in its NWell with an ntap1 to VDD
-    mn = Mos(c, "XMin", xm + 2.6, ysw)
-    mp = Mos(c, "XMip", xm + 5.6, ysw)
+    xsv = sw.x1 + 0.35                  # CLAMPB's via between the switch and the inverter
+    c.box("M1", g[0], g[1], xsv + 0.8, g[3])
+    c.via("M1", "M2", xsv, g[1] - 0.3, xsv + 0.8, g[3] + 0.3)
+    # local inverter CLAMP -> CLAMPB: XMin, then XMip in its NWell with an ntap1 to VDD; VDD from
+    # XMip's source down on Metal3 to the port and the VDD bus
+    mn = Mos(c, "XMin", xsv + 1.3, ysw)
+    mp = Mos(c, "XMip", mn.x1 + 1.9, ysw)
     mn.strip(0, "M2", y_rb[0] + 0.1, mn.y1)
     mn.strip(1, "M2", mn.y0, g[3] + 0.3)
     mp.strip(0, "M2", mp.y0, g[3] + 0.3)
-    c.box("M2", xm + 1.3, g[3] - 0.3, mp.xc(0) + 0.13, g[3] + 0.3)
-    mp.strip(1, "M3", y_out[0], mp.y1)
+    c.box("M2", xsv, g[3] - 0.3, mp.xc(0) + 0.13, g[3] + 0.3)
+    mp.strip(1, "M3", y_vb[0], mp.y1)
+    c.via("M2", "M3", mp.xc(1) - 0.3, y_vb[0], mp.xc(1) + 0.3, y_vb[1])
     c.label("M3", "VDD", mp.xc(1) - 0.5, y_out[0], mp.xc(1) + 0.5, y_out[1])
     xt = mp.x1 + 1.0                    # ntap1's nBuLay 0.76 from the PMOS's P+ Activ (NBL.f 0.5)
     c.ntap(xt, mp.y0, xt + 1.0, mp.y1)
     c.box("M1", mp.xc(1), mp.y0 + 1.0, xt + 0.9, mp.y0 + 2.0)
     c.box("NWell", mp.x0 - 0.62, mp.y0 - 0.62, xt + 1.24, mp.y1 + 0.62)
     gn_, gp_ = mn.gate_bar("n"), mp.gate_bar("n")
-    c.box("M1", gn_[0], gn_[1], xm + 4.6, gn_[3])
-    c.box("M1", xm + 4.2, gp_[1], gp_[2], gp_[3])
-    c.box("M1", xm + 4.2, gn_[1], xm + 4.6, y_clamp[0])
-    c.via("M1", "M4", xm + 3.9, y_clamp[0], xm + 4.9, y_clamp[1])
+    xv = mn.x1 + 0.35                   # the inverter's CLAMP strap (Metal1) up to the CLAMP bus
+    c.box("M1", gn_[0], gn_[1], xv + 0.4, gn_[3])
+    c.box("M1", xv, gp_[1], gp_[2], gp_[3])
+    c.box("M1", xv, gn_[1], xv + 0.4, y_clamp[0])
+    c.via("M1", "M4", xv - 0.3, y_clamp[0], xv + 0.7, y_clamp[1])
     c.box("TGO", sw.x0 - 0.5, ysw - 1.0, mp.x1 + 0.5, sw.y1 + 1.0)
     c.label("M4", "CLAMP", xm - 1.0, y_clamp[0], xm + 1.0, y_clamp[1])
 
-    # --- caps under the ring: XCcas (VCAS, top plate) left, XC2 (RFOUT, top plate) right ----------
-    y_cap = -33.0                       # MIM top edges; the bottom plates (Metal5) reach 0.6 past
-    wcas, wc2 = SIZES["XCcas"][1], SIZES["XC2"][1]
-    cmim(c, "XCcas", xm - 4.0 - wcas, y_cap - SIZES["XCcas"][2])
+    # --- XC2 (RFOUT, top plate) under the ring, right of the axis ----------------------------------
+    y_cap = y_vb[0] - 1.6               # MIM top edge; the bottom plate (Metal5) reaches 0.6 past
+    wc2 = SIZES["XC2"][1]
     cmim(c, "XC2", xm + 10.0, y_cap - SIZES["XC2"][2])
-    # XCcas's bottom plate (VSSPA): the trunk's Metal5 on down over the plate's top right corner,
-    # so the cascodes' gate current returns to the pair's sources; the trunk's TopMetal1 stops 2 um
-    # above XCcas's MIM, 1.95 um above its top plate (TM1.b 1.64)
-    c.box("M5", xm - 5.0, y_cap - 2.0, xm + 3.0, y_pa[0])
     c.label("M2", "VSS", xm - 12.0, y_rb[0] + 0.1, xm - 10.0, y_rb[1] - 0.1)
     yc2 = y_cap - SIZES["XC2"][2] / 2
     c.label("TM1", "RFOUT", xm + 10.0 + wc2 / 2 - 1.0, yc2 - 1.0, xm + 10.0 + wc2 / 2 + 1.0, yc2 + 1.0)
@@ -489,12 +595,6 @@ def draw_ps(ly):
     xc2r = xm + 10.0 + wc2 + 0.6        # the plate's right edge
     c.box("M5", xc2r - 0.4, yc2 - 1.0, xc2r + 2.0, yc2 + 1.0)
     c.label("M5", "RFGND", xc2r, yc2 - 1.0, xc2r + 2.0, yc2 + 1.0)
-    # VCAS: from the bar's via out over the left ring bar, down outside the ring to XCcas's top plate
-    c.box("M2", -3.0, vb[1] - 0.4, dl_cc.x0 - 0.4, vb[3] + 0.4)
-    c.box("M2", -3.0, y_cap + 3.4, -1.8, vb[3] + 0.4)
-    c.via("M2", "TM1", -3.4, y_cap + 1.4, -1.2, y_cap + 3.6)
-    c.box("TM1", -3.4, y_cap - 0.6, -1.2, y_cap + 3.6)
-    c.label("M2", "VCAS", -3.0, 0.0, -1.8, 2.0)
 
     # --- gate ports on the resistor straps ---------------------------------------------------------
     c.label("M3", "GP", 2.2, -8.0, 2.2 + SIZES["XRbp"][1], -7.0)
@@ -518,7 +618,7 @@ def draw_ps(ly):
     c.via("M4", "M5", xm - 1.4 - wc1, y_c1 + 1.0, xm - 2.6, y_c1 + 2.4)
     c.box("M4", xdp, y_c1 + 4.4, xm + 1.4 + wc1, y_c1 + 5.8)                # DP under XC1b
     c.via("M4", "M5", xm + 2.6, y_c1 + 4.4, xm + 1.4 + wc1, y_c1 + 5.8)
-    c.via("M4", "TM1", xdp - 0.1, y_c1 + 2.6, xdp + 2.1, y_c1 + 4.8)        # DP to XC1a's top
+    c.via("M4", "TM1", xdp - 0.1, y_c1 + 2.4, xdp + 2.1, y_c1 + 4.8)        # DP to XC1a's top
     c.box("TM1", xdp - 0.1, y_c1 + 2.8, xm - 2.0 - wc1 + 0.95, y_c1 + 4.6)
     c.via("M4", "TM1", xdn - 0.1, y_c1 + 2.4, xdn + 2.1, y_c1 + 4.8)        # DN to XC1b's top
     c.box("TM1", xm + 2.0 + wc1 - 0.95, y_c1 + 2.8, xdn + 2.1, y_c1 + 4.6)
@@ -532,14 +632,16 @@ def draw_driver(ly):
     c = Cell(ly, "perwake_driver")
     # PMOS (left, in its NWell) and NMOS (right) side by side, drains up: LA and LB leave on two Metal3
     # rails of equal length, mirror images about the axis between the devices, and rise to the DC
-    # blocks XCgp and XCgn (mirror images); C_t sits on the axis between them, the shunts R_A / XCa
-    # and R_B / XCb outside them (mirror images too).
+    # blocks XCgp and XCgn (mirror images); C_t sits on the axis between them, node A's shunt R_A / XCa
+    # outside XCgp (node B has none).
     mp = Mos(c, "XMp", 0.0, 0.0)
     wp = mp.x1
     xn = wp + 0.62 + 3.0                # NMOS Activ 3 um from the PMOS's NWell
     mn = Mos(c, "XMn", xn, 0.0)
     xm = (wp + xn) / 2                  # the axis
-    y_rail = (15.4, 17.4)               # Metal3 rails LA (left), LB (right), 2 um wide
+    # Metal3 rails LA (left), LB (right), 2 um wide, 1.4 um over the taller device (its sources' Metal2
+    # ends there) and over the PMOS gate hop's via pad
+    y_rail = (max(mp.y1, mn.y1) + 1.4, max(mp.y1, mn.y1) + 3.4)
     y_src = (-2.4, -1.0)                # Metal2: PMOS sources (S) left, NMOS sources (VSS) right
     c.box("M3", 0.0, y_rail[0], xm - 1.2, y_rail[1])
     c.box("M3", xm + 1.2, y_rail[0], 2 * xm, y_rail[1])
@@ -613,8 +715,10 @@ def draw_driver(ly):
 
     # DC blocks XCgp (top plate LA) and XCgn (top plate LB), mirror images over the rails; risers
     # Metal3 -> TopMetal1 at equal places on each rail
+    # MIM bottom edges 3 um over the rails, or higher where R_A (hung from under XCgp, below) would
+    # otherwise reach the S bar: then both blocks rise together
     wg = SIZES["XCgp"][1]
-    y_cg = y_rail[1] + 3.0
+    y_cg = max(y_rail[1] + 3.0, y_src[1] + 0.4 + 1.83 + 4.33 + SIZES["XRa0"][2])
     xcgp = xm - 5.0 - wg
     cmim(c, "XCgp", xcgp, y_cg)
     cmim(c, "XCgn", xm + 5.0, y_cg)
@@ -632,53 +736,32 @@ def draw_driver(ly):
     c.box("M4", xm + 0.5, y_rail[0], xn + 1.0, y_cg + 0.6)       # onto the LB hop's riser
     c.box("M4", xm - 1.2, y_cg - 0.4, xn + 1.0, y_cg + 0.6)
 
-    # The nodes' shunts, mirror images about the axis: R_A (XRa0, XRa1; node A) left of the PMOS under
-    # XCgp with XCa left of XCgp, R_B (XRb0, XRb1; node B) right of the NMOS under XCgn with XCb right
-    # of XCgn. Bars of the R_s bars' width and orientation, two 1 um apart; on the left the inner one
-    # 2 um from the PMOS's NWell tie, on the right at its mirror place (9.3 um from the NMOS's ptap,
-    # the NMOS being the narrower device). Top contacts (LA / LB): TopMetal1
-    # straight up onto XCgp's / XCgn's top plate; bottom contacts (RAX / RBX): TopMetal1 out onto
-    # XCa's / XCb's top plate. The top contacts' via stack ends 1.9 under the DC block's Metal5, so the
-    # bars hang down from there: R_A (8.3u) ends 2.2 um higher than R_B (10.5u), and XCa with it.
+    # Node A's shunt, left of the PMOS under XCgp: R_A (XRa0, XRa1), bars of the R_s bars' width and
+    # orientation, two 1 um apart, the inner one 2 um from the PMOS's NWell tie; XCa left of XCgp.
+    # Top contacts (LA): TopMetal1 straight up onto XCgp's top plate; bottom contacts (RAX): TopMetal1
+    # out onto XCa's top plate. The top contacts' via stack ends 1.9 under the DC block's Metal5, so
+    # the bars hang down from there: a new R_A length moves only the bars' lower ends, the RAX strap
+    # and XCa.
     wa = SIZES["XCa"][1]
-    assert SIZES["XCb"][1:3] == SIZES["XCa"][1:3], "XCa and XCb: one size"
-    xra = (-8.0 - 1.0 - rsw, -8.0)      # left side's bars; the right side's are their mirror images
+    xra = (-8.0 - 1.0 - rsw, -8.0)      # the bars' left edges
     xca = xcgp - 0.6 - 1.2 - 0.6 - wa   # XCa's MIM: its Metal5 plate 1.2 left of XCgp's
-
-    def shunt(rnames, cname, side):
-        """One shunt group; side -1 draws it as placed (left), +1 as its mirror image (right).
-        Returns its cap's MIM box."""
-        def mx_(x):
-            return x if side < 0 else 2 * xm - x
-        rw, rl = SIZES[rnames[0]][1], SIZES[rnames[0]][2]
-        assert rw == rsw and SIZES[rnames[1]][1:3] == (rw, rl), "shunt bars share R_s's width"
-        yr = y_cg - 0.6 - 1.9 - 1.7 - rl - 0.13
-        for name, x in zip(rnames, xra):
-            bot, top = rppd(c, name, min(mx_(x), mx_(x + rw)), yr)
-            for ya, yb in ((top[1], top[1] + 1.7), (bot[3] - 1.7, bot[3])):
-                c.box("M1", mx_(x + 0.02), ya, mx_(x + rw - 0.02), yb)
-                c.via("M1", "M5", mx_(x + 0.02), ya, mx_(x + rw - 0.02), yb)
-        ytop, ybot = top[1], bot[3] - 1.7
-        xa0, xa1 = mx_(xra[0] + 0.02), mx_(xra[1] + rw - 0.02)
-        c.via("M5", "TM1", xa0, ytop, xa1, ytop + 1.7)
-        c.box("TM1", xa0, ytop, xa1, y_cg + 2.5)
-        c.via("M5", "TM1", xa0, ybot, xa1, ybot + 1.7)
-        ycap = ybot - 0.9               # the strap runs inside its top plate's lower edge
-        x0 = min(mx_(xca), mx_(xca + wa))
-        cmim(c, cname, x0, ycap)
-        c.box("TM1", mx_(xca + wa - 3.0), ybot, xa1, ybot + 1.7)
-        return (x0, ycap, x0 + wa, ycap + wa)
-
-    ca = shunt(("XRa0", "XRa1"), "XCa", -1)
-    cb = shunt(("XRb0", "XRb1"), "XCb", +1)
-    yca = ca[1]
-    # VDD to XCb's bottom plate: a Metal5 strap over the top of the cell, 1.4 above XCgp's and XCgn's
-    # plates (GP, GN), from XCa's plate (VDD, below) to XCb's; each plate rises to it in a 2 um tab at
-    # its outer edge, so the strap is symmetric about the axis.
-    y_vs = (y_cg + wg + 0.6 + 1.4, y_cg + wg + 0.6 + 3.4)
-    c.box("M5", ca[0] - 0.6, ca[3], ca[0] + 1.4, y_vs[1])
-    c.box("M5", cb[2] - 1.4, cb[3], cb[2] + 0.6, y_vs[1])
-    c.box("M5", ca[0] - 0.6, y_vs[0], cb[2] + 0.6, y_vs[1])
+    rw, rl = SIZES["XRa0"][1], SIZES["XRa0"][2]
+    assert rw == rsw and SIZES["XRa1"][1:3] == (rw, rl), "R_A's bars share R_s's width"
+    yr = y_cg - 0.6 - 1.9 - 1.7 - rl - 0.13
+    for name, x in zip(("XRa0", "XRa1"), xra):
+        bot, top = rppd(c, name, x, yr)
+        for ya, yb in ((top[1], top[1] + 1.7), (bot[3] - 1.7, bot[3])):
+            c.box("M1", x + 0.02, ya, x + rw - 0.02, yb)
+            c.via("M1", "M5", x + 0.02, ya, x + rw - 0.02, yb)
+    ytop, ybot = top[1], bot[3] - 1.7
+    xa0, xa1 = xra[0] + 0.02, xra[1] + rw - 0.02
+    c.via("M5", "TM1", xa0, ytop, xa1, ytop + 1.7)
+    c.box("TM1", xa0, ytop, xa1, y_cg + 2.5)
+    c.via("M5", "TM1", xa0, ybot, xa1, ybot + 1.7)
+    yca = ybot - 0.9                    # the strap runs inside its top plate's lower edge
+    cmim(c, "XCa", xca, yca)
+    c.box("TM1", xca + wa - 3.0, ybot, xa1, ybot + 1.7)
+    # VDD to XCa's bottom plate: a Metal5 column from the VDD rail's left end
     xv5 = rs_x0 - 5.0                   # Metal5 VDD column from the rail's left end up to XCa's plate
     c.box("M2", xv5, y_vdd[0], rs_x0 + 0.02, y_vdd[1])
     c.via("M2", "M5", xv5, y_vdd[0], xv5 + 2.0, y_vdd[1])

@@ -83,7 +83,7 @@ at 2.44 GHz, output 1 dB compression 10.9 dBm, gate balance at compression 0.02 
 | sweeps/ | the IREF sweep (45 and 55 uA, `make iref`) and the winding-capacitance sweep (0.7 and 1.3 of the model, `make coilcap`), outside CI, records docs/iref.md, docs/coilcap.md; macro.toml, the cells, drawn core, simulator settings and RF benches that these, the crossings and quick/ include |
 | signoff/perwake_driver.toml, signoff/perwake_ps.toml | each drawn cell's own configuration: DRC, LVS, and one row on the cell alone, extracted (the driver's loaded by the drawn power stage) |
 | crossings/perwake_crossings.toml | the crossing corners, run outside CI by `make crossings` (record: docs/crossings.md, of commit 7c702c5, before the 8.2 pF input block, the package, the coils' pi models and the eight-level pa plan; not re-run since) |
-| tests/faults/ | planted faults: fc_clamp_polarity.patch and the model's (circuit), ps_vcas_via_missing.patch (layout), seq_settle_count.patch (logic) |
+| tests/faults/ | planted faults: fc_clamp_polarity.patch and the model's (circuit), ps_cgate_via_missing.patch (layout), seq_settle_count.patch (logic) |
 | docs/ | datasheet.md (the datasheet and its plots ds_*.png), failures.md (design failures), review.md (review table), crossings.md, iref.md and coilcap.md (the records of runs outside CI) |
 
 The drawn core (layout/perwake_ps.png, layout/perwake_driver.png; `make layout` of this commit):
