@@ -14,7 +14,7 @@
 * needs gm_eff = G_A + 2 G_t and the coil resonant with C_t + C_A/2 at the carrier.
 * A gm_eff error e moves |v_A/v_B| by about e (G_A + 2 G_t)/(G_A + G_t). The shunt R_A sits on node A
 * alone, AC-coupled to VDD, so that G_t is the coil's loss only (Perwake design failures, note 11).
-* Balance terms are rppd of one width (4u) and 10u to 15.4u long (2.5 to 3.9 squares; the contacts,
+* Balance terms are rppd of one width (4u) and 10u to 15.2u long (2.5 to 3.8 squares; the contacts,
 * 2 x 35 ohm um / w, are 2 to 3% of each), so R_s and R_A follow the res corner and each other
 * (design review L5).
 * Every device at the length the kit rates for its 3.3 V gate (hv NMOS 0.6 um, hv PMOS 0.5 um).
@@ -55,18 +55,20 @@ XRs6 VDD S VSS rppd w=4u l=10u
 XRs7 VDD S VSS rppd w=4u l=10u
 XRs8 VDD S VSS rppd w=4u l=10u
 
-* Tank: coil 8.52 nH (coil_tank: 4 rings, 335 um) resonates at 2.44 GHz with 0.499 pF = C_t + C_w +
+* Tank: coil 8.36 nH (coil_tank: 4 rings, 331 um) resonates at 2.44 GHz with 0.509 pF = C_t + C_w +
 * (C_A + C_end)/2, with the coil's own winding capacitance C_w = 24 fF and its end branch C_end,
-* about 30 fF at the carrier (ip/coils.lib), so C_A = 2 x (0.499 - 0.018 - 0.024) - 0.030 = 0.88 pF:
+* about 30 fF at the carrier (ip/coils.lib), so C_A = 2 x (0.509 - 0.018 - 0.024) - 0.030 = 0.90 pF:
 * the power-stage gate through its DC block (about 0.8 pF in series with 2.6 pF: 0.61 pF), the PMOS
-* drain and Cgd, and wires. The coil's geometry is the trim (design review Q3), C_t stays small.
+* drain and Cgd, and wires (42 fF extracted on LA, 30 fF estimated outside the cell). The coil's
+* geometry and R_A are the trims, fitted on the extracted core (Perwake design failures, note 38);
+* C_t stays small (design review Q3).
 * C_t: 3.5u square, 18 fF; at the cap corners +-1.8 fF.
 XCt  LA LB cap_cmim w=3.5u l=3.5u
-* Node A's shunt R_A: two rppd 4u x 15.4u in parallel, 2 x (1001 + 17.5) ohm -> 509 ohm (1.96 mS;
-* 3.9 squares each), AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier; top plate on
+* Node A's shunt R_A: two rppd 4u x 15.2u in parallel, 2 x (988 + 17.5) ohm -> 503 ohm (1.99 mS;
+* 3.8 squares each), AC-coupled to VDD by 2.4 pF (40u square, 27 ohm at the carrier; top plate on
 * RAX, bottom on VDD). R_A is the balance's trim: gm_eff = G_A + 2 G_t.
-XRa0 LA RAX VSS rppd w=4u l=15.4u
-XRa1 LA RAX VSS rppd w=4u l=15.4u
+XRa0 LA RAX VSS rppd w=4u l=15.2u
+XRa1 LA RAX VSS rppd w=4u l=15.2u
 XCa  RAX VDD cap_cmim w=40u l=40u
 
 * Output DC blocks: 2.6 pF each (41.6u square) into the power-stage gates (320u/0.6u, about 0.8 pF

@@ -64,10 +64,12 @@ XMin CLAMPB CLAMP VSS VSS sg13_hv_nmos w=2u l=0.6u
 XMcp GP CLAMP VSSPA VSS sg13_hv_nmos w=27u l=0.6u ng=2
 XMcn GN CLAMP VSSPA VSS sg13_hv_nmos w=27u l=0.6u ng=2
 
-* Primary tuning cap DP-DN, two 6u squares (about 55 fF each) in opposite orientation, so that DP and
-* DN carry one bottom plate each.
-XC1a DP DN cap_cmim w=6u l=6u
-XC1b DN DP cap_cmim w=6u l=6u
+* Primary tuning cap DP-DN, two 5.5u squares (about 46 fF each) in opposite orientation, so that DP
+* and DN carry one bottom plate each. Fitted on the extracted core: 6u squares put the gate-to-RFOUT
+* gain at slow_hot under the cell's own 3 dB (2.95 dB), 4.5u raised the cascode's stress at the top
+* level by 0.3 V at slow_cold (scratch pa runs; Perwake design failures, note 38).
+XC1a DP DN cap_cmim w=5.5u l=5.5u
+XC1b DN DP cap_cmim w=5.5u l=5.5u
 * Secondary tuning cap RFOUT to RFGND (the secondary's cold end), 26u square (about 1.0 pF).
 XC2 RFOUT RFGND cap_cmim w=26u l=26u
 

@@ -31,8 +31,8 @@ SIZES = {
     "XMin":  ("nmosHV",   2.0, 0.6, 1),
     "XMcp":  ("nmosHV",  27.0, 0.6, 2),
     "XMcn":  ("nmosHV",  27.0, 0.6, 2),
-    "XC1a":  ("cmim",     6.0,  6.0, 1),
-    "XC1b":  ("cmim",     6.0,  6.0, 1),
+    "XC1a":  ("cmim",     5.5,  5.5, 1),
+    "XC1b":  ("cmim",     5.5,  5.5, 1),
     "XC2":   ("cmim",    26.0, 26.0, 1),
     # perwake_driver
     "XCin":   ("cmim",   74.0, 74.0, 1),
@@ -47,8 +47,8 @@ SIZES = {
     "XCt":    ("cmim",    3.5,  3.5, 1),
     # node A's shunt R_A (the balance's trim, fitted on the extraction: a new length only moves
     # shapes, the bars' lower ends and XCa, and past 17.8 um the DC blocks and C_t up with them)
-    "XRa0":   ("rppd",    4.0, 15.4, 1),
-    "XRa1":   ("rppd",    4.0, 15.4, 1),
+    "XRa0":   ("rppd",    4.0, 15.2, 1),
+    "XRa1":   ("rppd",    4.0, 15.2, 1),
     "XCa":    ("cmim",   40.0, 40.0, 1),
     "XCgp":   ("cmim",   41.6, 41.6, 1),
     "XCgn":   ("cmim",   41.6, 41.6, 1),

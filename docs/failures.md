@@ -376,3 +376,75 @@ Fix: `make` runs one wake at tt (quick/perwake_quick.toml); the wake runs end at
 settled window 280 ns after READY) and the re-wake 400 ns after its second edge; VDDL decoupled
 (perwake_decap); the pa plan's first step starts at 5 ns instead of 20 ns. CI 3169d70: 29.8
 minutes, 169.3 core-minutes of simulation (the README's runs table).
+
+## 33. The cascodes over-stressed at full drive; the swing shared by a following cascode gate (issue 16, items 3 and 4)
+Runs: scratch pa runs of the RF chain (the new driver and power stage as schematics written with the
+extraction's device form: one instance a finger, the kit's pre-layout overlaps off, the extraction's
+wire estimates added; the bias lines from ideal replicas; the package and the decoupling cell as in
+the benches; the project's pa deck and post) at the five corners, then the same cut checked against
+the drawn core's extraction (note 38).
+Cause: at the rated maximum input the drain swings about VDD +- (VDD - 0.5 V). With the cascode gate
+held (the old shared VCAS, at VDD - 0.5 V in the study) the cascode took 5.7 V at fast_cold and 4.5 V
+at tt, the common-source device under 2.1 V. The cascode's source sits 1.2 to 1.3 V below its gate,
+because its body is at VSS (the body effect at about 1.6 V source-bulk).
+Fix: each cascode gate follows a fraction of its own drain: per side a cap C_c to VSSPA, the top arm
+of the divider being the cascode's own gate-drain and gate-source capacitance, fed from the gate's
+DC level through 10 kohm. C_c 1.2, 0.6, 0.4, 0.3 and 0.22 pF gave the source a fraction 0.26, 0.36,
+0.41, 0.44 and 0.49 of the drain's swing (fast_cold). The gate's DC level: VDD - 0.7 V (the plan's)
+left the common-source device with little of the peak; VDD - 0.3, - 0.1 and VDD itself gave the
+greatest device voltage 3.54, 3.37 and 3.27 V at tt, 3.67, 3.54 and 3.45 V at slow_cold, 4.20, 4.00
+and 3.89 V at fast_cold (C_c 0.3 pF, 480u cascodes), with oP1dB at slow_hot 7.77, 7.81 and 7.64 dBm
+in those runs. The gate sits at VDD: no VCAS line, no bias leg, nothing to charge at wake-up, and
+Vgd = 0 in power-down. An added cap from drain to gate (0.2 pF with 0.5 pF to VSSPA) loaded the
+drain and cost 2.5 dB of oP1dB at slow_hot; a cap from drain to source (0.3 to 0.45 pF, to feed the
+source node's capacitance from the drain) moved the stress onto the common-source device and cost
+1.5 to 3 dB of oP1dB there. Cascodes of 320u, 400u and 480u moved the greatest device voltage by
++0.1, 0 and -0.05 V: 400u/0.6u.
+
+## 34. The stress at the rated maximum input at fast_cold is out of reach for two stacked devices: open
+Runs: the scratch pa runs of note 33 and the runs named in signoff/pending.
+Cause: at fast_cold (3.6 V) the 0 dBm input drives the stage about 9 dB past its compression point,
+and the drain swings until both devices enter triode at the trough: the drain peaks at about 7.5 V
+above VSSPA (VDD + 3.3 V, and 0.3 V of second harmonic, which the centre tap does not short). Two
+devices can share at most 2 x 3.6 V = 7.2 V.
+Attempts, each recorded (scratch pa runs, fast_cold, greatest device voltage): (1) the cascode gate at
+VDD - 0.5 V with C_c from 1.2 to 0.25 pF: 4.45 to 4.26 V, the cascode always the worse; (2) the gate
+at VDD - 0.3, - 0.1 V and VDD with C_c 0.3 pF: 4.20, 4.00, 3.89 V, the two devices then within
+0.15 V of each other (3.89 and 3.76 V); (3) C_c 0.22 pF at VDD: 3.89 V, now the common-source
+device the worse (3.67 V on the cascode). A lower load resistance would cut the swing only with the
+compression point (a current-limited stage at slow_hot loses P1dB in proportion). The rows
+stress_levels and stress_edges stand in signoff/pending with their best figures; the greatest
+gate-drain and gate-source voltages stay under the kit's 3.3 V gate rating (the datasheet).
+
+## 35. Cross-coupled neutralisation with following cascode gates: positive feedback (issue 16, item 5)
+Runs: scratch sp runs at fast_cold in the package, the ground and supply wires at 1x and 2x, and
+scratch pa runs at the five corners; dummy hv NMOS 60u, 80u, 120u and 160u/0.6u (gate GP, drain and
+source on SN; gate GN on SP), C_c 0.3 pF.
+Cause: with the cascode gates following, the common-source drain SN swings in phase with GP and
+larger than it (about 2x at tt), so GP-SN capacitance feeds GP back from an amplified copy of
+itself. Without it S12 at 2.44 GHz was -45.4 dB, with 80u, 120u, 160u -47.4, -49.4, -53.3 dB, but
+S21 rose from 19.7 to 21.8, 23.0 and 24.4 dB, S22 from -14.3 to -7.6 dB, and K with every wire
+doubled fell from 2.22 to 1.74, 1.36 and 0.87 (at 2.42 GHz). oP1dB at slow_hot fell from 7.25 to
+6.52 (60u) and 5.86 dBm (120u), PAE there from 9.5% to 7.0%; the balance over every level moved
+by at most 0.25 dB either way.
+Fix: the neutralising pair is left out. The reverse path it was to cut (design review S1) runs
+through the shared supply pin, which VDDPA cut instead (sp at fast_cold, signoff sim, the extracted
+core of 74b5f41 with only VDDPA split off: K 4.02, 3.37 with the ground wires doubled, 2.44 with
+every wire doubled).
+
+## 36. The driver lost its balance when VDDPA was split off (issue 16, item 1)
+Run: pa at tt (signoff sim, extracted core of 74b5f41 in the package), before and after the primary's
+centre tap and its bank moved to VDDPA, nothing else changed.
+Cause: not separated. The driver's VDD, which its PMOS source and its node shunt R_A return to,
+lost the VDD-VSSPA bank (14.7 pF) that had tied it and VSSPA together at the carrier; the gate
+balance at compression moved from 0.02 dB, 2.8 deg to 0.61 dB, 5.0 deg and oP1dB from 10.89 to
+10.18 dBm.
+Fix: the driver was re-fitted with the rated-length devices (note 37) in the split package.
+
+## 37. The model's driver fixture resonated after the split (issue 16, item 1)
+Run: the model bench at tt (signoff sim) after the VDDPA split: "y_t: no inductive part over the band".
+Cause: the fixture held VCAS with an ideal source against the die's VSS, and the power stage's 5 pF
+VCAS-VSSPA cap then tied VSSPA to VSS through it; with the ground wires (1 nH of loop) that is a
+series resonance near 2.3 GHz, which the node-pair admittances of the driver saw through the
+power-stage gates. Before the split the VDD-VSS and VDD-VSSPA banks shunted it.
+Fix: the VCAS line is gone (note 33); the fixtures hold VBD and VBP only.
