@@ -14,8 +14,8 @@
 * The coils take their winding capacitances' scale from coil_cw_scale (ip/coils.lib: 1; the
 * recorded sweep make coilcap runs 0.7 and 1.3).
 .subckt perwake_rf RFIN RFOUT VDD VDDPA VDDL VSS VSSPA RFGND IREF FC_EN BIAS_EN OUT_EN
-Xbias IREF BIAS_ENH BIAS_ENB VREFN VBD_RAW VBP_RAW VCAS_RAW VDD VSS perwake_bias
-Xfc FC_EN BIAS_EN OUT_EN VREFN VBD_RAW VBP_RAW VCAS_RAW VBD VBP VCAS CLAMP BIAS_ENH BIAS_ENB VDD VDDL VSS
+Xbias IREF BIAS_ENH BIAS_ENB VREFN VBD_RAW VBP_RAW VDD VSS perwake_bias
+Xfc FC_EN BIAS_EN OUT_EN VREFN VBD_RAW VBP_RAW VBD VBP CLAMP BIAS_ENH BIAS_ENB VDD VDDL VSS
 + perwake_fastcharge
 Xdrv RFIN LA LB GP GN VBD VDD VSS perwake_driver
 Xtank LA LB VSS coil_tank cw_scale={coil_cw_scale}

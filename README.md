@@ -51,8 +51,9 @@ at 2.44 GHz, output 1 dB compression 10.9 dBm, gate balance at compression 0.02 
         rppd 50 ohm VSS
           to VBD
 
-  IREF -> perwake_bias -> VREFN, VBD_RAW, VBP_RAW, VCAS_RAW -> perwake_fastcharge (filters, 10-20x
-          fast-charge copies, power-down pull-downs, CLAMP) -> VBD, VBP, VCAS
+  IREF -> perwake_bias -> VREFN, VBD_RAW, VBP_RAW -> perwake_fastcharge (filters, 15x and 32x
+          fast-charge copies, power-down pull-downs, CLAMP) -> VBD, VBP; the cascode gates sit at
+          VDD through their own rppd
   CLK, EN -> perwake_seq (SystemVerilog, VDDL, clock gated by sg13g2_lgcp_1) -> kit buffers ->
           level shifters -> FC_EN, BIAS_EN, OUT_EN; READY
   perwake_decap: VDD-VSSPA at the centre tap, VDD-VSS at the driver (each damped), VDDL-VSS
@@ -63,7 +64,7 @@ at 2.44 GHz, output 1 dB compression 10.9 dBm, gate balance at compression 0.02 
 |---|---|
 | ip/perwake_driver.sp | active-balun driver |
 | ip/perwake_ps.sp | differential cascode power stage, gate clamps, gate-bias switch |
-| ip/perwake_bias.sp | bias generator (replicas of the driver and power-stage devices, cascode voltage) |
+| ip/perwake_bias.sp | bias generator (replicas of one driver NMOS finger and one power-stage finger) |
 | ip/perwake_fastcharge.sp | level shifters, bias-line filters, fast-charge copies, pull-downs, CLAMP |
 | ip/perwake_lvlshift.sp | VDDL to VDD level shifter |
 | ip/perwake_decap.sp | on-die decoupling: VDD-VSSPA and VDD-VSS banks of MIM, each with an R-C damper in parallel; VDDL-VSS damped in series |
