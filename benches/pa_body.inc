@@ -37,10 +37,10 @@ Xmth nth nth vdd vdd sg13_hv_pmos w=10u l=0.5u
 
 * Device voltages between each device's own terminals (benches/stress_probes.inc).
 Xst vss vsspa xdut.xdrv.g xdut.lb xdut.la xdut.xdrv.s xdut.gp xdut.gn xdut.xps.sp xdut.xps.sn xdut.dp
-+ xdut.dn xdut.xps.cgp xdut.xps.cgn xdut.clamp
++ xdut.dn xdut.xps.cgp xdut.xps.cgn xdut.clamp vdd xdut.xfc.oen
 + st_mn_ds st_mn_gs st_mn_gd st_mp_ds st_mp_gs st_mp_gd st_m1_ds st_m2_ds st_m1_gs st_m2_gs st_m1_gd
 + st_m2_gd st_m3_ds st_m4_ds st_m3_gs st_m4_gs st_m3_gd st_m4_gd st_mcp_ds st_mcn_ds st_mcp_gs st_mcn_gs
-+ st_mcp_gd st_mcn_gd stress_probes
++ st_mcp_gd st_mcn_gd st_ncl_ds st_pcl_ds st_ncl_gs st_pcl_gs st_ncl_gd st_pcl_gd stress_probes
 
 .csparam pa_tstop = {pa_t0 + pa_n*pa_tstep}
 .control
@@ -49,6 +49,7 @@ save v(vs) v(rfin) v(rfout) v(xdut.gp) v(xdut.gn) v(xdut.la) v(xdut.lb) v(nth) v
 + v(st_mn_ds) v(st_mn_gs) v(st_mn_gd) v(st_mp_ds) v(st_mp_gs) v(st_mp_gd) v(st_m1_ds) v(st_m2_ds)
 + v(st_m1_gs) v(st_m2_gs) v(st_m1_gd) v(st_m2_gd) v(st_m3_ds) v(st_m4_ds) v(st_m3_gs) v(st_m4_gs)
 + v(st_m3_gd) v(st_m4_gd) v(st_mcp_ds) v(st_mcn_ds) v(st_mcp_gs) v(st_mcn_gs) v(st_mcp_gd) v(st_mcn_gd)
++ v(st_ncl_ds) v(st_pcl_ds) v(st_ncl_gs) v(st_pcl_gs) v(st_ncl_gd) v(st_pcl_gd)
 tran 10p $&pa_tstop 0 10p
 let vs = v(vs)
 let vin = v(rfin)
@@ -63,6 +64,7 @@ let pdc = -v(vdd_b)*i(vdd) - v(vddl_b)*i(vddl) + v(iref)*i(viref)
 write pa.raw vs vin vout vgp vgn va vb vtp pdc v(st_mn_ds) v(st_mn_gs) v(st_mn_gd) v(st_mp_ds)
 + v(st_mp_gs) v(st_mp_gd) v(st_m1_ds) v(st_m2_ds) v(st_m1_gs) v(st_m2_gs) v(st_m1_gd) v(st_m2_gd)
 + v(st_m3_ds) v(st_m4_ds) v(st_m3_gs) v(st_m4_gs) v(st_m3_gd) v(st_m4_gd) v(st_mcp_ds) v(st_mcn_ds)
-+ v(st_mcp_gs) v(st_mcn_gs) v(st_mcp_gd) v(st_mcn_gd)
++ v(st_mcp_gs) v(st_mcn_gs) v(st_mcp_gd) v(st_mcn_gd) v(st_ncl_ds) v(st_pcl_ds) v(st_ncl_gs)
++ v(st_pcl_gs) v(st_ncl_gd) v(st_pcl_gd)
 .endc
 .end

@@ -35,10 +35,10 @@ Xdut rfin rfout vdd vddpa vddl vss vsspa rfgnd iref clk en ready perwake
 
 * Device voltages between each device's own terminals, in every state (benches/stress_probes.inc).
 Xst vss vsspa xdut.xrf.xdrv.g xdut.xrf.lb xdut.xrf.la xdut.xrf.xdrv.s xdut.xrf.gp xdut.xrf.gn
-+ xdut.xrf.xps.sp xdut.xrf.xps.sn xdut.xrf.dp xdut.xrf.dn xdut.xrf.xps.cgp xdut.xrf.xps.cgn xdut.xrf.clamp
++ xdut.xrf.xps.sp xdut.xrf.xps.sn xdut.xrf.dp xdut.xrf.dn xdut.xrf.xps.cgp xdut.xrf.xps.cgn xdut.xrf.clamp vdd xdut.xrf.xfc.oen
 + st_mn_ds st_mn_gs st_mn_gd st_mp_ds st_mp_gs st_mp_gd st_m1_ds st_m2_ds st_m1_gs st_m2_gs st_m1_gd
 + st_m2_gd st_m3_ds st_m4_ds st_m3_gs st_m4_gs st_m3_gd st_m4_gd st_mcp_ds st_mcn_ds st_mcp_gs st_mcn_gs
-+ st_mcp_gd st_mcn_gd stress_probes
++ st_mcp_gd st_mcn_gd st_ncl_ds st_pcl_ds st_ncl_gs st_pcl_gs st_ncl_gd st_pcl_gd stress_probes
 
 .csparam wake_tstop = {wake_rewake > 0.5 ? wake_tlast + wake_trewake : wake_tstop}
 .csparam wake_tstep = {wake_tstep}
@@ -47,6 +47,7 @@ save v(en) v(rfout) v(vs) v(ready) v(xdut.xrf.vbd) v(xdut.xrf.vbp) v(xdut.xrf.xp
 + v(st_mn_ds) v(st_mn_gs) v(st_mn_gd) v(st_mp_ds) v(st_mp_gs) v(st_mp_gd) v(st_m1_ds) v(st_m2_ds)
 + v(st_m1_gs) v(st_m2_gs) v(st_m1_gd) v(st_m2_gd) v(st_m3_ds) v(st_m4_ds) v(st_m3_gs) v(st_m4_gs)
 + v(st_m3_gd) v(st_m4_gd) v(st_mcp_ds) v(st_mcn_ds) v(st_mcp_gs) v(st_mcn_gs) v(st_mcp_gd) v(st_mcn_gd)
++ v(st_ncl_ds) v(st_pcl_ds) v(st_ncl_gs) v(st_pcl_gs) v(st_ncl_gd) v(st_pcl_gd)
 tran $&wake_tstep $&wake_tstop 0 $&wake_tstep
 let ven = v(en)
 let vout = v(rfout)
@@ -62,6 +63,7 @@ let vddl = v(vddl_b)
 write wake.raw ven vout vs vready vbd vbp vcas vddl v(st_mn_ds) v(st_mn_gs) v(st_mn_gd) v(st_mp_ds)
 + v(st_mp_gs) v(st_mp_gd) v(st_m1_ds) v(st_m2_ds) v(st_m1_gs) v(st_m2_gs) v(st_m1_gd) v(st_m2_gd)
 + v(st_m3_ds) v(st_m4_ds) v(st_m3_gs) v(st_m4_gs) v(st_m3_gd) v(st_m4_gd) v(st_mcp_ds) v(st_mcn_ds)
-+ v(st_mcp_gs) v(st_mcn_gs) v(st_mcp_gd) v(st_mcn_gd)
++ v(st_mcp_gs) v(st_mcn_gs) v(st_mcp_gd) v(st_mcn_gd) v(st_ncl_ds) v(st_pcl_ds) v(st_ncl_gs)
++ v(st_pcl_gs) v(st_ncl_gd) v(st_pcl_gd)
 .endc
 .end

@@ -84,9 +84,10 @@ R_LOAD = 50.0
 PA_VECTORS = ("vs", "vin", "vout", "vgp", "vgn", "va", "vb", "pdc", "vtp")
 #: Device groups of the stress figures (vstress_<group>_v, v<kind>_<group>_max_v) and the devices
 #: of each, as named in the deck's st_<device>_<kind> vectors: the driver's NMOS and PMOS, the
-#: power stage's common-source pair M1/M2, its cascodes M3/M4 and the gate clamps MCP/MCN.
+#: power stage's common-source pair M1/M2, its cascodes M3/M4, the gate clamps MCP/MCN and the
+#: fast-charge block's CLAMP inverter NCL/PCL (across the die's supply in every state).
 STRESS_GROUPS = {"mn": ("mn",), "mp": ("mp",), "m12": ("m1", "m2"), "m34": ("m3", "m4"),
-                 "mcl": ("mcp", "mcn")}
+                 "mcl": ("mcp", "mcn"), "icl": ("ncl", "pcl")}
 #: Kinds of stress vector each device needs: drain-source, gate-source, gate-drain.
 STRESS_KINDS = ("ds", "gs", "gd")
 _STRESS_NAME = re.compile(r"^st_([a-z0-9]+)_([a-z]+)$")

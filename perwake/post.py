@@ -49,7 +49,8 @@ BENCHES = {
            "vgd_mp_max_v", "vds_m12_max_v", "vgs_m12_max_v", "vgd_m12_max_v", "vds_m34_max_v",
            "vgs_m34_max_v", "vgd_m34_max_v", "vds_mcl_max_v", "vgs_mcl_max_v", "vgd_mcl_max_v",
            "vstress_top_v", "imb_amp_all_db", "imb_phase_all_deg", "pmos_vdg_margin_all_v",
-           "pae_top_pct", "pout_top_dbm", "gain_top_db"),
+           "pae_top_pct", "pout_top_dbm", "gain_top_db",
+           "vstress_icl_v", "vds_icl_max_v", "vgs_icl_max_v", "vgd_icl_max_v"),
     "top": ("vstress_max_v", "pout_dbm") + tuple(f"v{k}_{g}_max_v" for g in STRESS_GROUPS
                                                   for k in STRESS_KINDS),
     "wake": ("gain_db", "t_wake_ns", "t_ready_ns", "t_vbd_ns", "t_vbp_ns", "t_vcas_ns",

@@ -124,7 +124,8 @@ def raised_cosine_envelope(t, t0, tstep, tramp, amps):
 #: offset + amplitude (A_out / A_out,c) cos(w t + phase), whose greatest |sample| over a settled
 #: step is |offset| + |amplitude| A_out / A_out,c (the cosine reaches both -1 and +1). Device
 #: groups (PA_GROUPS): mn (st_mn_*), mp (st_mp_*), m12 (st_m1_*, st_m2_*), m34 (st_m3_*, st_m4_*),
-#: mcl (st_mcp_*, st_mcn_*), each device with the kinds ds, gs, gd (PA_KINDS); besides these,
+#: mcl (st_mcp_*, st_mcn_*), icl (st_ncl_*, st_pcl_*: the CLAMP inverter, near the supply rail), each
+#: device with the kinds ds, gs, gd (PA_KINDS); besides these,
 #: st_m3_ds is 5 V during the last step only (outside the bracketing levels, inside the top one).
 PA_STRESS = {"st_mn_ds": (1.5, 0.5, 0.3), "st_mn_gs": (0.6, 0.35, 0.1),
              "st_mn_gd": (-0.4, -0.6, 1.2),
@@ -139,9 +140,12 @@ PA_STRESS = {"st_mn_ds": (1.5, 0.5, 0.3), "st_mn_gs": (0.6, 0.35, 0.1),
              "st_mcp_ds": (0.5, 0.4, 0.1), "st_mcp_gs": (0.7, 0.05, 0.0),
              "st_mcp_gd": (0.2, 0.45, 2.5),
              "st_mcn_ds": (0.5, 0.3, 3.3), "st_mcn_gs": (0.7, 0.1, 0.5),
-             "st_mcn_gd": (0.25, 0.5, 0.8)}
+             "st_mcn_gd": (0.25, 0.5, 0.8),
+             "st_ncl_ds": (3.3, 0.02, 0.0), "st_pcl_ds": (0.01, 0.03, 0.5),
+             "st_ncl_gs": (0.0, 0.01, 0.2), "st_pcl_gs": (3.3, 0.02, 0.1),
+             "st_ncl_gd": (-3.3, 0.03, 0.0), "st_pcl_gd": (-3.3, 0.03, 0.0)}
 PA_GROUPS = {"mn": ("mn",), "mp": ("mp",), "m12": ("m1", "m2"), "m34": ("m3", "m4"),
-             "mcl": ("mcp", "mcn")}
+             "mcl": ("mcp", "mcn"), "icl": ("ncl", "pcl")}
 PA_KINDS = ("ds", "gs", "gd")
 
 

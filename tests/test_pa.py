@@ -370,7 +370,7 @@ PLAN_LEVELS = (-20, -12, -10, -8, -6, -4, -2, 0)
 
 
 def test_pa_stress_groups_and_kinds_of_the_deck():
-    """The deck's stress vectors: 8 devices in 5 groups, each with ds, gs and gd (24 vectors, as
+    """The deck's stress vectors: 10 devices in 6 groups, each with ds, gs and gd (30 vectors, as
     conftest's synthetic run writes them)."""
     assert STRESS_GROUPS == PA_GROUPS
     assert STRESS_KINDS == PA_KINDS == ("ds", "gs", "gd")
