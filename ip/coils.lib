@@ -72,8 +72,8 @@
 * Above and below the carrier. R is one constant: the series branch's own loss does not grow with
 * frequency (the real coil's skin and proximity losses do, above a few hundred MHz). Q is set only at
 * 2.44 GHz; away from it the substrate branches and the capacitances shape it. Computed from this
-* model: the tank coil's Q is 6.1 at 1 GHz, 10.7 at 2 GHz, 12 at 2.44 GHz, 13.3 at 3.5 GHz, 12.6 at
-* 4.5 GHz and 0 at its self-resonance, 9.39 GHz; the primary's 5.0, 8.9, 10, 10.0, 5.4 and the
+* model: the tank coil's Q is 6.1 at 1 GHz, 10.7 at 2 GHz, 12 at 2.44 GHz, 13.2 at 3.5 GHz, 12.5 at
+* 4.5 GHz and 0 at its self-resonance, 9.31 GHz; the primary's 5.0, 8.9, 10, 10.0, 5.4 and the
 * secondary's 4.3, 8.4, 10, 11.6, 5.9 at the same frequencies (both resonate near 5.1 GHz). The old
 * series-R model's Q rose as w L / R for ever; this one falls to zero at the self-resonance and is
 * capacitive above it.
@@ -146,33 +146,33 @@
 * winding capacitance, q the Q at f0. The PCell enlarges an inner diameter below its minimum
 * (inductor_minD of the kit's PCell code: 75.3 um for 2 rings, 124.0 um for 3 or more at w 8 um,
 * s 2.1 um), so a re-size keeps din = dout - 2 nt w - 2 (nt - 1) s above it.
-* Default geometry, the tank's re-fit to the rated-length devices: 4 rings, 331 um, 8 um wide, 4 um
-* apart. Its own capacitance counts in the tank: 8.36 nH resonates at 2.44 GHz with 0.509 pF, which
-* the winding's 23.8 fF, C_t (18 fF), half of node A's and B's loads and the end branches make up (the
+* Default geometry, the tank's re-fit to the rated-length devices: 4 rings, 333 um, 8 um wide, 4 um
+* apart. Its own capacitance counts in the tank: 8.44 nH resonates at 2.44 GHz with 0.504 pF, which
+* the winding's 23.9 fF, C_t (18 fF), half of node A's and B's loads and the end branches make up (the
 * balance fitted at tt on the extracted driver and power stage, scratch .ac runs; Perwake design
 * failures, note 38). 4 um of space instead of the PCell's 2.1 um halves the sidewall
 * capacitance per nH, and with it the detuning that the winding capacitance's uncertainty brings.
-* din 243 um, above the PCell's 124 um.
-.subckt coil_tank LA LB VSS nt=4 dout=331u w=8u s=4u cw_scale=1 q=12
-* din = dout - 2 nt w - 2 (nt - 1) s = 243.0 um; rho = 0.1533; davg = 287.0 um
+* din 245 um, above the PCell's 124 um.
+.subckt coil_tank LA LB VSS nt=4 dout=333u w=8u s=4u cw_scale=1 q=12
+* din = dout - 2 nt w - 2 (nt - 1) s = 245.0 um; rho = 0.1522; davg = 289.0 um
 .param din = {coil_din(nt, dout, w, s)}
-* L = mu0 nt^2 davg 1.07/2 (ln(2.29/rho) + 0.19 rho^2) = 8.36 nH
+* L = mu0 nt^2 davg 1.07/2 (ln(2.29/rho) + 0.19 rho^2) = 8.44 nH
 .param lt = {coil_lcs(nt, dout, w, s)}
-* C_w = C_side + C_cross + C_lead: eps 3u/4u 3.3137 ((dout + s) 14 - 2 (w + s) 36)/16 = 21.57 fF;
+* C_w = C_side + C_cross + C_lead: eps 3u/4u 3.3137 ((dout + s) 14 - 2 (w + s) 36)/16 = 21.73 fF;
 *   eps (8u)^2/2.8u = 0.830 fF an overlap, x 14/16 crossings = 0.73 fF, leads 1.45 fF;
-*   C_w = 23.75 fF (x cw_scale)
+*   C_w = 23.91 fF (x cw_scale)
 .param cw = {cw_scale*(coil_cside(nt, dout, w, s, coil_t_tm2) + coil_cover(nt, w, coil_h_tm21))}
-* metal length 3.3137 nt davg = 3.804 mm; area x w = 30433 um2; C_ox = eps_ox area / 11.23 um
-*   = 98.4 fF, 49.2 fF at each end
+* metal length 3.3137 nt davg = 3.831 mm; area x w = 30645 um2; C_ox = eps_ox area / 11.23 um
+*   = 99.1 fF, 49.5 fF at each end
 .param coxe = {coil_eox*coil_len(nt, dout, w, s)*w/coil_h_tm2/2}
-* disc radius a = 0.5135 dout = 170.0 um: R_sub = rho/(4 a) = 735 ohm, C_sub = 4 eps_si a = 71.6 fF;
-*   each end 2 R_sub = 1471 ohm, C_sub/2 = 35.8 fF
+* disc radius a = 0.5135 dout = 171.0 um: R_sub = rho/(4 a) = 731 ohm, C_sub = 4 eps_si a = 72.1 fF;
+*   each end 2 R_sub = 1462 ohm, C_sub/2 = 36.0 fF
 .param rse = {2*coil_rsub(dout)}
 .param cse = {coil_csub(dout)/2}
 * Differential port: the two end branches in series, G + j B = half of one end's admittance,
-*   0.089 mS + j 0.206 mS; R for Q 12 = 8.42 ohm (w L / Q alone would be 10.68 ohm). Metal estimate:
-*   R_dc = 11 mohm x 3.804 mm / 8 um = 5.23 ohm, R_ac = 10.57 ohm (above R: with R_ac in its place
-*   this model gives Q 9.9, with R_dc 17.7). Self-resonance 9.39 GHz (10.55 and 8.54 GHz at 0.7 and
+*   0.090 mS + j 0.207 mS; R for Q 12 = 8.46 ohm (w L / Q alone would be 10.78 ohm). Metal estimate:
+*   R_dc = 11 mohm x 3.831 mm / 8 um = 5.27 ohm, R_ac = 10.64 ohm (above R: with R_ac in its place
+*   this model gives Q 9.8, with R_dc 17.7). Self-resonance 9.31 GHz (10.47 and 8.47 GHz at 0.7 and
 *   1.3 of C_w).
 .param rt = {coil_rq(q, lt, cw, coil_gend(coxe, rse, cse)/2, coil_bend(coxe, rse, cse)/2)}
 L1 LA 1 {lt}

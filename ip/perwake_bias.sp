@@ -4,8 +4,8 @@
 *   IREF      50 uA flowing into the pin from the bench (a PMOS mirror on the bench supply)
 *   BIAS_ENH  VDD-level, high while biased (level-shifted BIAS_EN); BIAS_ENB its complement
 *   VREFN     gate of the reference NMOS diode (copied by the fast-charge block's mirror)
-*   VBD_RAW   driver NMOS gate bias, unfiltered (replica of one 17u/0.6u finger of the 170u ng=10
-*             driver NMOS at 2.9 mA, 17.1 uA/um)
+*   VBD_RAW   driver NMOS gate bias, unfiltered (replica of one 17u/0.6u finger of the 272u ng=16
+*             driver NMOS at 4.64 mA, 17.1 uA/um)
 *   VBP_RAW   power-stage gate bias, unfiltered (replica of one 10u/0.6u finger of the 320u ng=32
 *             common-source device at 6.2 mA a side, 19.4 uA/um)
 *   VDD VSS   3.0-3.6 V supply, ground
@@ -25,8 +25,8 @@
 * narrow single finger at a wide finger's current per um sits at a lower Vgs (the hv NMOS model's
 * narrow-width effect), so each replica's width is set by simulation for equal Vgs at tt, 27 C,
 * 3.3 V, the mirror's channel-length modulation included (op, perwake_bias with the bench's 50 uA
-* mirror): the devices diode-connected at their design currents sit at 1.0567 V (driver NMOS, 170u
-* ng=10 at 2.9 mA) and 1.0800 V (power stage, 320u ng=32 at 6.2 mA); the replicas at 1.0569 V
+* mirror): the devices diode-connected at their design current densities sit at 1.0567 V (driver
+* NMOS, 17u fingers at 17.1 uA/um) and 1.0800 V (power stage, 320u ng=32 at 6.2 mA); the replicas at 1.0569 V
 * (5.67u, 18.0 uA/um) and 1.0800 V (5.03u, 20.3 uA/um). In the macro (op, perwake_rf biased, no
 * RF) the devices run above their design currents, since their drains sit higher than the replicas'
 * (node B 1.67 V, the cascode source 1.90 V at tt): driver NMOS 3.05 mA (2.81 to 3.23 mA over the

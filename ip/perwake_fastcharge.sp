@@ -26,11 +26,11 @@
 *
 * CHARGE BUDGET (slow_cold: ss, -40 C, VDD 3.0 V, cap wcs: MIM +10%; 2x margin). Line voltages at
 * slow_cold (simulated, op): VBD 1.11 V, VBP 1.13 V. Gate charge from VSS to 1.1 V (simulated, tran,
-* ss, -40 C, drain at its DC level): driver NMOS 170u x 0.6u 0.26 pC; one power-stage gate
-* 320u x 0.6u 0.49 pC (counted below as 0.8 pF, the stage's small-signal figure, 0.90 pC).
+* ss, -40 C, drain at its DC level): driver NMOS 0.26 pC for 170u x 0.6u (0.42 pC scaled to the
+* 272u it is now); one power-stage gate 320u x 0.6u 0.49 pC (counted below as 0.8 pF, the stage's small-signal figure, 0.90 pC).
 *   VBD, in CHARGE (60 ns, of which the first 13 ns go to VREFN and PF: 47 ns):
 *     MIM 1.1 x (8.2 input block + 9.6 decoupling + 1.0 own filter) = 20.7 pF;
-*     Q = 20.7 pF x 1.11 V + 0.26 pC = 23.2 pC; 2x = 46 pC; / 47 ns = 0.99 mA: copy 15x, 1.5 mA.
+*     Q = 20.7 pF x 1.11 V + 0.42 pC = 23.4 pC; 2x = 47 pC; / 47 ns = 1.0 mA: copy 15x, 1.5 mA.
 *   VBP, after OUT_EN (design review V1): each gate charges from VSSPA to VBP through 2.5 kohm
 *     (2.75 kohm at res wcs), through its 2.6 pF DC block plus its 0.8 pF gate:
 *     2 x (1.1 x 2.6 + 0.8) pF x 1.13 V = 2 x 3.66 pF x 1.13 V = 8.3 pC (4.4 pC for the 0.45 um

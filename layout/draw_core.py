@@ -39,7 +39,7 @@ SIZES = {
     "XRterm": ("rppd",   10.0,  1.6, 1),
     "XCvbd1": ("cmim",   56.6, 56.6, 1),
     "XCvbd2": ("cmim",   56.6, 56.6, 1),
-    "XMn":    ("nmosHV", 170.0, 0.6, 10),
+    "XMn":    ("nmosHV", 272.0, 0.6, 16),
     "XMp":    ("pmosHV", 200.0, 0.5, 20),
     # R_s: nine rppd 4u x 10u in parallel, drawn as one row of matched bars (same width and
     # orientation as R_A, so the two follow the res corner together)
@@ -47,9 +47,12 @@ SIZES = {
     "XCt":    ("cmim",    3.5,  3.5, 1),
     # node A's shunt R_A (the balance's trim, fitted on the extraction: a new length only moves
     # shapes, the bars' lower ends and XCa, and past 17.8 um the DC blocks and C_t up with them)
-    "XRa0":   ("rppd",    4.0, 15.2, 1),
-    "XRa1":   ("rppd",    4.0, 15.2, 1),
+    "XRa0":   ("rppd",    4.0, 13.2, 1),
+    "XRa1":   ("rppd",    4.0, 13.2, 1),
     "XCa":    ("cmim",   40.0, 40.0, 1),
+    "XRb0":   ("rppd",    4.0, 10.0, 1),
+    "XRb1":   ("rppd",    4.0, 10.0, 1),
+    "XCb":    ("cmim",   40.0, 40.0, 1),
     "XCgp":   ("cmim",   41.6, 41.6, 1),
     "XCgn":   ("cmim",   41.6, 41.6, 1),
 }
@@ -767,6 +770,38 @@ def draw_driver(ly):
     c.via("M2", "M5", xv5, y_vdd[0], xv5 + 2.0, y_vdd[1])
     c.box("M5", xv5, y_vdd[0], xv5 + 2.0, yca)
     c.label("M2", "VDD", xv5 + 2.4, y_vdd[0], xv5 + 4.4, y_vdd[1])
+
+    # Node B's shunt, the mirror image of node A's about the axis: R_B (XRb0, XRb1) right of the NMOS
+    # under XCgn, XCb right of XCgn. Its bars hang from under XCgn's Metal5 as R_A's do from XCgp's,
+    # so a shorter R_B ends higher, and XCb with it. VDD reaches XCb's bottom plate by a Metal5 strap
+    # over the top of the cell, 1.4 um above the DC blocks' plates (GP, GN), from XCa's plate (VDD)
+    # to XCb's; each plate rises to it in a 2 um tab at its outer edge.
+    def mx(x):
+        return 2 * xm - x
+    wb = SIZES["XCb"][1]
+    rlb = SIZES["XRb0"][2]
+    assert SIZES["XRb0"][1] == rsw and SIZES["XRb1"][1:3] == (rsw, rlb), "R_B's bars share R_s's width"
+    assert wb == wa, "XCa and XCb: one size"
+    yrb = y_cg - 0.6 - 1.9 - 1.7 - rlb - 0.13
+    xrb = [mx(x + rw) for x in xra]     # the mirrored bars' left edges
+    for name, x in zip(("XRb0", "XRb1"), xrb):
+        bot, top = rppd(c, name, x, yrb)
+        for ya, yb in ((top[1], top[1] + 1.7), (bot[3] - 1.7, bot[3])):
+            c.box("M1", x + 0.02, ya, x + rw - 0.02, yb)
+            c.via("M1", "M5", x + 0.02, ya, x + rw - 0.02, yb)
+    ytopb, ybotb = top[1], bot[3] - 1.7
+    xb0, xb1 = min(xrb) + 0.02, max(xrb) + rw - 0.02
+    c.via("M5", "TM1", xb0, ytopb, xb1, ytopb + 1.7)
+    c.box("TM1", xb0, ytopb, xb1, y_cg + 2.5)
+    c.via("M5", "TM1", xb0, ybotb, xb1, ybotb + 1.7)
+    ycb = ybotb - 0.9
+    xcb = mx(xca + wa)
+    cmim(c, "XCb", xcb, ycb)
+    c.box("TM1", xb0, ybotb, mx(xca + wa - 3.0), ybotb + 1.7)
+    y_vs = (y_cg + wg + 0.6 + 1.4, y_cg + wg + 0.6 + 3.4)
+    c.box("M5", xca - 0.6, yca + wa, xca + 1.4, y_vs[1])
+    c.box("M5", xcb + wb - 1.4, ycb + wb, xcb + wb + 0.6, y_vs[1])
+    c.box("M5", xca - 0.6, y_vs[0], xcb + wb + 0.6, y_vs[1])
 
     # input: XCin (top plate G) under the NMOS, XRterm G -> VBD beside G's drop
     win = SIZES["XCin"][1]

@@ -289,7 +289,7 @@ def test_l_is_the_current_sheet_value(bench, geometry):
     assert bench["l_sec"] == pytest.approx(ls, rel=0.01)
     # the tank's re-fit (ip/coils.lib) and the transformer's sizes, as nearly as the geometry
     # gives them
-    assert lt == pytest.approx(8.36e-9, rel=0.01)
+    assert lt == pytest.approx(8.44e-9, rel=0.01)
     assert lp == pytest.approx(12.3e-9, rel=0.01)
     assert ls == pytest.approx(1.38e-9, rel=0.02)
 
