@@ -157,34 +157,41 @@ W_REF = 2 * np.pi * 2.44e9
 
 @dataclass(frozen=True)
 class Shunt:
-    """An admittance (or transconductance) G + G1 x + j w C, x = w / W_REF - 1: a conductance that
-    may move linearly across the band about the carrier (an AC-coupled shunt's, or a coil end's
-    substrate branch, moves with frequency), and a capacitance."""
+    """An admittance (or transconductance) G + G1 x + j w (C + C1 x), x = w / W_REF - 1: a
+    conductance and a capacitance that may each move linearly across the band about the carrier
+    (an AC-coupled shunt's, or a coil end's substrate branch, moves with frequency, and so does what
+    a node sees of a resonance outside the band)."""
 
     g: float
     c: float
     g1: float = 0.0
+    c1: float = 0.0
 
     def __call__(self, w):
         w = np.asarray(w)
-        return self.g + self.g1 * (w / W_REF - 1.0) + 1j * w * self.c
+        x = w / W_REF - 1.0
+        return self.g + self.g1 * x + 1j * w * (self.c + self.c1 * x)
 
 
 @dataclass(frozen=True)
 class Tank:
-    """The tank between A and B: a coil L with series R, in parallel with G + j w C.
+    """The tank between A and B: a coil L with series R, in parallel with G + G1 x + j w C,
+    x = w / W_REF - 1 (the coupling conductance that the nodes' common return adds may move across
+    the band, as a shunt's does).
 
-    Y_t = 1 / (R + j w L) + G + j w C
+    Y_t = 1 / (R + j w L) + G + G1 x + j w C
     """
 
     r: float
     l: float
     g: float
     c: float
+    g1: float = 0.0
 
     def __call__(self, w):
         w = np.asarray(w)
-        return 1.0 / (self.r + 1j * w * self.l) + self.g + 1j * w * self.c
+        return (1.0 / (self.r + 1j * w * self.l) + self.g + self.g1 * (w / W_REF - 1.0)
+                + 1j * w * self.c)
 
 
 @dataclass(frozen=True)
@@ -231,19 +238,21 @@ def _check_band(w, y, what: str):
 
 
 def fit_shunt(w, y, what: str = "shunt") -> tuple[Shunt, float]:
-    """(Shunt, residual): least squares of |y - (G + G1 x + j w C)|^2 over the band, x = w / W_REF
-    - 1: G and G1 the straight line through Re y against x, C = sum(w Im y) / sum(w^2)."""
+    """(Shunt, residual): least squares of |y - (G + G1 x + j w (C + C1 x))|^2 over the band,
+    x = w / W_REF - 1: G and G1 the straight line through Re y against x, C and C1 the straight
+    line through Im y / w against x (the least squares of Im y weighted by w)."""
     w, y = _check_band(w, y, what)
     x = w / W_REF - 1.0
     g1, g0 = np.polyfit(x, y.real, 1)
-    s = Shunt(g=float(g0), c=float(np.sum(w * y.imag) / np.sum(w ** 2)), g1=float(g1))
+    c1, c0 = np.polyfit(x, y.imag / w, 1, w=w)
+    s = Shunt(g=float(g0), c=float(c0), g1=float(g1), c1=float(c1))
     return s, _residual(y, s(w))
 
 
 def fit_tank(w, y, what: str = "tank") -> tuple[Tank, float]:
-    """(Tank, residual): least squares of |y - Y_t(w)|^2 over the band.
+    """(Tank, residual): least squares of |y - Y_t(w)|^2 over the band (R, L, G, C and G1).
 
-    Start: with R << w L, 1 / (R + j w L) ~ R / (w L)^2 - j / (w L), so Im y = w C - 1 / (w L) and
+    Start (G1 = 0): with R << w L, 1 / (R + j w L) ~ R / (w L)^2 - j / (w L), so Im y = w C - 1 / (w L) and
     Re y = G + (R / L^2) / w^2 are linear in (C, 1 / L) and (G, R / L^2); then Levenberg-Marquardt
     on the exact form. A band in which the coil does not show (1 / L not positive) is an error.
     """
@@ -262,13 +271,13 @@ def fit_tank(w, y, what: str = "tank") -> tuple[Tank, float]:
 
     def unpack(x):
         return Tank(r=r0 * math.exp(x[0]), l=l0 * math.exp(x[1]), g=float(g0) + y0 * x[2],
-                    c=float(c0) + y0 / wm * x[3])
+                    c=float(c0) + y0 / wm * x[3], g1=y0 * x[4])
 
     def resid(x):
         d = (unpack(x)(w) - y) / y0
         return np.concatenate([d.real, d.imag])
 
-    sol = least_squares(resid, np.zeros(4), method="lm", xtol=1e-14, ftol=1e-14, gtol=1e-14,
+    sol = least_squares(resid, np.zeros(5), method="lm", xtol=1e-14, ftol=1e-14, gtol=1e-14,
                         max_nfev=2000)
     tank = unpack(sol.x)
     return tank, _residual(y, tank(w))
@@ -876,6 +885,8 @@ def write_records(run_dir: Path, note: str, chain: Chain, mp: ModelPlan, fits: d
     d, inp = chain.drv, chain.inp
     rows = [("G_A", d.y_a.g, "S"), ("C_A", d.y_a.c, "F"), ("G_B", d.y_b.g, "S"),
             ("C_B", d.y_b.c, "F"), ("tank_R", d.y_t.r, "ohm"), ("tank_L", d.y_t.l, "H"),
+            ("G_A1", d.y_a.g1, "S"), ("C_A1", d.y_a.c1, "F"), ("G_B1", d.y_b.g1, "S"),
+            ("C_B1", d.y_b.c1, "F"), ("tank_G1", d.y_t.g1, "S"),
             ("tank_G", d.y_t.g, "S"), ("tank_C", d.y_t.c, "F"), ("gm_p_G", d.gm_p.g, "S"),
             ("gm_p_C", d.gm_p.c, "F"), ("gm_n_G", d.gm_n.g, "S"), ("gm_n_C", d.gm_n.c, "F"),
              ("gm_x_G", d.gm_x.g, "S"), ("gm_x_C", d.gm_x.c, "F"),

@@ -590,3 +590,32 @@ def test_shunt_conductance_slope_recovered():
     # a factor of 2 in the slope is not fitted as the same shunt
     y2 = 4.1e-3 + 5e-4 * (W / m.W_REF - 1.0)
     assert m.fit_shunt(W, y2)[0].g1 == pytest.approx(5e-4, rel=1e-9)
+
+
+def test_shunt_capacitance_slope_recovered():
+    """A susceptance that is not w C alone across the band (what a node sees of a resonance outside
+    it): j w (C0 + C1 x), slopes of both signs, fitted back exactly with the conductance's slope;
+    a constant C gives C1 = 0."""
+    for c1 in (0.2e-12, -0.2e-12, 0.0):
+        y = 4.1e-3 - 1.5e-4 * (W / m.W_REF - 1.0) + 1j * W * (0.61e-12 + c1 * (W / m.W_REF - 1.0))
+        s, res = m.fit_shunt(W, y)
+        assert (s.c, s.c1, s.g, s.g1) == (pytest.approx(0.61e-12, rel=1e-9),
+                                          pytest.approx(c1, abs=1e-21),
+                                          pytest.approx(4.1e-3, rel=1e-9),
+                                          pytest.approx(-1.5e-4, rel=1e-9))
+        assert res < 1e-9
+
+
+@pytest.mark.parametrize("g1", [6e-4, -6e-4, 0.0])
+def test_fit_tank_conductance_slope(g1):
+    """The tank of test_fit_tank_exact with its parallel conductance moving across the band
+    (G + G1 x): every parameter comes back, the slope of either sign too."""
+    r, l, g, c = W0 * 12.4e-9 / 12, 12.4e-9, 1.9e-3, 47e-15
+    y = 1 / (r + 1j * W * l) + g + g1 * (W / m.W_REF - 1.0) + 1j * W * c
+    tank, res = m.fit_tank(W, y)
+    assert tank.r == pytest.approx(r, rel=1e-6)
+    assert tank.l == pytest.approx(l, rel=1e-9)
+    assert tank.g == pytest.approx(g, rel=1e-6)
+    assert tank.g1 == pytest.approx(g1, abs=1e-9)
+    assert tank.c == pytest.approx(c, rel=1e-6)
+    assert res < 1e-9
