@@ -448,3 +448,77 @@ VCAS-VSSPA cap then tied VSSPA to VSS through it; with the ground wires (1 nH of
 series resonance near 2.3 GHz, which the node-pair admittances of the driver saw through the
 power-stage gates. Before the split the VDD-VSS and VDD-VSSPA banks shunted it.
 Fix: the VCAS line is gone (note 33); the fixtures hold VBD and VBP only.
+
+## 38. The driver re-fitted on the rated-length extraction: its own loop's gain margin (issue 16, item 8)
+Runs: scratch .ac, sp and pa runs of the RF chain with the drawn driver and power stage extracted
+(ideal bias lines, the package), the loop bench and the sp bench (signoff sim, five corners), and
+the drawn cells' own configurations.
+Cause: (1) the first cut was fitted on estimates: on the extraction its small-signal gate phase
+sat 12 deg off at tt and S21 was 14.5 dB; the tank coil (331 um) and R_A (15.2u) re-centred it (S21
+18.6 dB at tt), and the primary tuning cap 5.5u instead of 6u squares kept the power stage's own
+gate-to-RFOUT row at slow_hot (2.95 dB with 6u, 3.24 dB with 5.5u, limit 3 dB). (2) Without the node
+B shunt R_B the driver's own loop (B -> PMOS gate -> A -> tank -> B) peaks at the tank's resonance
+where its phase passes 180 deg: gain margin 3.6 dB at fast_cold, 4.6 dB at tt (own row 6 dB). R_B
+back at 350 ohm gave 6.6 to 8.0 dB but S21 12.1 dB at slow_hot; a larger R_s with a larger R_A
+(a smaller gm_p at balance) ran out of R_A at R_s 14u (the balance needs gm_p = G_A + 2 G_t).
+Fix: R_B back (2 x 4u x 10u, AC-coupled to VDD) and the driver NMOS 1.6 times as wide at the same
+current density (272u/0.6u, 16 fingers of the replica's 17 um; the stack at 4.6 mA): gain margin
+6.6 (fast_cold) to 8.1 dB (slow_hot), S21 14.4 dB at slow_hot (loop and sp benches, signoff sim of
+2c71662); R_A 13.2u and the coil 333 um re-centre the balance. The driver's own phase row (ideal
+supplies) read 8.2 deg at fast_cold with R_A 13.7u, 7.6 deg with 13.2u (limit 8 deg).
+(3) The scratch studies read the rated-length chain 4 to 6 dB low twice: the kit's schematic devices
+default to pre-layout overlaps (pre_layout=1), which the extraction switches off, and a long rppd
+bar used to "remove" R_B kept its substrate capacitance on node B. Every figure kept from them
+was re-read on the extraction.
+
+## 39. The model's fits missed the rated-length driver (issue 16, item 8)
+Run: the model bench at tt (signoff sim of 2c71662).
+Cause: "composed driver model misses the AC run: gp_composed 0.18": each fit stayed within its 3%,
+but the node pair's admittances bend across the band (the nodes see, through the power-stage
+gates and the package's ground loop, a common-mode resonance near 3.5 GHz), and the composed node
+equations amplify the fits' errors; the tank's fit (0.8%) was most of it.
+Fix: a shunt's capacitance, like its conductance, may move linearly across the band (G + G1 x +
+j w (C + C1 x)), and the tank's parallel conductance too (G + G1 x): composed 1.1% and 0.6%,
+model_agree 0.19 dB at tt. The power-stage fixture's top EMF went from 2.0 to 2.8 V: the
+rated-length driver drives the gates beyond 1.9 V at 0 dBm, and the bench gave no compression figure.
+
+## 40. VBP settled at 383 ns at slow_hot with the rated-length gates (issue 16, item 3; design review V1)
+Runs: the wake bench at the five corners (signoff sim, the drawn cells as schematics), the helper's
+scratch wake runs at slow_hot.
+Cause: the gates now hold 2 x 3.4 pF behind 2.5 kohm (8.3 pC at VBP, against 4.4 pC before): after
+the 40 ns of fast charge in ON they were still 8% short, and when FC_EN fell at READY VBP sagged 3%
+and recovered through its 10 kohm filter with about 150 ns. The fast-charge copies were late and
+weak at the start of ON: FCL followed the level shifter's slow output edge (2.5 ns), and closing
+and opening the copies' source switches kicked their gate node PF from 1.22 to 1.91 V and from 1.55
+to 0.78 V, so that VBP dipped 19%.
+Fix, in steps (t_vbp_ns at slow_hot): the VBP copy 32 times the replica (3.2 mA), FCL from the
+shifter's fast edge (349.9 ns), a 1 pF cap from the switches' gate PSWB to PF that cancels their
+kick (246.6 ns), VBP's filter cap 8 -> 16 pF (169.7 ns; 12 pF gave 169.0 ns). Dropped: the foot
+switch opened before the sources stop (VREFN jumped 10%), PD held at VDD by a dummy (320 ns), a
+separate 12.5 uA reference leg for the fast charge (VBD 256.6 ns, VBP 302.7 ns), 20 kohm and 1 pF on
+the mirror gate (the wake did not settle). With IREF 10% high VBP now settles in 170.2 ns at
+slow_hot (note 31's 237.9 ns).
+
+## 41. The die's supply rings above 3.6 V when the fast charge starts (issue 16, item 7): open
+Run: a scratch wake run at fast_cold with the die's supply nodes saved (the helper's).
+Cause: the fast-charge copies draw about 30 mA at the CHARGE edge through VDD's 1 nH bond wire: the
+die's VDD - VSS rings to 3.74 V for a few ns; the earlier bias blocks on the same core rang to
+3.73 V. Every device across the rail (the bias, fast-charge and level-shifter blocks) sees it; the
+stress probes read it on the CLAMP inverter (benches/stress_probes.inc), and in the pa bench the
+same inverter reads the rail's ripple under full drive (3.63 V at fast_cold).
+Fix: open. More, or better damped, VDD - VSS decoupling, or a slower turn-on of the copies, which
+costs VBP's settling (note 40). In signoff/pending.
+
+## 42. Layout: the rated-length cells' first checks (issue 16, item 8)
+Runs: `make layout` and the two cells' own `signoff run` while drawing (the helper's and the lead's).
+(1) M4.b: matching DN's via stack to DP's left a 0.2 um notch against DN's bar under XC1a; DP's was
+    moved to DN's shape instead.
+(2) Cnt.b, pSD.b on the guard ring: abutted ptap side bars put end contacts under 0.18 um apart; the
+    side bars stop 0.6 um short, Metal1 joining the four.
+(3) R_A's length as the trim: at 22 um its bars ran into R_s's row (Sal.a, Rppd.a, Gat.b); the DC
+    blocks now rise with a long R_A.
+(4) Symmetry: separate cascode gate rails first left CGN beside DP (CGN-DP 2.98 fF against CGP-DN
+    1.35 fF); equal risers and VSS shields made them 1.25 and 1.20 fF. A shield over DN cost gain and
+    was removed.
+(5) A VSS tie between the pair's and the cascodes' rows: the taller stack put the cascodes more
+    than 20 um from a tie (LU.b).
