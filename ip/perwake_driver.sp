@@ -35,7 +35,7 @@ XRterm G VBD VSS rppd w=10u l=1.6u
 XCvbd1 VBD VSS cap_cmim w=56.6u l=56.6u
 XCvbd2 VBD VSS cap_cmim w=56.6u l=56.6u
 
-* NMOS: 272u/0.6u ng=16 (17 um fingers, the replica's), 4.6 mA at VBD from its replica (17.1 uA/um).
+* NMOS: 272u/0.6u ng=16 (17 um fingers, the replica's), 4.64 mA at VBD from its replica (17.1 uA/um).
 * 1.6 times 125u/0.45u widened by 0.6/0.45: the gain per side,
 * gm_n / (G_B + 2 G_t), pays for R_B (scratch runs of the extracted core: the loop's gain margin at
 * fast_cold 3.6 dB with neither, 6.5 dB with both; S21 at slow_hot 15.5 and 14.5 dB).
@@ -43,7 +43,7 @@ XMn LB G VSS VSS sg13_hv_nmos w=272u l=0.6u ng=16
 
 * PMOS: 200u/0.5u ng=20 (23 uA/um at 4.6 mA). Its gate is node B, so its gate area (100 um2, about
 * 0.26 pF) is node B's largest load after the power-stage gate; the balance needs gm_eff, not W.
-* R_s: nine rppd 4u x 10u in parallel, 9 x (650 + 17.5) ohm -> 74 ohm (0.21 V). gm_eff =
+* R_s: nine rppd 4u x 10u in parallel, 9 x (650 + 17.5) ohm -> 74 ohm (0.34 V at 4.64 mA). gm_eff =
 * 1/(R_s + 1/gm_p). R_s stays light: at 2.44 GHz the PMOS's Cgs bypasses a heavier one (about
 * 250 ohm, gm_p R_s near 3), which only widens the corner spread (Perwake design failures, note 11).
 XMp LA LB S VDD sg13_hv_pmos w=200u l=0.5u ng=20

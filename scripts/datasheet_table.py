@@ -1,12 +1,21 @@
-"""The datasheet's results table: python3 scripts/datasheet_table.py SPEC_DIR RUN_NAME
+"""The datasheet's tables: python3 scripts/datasheet_table.py SPEC_DIR RUN_NAME
 
-Prints, as Markdown, one line for each row of signoff/perwake.toml (the specification's locked rows
-and the project's own) with its figure at each corner, from SPEC_DIR/values.csv of one
-`signoff run signoff/perwake.toml` (build/signoff/perwake/spec of the CI run named RUN_NAME). Rows with
-mismatch samples give the worst sample at each corner, marked (s). The source column says where the
-figure comes from: the extracted core (the drawn driver and power stage from their C-only
-extraction, the other blocks as schematics), the model against the RF chain, the RTL and its
-synthesised netlist in Icarus, or the stock OpenROAD flow. Fails if a row has no value.
+Prints, as Markdown, two tables from one `signoff run signoff/perwake.toml` (SPEC_DIR is its
+build/signoff/perwake/spec, of the CI run named RUN_NAME):
+
+- the results: one line for each row of signoff/perwake.toml (the specification's locked rows and the
+  project's own) with its figure at each corner, from SPEC_DIR/values.csv. Rows with mismatch samples
+  give the worst sample at each corner, marked (s). The source column says where the figure comes
+  from: the extracted core (the drawn driver and power stage from their C-only extraction, the other
+  blocks as schematics), the model against the RF chain, the RTL and its synthesised netlist in
+  Icarus, or the stock OpenROAD flow.
+- the device voltages: for each device group of benches/stress_probes.inc and each of Vds, Vgs and
+  Vgd (magnitudes, between the device's own terminals), the greatest that the pa bench read over its
+  levels up to 0 dBm at each corner (and, in brackets, the worst of the corner's mismatch samples),
+  then the wake bench's run at fast_cold with 0 dBm and a re-wake (every state of that run: power-down,
+  the EN and OUT_EN edges, full drive); from each run folder's post.log (name = value lines).
+
+Fails if a row has no value, or a run folder, its post.log or a figure is missing.
 """
 
 from __future__ import annotations
@@ -75,7 +84,58 @@ def main(argv: list[str]) -> int:
         if bench == "model" and not row["figure"].endswith("_err_db"):
             source = "model, fitted to the extracted cells"
         print(f"| {name} ({row['figure']}) | {limit_text(row)} | {' | '.join(cells)} | {source} |")
+    print()
+    stress_table(spec, run)
     return 0
+
+
+# Device groups of benches/stress_probes.inc (perwake.pa.STRESS_GROUPS) and the datasheet's names.
+GROUPS = (("mn", "driver NMOS"), ("mp", "driver PMOS"), ("m12", "common-source pair"),
+          ("m34", "cascodes"), ("mcl", "gate clamps"), ("icl", "CLAMP inverter (across the supply)"))
+KINDS = ("ds", "gs", "gd")
+WAKE_EDGES = "fast_cold_wake_lvl_0_wake_rewake_1"
+
+
+def figures_of(folder: Path) -> dict[str, float]:
+    """The name = value lines of a run folder's post.log."""
+    log = folder / "post.log"
+    if not log.is_file():
+        raise SystemExit(f"datasheet_table.py: missing {log}")
+    out = {}
+    for line in log.read_text().splitlines():
+        name, eq, value = line.partition(" = ")
+        if eq:
+            out[name.strip()] = float(value)
+    return out
+
+
+def figure(figs: dict[str, float], name: str, folder: Path) -> float:
+    if name not in figs:
+        raise SystemExit(f"datasheet_table.py: no {name} in {folder / 'post.log'}")
+    return figs[name]
+
+
+def stress_table(spec: Path, run: str) -> None:
+    pa = spec / "pa"
+    nominal = {c: (pa / c, figures_of(pa / c)) for c in CORNERS}
+    samples = {c: [(f, figures_of(f)) for f in sorted(pa.glob(f"{c}_sample_*"))] for c in CORNERS}
+    edges_folder = spec / "wake" / WAKE_EDGES
+    edges = figures_of(edges_folder)
+    print(f"| device, voltage between its own terminals (V) | {' | '.join(CORNERS)} | "
+          f"wake, fast_cold, 0 dBm, re-wake | Source ({run}) |")
+    print("|---|" + "---|" * len(CORNERS) + "---|---|")
+    for g, label in GROUPS:
+        for k in KINDS:
+            name = f"v{k}_{g}_max_v"
+            cells = []
+            for c in CORNERS:
+                folder, figs = nominal[c]
+                v = figure(figs, name, folder)
+                worst = [figure(f, name, fo) for fo, f in samples[c]]
+                cells.append(f"{v:.2f}" + (f" ({max(worst):.2f} s)" if worst else ""))
+            kind = {"ds": "Vds", "gs": "Vgs", "gd": "Vgd"}[k]
+            print(f"| {label}, {kind} | {' | '.join(cells)} | {figure(edges, name, edges_folder):.2f} | "
+                  f"extracted core |")
 
 
 if __name__ == "__main__":

@@ -8,8 +8,10 @@ the NMOS drain, so the stage turns the single-ended input into a differential dr
 transformer. A differential cascode power stage drives a lumped output transformer into 50 ohm. A bias
 generator mirrored from a bench reference current, a fast-charge path with power-down switches, and a
 SystemVerilog sequencer give it a defined wake-up from power-down. It is judged in a package: bond
-wires to every supply and ground pin, three ground pins (VSS, VSSPA, RFGND), on-die decoupling, and
-coils modelled from their spiral geometry.
+wires to every supply and ground pin, the power stage's supply on a pin of its own (VDDPA), three
+ground pins (VSS, VSSPA, RFGND), on-die decoupling, and coils modelled from their spiral geometry.
+Every hv device is drawn at the length at which the kit rates its gate (NMOS 0.6 um, PMOS 0.5 um or
+more), and the benches read each device's voltages between its own terminals.
 
 ## Quick start
 
@@ -34,7 +36,7 @@ at 2.44 GHz, output 1 dB compression 10.9 dBm, gate balance at compression 0.02 
 ## Block diagram
 
 ```
-                   VDD                                  VDD (primary centre tap)
+                   VDD                                  VDDPA (primary centre tap)
                     |                                    |
                  rppd R_s                       DP -- L_p --+-- L_p -- DN      L_s (Q 10, k 0.75)
                     |                            |   coil_xfmr         |   RFOUT --+-- 50 ohm
@@ -52,11 +54,12 @@ at 2.44 GHz, output 1 dB compression 10.9 dBm, gate balance at compression 0.02 
           to VBD
 
   IREF -> perwake_bias -> VREFN, VBD_RAW, VBP_RAW -> perwake_fastcharge (filters, 15x and 32x
-          fast-charge copies, power-down pull-downs, CLAMP) -> VBD, VBP; the cascode gates sit at
-          VDD through their own rppd
+          fast-charge copies, power-down pull-downs, CLAMP) -> VBD, VBP; each cascode gate sits at
+          VDD through its own rppd (10 kohm) with 0.30 pF to VSSPA, so it follows a fraction of its
+          drain
   CLK, EN -> perwake_seq (SystemVerilog, VDDL, clock gated by sg13g2_lgcp_1) -> kit buffers ->
           level shifters -> FC_EN, BIAS_EN, OUT_EN; READY
-  perwake_decap: VDD-VSSPA at the centre tap, VDD-VSS at the driver (each damped), VDDL-VSS
+  perwake_decap: VDDPA-VSSPA at the centre tap, VDD-VSS at the driver (each damped), VDDL-VSS
   grounds: VSS (driver, input, bias, logic; the only substrate tie), VSSPA (power stage), RFGND
   (the secondary's cold end), each its own pin with two bond wires in benches/package.inc
 ```
@@ -67,25 +70,25 @@ at 2.44 GHz, output 1 dB compression 10.9 dBm, gate balance at compression 0.02 
 | ip/perwake_bias.sp | bias generator (replicas of one driver NMOS finger and one power-stage finger) |
 | ip/perwake_fastcharge.sp | level shifters, bias-line filters, fast-charge copies, pull-downs, CLAMP |
 | ip/perwake_lvlshift.sp | VDDL to VDD level shifter |
-| ip/perwake_decap.sp | on-die decoupling: VDD-VSSPA and VDD-VSS banks of MIM, each with an R-C damper in parallel; VDDL-VSS damped in series |
+| ip/perwake_decap.sp | on-die decoupling: VDDPA-VSSPA and VDD-VSS banks of MIM, each with an R-C damper in parallel; VDDL-VSS damped in series |
 | ip/coils.lib | the tank coil (Q 12) and the output transformer (Q 10, k 0.75, an assumption) as physical pi models computed from their spiral geometry (no EM solver here); their bench benches/coils.sp and test tests/test_coils.py |
 | ip/perwake_rf.sp | analog top: the six leaves, the two coils, the wire loads between the cells and to the coils |
 | ip/perwake.sp | whole macro: perwake_rf and the sequencer in ngspice's d_cosim (Icarus) |
 | ip/perwake_gl.sp | whole macro with the sequencer synthesised to kit cells, for power-down current |
 | rtl/perwake_seq.sv | wake-up sequencer: OFF, CHARGE (fast charge and bias), BIAS, ON (output; fast charge on again until READY, second review case 1), READY |
 | perwake/ | measurements (product code): tone fits, compression, imbalance, K and Delta, wake time, PAE; the model (perwake/model.py) and its bench; the driver's loop probe (perwake/loop.py) |
-| benches/ | package.inc, the package every RF bench holds (bond wires, the board's ground at node 0); ngspice decks sp, pa (eight levels to 0 dBm), wake, idle, pd and their plans; the model bench's decks (model_*.sp); driver_cell and ps_cell, each drawn cell alone with its next stage as load; the sequencer's bench (perwake_seq_tb.sv around its reference model perwake_seq_ref.sv), its reset test (perwake_seq_reset_tb.sv) and their script logic.sh |
+| benches/ | package.inc, the package every RF bench holds (bond wires, the board's ground at node 0); ngspice decks sp, pa (eight levels to 0 dBm; its body pa_body.inc), top (the pa deck's body held at 0 dBm alone, a short run), wake, idle, pd and their plans; stress_probes.inc, the probes of every RF-path device's Vds, Vgs and Vgd between its own terminals (and the CLAMP inverter's, across the supply), held by pa, top and wake; the model bench's decks (model_*.sp); driver_cell and ps_cell, each drawn cell alone with its next stage as load; the sequencer's bench (perwake_seq_tb.sv around its reference model perwake_seq_ref.sv), its reset test (perwake_seq_reset_tb.sv) and their script logic.sh |
 | flow/ | the sequencer through the kit's stock OpenROAD flow, fill, the kit's KLayout deck and timing at the slow and fast corners (run.sh, the signoff bench flow) |
 | scripts/ | the sequencer's synthesis and SPICE generator; s2p.py (Touchstone files); datasheet_plots.py and datasheet_table.py (the datasheet's plots and table) |
 | requirements.txt | the pinned Python packages that make and .ci/run install |
 | layout/draw_core.py | draws perwake_driver and perwake_ps from the kit's KLayout PCells (`make layout`: build/layout/*.gds, layout/*.png) |
 | signoff/perwake.toml | the macro's sign-off configuration: every locked row and the project's own, the drawn core simulated from its C-only extraction, every RF bench in the package |
 | quick/perwake_quick.toml | `make`'s one wake run at typical (not a sign-off) |
-| sweeps/ | the IREF sweep (45 and 55 uA, `make iref`) and the winding-capacitance sweep (0.7 and 1.3 of the model, `make coilcap`), outside CI, records docs/iref.md, docs/coilcap.md; macro.toml, the cells, drawn core, simulator settings and RF benches that these, the crossings and quick/ include |
+| sweeps/ | the IREF sweep (45 and 55 uA, `make iref`), the winding-capacitance sweep (0.7 and 1.3 of the model, `make coilcap`), the wire sweep (each pin's wires at half and twice their inductance, `make wires`) and the wake stress sweep (0 dBm wake-up and re-wake at every corner and sample, `make wakestress`), outside CI, records docs/iref.md, docs/coilcap.md, docs/wires.md, docs/wakestress.md; macro.toml, the cells, drawn core, simulator settings and RF benches that these, the crossings and quick/ include |
 | signoff/perwake_driver.toml, signoff/perwake_ps.toml | each drawn cell's own configuration: DRC, LVS, and one row on the cell alone, extracted (the driver's loaded by the drawn power stage) |
 | crossings/perwake_crossings.toml | the crossing corners, run outside CI by `make crossings` (record: docs/crossings.md, of commit 7c702c5, before the 8.2 pF input block, the package, the coils' pi models and the eight-level pa plan; not re-run since) |
-| tests/faults/ | planted faults: fc_clamp_polarity.patch and the model's (circuit), ps_cgate_via_missing.patch (layout), seq_settle_count.patch (logic) |
-| docs/ | datasheet.md (the datasheet and its plots ds_*.png), failures.md (design failures), review.md (review table), crossings.md, iref.md and coilcap.md (the records of runs outside CI) |
+| tests/faults/ | planted faults: fc_clamp_polarity.patch (circuit, the gain row), bias_vbp_replica_width.patch (circuit, the model's gain row), ps_cgate_cap_size.patch (circuit and layout together, the top bench's stress row), ps_cgate_via_missing.patch (layout, LVS), seq_settle_count.patch (logic) |
+| docs/ | datasheet.md (the datasheet and its plots ds_*.png), failures.md (design failures), review.md (review table), crossings.md, iref.md, coilcap.md, wires.md and wakestress.md (the records of runs outside CI) |
 
 The drawn core (layout/perwake_ps.png, layout/perwake_driver.png; `make layout` of this commit):
 
@@ -217,6 +220,8 @@ signoff/pending (Perwake design failures, note 18).
     make datasheet RUN="CI 1a2b3c4"   # the datasheet's plots and table from the last make check
     make iref     # IREF at 45 and 55 uA, sp, pa and wake at the five corners, outside CI (18 minutes)
     make coilcap  # the coils' winding capacitance at 0.7 and 1.3 of the model, pa, outside CI (4 minutes)
+    make wires    # each pin's bond wires at half and twice their inductance, sp, outside CI (a minute)
+    make wakestress  # wake-up and re-wake at 0 dBm, every corner and sample, outside CI (about 35 minutes)
     make crossings  # the crossing corners, outside CI (about 13 minutes on 8 cores)
 
 CI runs `make` and then `make check` (`.ci/run`, which installs what it uses first).

@@ -30,9 +30,10 @@ rows come from Icarus and the kit's stock OpenROAD flow.
 |---|---|---|---|
 | RFIN | in | RF | single-ended input, 50 ohm termination to the NMOS bias, AC-coupled inside (8.2 pF) |
 | RFOUT | out | RF | single-ended output into 50 ohm: the transformer's secondary, other end at RFGND (DC at 0 V) |
-| VDD | supply | 3.0 to 3.6 V | driver, power stage (through the primary's centre tap), bias |
+| VDD | supply | 3.0 to 3.6 V | driver, bias, fast-charge, level shifters, the cascode gates' feeds |
+| VDDPA | supply | VDD's supply | the power stage: the primary's centre tap and its VDDPA-VSSPA bank; bond it on two wires of its own, tied to VDD's supply on the board |
 | VSS | ground | 0 V | driver, input termination, bias, fast-charge, level shifters, sequencer; the only substrate tie |
-| VSSPA | ground | 0 V | the power stage's sources, gate clamps and VCAS decoupling; does not tap the substrate |
+| VSSPA | ground | 0 V | the power stage's sources, gate clamps and cascode gate caps; does not tap the substrate |
 | RFGND | ground | 0 V | the secondary's cold end and its tuning cap; return it at the RFOUT pad |
 | VDDL | supply | 1.08 to 1.32 V | sequencer and the level shifters' inputs; any VDDL with any VDD |
 | IREF | in | VDD | 50 uA +-10% reference current sunk from the system; opened in power-down |
@@ -52,12 +53,15 @@ rows come from Icarus and the kit's stock OpenROAD flow.
 | carrier | 2.40 to 2.48 GHz, 2.44 GHz centre | |
 | input level | up to 0 dBm available (the rated maximum) | the pa bench's eight levels, -20 to 0 dBm |
 | source, load | 50 ohm, 50 ohm | |
-| package | each supply pin (VDD, VDDL) through a 1 nH, 0.3 ohm bond wire; each ground pin (VSS, VSSPA, RFGND) through two in parallel (0.5 nH, 0.15 ohm) | every RF bench (benches/package.inc); K also with the ground wires at twice their inductance |
+| package | VDD and VDDL each through a 1 nH, 0.3 ohm bond wire; VDDPA and each ground pin (VSS, VSSPA, RFGND) through two in parallel (0.5 nH, 0.15 ohm) | every RF bench (benches/package.inc); K also with the ground wires, and with every wire, at twice their inductance; each pin's wires at half and twice in the wire sweep (docs/wires.md) |
 
-On-die decoupling (ip/perwake_decap.sp): VDD-VSSPA 14.7 pF and VDD-VSS 7.4 pF, each with an R-C
+On-die decoupling (ip/perwake_decap.sp): VDDPA-VSSPA 14.7 pF and VDD-VSS 7.4 pF, each with an R-C
 damper in parallel (7.4 pF, 11.6 ohm), and VDDL-VSS 2 pF damped in series. An integrator keeps the
 three grounds on separate pads and wires as far as the board's ground plane: one wire shared by the
-three gave K below 1 (design review P3).
+three gave K below 1 (design review P3). VDDPA is a supply pin of its own for the same reason: with
+the power stage's carrier current on VDD's wire, past the driver PMOS's source, K fell to 1.04 at
+2.58 GHz with the ground wires doubled (design review S1); the board ties VDDPA to VDD's supply, on
+two wires of its own.
 
 Wake-up: EN rises (asynchronous to CLK); two clocks release the reset synchroniser, then CHARGE
 (fast charge and bias, N_FC = 3 clocks), BIAS (N_BIAS = 2), ON (output enabled, N_SETTLE = 2), READY.

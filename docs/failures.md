@@ -522,3 +522,18 @@ Runs: `make layout` and the two cells' own `signoff run` while drawing (the help
     was removed.
 (5) A VSS tie between the pair's and the cascodes' rows: the taller stack put the cascodes more
     than 20 um from a tie (LU.b).
+
+## 43. Power-down stress: the input's carrier return moves the die's supplies against VSSPA (issue 16, item 7): open
+Runs: the wake bench at fast_cold (signoff sim of 8904908: stress_power_down 3.612 V against 3.6 V;
+at tt with vdd 3.6 V, 3.610 V); a scratch copy of that run, 21 ns of power-down with the die's
+supply and ground nodes saved.
+Cause: the wake bench drives RFIN at -10 dBm from the start, in power-down too. The input's current
+returns to the board through VSS's two wires (0.5 nH, 7.7 ohm at 2.44 GHz), so the die's VSS moves
++-12 mV at the carrier, and the die's VDD follows it through the VDD-VSS bank (its wire is an open
+at the carrier): VDD - VSSPA reaches 3.619 V. The devices from a VDD-level node to VSSPA (the gate
+clamps, whose gates CLAMP holds at VDD in power-down, sources at VSSPA) see it: Vgs 3.612 V. Every
+device whose terminals span the full supply sees the supply's ripple, so a limit equal to the
+highest supply leaves no room for any: VDD - VSS alone reaches 3.609 V here. At 0 dBm the ripple
+would be about three times larger (not run).
+Fix: open. Candidates: the clamps' sources and the CLAMP inverter on the ground that VDD follows (VSS),
+or the input's shunt return on a pin of its own; both change the drawn power stage. In signoff/pending.
