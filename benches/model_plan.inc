@@ -28,14 +28,15 @@
 .param model_drv_lvl1=-20 model_drv_lvl2=-12 model_drv_lvl3=-9 model_drv_lvl4=-7 model_drv_lvl5=-5
 .param model_drv_lvl6=-3 model_drv_lvl7=-1 model_drv_lvl8=1
 * Power-stage fixture: ten peak EMF amplitudes (V) of each antiphase gate source, stepped as above.
-* The gate sits near half of the EMF behind the driver's output resistance, so the differential
-* gate amplitude spans about 0.02 to 2.7 V: the rated-length driver drives the gates past 1.9 V at
-* the pa plan's top level (the first model runs of the rated-length core stopped there). The
+* The gates load the sources through the driver's output resistance, so the differential gate
+* amplitude is a fraction of the EMF: at fast_cold 2.8 V of EMF gave 1.23 V, short of the 1.29 V
+* that the chain reaches at the pa plan's top level, 0 dBm (CI of 5d3703e lost the model's
+* compression rows there), so the top step is 3.6 V. The
 * sources hold the gates' DC level through about 200 ohm, so short steps settle: 6 ns and 16 ns
 * steps gave the same compression within 0.004 dB (scratch runs, tt, the cut with a 2 pF input block).
 .param model_ps_t0=1e-9 model_ps_tstep=6e-9 model_ps_tramp=1e-9 model_ps_twin=2.5e-9 model_ps_n=10
 .param model_ps_v1=0.02 model_ps_v2=0.2 model_ps_v3=0.35 model_ps_v4=0.5 model_ps_v5=0.65
-.param model_ps_v6=0.8 model_ps_v7=1.0 model_ps_v8=1.4 model_ps_v9=2.0 model_ps_v10=2.8
+.param model_ps_v6=0.8 model_ps_v7=1.0 model_ps_v8=1.4 model_ps_v9=2.0 model_ps_v10=3.6
 * The chain's compression is searched on a grid of available input power of this step (dB).
 .param model_grid_db=0.05
 * RF chain, run (d): the pa bench's levels (benches/pa_plan.inc), each held model_chain_tstep after a

@@ -537,3 +537,31 @@ highest supply leaves no room for any: VDD - VSS alone reaches 3.609 V here. At 
 would be about three times larger (not run).
 Fix: open. Candidates: the clamps' sources and the CLAMP inverter on the ground that VDD follows (VSS),
 or the input's shunt return on a pin of its own; both change the drawn power stage. In signoff/pending.
+
+## 44. oP1dB at slow_hot under the plan's budget on the rated-length core (issue 16): open
+Runs: `make iref` of 8904908 (the pa bench at slow_hot with 45 and 55 uA); the drawn power stage's own
+row (ps_cell bench, signoff run of perwake_ps while drawing).
+Figures: oP1dB at slow_hot 7.32 dBm with 45 uA and 7.06 dBm with 55 uA, against the plan's 7.5 dBm
+(design review W4) and 9.60 dBm on the 0.45 um core (CI 3169d70); the specification's 6 dBm is met.
+In the 45 uA run's levels (pa_levels.csv) the gates' swing grows in proportion to the input up to
+0 dBm, while the gain from gate to RFOUT falls steadily from the first level (2.77 V/V at -20 dBm,
+2.25 V/V at 0 dBm): the power stage compresses, not the driver. The stage's small-signal gain from
+gate to RFOUT at slow_hot fell with the re-fit (ps_cell 4.44 dB in CI 3169d70, 3.24 dB now, the
+primary tuning cap 5.5u; note 38), so the gates swing further for the same output. The scratch
+runs of note 33 had already read 7.64 to 7.81 dBm at slow_hot with the cascode gates following, at
+each of the gate levels tried (VDD - 0.3 V to VDD): the swing's sharing costs the stage headroom at
+3.0 V. Neither reading is isolated by a controlled run.
+Fix: open. In signoff/pending with CI's nominal figure.
+
+## 45. The model lost its compression rows at fast_cold: the power-stage fixture's top level (issue 16)
+Run: CI of 5d3703e (the model bench at fast_cold printed the gains only: "level 0.000 dBm drives the
+gates beyond the power-stage fixture's levels"); reproduced by `signoff sim` of the model bench at
+fast_cold on the same tree.
+Cause: the power-stage fixture's top EMF, 2.8 V, gave 1.23 V of differential gate amplitude at
+fast_cold (the gates load the sources through the driver's output resistance), while the chain
+reaches 1.29 V at the pa plan's top level, 0 dBm. The model reads its compression at the pa bench's
+own levels, every one of which must lie inside the fixture's levels, so it gave no figure (never an
+extrapolation), and the rows model_agree and model_op1db failed as not measured.
+Fix: the fixture's top step at 3.6 V of EMF (benches/model_plan.inc). The model bench at the five
+corners (signoff sim on the fixed tree): op1db_err_db 0.08 (fast_cold) to 0.32 dB (slow_cold), the
+model's oP1dB 7.54 (slow_hot) to 9.72 dBm.
