@@ -413,8 +413,9 @@ at VDD - 0.3, - 0.1 V and VDD with C_c 0.3 pF: 4.20, 4.00, 3.89 V, the two devic
 0.15 V of each other (3.89 and 3.76 V); (3) C_c 0.22 pF at VDD: 3.89 V, now the common-source
 device the worse (3.67 V on the cascode). A lower load resistance would cut the swing only with the
 compression point (a current-limited stage at slow_hot loses P1dB in proportion). The rows
-stress_levels and stress_edges stand in signoff/pending with their best figures; the greatest
-gate-drain and gate-source voltages stay under the kit's 3.3 V gate rating (the datasheet).
+stress_levels and stress_edges stand in signoff/pending with their best figures. The gate
+voltages are not all under the kit's 3.3 V gate rating: at fast_cold the common-source devices'
+gate-drain reaches about 3.4 V (the datasheet's device-voltage table gives CI's figures).
 
 ## 35. Cross-coupled neutralisation with following cascode gates: positive feedback (issue 16, item 5)
 Runs: scratch sp runs at fast_cold in the package, the ground and supply wires at 1x and 2x, and
@@ -523,20 +524,31 @@ Runs: `make layout` and the two cells' own `signoff run` while drawing (the help
 (5) A VSS tie between the pair's and the cascodes' rows: the taller stack put the cascodes more
     than 20 um from a tie (LU.b).
 
-## 43. Power-down stress: the input's carrier return moves the die's supplies against VSSPA (issue 16, item 7): open
+## 43. Power-down stress: the input's tone on devices that span the supply (issue 16, item 7): open
 Runs: the wake bench at fast_cold (signoff sim of 8904908: stress_power_down 3.612 V against 3.6 V;
-at tt with vdd 3.6 V, 3.610 V); a scratch copy of that run, 21 ns of power-down with the die's
-supply and ground nodes saved.
-Cause: the wake bench drives RFIN at -10 dBm from the start, in power-down too. The input's current
-returns to the board through VSS's two wires (0.5 nH, 7.7 ohm at 2.44 GHz), so the die's VSS moves
-+-12 mV at the carrier, and the die's VDD follows it through the VDD-VSS bank (its wire is an open
-at the carrier): VDD - VSSPA reaches 3.619 V. The devices from a VDD-level node to VSSPA (the gate
-clamps, whose gates CLAMP holds at VDD in power-down, sources at VSSPA) see it: Vgs 3.612 V. Every
-device whose terminals span the full supply sees the supply's ripple, so a limit equal to the
-highest supply leaves no room for any: VDD - VSS alone reaches 3.609 V here. At 0 dBm the ripple
-would be about three times larger (not run).
-Fix: open. Candidates: the clamps' sources and the CLAMP inverter on the ground that VDD follows (VSS),
-or the input's shunt return on a pin of its own; both change the drawn power stage. In signoff/pending.
+at tt with vdd 3.6 V, 3.610 V); CI of 5d3703e (3.6735 V at fast_hot, 3.61 V at fast_cold); the wake
+bench at fast_hot on 88e447c (signoff sim: 3.6735 V), and scratch copies of that run cut to its 22
+ns of power-down (the extracted core, the package; fast_hot and fast_cold).
+Cause: the wake bench drives RFIN at -10 dBm from the start, in power-down too. Two mechanisms: (a)
+at fast_hot the driver NMOS is off with its drain LB pulled to 3.58 V (the diode-connected PMOS
+against the NMOS's leakage), while its gate carries the tone, 0.09 V about VSS: gate-drain 3.67 V
+(3.87 V at 0 dBm). (b) The input's current returns to the board through VSS's two wires (0.5 nH, 7.7
+ohm at 2.44 GHz), so the die's VSS moves +-12 mV at the carrier; the die's VDD follows it through
+the VDD-VSS bank, whose wire carries the difference: VDD - VSS reaches 3.604 V (fast_hot) to 3.609 V
+(fast_cold), VDD - VSSPA 3.61 V. Every device across the rail sees it: the gate clamps (CLAMP at
+VDD, sources at VSSPA), the CLAMP inverter. The rail's average is the board's 3.6 V (no DC current
+flows in power-down), so any ripple takes its peak past a limit equal to the highest supply.
+Attempts, each recorded (scratch power-down runs, greatest device voltage at fast_cold / fast_hot,
+-10 dBm; the unchanged core 3.611 / 3.673 V): (1) the VDD-VSS bank doubled: 3.610 / 3.672 V; (2) the
+driver's gate shorted to VSS in power-down by a 20u/0.6u NMOS driven by CLAMP: the tone at the gate
+falls (gate-drain 3.657 V at fast_hot), but the input's current now returns through VSS at once and
+the rail's ripple grows (3.619 V at fast_cold); (3) the clamps' sources on VSS, the ground VDD
+follows: their gate-source is then the rail, 3.605 / 3.669 V; all three together 3.609 / 3.652 V
+(3.627 / 3.805 V at 0 dBm; with the clamps moved, their probes read against VSS). No arrangement of
+the cells alone keeps a device that spans the rail under the rail's own peak; a cut would need the
+driver's supply switched off in power-down (its drain then falls) and the input's current kept off
+the supplies' ground, both a redraw of the driver and of the package's pins.
+Fix: open. The row stress_power_down stands in signoff/pending with CI's figure.
 
 ## 44. oP1dB at slow_hot under the plan's budget on the rated-length core (issue 16): open
 Runs: `make iref` of 8904908 (the pa bench at slow_hot with 45 and 55 uA); the drawn power stage's own
