@@ -82,14 +82,14 @@ crossings: build layout
 	  signoff sim crossings/perwake_crossings.toml $$b || rc=1; done; exit $$rc
 
 # The IREF sweep (outside CI): sp, pa (nominal) and wake at 45 and 55 uA at the five corners of
-# sweeps/perwake_iref.toml; recorded in "Perwake IREF sweep" (docs/). About 15 minutes on 8 cores.
+# sweeps/perwake_iref.toml; recorded in "Perwake IREF sweep" (docs/). About 20 minutes on 8 cores.
 iref: build layout
 	@rc=0; for b in sp pa wake; do echo "== signoff sim sweeps/perwake_iref.toml $$b"; \
 	  signoff sim sweeps/perwake_iref.toml $$b --samples 0 || rc=1; done; exit $$rc
 
 # The winding-capacitance sweep (outside CI): pa (nominal) with every coil's winding capacitance at
 # 0.7 and 1.3 of its model, at the corners of sweeps/perwake_coilcap.toml; recorded in "Perwake
-# winding-capacitance sweep" (docs/). About 6 minutes on 8 cores.
+# winding-capacitance sweep" (docs/). About 6.5 minutes on 8 cores.
 coilcap: build layout
 	signoff sim sweeps/perwake_coilcap.toml pa --samples 0
 
@@ -101,7 +101,7 @@ wires: build layout
 
 # The wake stress sweep (outside CI): a wake-up, EN low and a re-wake at 0 dBm, at the five corners and
 # their eight mismatch samples (sweeps/perwake_wakestress.toml); recorded in "Perwake wake stress
-# sweep" (docs/). About 35 minutes on 8 cores.
+# sweep" (docs/). About an hour on 8 cores (forty runs of about 11 minutes).
 wakestress: build layout
 	signoff sim sweeps/perwake_wakestress.toml wake
 

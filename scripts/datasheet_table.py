@@ -1,6 +1,6 @@
 """The datasheet's tables: python3 scripts/datasheet_table.py SPEC_DIR RUN_NAME
 
-Prints, as Markdown, two tables from one `signoff run signoff/perwake.toml` (SPEC_DIR is its
+Prints, as Markdown, three tables from one `signoff run signoff/perwake.toml` (SPEC_DIR is its
 build/signoff/perwake/spec, of the CI run named RUN_NAME):
 
 - the results: one line for each row of signoff/perwake.toml (the specification's locked rows and the
@@ -14,6 +14,9 @@ build/signoff/perwake/spec, of the CI run named RUN_NAME):
   levels up to 0 dBm at each corner (and, in brackets, the worst of the corner's mismatch samples),
   then the wake bench's run at fast_cold with 0 dBm and a re-wake (every state of that run: power-down,
   the EN and OUT_EN edges, full drive); from each run folder's post.log (name = value lines).
+- the figures that the benches print and no row holds (the plan's budgets among them), at each
+  corner's nominal run, with the worst mismatch sample in brackets where the pa bench has samples;
+  the model bench's figures from its command.log (the same name = value lines).
 
 Fails if a row has no value, or a run folder, its post.log or a figure is missing.
 """
@@ -86,6 +89,8 @@ def main(argv: list[str]) -> int:
         print(f"| {name} ({row['figure']}) | {limit_text(row)} | {' | '.join(cells)} | {source} |")
     print()
     stress_table(spec, run)
+    print()
+    held_by_no_row(spec, run)
     return 0
 
 
@@ -96,15 +101,15 @@ KINDS = ("ds", "gs", "gd")
 WAKE_EDGES = "fast_cold_wake_lvl_0_wake_rewake_1"
 
 
-def figures_of(folder: Path) -> dict[str, float]:
-    """The name = value lines of a run folder's post.log."""
-    log = folder / "post.log"
+def figures_of(folder: Path, log_name: str = "post.log") -> dict[str, float]:
+    """The name = value lines of a run folder's post.log (or another log of it)."""
+    log = folder / log_name
     if not log.is_file():
         raise SystemExit(f"datasheet_table.py: missing {log}")
     out = {}
     for line in log.read_text().splitlines():
         name, eq, value = line.partition(" = ")
-        if eq:
+        if eq and " " not in name.strip():
             out[name.strip()] = float(value)
     return out
 
@@ -140,3 +145,43 @@ def stress_table(spec: Path, run: str) -> None:
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
+
+
+# Figures that no row holds: (bench, figure, label, format, worse): worse "min" or "max" picks the
+# mismatch samples' worst for the pa bench's figures.
+HELD_BY_NO_ROW = (
+    ("sp", "s21_min_band_db", "S21, least across 2.40 to 2.48 GHz (dB)", "{:.2f}", "min"),
+    ("sp", "s21_peak_ghz", "S21 peak (GHz)", "{:.3f}", None),
+    ("sp", "k_min_ghz", "frequency of K's least (GHz)", "{:.2f}", None),
+    ("model", "op1db_tran_dbm", "oP1dB of the RF chain with the bias held (model bench, dBm)", "{:.2f}", None),
+    ("pa", "am_pm_deg", "AM-PM at compression (pa, deg)", "{:.2f}", None),
+    ("pa", "pout_top_dbm", "output power at 0 dBm available input (pa, dBm)", "{:.2f}", "min"),
+    ("pa", "pae_top_pct", "PAE at 0 dBm available input (pa, %)", "{:.1f}", "min"),
+    ("pa", "imb_amp_worst_db", "worst amplitude imbalance, levels up to compression (pa, dB; plan 0.8 dB)", "{:.2f}", "max"),
+    ("pa", "imb_amp_all_db", "worst amplitude imbalance, levels up to 0 dBm (pa, dB; next issue 1.0 dB)", "{:.2f}", "max"),
+    ("pa", "imb_phase_all_deg", "worst phase error, levels up to 0 dBm (pa, deg)", "{:.2f}", "max"),
+    ("pa", "pmos_vdg_margin_v", "driver PMOS gate-drain margin at compression (pa, V; plan positive)", "{:.2f}", "min"),
+    ("pa", "pmos_vdg_margin_all_v", "driver PMOS gate-drain margin, levels up to 0 dBm (pa, V)", "{:.2f}", "min"),
+    ("wake", "t_ready_ns", "READY after EN (wake, ns)", "{:.1f}", None),
+    ("wake", "vstress_pd_v", "greatest device voltage in power-down, -10 dBm input (wake, V)", "{:.3f}", None),
+    ("idle", "p_dc_mw", "DC power, no input (idle, mW)", "{:.1f}", None),
+)
+
+
+def held_by_no_row(spec: Path, run: str) -> None:
+    print(f"| figure | {' | '.join(CORNERS)} | Source ({run}) |")
+    print("|---|" + "---|" * len(CORNERS) + "---|")
+    for bench, name, label, fmt, worse in HELD_BY_NO_ROW:
+        log = "command.log" if bench == "model" else "post.log"
+        cells = []
+        for c in CORNERS:
+            folder = spec / bench / c
+            v = figure(figures_of(folder, log), name, folder)
+            text = fmt.format(v)
+            if bench == "pa" and worse:
+                worst = [figure(figures_of(f), name, f) for f in sorted((spec / "pa").glob(f"{c}_sample_*"))]
+                if worst:
+                    text += f" ({fmt.format((min if worse == 'min' else max)(worst))} s)"
+            cells.append(text)
+        source = "model bench, the extracted RF chain" if bench == "model" else "extracted core"
+        print(f"| {label} | {' | '.join(cells)} | {source} |")

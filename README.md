@@ -79,7 +79,7 @@ at 2.44 GHz, output 1 dB compression 10.9 dBm, gate balance at compression 0.02 
 | perwake/ | measurements (product code): tone fits, compression, imbalance, K and Delta, wake time, PAE; the model (perwake/model.py) and its bench; the driver's loop probe (perwake/loop.py) |
 | benches/ | package.inc, the package every RF bench holds (bond wires, the board's ground at node 0); ngspice decks sp, pa (eight levels to 0 dBm; its body pa_body.inc), top (the pa deck's body held at 0 dBm alone, a short run), wake, idle, pd and their plans; stress_probes.inc, the probes of every RF-path device's Vds, Vgs and Vgd between its own terminals (and the CLAMP inverter's, across the supply), held by pa, top and wake; the model bench's decks (model_*.sp); driver_cell and ps_cell, each drawn cell alone with its next stage as load; the sequencer's bench (perwake_seq_tb.sv around its reference model perwake_seq_ref.sv), its reset test (perwake_seq_reset_tb.sv) and their script logic.sh |
 | flow/ | the sequencer through the kit's stock OpenROAD flow, fill, the kit's KLayout deck and timing at the slow and fast corners (run.sh, the signoff bench flow) |
-| scripts/ | the sequencer's synthesis and SPICE generator; s2p.py (Touchstone files); datasheet_plots.py and datasheet_table.py (the datasheet's plots and table) |
+| scripts/ | the sequencer's synthesis and SPICE generator; s2p.py (Touchstone files); datasheet_plots.py and datasheet_table.py (the datasheet's plots and tables); runs_table.py (the runs table below, from a run's folders) |
 | requirements.txt | the pinned Python packages that make and .ci/run install |
 | layout/draw_core.py | draws perwake_driver and perwake_ps from the kit's KLayout PCells (`make layout`: build/layout/*.gds, layout/*.png) |
 | signoff/perwake.toml | the macro's sign-off configuration: every locked row and the project's own, the drawn core simulated from its C-only extraction, every RF bench in the package |
@@ -218,10 +218,10 @@ signoff/pending (Perwake design failures, note 18).
     make layout   # draws the core's two cells (KLayout, the kit's PCells)
     make s2p      # Touchstone files of the extracted core in the package, one a corner, into build/s2p/
     make datasheet RUN="CI 1a2b3c4"   # the datasheet's plots and table from the last make check
-    make iref     # IREF at 45 and 55 uA, sp, pa and wake at the five corners, outside CI (18 minutes)
-    make coilcap  # the coils' winding capacitance at 0.7 and 1.3 of the model, pa, outside CI (4 minutes)
+    make iref     # IREF at 45 and 55 uA, sp, pa and wake at the five corners, outside CI (20 minutes on 8 cores)
+    make coilcap  # the coils' winding capacitance at 0.7 and 1.3 of the model, pa, outside CI (6.5 minutes)
     make wires    # each pin's bond wires at half and twice their inductance, sp, outside CI (a minute)
-    make wakestress  # wake-up and re-wake at 0 dBm, every corner and sample, outside CI (about 35 minutes)
+    make wakestress  # wake-up and re-wake at 0 dBm, every corner and sample, outside CI (about an hour on 8 cores)
     make crossings  # the crossing corners, outside CI (about 13 minutes on 8 cores)
 
 CI runs `make` and then `make check` (`.ci/run`, which installs what it uses first).

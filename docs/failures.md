@@ -577,3 +577,12 @@ extrapolation), and the rows model_agree and model_op1db failed as not measured.
 Fix: the fixture's top step at 3.6 V of EMF (benches/model_plan.inc). The model bench at the five
 corners (signoff sim on the fixed tree): op1db_err_db 0.08 (fast_cold) to 0.32 dB (slow_cold), the
 model's oP1dB 7.54 (slow_hot) to 9.72 dBm.
+
+## 46. The wake stress sweep ran the typical corner alone (issue 16, item 7)
+Runs: `make wakestress` and `signoff sim sweeps/perwake_wakestress.toml wake --samples 0` of 4962a51.
+Cause: the sweep's two rows hold mismatch samples and named no corners, and signoff sim runs such a
+row at the typical corner only (the sign-off's sample rows list their corners); with --samples 0
+it leaves sample rows out altogether, so that run gave five wake runs at the bench's defaults
+(-10 dBm, no re-wake) and judged no row.
+Fix: both rows list the five corners (sweeps/perwake_wakestress.toml); the first run's typical
+corner and a run of the other four make the record (Perwake wake stress sweep).

@@ -8,7 +8,9 @@ rows hold the specification's limits; CI holds one own row per figure at the cor
 this sweep finds it worst (signoff/perwake.toml: gain_iref_low, imbalance_amp_iref,
 wake_time_iref_low).
 
-Run: `make iref` of commit 8904908 on 2026-12-23, 18.8 minutes of wall time on 8 cores: the
+Run: `make iref` of commit 4962a51 on 2026-12-24, 19.2 minutes of wall time on 8 cores (a first run
+of 8904908 on 2026-12-23 printed the same figures to the digits below: no circuit, bench or plan that
+the sweep reads changed between them): the
 rated-length core (every hv device at the length the kit rates), the power stage on VDDPA, the
 cascode gates at VDD with their own caps, the bias blocks re-sized. The drawn core (perwake_driver,
 perwake_ps) from its C-only extraction, the other blocks as schematics (signoff sim's footer says
