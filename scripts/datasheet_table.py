@@ -143,9 +143,6 @@ def stress_table(spec: Path, run: str) -> None:
                   f"extracted core |")
 
 
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
-
 
 # Figures that no row holds: (bench, figure, label, format, worse): worse "min" or "max" picks the
 # mismatch samples' worst for the pa bench's figures.
@@ -185,3 +182,7 @@ def held_by_no_row(spec: Path, run: str) -> None:
             cells.append(text)
         source = "model bench, the extracted RF chain" if bench == "model" else "extracted core"
         print(f"| {label} | {' | '.join(cells)} | {source} |")
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -6,19 +6,20 @@ lumped output transformer, with at least 6 dBm output 1 dB compression. An activ
 from the NMOS drain, no input transformer) drives a differential cascode power stage; a bias generator
 with a fast-charge path and a SystemVerilog sequencer give a defined wake-up from power-down.
 
-State of this sheet: `signoff run` gave SIGNOFF PASS for the macro's configuration and for both drawn
-cells' in the CI run named below: every row of the specification and every row of the project's own
-is met at every corner, in the package, and the four planted faults were caught. The project's own
-open items (the plan's budgets for device stress, the balance over every level and the driver PMOS's
-saturation, a finding of the IREF sweep, the stretch S11 and the operating point's convergence aid)
-stand in signoff/pending and under "Open items" below. Only the driver and the power stage are drawn;
-the bias generator, the fast-charge block, the level shifters, the decoupling and the wires between
-the cells are schematics and estimates. The coils are the project's physical pi models computed from
-spiral geometry (the kit has no inductor model and no EM solver is on this machine); Q (12, 10) and
-the transformer's k = 0.75 are the specification's assumptions, not measurements.
+State of this sheet: in the CI run named below, `signoff run` gave SIGNOFF OPEN for the macro's
+configuration and SIGNOFF PASS for both drawn cells': every row of the specification is met at every
+corner, in the package, on the extracted core, and so is every row of the project's own but three: the
+stress rows, which hold every hv device to 3.6 V between any two of its terminals at the rated maximum
+input, in power-down and on the wake edges. They stand in signoff/pending with their best figures and
+under "Absolute maximum ratings" and "Open items" below; the five planted faults were caught. Every hv
+device is drawn at the length at which the kit rates its gate. Only the driver and the power stage are
+drawn; the bias generator, the fast-charge block, the level shifters, the decoupling and the wires
+between the cells are schematics and estimates. The coils are the project's physical pi models
+computed from spiral geometry (the kit has no inductor model and no EM solver is on this machine); Q
+(12, 10) and the transformer's k = 0.75 are the specification's assumptions, not measurements.
 
-All figures on this sheet come from one run, unless a line names another: "CI 3169d70", `.ci/run` on
-a clean clone of commit 3169d70 with an empty HOME (`make`, then `make check`), on 2026-12-23: 29.8
+All figures on this sheet come from one run, unless a line names another: "CI 094b9eb", `.ci/run` on
+a clean clone of commit 094b9eb with an empty HOME (`make`, then `make check`), on 2026-12-24: 46.0
 minutes of wall time on 8 cores. Each figure names its source: "extracted core" is the whole macro
 with the drawn driver and power stage from their C-only extraction and the other blocks as
 schematics, in the package below; "model" is perwake/model.py fitted at that corner; the logic's
@@ -65,109 +66,142 @@ two wires of its own.
 
 Wake-up: EN rises (asynchronous to CLK); two clocks release the reset synchroniser, then CHARGE
 (fast charge and bias, N_FC = 3 clocks), BIAS (N_BIAS = 2), ON (output enabled, N_SETTLE = 2), READY.
-With EN 2 ns after a clock edge, READY comes 198.5 ns after EN at every corner (CI 3169d70, wake
-bench); EN low powers down at once, and a new EN edge after 100 ns low wakes the macro in 178.8 ns at
-tt, as from cold (178.9 ns; the rewake row).
+With EN 2 ns after a clock edge, READY comes 198.5 ns after EN at every corner (CI 094b9eb, wake
+bench); EN low powers down at once, and a new EN edge after 100 ns low wakes the macro in 182.8 ns at
+tt, as from cold (182.8 ns; the rewake row). The cascode gates sit at VDD through their own 10 kohm in
+every state (no bias line to charge; gate-drain 0 V in power-down, with VDDPA at VDD).
 
 ## Absolute maximum ratings
 
 | quantity | rating |
 |---|---|
 | RF input | 0 dBm available from 50 ohm (the rated maximum input; the pa bench's top level) |
-| VDD | 3.6 V (the highest supply of the sign-off) |
+| VDD, VDDPA | 3.6 V (the highest supply of the sign-off) |
 | VDDL | 1.32 V |
-| hv MOS gate (the kit's process specification, HV MOS) | Vgs at most 3.3 V, at 27 C, NMOS L of at least 0.6 um, PMOS L of at least 0.5 um; BVDSS at least 5.3 V |
+| hv MOS gate (the kit's process specification, HV-NMOS and HV-PMOS sections) | Vgs at most 3.3 V, at 27 C, for NMOS of L at least 0.6 um and PMOS of L at least 0.5 um; BVDSS at least 5.3 V |
 
-What the macro puts on its hv devices at full drive, up to 0 dBm available (pa bench, every level
-up to the top one; the greatest magnitude between each device's own terminals, the power stage's
-sources at VSSPA; the corners' figures and, in brackets, the worst of the eight mismatch samples):
+Every hv device of the macro is drawn at or above those lengths (NMOS 0.6 um, PMOS 0.5 um or more: the
+driver, the power stage, its clamps and local inverter, the bias replicas and the copies they set, the
+fast-charge block, the level shifters); the only thin-oxide devices are the level shifters' input
+inverters (sg13_lv, on VDDL). No device is left shorter.
 
-| device, voltage between its own terminals (V) | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| driver NMOS, Vds | 2.52 (2.53 s) | 2.19 (2.21 s) | 2.09 (2.11 s) | 2.94 (2.95 s) | 2.84 (2.85 s) |
-| driver NMOS, Vgs | 1.31 (1.33 s) | 1.36 (1.38 s) | 1.41 (1.43 s) | 1.22 (1.23 s) | 1.26 (1.28 s) |
-| driver NMOS, Vgd | 1.74 (1.77 s) | 1.40 (1.43 s) | 1.22 (1.25 s) | 2.26 (2.28 s) | 2.08 (2.11 s) |
-| driver PMOS, Vsd | 2.33 (2.42 s) | 2.46 (2.55 s) | 2.28 (2.34 s) | 2.30 (2.41 s) | 2.12 (2.20 s) |
-| driver PMOS, Vsg | 1.82 (1.88 s) | 1.90 (1.95 s) | 1.82 (1.85 s) | 1.79 (1.86 s) | 1.70 (1.76 s) |
-| driver PMOS, Vdg | 1.52 (1.59 s) | 1.62 (1.69 s) | 1.38 (1.42 s) | 1.59 (1.69 s) | 1.34 (1.41 s) |
-| common-source pair, Vds | 1.67 (1.69 s) | 1.54 (1.55 s) | 1.49 (1.50 s) | 1.84 (1.85 s) | 1.80 (1.81 s) |
-| common-source pair, Vgs | 1.52 (1.54 s) | 1.61 (1.63 s) | 1.61 (1.63 s) | 1.40 (1.43 s) | 1.41 (1.43 s) |
-| common-source pair, Vgd | 1.23 (1.26 s) | 1.35 (1.39 s) | 1.16 (1.20 s) | 1.52 (1.56 s) | 1.30 (1.33 s) |
-| cascodes, Vds | 4.25 (4.32 s) | 4.11 (4.17 s) | 3.79 (3.82 s) | 4.74 (4.83 s) | 4.30 (4.36 s) |
-| cascodes, Vgs | 2.17 (2.20 s) | 2.19 (2.21 s) | 1.97 (1.99 s) | 2.35 (2.37 s) | 2.05 (2.09 s) |
-| cascodes, Vgd | 3.39 (3.46 s) | 3.22 (3.28 s) | 2.89 (2.93 s) | 3.94 (4.03 s) | 3.46 (3.53 s) |
-| gate clamps, Vds | 1.52 (1.54 s) | 1.61 (1.63 s) | 1.61 (1.63 s) | 1.40 (1.43 s) | 1.41 (1.43 s) |
-| gate clamps, Vgs | 0.08 (0.08 s) | 0.07 (0.07 s) | 0.07 (0.07 s) | 0.09 (0.09 s) | 0.08 (0.08 s) |
-| gate clamps, Vgd | 1.60 (1.62 s) | 1.67 (1.70 s) | 1.68 (1.69 s) | 1.48 (1.52 s) | 1.49 (1.51 s) |
+What the macro puts on its hv devices: the greatest magnitude between each device's own terminals
+(the power stage's sources at VSSPA), over the pa bench's levels up to 0 dBm at each corner (in
+brackets the worst of the eight mismatch samples), and over the wake bench's run at fast_cold with
+0 dBm throughout and a re-wake (power-down, the EN and OUT_EN edges, full drive):
 
-The cascodes take more than the plan's 3.6 V between drain and source at every corner from the
-compression level up (4.74 V at fast_cold at 0 dBm, 4.83 V in a sample), and their gate-drain voltage
-exceeds the kit's 3.3 V gate rating at tt and the fast corners at 0 dBm (3.94 V at fast_cold, 4.03 V
-in a sample). Sharing the swing between the cascodes and the common-source pair is the next work; it
-stands in signoff/pending. Power-down and the wake edges are not yet read.
+| device, voltage between its own terminals (V) | tt | slow_cold | slow_hot | fast_cold | fast_hot | wake, fast_cold, 0 dBm, re-wake | Source (CI 094b9eb) |
+|---|---|---|---|---|---|---|---|
+| driver NMOS, Vds | 1.92 (1.94 s) | 1.58 (1.60 s) | 1.41 (1.44 s) | 2.46 (2.47 s) | 2.25 (2.27 s) | 3.41 | extracted core |
+| driver NMOS, Vgs | 1.31 (1.32 s) | 1.36 (1.37 s) | 1.40 (1.41 s) | 1.22 (1.23 s) | 1.25 (1.26 s) | 1.34 | extracted core |
+| driver NMOS, Vgd | 1.09 (1.12 s) | 1.16 (1.19 s) | 1.08 (1.11 s) | 1.68 (1.71 s) | 1.46 (1.49 s) | 3.64 | extracted core |
+| driver PMOS, Vds | 2.79 (2.83 s) | 2.77 (2.79 s) | 2.56 (2.57 s) | 2.92 (3.00 s) | 2.61 (2.67 s) | 3.38 | extracted core |
+| driver PMOS, Vgs | 2.21 (2.23 s) | 2.16 (2.16 s) | 2.12 (2.13 s) | 2.25 (2.30 s) | 2.12 (2.16 s) | 2.45 | extracted core |
+| driver PMOS, Vgd | 1.58 (1.59 s) | 1.48 (1.49 s) | 1.20 (1.22 s) | 1.85 (1.90 s) | 1.47 (1.51 s) | 2.23 | extracted core |
+| common-source pair, Vds | 3.01 (3.03 s) | 2.65 (2.65 s) | 2.41 (2.42 s) | 3.56 (3.60 s) | 3.29 (3.32 s) | 3.62 | extracted core |
+| common-source pair, Vgs | 1.58 (1.59 s) | 1.63 (1.64 s) | 1.59 (1.60 s) | 1.55 (1.57 s) | 1.48 (1.49 s) | 1.60 | extracted core |
+| common-source pair, Vgd | 2.47 (2.48 s) | 2.00 (2.01 s) | 1.60 (1.61 s) | 3.40 (3.46 s) | 2.74 (2.78 s) | 3.50 | extracted core |
+| cascodes, Vds | 3.30 (3.34 s) | 3.40 (3.41 s) | 2.63 (2.65 s) | 4.09 (4.18 s) | 2.98 (3.04 s) | 4.41 | extracted core |
+| cascodes, Vgs | 1.75 (1.76 s) | 1.75 (1.75 s) | 1.67 (1.67 s) | 1.82 (1.83 s) | 1.70 (1.71 s) | 1.85 | extracted core |
+| cascodes, Vgd | 2.01 (2.05 s) | 2.11 (2.13 s) | 1.37 (1.39 s) | 2.78 (2.87 s) | 1.71 (1.76 s) | 3.11 | extracted core |
+| gate clamps, Vds | 1.58 (1.59 s) | 1.63 (1.64 s) | 1.59 (1.60 s) | 1.55 (1.57 s) | 1.48 (1.49 s) | 1.60 | extracted core |
+| gate clamps, Vgs | 0.14 (0.15 s) | 0.11 (0.11 s) | 0.09 (0.09 s) | 0.29 (0.29 s) | 0.16 (0.16 s) | 3.69 | extracted core |
+| gate clamps, Vgd | 1.66 (1.67 s) | 1.67 (1.68 s) | 1.62 (1.62 s) | 1.69 (1.70 s) | 1.57 (1.59 s) | 3.92 | extracted core |
+| CLAMP inverter (across the supply), Vds | 3.35 (3.35 s) | 3.04 (3.05 s) | 3.05 (3.05 s) | 3.66 (3.66 s) | 3.66 (3.66 s) | 3.73 | extracted core |
+| CLAMP inverter (across the supply), Vgs | 3.33 (3.33 s) | 3.02 (3.02 s) | 3.02 (3.02 s) | 3.63 (3.64 s) | 3.63 (3.63 s) | 3.72 | extracted core |
+| CLAMP inverter (across the supply), Vgd | 3.33 (3.33 s) | 3.02 (3.02 s) | 3.02 (3.03 s) | 3.65 (3.65 s) | 3.64 (3.64 s) | 3.73 | extracted core |
+
+Against the kit's ratings and the project's own 3.6 V rows:
+- At full drive the cascodes' drain-source reaches 4.09 V at fast_cold at 0 dBm (4.18 V in a sample,
+  4.41 V in the wake run): the drain swings about 7.5 V above VSSPA there, more than two stacked
+  devices can share at 3.6 V each (Perwake design failures, note 34). The swing is shared by each
+  cascode gate following its drain (10 kohm to VDD, 0.30 pF to VSSPA).
+- Gate voltages over the kit's 3.3 V rating (stated at 27 C): the common-source pair's gate-drain at
+  fast_cold, 3.40 V (3.46 V in a sample, 3.50 V in the wake run); in the wake run at fast_cold the
+  driver NMOS's gate-drain (3.64 V, power-down), the gate clamps' gate-source (3.69 V, the supply
+  ringing as the re-wake's fast charge starts, note 41) and gate-drain (3.92 V, at the OUT_EN edge,
+  note 47); the CLAMP inverter spans the supply and sees its ripple,
+  3.63 to 3.73 V at the fast corners (notes 41 and 43). At tt, slow_cold and slow_hot every gate
+  voltage of the pa bench is under 3.3 V except the CLAMP inverter's at tt (3.33 V, the supply).
+- In power-down with a tone at the input, the off driver NMOS takes VDD plus the tone between gate
+  and drain: 3.674 V at fast_hot with -10 dBm (row stress_power_down), 3.876 V with 0 dBm (the wake
+  stress sweep, docs/wakestress.md). An integrator who keeps the input quiet while EN is low removes
+  that part; the rail's own ripple stays (3.61 V at fast_cold, note 43).
 
 ## Results per corner
 
-Generated by scripts/datasheet_table.py from CI 3169d70's values (build/signoff/perwake/spec/
+Generated by scripts/datasheet_table.py from CI 094b9eb's values (build/signoff/perwake/spec/
 values.csv); (s) marks the worst of the eight fixed-seed mismatch samples at that corner; "-" is a
-corner the row does not run at. Rows after pae are the project's own.
+corner the row does not run at. Rows after pae are the project's own; stress_levels,
+stress_power_down and stress_edges are not met (signoff/pending).
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source (CI 3169d70) |
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source (CI 094b9eb) |
 |---|---|---|---|---|---|---|---|
-| function_tt (wake.gain_db) | at least 12 dB | 18.2 | - | - | - | - | extracted core |
-| function (wake.gain_db) | at least 12 dB | 18.2 | 19.34 | 16.34 | 19.29 | 16.06 | extracted core |
-| gain (sp.s21_db) | at least 12 dB | 18.56 | 19.95 | 16.77 | 19.65 | 16.24 | extracted core |
-| op1db (pa.op1db_dbm) | at least 6 dBm | 10.89 | 10.42 | 9.602 | 11.79 | 10.94 | extracted core |
-| imbalance_amp (pa.imb_amp_db) | at most 1 dB | 0.01847 | 0.06104 | 0.4062 | 0.3802 | 0.3815 | extracted core |
-| imbalance_phase (pa.imb_phase_deg) | at most 8 deg | 2.838 | 4.321 | 1.198 | 4.11 | 0.8781 | extracted core |
-| imbalance_amp_mismatch (pa.imb_amp_db) | at most 1 dB | 0.2102 (s) | 0.2586 (s) | 0.4833 (s) | 0.6369 (s) | 0.4887 (s) | extracted core |
-| imbalance_phase_mismatch (pa.imb_phase_deg) | at most 8 deg | 3.437 (s) | 4.994 (s) | 1.744 (s) | 4.862 (s) | 1.498 (s) | extracted core |
-| rollett_k (sp.k_min) | at least 1 | 3.198 | 2.621 | 2.878 | 2.434 | 3.606 | extracted core |
-| rollett_delta (sp.delta_max) | at most 1 | 0.8805 | 0.8704 | 0.8704 | 0.8891 | 0.8892 | extracted core |
-| quiet (idle.out_dbm) | at most -40 dBm | -209 | -210.6 | -212.7 | -207.7 | -207.9 | extracted core |
-| wake_time (wake.t_wake_ns) | at most 300 ns | 178.9 | 184.8 | 188.8 | 173.9 | 175.8 | extracted core |
+| function_tt (wake.gain_db) | at least 12 dB | 16.66 | - | - | - | - | extracted core |
+| function (wake.gain_db) | at least 12 dB | 16.66 | 17.97 | 13.76 | 18.89 | 14.87 | extracted core |
+| gain (sp.s21_db) | at least 12 dB | 17.22 | 18.71 | 14.36 | 19.88 | 15.29 | extracted core |
+| op1db (pa.op1db_dbm) | at least 6 dBm | 8.938 | 9.246 | 7.33 | 9.245 | 8.601 | extracted core |
+| imbalance_amp (pa.imb_amp_db) | at most 1 dB | 0.08485 | 0.07181 | 0.1575 | 0.3619 | 0.2016 | extracted core |
+| imbalance_phase (pa.imb_phase_deg) | at most 8 deg | 1.371 | 0.225 | 4.482 | 2.41 | 3.635 | extracted core |
+| imbalance_amp_mismatch (pa.imb_amp_db) | at most 1 dB | 0.1197 (s) | 0.112 (s) | 0.1828 (s) | 0.4064 (s) | 0.2432 (s) | extracted core |
+| imbalance_phase_mismatch (pa.imb_phase_deg) | at most 8 deg | 1.771 (s) | 0.7787 (s) | 4.745 (s) | 3.194 (s) | 4.063 (s) | extracted core |
+| rollett_k (sp.k_min) | at least 1 | 5.18 | 4.073 | 6.163 | 4.43 | 6.885 | extracted core |
+| rollett_delta (sp.delta_max) | at most 1 | 0.8816 | 0.8717 | 0.8717 | 0.8898 | 0.89 | extracted core |
+| quiet (idle.out_dbm) | at most -40 dBm | -212.2 | -214.1 | -215.8 | -209.7 | -212 | extracted core |
+| wake_time (wake.t_wake_ns) | at most 300 ns | 182.8 | 188.9 | 195.6 | 175.4 | 178.6 | extracted core |
 | pd_current (pd.i_pd_ua) | at most 2 uA | - | - | - | - | 1.046 | extracted core (sequencer as kit cells) |
-| dc_power (idle.p_dc_mw) | at most 70 mW | 51.88 | - | - | - | - | extracted core |
-| model_agree (model.op1db_err_db) | at most 1 dB | 0.01399 | 0.003697 | 0.0648 | 0.07322 | 0.05024 | model against the extracted RF chain |
+| dc_power (idle.p_dc_mw) | at most 70 mW | 60.46 | - | - | - | - | extracted core |
+| model_agree (model.op1db_err_db) | at most 1 dB | 0.1865 | 0.3204 | 0.1573 | 0.08041 | 0.1211 | model against the extracted RF chain |
 | logic_bench (logic.failures) | at most 0 | 0 | - | - | - | - | RTL, synthesised netlist (Icarus) |
 | logic_reset (logic.reset_unknowns) | at most 0 | 0 | - | - | - | - | RTL, synthesised netlist (Icarus) |
 | flow_violations (flow.violations) | at most 0 | 0 | - | - | - | - | sequencer, stock OpenROAD flow |
 | flow_setup_slack (flow.setup_slack_ns) | at least 0 ns | 18.62 | - | - | - | - | sequencer, stock OpenROAD flow |
 | flow_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.1168 | - | - | - | - | sequencer, stock OpenROAD flow |
-| s11 (sp.s11_max_db) | at most -10 dB (stretch) | -9.845 | -9.9 | -10.37 | -9.277 | -9.764 | extracted core |
-| pae (pa.pae_pct) | at least 8 % (stretch) | 20.07 | 22.35 | 16.81 | 22.35 | 16.96 | extracted core |
-| wake_shifters_vdd_high (wake.t_wake_ns) | at most 300 ns | - | 180.4 (vdd=3.6) | - | - | - | extracted core |
-| vbp_after_out_en (wake.t_vbp_ns) | at most 190 ns | 168.8 | 172.1 | 179.6 | 165 | 168.6 | extracted core |
-| rewake (wake.t_wake_ns) | at most 300 ns | 178.8 (wake_rewake=1) | - | - | - | - | extracted core |
-| model_gain (model.gain_model_db) | at least 12 dB | 18.75 | 20.12 | 16.98 | 19.81 | 16.44 | model, fitted to the extracted cells |
-| model_op1db (model.op1db_model_dbm) | at least 6 dBm | 11 | 10.49 | 9.746 | 11.81 | 11.18 | model, fitted to the extracted cells |
-| driver_loop_pm (loop.pm_deg) | at least 45 deg | 119.4 | 121.4 | 121.2 | 117.1 | 117.1 | extracted driver and core |
-| driver_loop_gm (loop.gm_db) | at least 6 dB | 7.596 | 7.243 | 7.47 | 7.863 | 8.039 | extracted driver and core |
-| rollett_k_ground_doubled (sp.k_min) | at least 1 | - | - | - | 1.041 (pkg_gscale=2) | - | extracted core |
-| gain_iref_low (sp.s21_db) | at least 12 dB | - | - | - | - | 15.26 (iref_scale=0.9) | extracted core |
-| imbalance_amp_iref (pa.imb_amp_db) | at most 1 dB | - | - | - | - | 0.5864 (iref_scale=0.9) | extracted core |
-| wake_time_iref_low (wake.t_wake_ns) | at most 300 ns | - | - | 188.5 (iref_scale=0.9) | - | - | extracted core |
+| s11 (sp.s11_max_db) | at most -10 dB (stretch) | -8.717 | -9.044 | -9.295 | -7.717 | -8.369 | extracted core |
+| pae (pa.pae_pct) | at least 8 % (stretch) | 11.6 | 14.31 | 9.034 | 11.23 | 9.345 | extracted core |
+| wake_shifters_vdd_high (wake.t_wake_ns) | at most 300 ns | - | 184.4 (vdd=3.6) | - | - | - | extracted core |
+| vbp_after_out_en (wake.t_vbp_ns) | at most 190 ns | 171.2 | 163.8 | 170.9 | 174.9 | 176 | extracted core |
+| rewake (wake.t_wake_ns) | at most 300 ns | 182.8 (wake_rewake=1) | - | - | - | - | extracted core |
+| model_gain (model.gain_model_db) | at least 12 dB | 17.23 | 18.72 | 14.37 | 19.87 | 15.28 | model, fitted to the extracted cells |
+| model_op1db (model.op1db_model_dbm) | at least 6 dBm | 9.269 | 9.717 | 7.543 | 9.464 | 8.886 | model, fitted to the extracted cells |
+| driver_loop_pm (loop.pm_deg) | at least 45 deg | 122.2 | 124.8 | 124.3 | 120.8 | 119.5 | extracted driver and core |
+| driver_loop_gm (loop.gm_db) | at least 6 dB | 7.342 | 7.294 | 8.063 | 6.623 | 7.413 | extracted driver and core |
+| rollett_k_ground_doubled (sp.k_min) | at least 1 | - | - | - | 2.004 (pkg_gscale=2) | - | extracted core |
+| rollett_k_all_doubled (sp.k_min) | at least 1 | - | - | - | 1.453 (pkg_gscale=2 pkg_sscale=2) | - | extracted core |
+| stress_levels (pa.vstress_top_v) | at most 3.6 V | 3.349 (s) | 3.412 (s) | 3.049 (s) | 4.179 (s) | 3.658 (s) | extracted core |
+| stress_power_down (wake.vstress_pd_v) | at most 3.6 V | 3.31 | 3.008 | 3.069 | 3.612 | 3.674 | extracted core |
+| stress_edges (wake.vstress_max_v) | at most 3.6 V | - | - | - | 4.405 (wake_lvl=0 wake_rewake=1) | - | extracted core |
+| stress_top_tt (top.vstress_max_v) | at most 3.6 V | 3.349 | - | - | - | - | top |
+| gain_iref_low (sp.s21_db) | at least 12 dB | - | - | 13.65 (iref_scale=0.9) | - | - | extracted core |
+| imbalance_amp_iref (pa.imb_amp_db) | at most 1 dB | - | - | - | 0.3825 (iref_scale=0.9) | - | extracted core |
+| wake_time_iref_low (wake.t_wake_ns) | at most 300 ns | - | - | 195.8 (iref_scale=0.9) | - | - | extracted core |
 
-Figures printed by the benches and held by no row (CI 3169d70, extracted core in the package; (s) the
-worst mismatch sample where given):
+Figures printed by the benches and held by no row (scripts/datasheet_table.py, CI 094b9eb, extracted
+core in the package; (s) the worst mismatch sample where given). S21 peaks at 2.31 to 2.36 GHz, below
+the band, so the gain falls across 2.40 to 2.48 GHz (least 13.60 dB at slow_hot); the DC power at
+fast_hot, 69.5 mW, lies near the 70 mW that the specification sets at tt.
 
-| figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| S21, least across 2.40 to 2.48 GHz (dB) | 18.31 | 19.74 | 16.55 | 19.28 | 15.89 |
-| S21 peak (GHz) | 2.460 | 2.431 | 2.429 | 2.492 | 2.487 |
-| oP1dB of the RF chain with the bias held (model bench, dBm) | 10.99 | 10.49 | 9.68 | 11.89 | 11.13 |
-| AM-PM at compression, pa bench (deg) | -7.84 | -5.63 | -4.83 | -11.07 | -8.46 |
-| output power at 0 dBm available input (pa, dBm) | 13.46 | 13.42 | 12.25 | 14.29 | 13.10 |
-| PAE at 0 dBm available input (pa, %) | 29.7 | 32.9 | 26.8 | 30.9 | 24.9 |
-| worst amplitude imbalance, levels up to 0 dBm (pa, dB; next issue 1.0 dB) | 1.16 (1.20 s) | 0.99 (1.03 s) | 1.27 (1.31 s) | 1.14 (1.18 s) | 1.38 (1.42 s) |
-| worst phase error, levels up to 0 dBm (pa, deg) | 2.90 (3.56 s) | 4.93 (5.57 s) | 1.63 (2.15 s) | 4.40 (5.19 s) | 1.27 (1.89 s) |
-| driver PMOS gate-drain margin at compression (pa, V; plan positive) | -0.29 (-0.33 s) | -0.06 (-0.19 s) | -0.22 (-0.38 s) | -0.34 (-0.40 s) | -0.48 (-0.62 s) |
-| READY after EN (wake, ns) | 198.5 | 198.5 | 198.5 | 198.5 | 198.5 |
-| DC power, no input (idle, mW) | 51.9 | 40.6 | 47.1 | 53.1 | 62.0 |
+| figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source (CI 094b9eb) |
+|---|---|---|---|---|---|---|
+| S21, least across 2.40 to 2.48 GHz (dB) | 16.49 | 17.85 | 13.60 | 19.15 | 14.71 | extracted core |
+| S21 peak (GHz) | 2.336 | 2.311 | 2.327 | 2.345 | 2.361 | extracted core |
+| frequency of K's least (GHz) | 10.00 | 10.00 | 10.00 | 2.32 | 5.28 | extracted core |
+| oP1dB of the RF chain with the bias held (model bench, dBm) | 9.08 | 9.40 | 7.39 | 9.38 | 8.76 | model bench, the extracted RF chain |
+| AM-PM at compression (pa, deg) | -2.23 | -1.67 | -1.34 | -2.79 | -3.13 | extracted core |
+| output power at 0 dBm available input (pa, dBm) | 13.12 (13.01 s) | 13.33 (13.26 s) | 10.65 (10.56 s) | 14.94 (14.81 s) | 12.14 (12.00 s) | extracted core |
+| PAE at 0 dBm available input (pa, %) | 22.7 (22.5 s) | 26.8 (26.6 s) | 16.6 (16.5 s) | 26.1 (25.8 s) | 17.2 (17.0 s) | extracted core |
+| worst amplitude imbalance, levels up to compression (pa, dB; plan 0.8 dB) | 0.11 (0.15 s) | 0.10 (0.14 s) | 0.16 (0.18 s) | 0.41 (0.46 s) | 0.29 (0.34 s) | extracted core |
+| worst amplitude imbalance, levels up to 0 dBm (pa, dB; next issue 1.0 dB) | 0.19 (0.29 s) | 0.16 (0.28 s) | 0.22 (0.25 s) | 0.53 (0.64 s) | 0.29 (0.34 s) | extracted core |
+| worst phase error, levels up to 0 dBm (pa, deg) | 5.51 (5.93 s) | 4.08 (4.53 s) | 6.66 (6.87 s) | 4.70 (5.17 s) | 6.56 (6.91 s) | extracted core |
+| driver PMOS gate-drain margin at compression (pa, V; plan positive) | -0.25 (-0.27 s) | -0.01 (-0.17 s) | -0.26 (-0.27 s) | -0.18 (-0.22 s) | -0.47 (-0.50 s) | extracted core |
+| driver PMOS gate-drain margin, levels up to 0 dBm (pa, V) | -0.94 (-0.95 s) | -0.71 (-0.72 s) | -0.57 (-0.58 s) | -1.20 (-1.24 s) | -0.96 (-0.99 s) | extracted core |
+| READY after EN (wake, ns) | 198.5 | 198.5 | 198.5 | 198.5 | 198.5 | extracted core |
+| greatest device voltage in power-down, -10 dBm input (wake, V) | 3.310 | 3.008 | 3.069 | 3.612 | 3.674 | extracted core |
+| DC power, no input (idle, mW) | 60.5 | 50.6 | 52.2 | 66.7 | 69.5 | extracted core |
 
 ## Plots
 
-Made by scripts/datasheet_plots.py from CI 3169d70's run folders (`make datasheet`).
+Made by scripts/datasheet_plots.py from CI 094b9eb's run folders (`make datasheet`).
 
 ![S21 and S11](ds_sparams.png)
 ![output power, gain, PAE and DC power](ds_power.png)
@@ -197,24 +231,24 @@ Figures of the model are marked "model" below; the model's records (model_band.c
 in each corner's run folder) give gain and oP1dB across 2.40 to 2.48 GHz, AM-AM, AM-PM and the gate
 imbalance against level. The model holds the bias lines ideal: the pa bench's bias lines still settle
 within each 45 ns level (about 0.1 dB of oP1dB at tt, benches/pa_plan.inc), so its compression point
-lies 0.07 to 0.19 dB below the RF chain's (fast_hot the most).
+lies 0.06 to 0.16 dB below the RF chain's (fast_hot the most).
 
 ## Open items
 
-- Device stress: the cascodes' drain-source voltage reaches 4.04 V at the compression level and
-  4.74 V at 0 dBm (fast_cold), above the plan's 3.6 V, and their gate-drain voltage up to 3.94 V,
-  above the kit's 3.3 V gate rating (absolute maximum ratings above).
-- The gate balance drifts with level: 1.38 dB at fast_hot over the levels up to 0 dBm (1.0 dB at every
-  level is the next work); the driver PMOS leaves saturation before compression (gate-drain margin
-  down to -0.48 V at fast_hot, -0.62 V in a sample).
-- With IREF at 55 uA, VBP settles 237.9 ns after EN at slow_hot (the own row's 190 ns holds at 50 uA)
-  (docs/iref.md).
-- The stretch S11 is -9.28 dB at fast_cold (-10 dB the stretch limit).
+- Device stress at the rated maximum input, in power-down and on the OUT_EN edge: over 3.6 V as listed
+  under "Absolute maximum ratings" (rows stress_levels, stress_power_down, stress_edges).
+- The driver PMOS leaves saturation before compression (gate-drain margin down to -0.47 V at
+  fast_hot, -0.50 V in a sample; -1.24 V over every level); the balance over every level up to 0 dBm
+  is within 1.0 dB and 8 deg on this run (0.64 dB, 6.91 deg at worst).
+- oP1dB at slow_hot, 7.33 dBm (7.13 dBm in a sample), is under the plan's 7.5 dBm budget; the
+  specification's 6 dBm is met.
+- The stretch S11 is -7.72 dB at fast_cold (-10 dB the stretch limit).
 - The operating point needs rshunt = 1e12 in the simulator options.
-- The DC power at tt, 51.9 mW, is over the plan's 41 mW budget (the specification's 70 mW met).
+- The DC power at tt, 60.5 mW, is over the plan's 41 mW budget (the specification's 70 mW met).
+- CI takes 46 minutes and 253 core-minutes on 8 cores, over the plan's 35 and 180.
 - The transformer's coupling and the coils' Q are assumptions; the coils have no layout.
-- All of these stand in signoff/pending, with their reasons (Perwake design failures, notes 12, 13,
-  18, 26, 27, 31).
+- All of these stand in signoff/pending, with their reasons (Perwake design failures, notes 12, 18,
+  27, 34, 41, 43, 44, 47).
 
 ## Files for an integrator
 

@@ -586,3 +586,14 @@ it leaves sample rows out altogether, so that run gave five wake runs at the ben
 (-10 dBm, no re-wake) and judged no row.
 Fix: both rows list the five corners (sweeps/perwake_wakestress.toml); the first run's typical
 corner and a run of the other four make the record (Perwake wake stress sweep).
+
+## 47. The gate clamps over 3.6 V at the OUT_EN edge at 0 dBm (issue 16, item 7): open
+Runs: the wake stress sweep (Perwake wake stress sweep; the typical corner's samples from `make
+wakestress` of 4962a51, the other corners' from signoff sim on 094b9eb).
+Cause: in ON the driver already drives the power-stage gates through the DC blocks while CLAMP still
+holds them; when OUT_EN releases the clamps, CLAMP is at VDD and the gate it held swings below
+VSSPA: the clamp's gate-drain reaches 3.618 V at tt (501 ns into the run, the re-wake's OUT_EN) and
+3.889 V at fast_hot, at 0 dBm. The cascodes' drain-source at full drive is the worse at fast_cold
+and slow_cold (note 34).
+Fix: open. Candidates: CLAMP's high level taken from a lower rail than VDD, or the driver's
+output held until the clamps release; neither run. Under the row stress_edges in signoff/pending.
