@@ -109,21 +109,26 @@ def figures_of(folder: Path, log_name: str = "post.log") -> dict[str, float]:
     out = {}
     for line in log.read_text().splitlines():
         name, eq, value = line.partition(" = ")
-        if eq and " " not in name.strip():
+        if eq:
             out[name.strip()] = float(value)
     return out
 
 
 def figure(figs: dict[str, float], name: str, folder: Path) -> float:
     if name not in figs:
-        raise SystemExit(f"datasheet_table.py: no {name} in {folder / 'post.log'}")
+        raise SystemExit(f"datasheet_table.py: no {name} in {folder}'s log")
     return figs[name]
+
+
+def pa_samples(spec: Path, corner: str) -> list[tuple[Path, dict[str, float]]]:
+    """(folder, figures) of each of a corner's mismatch samples on the pa bench."""
+    return [(f, figures_of(f)) for f in sorted((spec / "pa").glob(f"{corner}_sample_*"))]
 
 
 def stress_table(spec: Path, run: str) -> None:
     pa = spec / "pa"
     nominal = {c: (pa / c, figures_of(pa / c)) for c in CORNERS}
-    samples = {c: [(f, figures_of(f)) for f in sorted(pa.glob(f"{c}_sample_*"))] for c in CORNERS}
+    samples = {c: pa_samples(spec, c) for c in CORNERS}
     edges_folder = spec / "wake" / WAKE_EDGES
     edges = figures_of(edges_folder)
     print(f"| device, voltage between its own terminals (V) | {' | '.join(CORNERS)} | "
@@ -141,7 +146,6 @@ def stress_table(spec: Path, run: str) -> None:
             kind = {"ds": "Vds", "gs": "Vgs", "gd": "Vgd"}[k]
             print(f"| {label}, {kind} | {' | '.join(cells)} | {figure(edges, name, edges_folder):.2f} | "
                   f"extracted core |")
-
 
 
 # Figures that no row holds: (bench, figure, label, format, worse): worse "min" or "max" picks the
@@ -176,7 +180,7 @@ def held_by_no_row(spec: Path, run: str) -> None:
             v = figure(figures_of(folder, log), name, folder)
             text = fmt.format(v)
             if bench == "pa" and worse:
-                worst = [figure(figures_of(f), name, f) for f in sorted((spec / "pa").glob(f"{c}_sample_*"))]
+                worst = [figure(figs, name, f) for f, figs in pa_samples(spec, c)]
                 if worst:
                     text += f" ({fmt.format((min if worse == 'min' else max)(worst))} s)"
             cells.append(text)

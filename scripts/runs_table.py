@@ -6,7 +6,8 @@ A run's minutes are the span of its folder's file times, from the first file wri
 the last (the post-processor's log); a command bench's folder counts with everything under it, and
 symbolic links are not followed. Runs are grouped by configuration (a planted fault's runs under
 its name), bench, and corner with its parameters; the mismatch samples of a corner form one group.
-Fails if no run folder is found.
+Every configuration's folders under the given root count, a sweep's too where one was run there, so
+the README's table is made on CI's clean clone. Fails if no run folder is found.
 """
 import re
 import sys
