@@ -17,7 +17,8 @@ figure; design review D2):
     pin   = Re(Vin conj((Vs - Vin) / rs)) / 2          delivered into RFIN
     pdc   = time mean of pdc over the window
     pae   = 100 (Pout - Pin) / Pdc
-    imbalance of Vgp, Vgn (rf.imbalance), phase of Vout / Vs (unwrapped across levels)
+    imbalance of Vgp, Vgn (rf.imbalance), each the power-stage gate's voltage against node 0,
+    the board's ground; phase of Vout / Vs (unwrapped across levels)
 The measured pavs must agree with the planned level within LEVEL_TOL_DB (else the deck and the
 plan disagree, or the window is not where the step is settled).
 

@@ -30,10 +30,11 @@ after its first figures, the rest of it being each device group's voltages):
 ("on the schematic" is signoff sim's wording for a run that is not a sign-off: the driver and the
 power stage are simulated from their drawn layouts' extraction, the rest from schematics.) The
 headline figures at typical (tt, 3.3 V, 27 C; CI 094b9eb, extracted core in the package): S21 17.2 dB
-at 2.44 GHz, output 1 dB compression 8.94 dBm, gate balance at compression 0.08 dB and 1.4 deg, PAE
-11.6% at compression, wake-up 182.8 ns from EN, DC power 60.5 mW; over the five corners oP1dB 7.33 to
-9.25 dBm and S21 14.4 to 19.9 dB. Every hv device is at the kit's rated length; at the rated maximum
-input of 0 dBm some devices still take more than 3.6 V (the three stress rows in signoff/pending).
+at 2.44 GHz, output 1 dB compression 8.94 dBm, gate balance at compression 0.08 dB and 1.4 deg (each
+gate against the board's ground), PAE 11.6% at compression, wake-up 182.8 ns from EN, DC power
+60.5 mW; over the five corners oP1dB 7.33 to 9.25 dBm and S21 14.4 to 19.9 dB. Every hv device is
+at the kit's rated length; at the rated maximum input of 0 dBm some devices still take more than
+3.6 V (the three stress rows in signoff/pending).
 
 ## Block diagram
 
@@ -114,8 +115,13 @@ block simulations of the two drawn cells (extracted, in the package). Worst, lea
 over the row's corners (and the eight fixed-seed mismatch samples at each corner). The verdict was
 SIGNOFF OPEN for the macro's configuration (every row met but the three stress rows, which stand in
 signoff/pending) and SIGNOFF PASS for both drawn cells' configurations; the project's own open items
-stand in signoff/pending too (below). The datasheet (docs/datasheet.md) gives the same run's figures
-corner by corner, with its plots.
+stand in signoff/pending too (below). Every balance figure here (the imbalance rows and the balance
+figures below) reads each power-stage gate, GP and GN, against the board's ground, node 0, where the
+50 ohm source and load are referenced; VSSPA and VSS move at the carrier behind their bond wires, so
+read gate-source (against VSSPA) the phase error at compression is over 8 deg at tt, slow_hot and
+fast_hot, and read against the die's VSS the amplitude imbalance is over 1.0 dB at fast_cold and
+fast_hot. The datasheet (docs/datasheet.md) gives the same run's figures corner by corner, with its
+plots.
 
 | Row | Figure (bench) | Limit | Worst, where | Least to greatest | Status | Run | Source |
 |---|---|---|---|---|---|---|---|

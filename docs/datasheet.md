@@ -135,6 +135,13 @@ values.csv); (s) marks the worst of the eight fixed-seed mismatch samples at tha
 corner the row does not run at. Rows after pae are the project's own; stress_levels,
 stress_power_down and stress_edges are not met (signoff/pending).
 
+Every balance figure on this sheet reads each power-stage gate (GP, GN) against the board's ground
+(node 0), where the 50 ohm source and load are referenced. VSSPA and VSS move at the carrier behind
+their bond wires: read gate-source (against VSSPA), the phase error at compression is over 8 deg at
+tt, slow_hot and fast_hot, and in every mismatch sample at slow_hot and fast_hot; read against the
+die's VSS, the amplitude imbalance is over 1.0 dB at fast_cold and fast_hot, and in every mismatch
+sample there.
+
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Source (CI 094b9eb) |
 |---|---|---|---|---|---|---|---|
 | function_tt (wake.gain_db) | at least 12 dB | 16.66 | - | - | - | - | extracted core |

@@ -65,6 +65,7 @@ the other blocks as schematics, and every RF bench in the package (benches/packa
 | V3 | Paying for the rated length out of the gain margin moves the cost to the driver PMOS | The common-source pair and the driver NMOS widened (320u, 272u), DC blocks 2.6 pF (0.76 of node A's swing), the tank re-fitted (coil 333 um, R_A 13.2u), C_t 18 fF kept (R1's MIM share) | gain row met (worst 14.36 dB, slow_hot); driver PMOS margin still negative (W1) |
 | V4 | Neutralisation cannot restore K with every wire doubled | VDDPA on two wires; K printed with every wire doubled (own row rollett_k_all_doubled), with the follow in and the neutralisation out (Q2) | met: 1.45 at fast_cold with every wire doubled (row rollett_k_all_doubled), 2.00 with the ground wires doubled |
 | V5 | Stress rows on every edge, corner and sample do not fit CI | One wake run in CI at fast_cold, 3.6 V, 0 dBm with a re-wake (own row stress_edges); the five corners and their samples in `make wakestress` (docs/wakestress.md) | stress_edges open in CI (4.41 V); `make wakestress` recorded in docs/wakestress.md (40 samples, 29 over) |
+| balance reference (issue 22) | Which node the gate balance is read against | README, datasheet: board's ground (node 0); gate-source fails the phase row, die VSS the amplitude row; pa.py docstring names node 0 | stated; balance rows met against node 0 |
 
 The second review asked for its held cases in a review file of their own; the project keeps one
 review table, this one, and enters both cases here.
