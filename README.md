@@ -116,9 +116,9 @@ over the row's corners (and the eight fixed-seed mismatch samples at each corner
 SIGNOFF OPEN for the macro's configuration (every row met but the three stress rows, which stand in
 signoff/pending) and SIGNOFF PASS for both drawn cells' configurations; the project's own open items
 stand in signoff/pending too (below). Every balance figure here (the imbalance rows and the balance
-figures below) reads each power-stage gate, GP and GN, against the board's ground, node 0, where the
-50 ohm source and load are referenced; VSSPA and VSS move at the carrier behind their bond wires, so
-read gate-source (against VSSPA) the phase error at compression is over 8 deg at tt, slow_hot and
+figures below) reads each power-stage gate, GP and GN, against the board's ground, where the 50 ohm
+source and load are referenced; VSSPA and VSS move at the carrier behind their bond wires, so read
+gate-source (against VSSPA) the phase error at compression is over 8 deg at tt, slow_hot and
 fast_hot, and read against the die's VSS the amplitude imbalance is over 1.0 dB at fast_cold and
 fast_hot. The datasheet (docs/datasheet.md) gives the same run's figures corner by corner, with its
 plots.
